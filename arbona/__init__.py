@@ -1,0 +1,1 @@
+"""Arbona's bench scripts: measurements, deck assembly and the loop bench."""

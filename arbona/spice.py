@@ -1,0 +1,102 @@
+"""Deck assembly, ngspice runs and the tables that decks write."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# the settings that signoff gives its own decks, so block benches read the same here
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+FAILURE = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|simulation\(s\) aborted|no such vector)", re.I)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that did not give what the bench needs."""
+
+
+def corner_files():
+    """The header and cell netlist that signoff hands a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run the bench through signoff)")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SimulationError(f"missing corner file {path}")
+    return Path(header), Path(netlist)
+
+
+def parent(name):
+    """Text of a parent netlist (vco, pll) with no includes of its own."""
+    return (ROOT / "cells" / f"{name}.spice").read_text()
+
+
+def bench_body(name):
+    """A block deck from benches/, without its title line, with $ROOT resolved."""
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    return "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+
+
+def run(deck, folder, name, timeout):
+    """Run one deck in batch mode; return its output. Raise on any sign of failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=folder, capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    bad = [line for line in output.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
+    if done.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit code {done.returncode}"
+        raise SimulationError(f"{name}: {detail} (see {folder / (name + '.log')})")
+    return output
+
+
+def figures(output):
+    """Figures printed as 'name = number'."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing table {path}")
+    with path.open() as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path} holds no rows")
+    width = len(header)
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path} has a row of the wrong width")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as exc:
+        raise MeasureError(f"{path} holds a value that is not a number") from exc
+    lowered = [column.lower() for column in header]
+    table = {}
+    for name in names:
+        if name.lower() not in lowered:
+            raise MeasureError(f"{path} has no column {name}")
+        table[name] = data[:, lowered.index(name.lower())]
+    return table

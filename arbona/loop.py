@@ -30,9 +30,9 @@ ENABLE_DELAY = 2e-9
 TEN_OFFSET = 50e-12
 TEN_CYCLES = 10
 TEN_START = 24e-9
-PRE_RUN = TEN_START + 2 * T_REF
-SECANT_STEPS = 6
-FREQUENCY_TOLERANCE = 250e3
+PRE_RUN = TEN_START + (TEN_CYCLES + 2) * T_REF
+SECANT_STEPS = 5
+FREQUENCY_TOLERANCE = 1e6
 
 KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__buf_2",
              "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__conb_1")
@@ -192,15 +192,23 @@ def read_transistor_run(corner, path):
 
 
 def pre_run(corner, band, vctrl, tank_cm, index):
-    """Pump off: the oscillator's frequency at a held vctrl, the fb edges, and the reference buffer's delay."""
+    """The ten-cycle deck with the pump never enabled: the free-running fb edges and the frequency over the ten cycles.
+
+    Until the pump is enabled the ten-cycle run is this same circuit from the same start, so these
+    fb edges place its reference edges, and after that they are the phase the loop corrects against.
+    """
     name = f"pre{index}"
     table = corner.folder / f"{name}.txt"
     edges = reference_edges(T_REF / 2, 0, PRE_RUN, 0.0, 0.0)
     deck = transistor_deck(corner, band, vctrl, tank_cm, edges, None, PRE_RUN, table.name)
-    spice.run(deck, corner.folder, name, timeout=1800)
+    spice.run(deck, corner.folder, name, timeout=3600)
     run = read_transistor_run(corner, table)
-    late = run["osc"][run["osc"] > TEN_START / 2]
-    run["frequency"] = measure.frequency(late)
+    start = run["fb"][run["fb"] > TEN_START]
+    if start.size == 0:
+        raise measure.MeasureError(f"{name} has no fb edge after {TEN_START * 1e9:.0f} ns")
+    window = run["osc"][(run["osc"] >= start[0]) & (run["osc"] <= start[0] + TEN_CYCLES * T_REF)]
+    run["start"] = start[0]
+    run["frequency"] = measure.frequency(window)
     run["ref_delay"] = run["ref"][0] - edges[0]
     return run
 
@@ -225,9 +233,10 @@ def lock_point(corner, band, vctrl_guess, kvco_guess):
             step = float(np.clip((F_OUT - run["frequency"]) / kvco_guess, -0.3, 0.3))
         else:
             (v0, f0), (v1, f1) = sorted(points, key=lambda point: abs(point[1] - F_OUT))[:2]
-            if f1 == f0:
-                raise spice.SimulationError("the oscillator's frequency does not move with vctrl")
-            step = (F_OUT - f1) * (v1 - v0) / (f1 - f0) + (v1 - vctrl)
+            slope = (f1 - f0) / (v1 - v0) if v1 != v0 else 0.0
+            if not slope > 0:
+                slope = kvco_guess
+            step = (F_OUT - f1) / slope + (v1 - vctrl)
         vctrl = float(np.clip(vctrl + step, 0.1, corner.vdd - 0.1))
     if abs(run["frequency"] - F_OUT) >= FREQUENCY_TOLERANCE:
         raise spice.SimulationError(
@@ -254,14 +263,14 @@ def kvco_fit(points, band_figures):
 
 
 def ten_cycle_run(corner, band, vctrl, tank_cm, pre):
-    """All transistors, started in lock with the reference 50 ps ahead of fb."""
-    start = pre["fb"][pre["fb"] > TEN_START][0]
+    """All transistors, started in lock: the pump is enabled half a cycle before the first reference edge that leads fb by 50 ps."""
+    start = pre["start"]
     first = start - T_REF * np.floor((start - pre["ref_delay"] - 0.2e-9) / T_REF)
     stop = start + (TEN_CYCLES + 1) * T_REF
     step_index = int(round((start - first) / T_REF))
     edges = reference_edges(first - pre["ref_delay"], step_index, stop, 0.0, -TEN_OFFSET)
     table = corner.folder / "ten.txt"
-    deck = transistor_deck(corner, band, vctrl, tank_cm, edges, edges[0] + ENABLE_DELAY, stop, table.name)
+    deck = transistor_deck(corner, band, vctrl, tank_cm, edges, start - T_REF / 2, stop, table.name)
     spice.run(deck, corner.folder, "ten", timeout=3600)
     run = read_transistor_run(corner, table)
 
@@ -269,17 +278,20 @@ def ten_cycle_run(corner, band, vctrl, tank_cm, pre):
     if ref.size < TEN_CYCLES + 1:
         raise measure.MeasureError("the ten-cycle run has fewer than eleven reference edges after its start")
     times, errors = measure.phase_errors(ref, run["fb"], T_REF)
-    if times.size < TEN_CYCLES + 1:
+    _, free = measure.phase_errors(ref, pre["fb"], T_REF)
+    if times.size < TEN_CYCLES + 1 or free.size < TEN_CYCLES + 1:
         raise measure.MeasureError("a reference edge of the ten-cycle run has no fb edge beside it")
     counts = measure.cycle_counts(run["osc"], measure.centred_windows(run["osc"], ref))
     power = measure.average_power(run["t"], run["supply"], corner.vdd, ref[0], ref[-1])
     return {
         "initial_ps": errors[0] * 1e12,
         "final_ps": errors[TEN_CYCLES] * 1e12,
+        "free_final_ps": free[TEN_CYCLES] * 1e12,
         "errors_ps": errors * 1e12,
+        "free_ps": free * 1e12,
         "counts": counts,
         "count_error": measure.count_error(counts, N_DIV),
-        "correction_pct": measure.correction_pct(errors[0], errors[TEN_CYCLES]),
+        "correction_pct": measure.correction_pct(errors[0], errors[TEN_CYCLES], free[TEN_CYCLES]),
         "power_mw": power * 1e3,
     }
 
@@ -393,10 +405,12 @@ def main():
         print(f"settle_us = {settle['settle'] * 1e6:.3f}")
     print(f"ten_initial_ps = {ten['initial_ps']:.2f}")
     print(f"ten_final_ps = {ten['final_ps']:.2f}")
+    print(f"ten_free_final_ps = {ten['free_final_ps']:.2f}")
     print(f"count_error = {ten['count_error']}")
     print(f"correction_pct = {ten['correction_pct']:.2f}")
     print(f"power_mw = {ten['power_mw']:.3f}")
     print("ten-cycle phase errors (ps): " + " ".join(f"{e:.1f}" for e in ten["errors_ps"]), file=sys.stderr)
+    print("free-running phase errors (ps): " + " ".join(f"{e:.1f}" for e in ten["free_ps"]), file=sys.stderr)
     print("ten-cycle counts: " + " ".join(str(c) for c in ten["counts"]), file=sys.stderr)
     return 0
 

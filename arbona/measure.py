@@ -112,11 +112,15 @@ def centred_windows(edges, boundaries):
     return boundaries + (middle - boundaries[0])
 
 
-def correction_pct(initial, final):
-    """Share of an initial phase offset removed, in percent; negative if it grew or flipped badly."""
-    if initial == 0 or not np.isfinite(initial) or not np.isfinite(final):
-        raise MeasureError("the initial offset must be finite and non-zero")
-    return 100.0 * (initial - final) / initial
+def correction_pct(initial, final, free_final):
+    """Share of an initial offset that the loop removed, against the same circuit running free.
+
+    `free_final` is the error at the same edge with the pump never enabled, so a residual
+    frequency error of the start cancels; with none it equals `initial`.
+    """
+    if initial == 0 or not all(np.isfinite([initial, final, free_final])):
+        raise MeasureError("the initial offset must be finite and non-zero, and the errors finite")
+    return 100.0 * (free_final - final) / initial
 
 
 def average_power(t, current, vdd, start, stop):

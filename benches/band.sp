@@ -58,14 +58,14 @@ while k < 16
   alter vb2 dc = $&const.l2
   alter vb1 dc = $&const.l1
   alter vb0 dc = $&const.l0
-  tran 5p 27n 0 5p
+  tran 5p 20n 0 5p
   let vd = v(tp) - v(tn)
-  meas tran tfirst when vd=0 rise=1 td=14n
-  meas tran tlast when vd=0 rise=41 td=14n
-  meas tran vdmax max vd from=18n to=27n
-  meas tran vdmin min vd from=18n to=27n
-  meas tran ivco avg i(vvco) from=18n to=27n
-  let const.fb[const.k] = 40/(tlast - tfirst)/1e9
+  meas tran tfirst when vd=0 rise=1 td=8n
+  meas tran tlast when vd=0 rise=31 td=8n
+  meas tran vdmax max vd from=12n to=20n
+  meas tran vdmin min vd from=12n to=20n
+  meas tran ivco avg i(vvco) from=12n to=20n
+  let const.fb[const.k] = 30/(tlast - tfirst)/1e9
   let const.ab[const.k] = (vdmax - vdmin)/2
   let const.pb[const.k] = -ivco*const.vddv*1e3
   setplot const
@@ -114,11 +114,11 @@ while j < 5
   if j <> 2
     let vset = vw[j]
     alter vc dc = $&const.vset
-    tran 5p 27n 0 5p
+    tran 5p 20n 0 5p
     let vd = v(tp) - v(tn)
-    meas tran tfirst when vd=0 rise=1 td=14n
-    meas tran tlast when vd=0 rise=41 td=14n
-    let const.fw[const.j] = 40/(tlast - tfirst)/1e9
+    meas tran tfirst when vd=0 rise=1 td=8n
+    meas tran tlast when vd=0 rise=31 td=8n
+    let const.fw[const.j] = 30/(tlast - tfirst)/1e9
     setplot const
     destroy all
   end

@@ -161,20 +161,28 @@ def test_centred_windows_sit_half_way_between_edges():
 # correction
 
 def test_correction_of_half_the_offset():
-    assert measure.correction_pct(50e-12, 25e-12) == pytest.approx(50.0)
-    assert measure.correction_pct(-50e-12, -25e-12) == pytest.approx(50.0)
+    assert measure.correction_pct(50e-12, 25e-12, 50e-12) == pytest.approx(50.0)
+    assert measure.correction_pct(-50e-12, -25e-12, -50e-12) == pytest.approx(50.0)
 
 
 def test_correction_of_the_wrong_sign_is_negative():
-    assert measure.correction_pct(50e-12, 75e-12) == pytest.approx(-50.0)
-    assert measure.correction_pct(-50e-12, -60e-12) == pytest.approx(-20.0)
+    assert measure.correction_pct(50e-12, 75e-12, 50e-12) == pytest.approx(-50.0)
+    assert measure.correction_pct(-50e-12, -60e-12, -50e-12) == pytest.approx(-20.0)
+
+
+def test_correction_is_taken_against_the_free_running_drift():
+    # free running, the offset would have grown to 70 ps; the loop brought it to 40 ps
+    assert measure.correction_pct(50e-12, 40e-12, 70e-12) == pytest.approx(60.0)
+    assert measure.correction_pct(50e-12, 40e-12, 30e-12) == pytest.approx(-20.0)
 
 
 def test_correction_needs_an_offset():
     with pytest.raises(measure.MeasureError):
-        measure.correction_pct(0.0, 1e-12)
+        measure.correction_pct(0.0, 1e-12, 0.0)
     with pytest.raises(measure.MeasureError):
-        measure.correction_pct(float("nan"), 1e-12)
+        measure.correction_pct(float("nan"), 1e-12, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_pct(50e-12, 1e-12, float("inf"))
 
 
 # power

@@ -214,34 +214,40 @@ def pre_run(corner, band, vctrl, tank_cm, index):
 
 
 def lock_point(corner, band, vctrl_guess, kvco_guess):
-    """Secant steps on the held vctrl until the transistor oscillator runs at 4.000 GHz."""
+    """Secant steps on the preset vctrl until the oscillator runs at 4.000 GHz over the ten cycles.
+
+    Every pre-run starts from the same tank preset, because the bank's weak bias nodes and the
+    filter settle from the start-up for longer than the run and the frequency follows them.
+    If no step lands within the tolerance, the nearest run is kept and its error is reported.
+    """
     if not kvco_guess > 0:
         raise measure.MeasureError(f"the band bench gives a Kvco of {kvco_guess / 1e6:.1f} MHz/V; it must be positive")
-    tank_cm = 0.5 * corner.vdd
+    tank_cm = corner.vdd / 3
     points = []
+    runs = []
     vctrl = vctrl_guess
-    run = None
     for index in range(SECANT_STEPS):
-        used_cm = tank_cm
-        run = pre_run(corner, band, vctrl, used_cm, index)
-        tank_cm = run["tank_cm"]
+        run = pre_run(corner, band, vctrl, tank_cm, index)
         points.append((vctrl, run["frequency"]))
+        runs.append(run)
         print(f"pre-run {index}: vctrl {vctrl:.5f} V, {run['frequency'] / 1e9:.6f} GHz", file=sys.stderr)
         if abs(run["frequency"] - F_OUT) < FREQUENCY_TOLERANCE:
             break
         if len(points) == 1:
-            step = float(np.clip((F_OUT - run["frequency"]) / kvco_guess, -0.3, 0.3))
+            slope = kvco_guess
+            base_v, base_f = points[0]
         else:
             (v0, f0), (v1, f1) = sorted(points, key=lambda point: abs(point[1] - F_OUT))[:2]
             slope = (f1 - f0) / (v1 - v0) if v1 != v0 else 0.0
             if not slope > 0:
                 slope = kvco_guess
-            step = (F_OUT - f1) / slope + (v1 - vctrl)
-        vctrl = float(np.clip(vctrl + step, 0.1, corner.vdd - 0.1))
-    if abs(run["frequency"] - F_OUT) >= FREQUENCY_TOLERANCE:
-        raise spice.SimulationError(
-            f"no lock point: {run['frequency'] / 1e9:.6f} GHz at vctrl {points[-1][0]:.4f} V after {len(points)} runs")
-    return vctrl, used_cm, run, points
+            base_v, base_f = v0, f0
+        vctrl = float(np.clip(base_v + (F_OUT - base_f) / slope, 0.1, corner.vdd - 0.1))
+    best = min(range(len(points)), key=lambda k: abs(points[k][1] - F_OUT))
+    if abs(points[best][1] - F_OUT) >= FREQUENCY_TOLERANCE:
+        print(f"no pre-run landed within {FREQUENCY_TOLERANCE / 1e6:.1f} MHz of 4.000 GHz; the nearest, "
+              f"{(points[best][1] - F_OUT) / 1e6:+.2f} MHz at vctrl {points[best][0]:.4f} V, is used", file=sys.stderr)
+    return points[best][0], tank_cm, runs[best], points
 
 
 def divider_ratio(run):
@@ -254,10 +260,11 @@ def divider_ratio(run):
 
 
 def kvco_fit(points, band_figures):
-    """Oscillator gain about the lock point: from the pre-runs where they differ, else the band bench."""
+    """Oscillator gain about the lock point: from the two pre-runs nearest 4 GHz where they give a
+    positive slope, else the band bench's."""
     if len(points) >= 2:
         (v0, f0), (v1, f1) = sorted(points, key=lambda point: abs(point[1] - F_OUT))[:2]
-        if abs(v1 - v0) > 1e-4:
+        if abs(v1 - v0) > 1e-4 and (f1 - f0) / (v1 - v0) > 0:
             return (f1 - f0) / (v1 - v0)
     return band_figures["kvco_mhz_v"] * 1e6
 
@@ -385,7 +392,7 @@ def main():
     ratio = divider_ratio(pre)
 
     # settling run
-    settle = settling_run(corner, vctrl, tank_cm, pre["frequency"], kvco)
+    settle = settling_run(corner, vctrl, pre["tank_cm"], pre["frequency"], kvco)
 
     # ten-cycle transistor run
     ten = ten_cycle_run(corner, nearest, vctrl, tank_cm, pre)
@@ -393,6 +400,7 @@ def main():
     print(f"band = {nearest}")
     print(f"divider_ratio = {ratio}")
     print(f"vctrl_lock_v = {vctrl:.5f}")
+    print(f"start_error_mhz = {(pre['frequency'] - F_OUT) / 1e6:.3f}")
     print(f"kvco_fit_mhz_v = {kvco / 1e6:.2f}")
     print(f"settle_initial_ps = {settle['initial_ps']:.2f}")
     print(f"settle_final_ps = {settle['final_ps']:.2f}")

@@ -31,7 +31,7 @@ TEN_OFFSET = 50e-12
 TEN_CYCLES = 10
 TEN_START = 24e-9
 PRE_RUN = TEN_START + (TEN_CYCLES + 2) * T_REF
-SECANT_STEPS = 5
+SECANT_STEPS = 4
 FREQUENCY_TOLERANCE = 1e6
 
 KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__buf_2",

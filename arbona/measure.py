@@ -14,8 +14,9 @@ def _check_trace(t, v):
         raise MeasureError("a trace needs two equal one-dimensional arrays of two samples or more")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasureError("a trace holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time does not increase through the trace")
+    # ngspice writes a breakpoint's time more than once, so equal times are allowed
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise MeasureError("time runs backwards or stands still through the trace")
     return t, v
 
 

@@ -39,13 +39,20 @@ def test_crossings_interpolate_between_samples():
 
 @pytest.mark.parametrize("t, v", [
     ([0.0], [0.0]),
-    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 0.5], [0.0, 1.0, 0.0]),
+    ([1.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
     ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0]),
     ([0.0, 1.0], [0.0, 1.0, 2.0]),
 ])
 def test_crossings_refuse_a_broken_trace(t, v):
     with pytest.raises(measure.MeasureError):
         measure.crossings(t, v, 0.5)
+
+
+def test_crossings_accept_a_repeated_breakpoint_time():
+    t = np.array([0.0, 1.0, 1.0, 1.0, 2.0])
+    v = np.array([0.0, 0.4, 0.4, 0.4, 1.8])
+    assert measure.crossings(t, v, 0.9, "rise")[0] == pytest.approx(1.0 + 0.5 / 1.4)
 
 
 def test_crossings_refuse_an_unknown_edge():

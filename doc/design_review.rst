@@ -101,4 +101,5 @@ at some corner or start-up) or minor.
      - serious
      - Simulate the shift of a fixed band over temperature at each process corner, add it as
        a row, and size the varactor's reach for landing error plus that shift.
-     - Not built yet.
+     - Project row ``temperature_drift`` on the ``drift`` deck at every corner. It fails
+       (41 MHz at tt), so the case is still open and listed; the varactor is not resized yet.

@@ -47,9 +47,26 @@ def lock_transient(axis):
     axis.grid(True, alpha=0.3)
 
 
+def ten_cycles(axis):
+    log = (RUN / "command.log").read_text()
+    series = {}
+    for label, key in (("pump enabled", "ten-cycle phase errors (ps):"), ("pump never enabled", "free-running phase errors (ps):")):
+        line = next((line for line in log.splitlines() if line.startswith(key)), None)
+        if line is None:
+            raise SystemExit(f"the loop bench's log has no line '{key}'")
+        series[label] = [float(value) for value in line[len(key):].split()]
+    for label, values in series.items():
+        axis.plot(range(len(values)), values, "o-", label=label)
+    axis.set_xlabel("reference cycle")
+    axis.set_ylabel("phase error fb - ref (ps)")
+    axis.set_title("Ten-cycle run (loop bench, tt, all transistors)")
+    axis.legend()
+    axis.grid(True, alpha=0.3)
+
+
 def main():
     IMAGES.mkdir(exist_ok=True)
-    for name, draw in (("band_curve", band_curve), ("lock_transient", lock_transient)):
+    for name, draw in (("band_curve", band_curve), ("lock_transient", lock_transient), ("ten_cycles", ten_cycles)):
         figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
         draw(axis)
         figure.tight_layout()

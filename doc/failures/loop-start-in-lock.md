@@ -17,4 +17,8 @@ circuit until the pump is enabled half a cycle before the first offset edge. Its
 place the reference edges, and its phase error at the tenth edge is what the error would have
 been without the loop. The loop bench reports the correction against that free-running error,
 so the slow start-up drift of `vctrl` cancels. The lock point is searched on the frequency over
-the same ten cycles.
+the same ten cycles, and every pre-run starts from one tank preset (common mode vdd/3): at tt a
+preset common mode of 0.9 V in place of 0.6 V moved the frequency over those cycles by 16 MHz,
+most likely because the bank's weak bias nodes recover slowly from the start-up (the bandswitch
+deck shows the tank still 22 MHz low 80 ns after a drain/source release); this was not isolated.
+With that, the second pre-run landed within 0.05 MHz of 4.000 GHz at tt, ss and ff.

@@ -23,8 +23,13 @@ This points to large-signal capacitance that moves with temperature at a fixed s
 
 ## Fix
 
-Not applied. The varactor's upward reach about `vmid` must cover the landing error plus the drift at every corner, so at least 77 MHz at ss with some margin. Alternatively, the drift must be reduced once its source is found. The drift should also become a row, and the reach should be checked at 125 °C as well as 27 °C.
+Not applied. The varactor's upward reach about `vmid` must cover the landing error plus the drift at every corner, so at least 77 MHz at ss with some margin. Alternatively, the drift must be reduced once its source is found. The drift is now the project row `temperature_drift`, and the reach should be checked at 125 °C as well as 27 °C.
 
 ## Run
 
-`benches/drift.sp` run as scratch copies `build/scratch/drift/drift_tt.sp`, `drift_ss.sp` and `drift_ff.sp` (schematic cells, `.lib sky130.lib.spice` sections tt, ss and ff, whose passives are typical). The support runs are in the same folder: `order_tt.sp` (temperatures in reverse order, same figures), `cdiag_tt.sp` (small-signal capacitances) and `amp_tt.sp` (tail current moved at 27 °C).
+In the sign-off run the `drift` deck printed 41.0 MHz at tt, 38.8 MHz at ss and 23.3 MHz at ff
+(ss and ff there carry their high and low resistors and capacitors), so the project row
+`temperature_drift` fails at tt and ss and stands on the pending list.
+
+The first figures came from scratch copies of the deck, which are not kept in the repository:
+`benches/drift.sp` was run as `build/scratch/drift/drift_tt.sp`, `drift_ss.sp` and `drift_ff.sp` (schematic cells, `.lib sky130.lib.spice` sections tt, ss and ff, whose passives are typical). The support runs are in the same folder: `order_tt.sp` (temperatures in reverse order, same figures), `cdiag_tt.sp` (small-signal capacitances) and `amp_tt.sp` (tail current moved at 27 °C).

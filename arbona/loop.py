@@ -141,6 +141,20 @@ def reference_edges(first_fb, step_index, stop, before, after):
     return np.where(np.arange(count) < step_index, edges + before, edges + after)
 
 
+def transient(presets, stop, max_step, table, vectors):
+    """Presets, then one trapezoidal transient that writes the named vectors to a table."""
+    return f""".ic {' '.join(presets)}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.6e} 0 {max_step:.3e}
+wrdata {table} {vectors}
+.endc
+"""
+
+
 def transistor_deck(corner, band, vctrl, tank_cm, ref_edges, enable, stop, table):
     """The whole pll on transistors, preset in band with vctrl held on the filter's capacitors."""
     presets = [f"v(xpll.vctrl)={vctrl:.6f}", f"v(xpll.cpo)={vctrl:.6f}"]
@@ -161,16 +175,7 @@ xwide wide 0 0 vddb vddb wide_logic sky130_fd_sc_hd__buf_2
 xseen wide_seen 0 0 vddb vddb seen_logic sky130_fd_sc_hd__buf_2
 cout clk_out 0 50f
 
-.ic {' '.join(presets)}
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop:.6e} 0 5p
-wrdata {table} v(ref) v(fb) v(xpll.tp) v(xpll.tn) v(xpll.vctrl) i(vdd)
-.endc
-"""
+{transient(presets, stop, 5e-12, table, "v(ref) v(fb) v(xpll.tp) v(xpll.tn) v(xpll.vctrl) i(vdd)")}"""
     return corner.deck("ten-cycle transistor run", body)
 
 
@@ -337,16 +342,7 @@ xfb1 fbraw 0 0 vddb vddb fbb sky130_fd_sc_hd__inv_2
 xfb2 fbb 0 0 vddb vddb fb sky130_fd_sc_hd__inv_4
 xseen wide_seen 0 0 vddb vddb seen_logic sky130_fd_sc_hd__buf_2
 
-.ic {' '.join(presets)}
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop:.6e} 0 {SETTLE_MAX_STEP:.3e}
-wrdata {table} v(ref) v(fb) v(vctrl)
-.endc
-"""
+{transient(presets, stop, SETTLE_MAX_STEP, table, "v(ref) v(fb) v(vctrl)")}"""
     return corner.deck("settling run", body, parents=())
 
 

@@ -78,7 +78,8 @@ ports.
 ## Commands
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with
-ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest.
+ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest
+(matplotlib only for `doc/plots.py`, which draws the datasheet's plots from a loop run).
 
 | Command | What it does |
 |---|---|

@@ -218,6 +218,11 @@ def pre_run(corner, band, vctrl, tank_cm, index):
     return run
 
 
+def nearest_two(points):
+    """The two (vctrl, frequency) points nearest 4.000 GHz, nearest first."""
+    return sorted(points, key=lambda point: abs(point[1] - F_OUT))[:2]
+
+
 def lock_point(corner, band, vctrl_guess, kvco_guess):
     """Secant steps on the preset vctrl until the oscillator runs at 4.000 GHz over the ten cycles.
 
@@ -242,7 +247,7 @@ def lock_point(corner, band, vctrl_guess, kvco_guess):
             slope = kvco_guess
             base_v, base_f = points[0]
         else:
-            (v0, f0), (v1, f1) = sorted(points, key=lambda point: abs(point[1] - F_OUT))[:2]
+            (v0, f0), (v1, f1) = nearest_two(points)
             slope = (f1 - f0) / (v1 - v0) if v1 != v0 else 0.0
             if not slope > 0:
                 slope = kvco_guess
@@ -268,7 +273,7 @@ def kvco_fit(points, band_figures):
     """Oscillator gain about the lock point: from the two pre-runs nearest 4 GHz where they give a
     positive slope, else the band bench's."""
     if len(points) >= 2:
-        (v0, f0), (v1, f1) = sorted(points, key=lambda point: abs(point[1] - F_OUT))[:2]
+        (v0, f0), (v1, f1) = nearest_two(points)
         if abs(v1 - v0) > 1e-4 and (f1 - f0) / (v1 - v0) > 0:
             return (f1 - f0) / (v1 - v0)
     return band_figures["kvco_mhz_v"] * 1e6

@@ -2,32 +2,53 @@
 
 CONFIG := signoff/arbona.toml
 CORNER ?= tt
-BENCH ?= band
+BENCH ?= vco
 PYTHON ?= python3
+APT := DEBIAN_FRONTEND=noninteractive apt-get
 
-.PHONY: all loop bench test check pending clean
+.PHONY: all deps loop bench test lint check pending plots clean
 
 all: check
 
+# simulators from the distribution, Python packages from requirements.txt
+deps:
+	@for tool in make ngspice iverilog verilator; do \
+	  command -v $$tool >/dev/null || missing="$$missing $$tool"; \
+	done; \
+	if [ -n "$$missing" ]; then $(APT) update -qq && $(APT) install -y -qq $$missing; fi
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@command -v signoff >/dev/null || { echo "signoff, the sign-off tool of the design machines, is not installed" >&2; exit 1; }
+	@yosys -p help 2>/dev/null | grep -q read_slang || { echo "Yosys with its built-in read_slang is not installed" >&2; exit 1; }
+
 # whole loop at one corner, then its table
-loop:
+loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	@cat build/signoff/arbona.sim.loop/spec/table.md
 
-# one block deck at one corner
-bench:
+# one bench at one corner
+bench: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-# unit tests, then sign-off of every configuration
-check: test pending
+# controller lint, Verilator and Yosys's slang front end
+lint: deps
+	verilator --lint-only -Wall --top-module arbona_ctrl rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv --top arbona_ctrl; synth -top arbona_ctrl; check -assert"
+
+# unit tests and lint, then sign-off of every configuration
+check: test lint pending
 	signoff run $(CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# datasheet plots from recorded runs (matplotlib only here)
+plots: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib==3.11.2
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

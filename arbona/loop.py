@@ -1,4 +1,4 @@
-"""The loop bench: oscillator and divider fit, settling run, ten-cycle transistor run.
+"""The loop bench: band search, lock point, settling run and ten-cycle transistor run.
 
 Run by signoff as a command bench with every leaf cell listed; it reads the corner's
 header and cell netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.
@@ -7,6 +7,8 @@ header and cell netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $
 import os
 import re
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,22 +19,40 @@ F_REF = 125e6
 N_DIV = 32
 F_OUT = F_REF * N_DIV
 T_REF = 1 / F_REF
+KVCO_CENTRE = 164e6
 
 SETTLE_STEP = 1e-9
 SETTLE_BAND = 10e-12
 SETTLE_HOLD = 1e-6
 SETTLE_FIRST_FB = 1.5e-9
 SETTLE_STEP_INDEX = 3
-SETTLE_RUNS = (3.0e-6, 6.6e-6)
-SETTLE_MAX_STEP = 100e-12
+SETTLE_RUNS = (3.0e-6, 6.1e-6)
+SETTLE_MAX_STEP = T_REF / 50
+
+# The tank is preset with a small differential voltage. The .ic holds it through the DC
+# solution, where the coil's 4.5 ohm then carries about the inductor's peak current in
+# oscillation, so the tank starts near its own amplitude and the slow nodes are not kicked.
+TANK_PRESET = 0.106
+
+BAND_RUN = 12e-9
+BAND_FROM = 4e-9
 
 ENABLE_DELAY = 2e-9
 TEN_OFFSET = 50e-12
 TEN_CYCLES = 10
-TEN_START = 24e-9
-PRE_RUN = TEN_START + (TEN_CYCLES + 2) * T_REF
-SECANT_STEPS = 4
+TEN_START = 12e-9
+PRE_RUN = TEN_START + (TEN_CYCLES + 1) * T_REF + 1e-9
+LOCK_SPAN = 0.1
+SECANT_STEPS = 3
 FREQUENCY_TOLERANCE = 1e6
+
+# Offsets of the pump's charge table for the loop model. They reach past the 1 ns step of the
+# settling run and are dense about zero, where the small-signal slope holds.
+CHARGE_OFFSETS = tuple(x * 1e-12 for x in (-1200, -300, -100, -30, -10, 0, 10, 30, 50, 100, 300, 1000, 1200))
+CHARGE_LEVEL_SPAN = 0.05
+
+# at most two ngspice runs at once, so the loop bench takes two cores
+PARALLEL_RUNS = 2
 
 KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__buf_2",
              "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__conb_1")
@@ -90,11 +110,12 @@ class Corner:
         parts += [f".param vdd={self.vdd}", body, ".end", ""]
         return "\n".join(parts)
 
-    def block_bench(self, name, timeout):
-        deck = "\n".join([f"* {name} block bench", f".include {self.header}", f".include {self.netlist}",
-                          f".param vdd={self.vdd}", spice.bench_body(name)])
-        found = spice.figures(spice.run(deck, self.folder / name, name, timeout))
-        return found
+
+def side_by_side(*jobs):
+    """Run the jobs, each of which starts one ngspice run, at most PARALLEL_RUNS at a time; their results in order."""
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 def band_word(band):
@@ -141,10 +162,15 @@ def reference_edges(first_fb, step_index, stop, before, after):
     return np.where(np.arange(count) < step_index, edges + before, edges + after)
 
 
-def transient(presets, stop, max_step, table, vectors):
+def divider_start(instance, vdd):
+    """Master latch presets of a div2_cml instance. The cell is symmetric, so a noiseless run needs them to leave its balanced state."""
+    return [f"v({instance}.mp)={vdd:.4f}", f"v({instance}.mn)={vdd - 0.6:.4f}"]
+
+
+def transient(presets, stop, max_step, table, vectors, options=""):
     """Presets, then one trapezoidal transient that writes the named vectors to a table."""
     return f""".ic {' '.join(presets)}
-.options method=trap
+.options method=trap {options}
 .control
 set num_threads=1
 set wr_singlescale
@@ -155,11 +181,122 @@ wrdata {table} {vectors}
 """
 
 
+def tank_start(positive, negative, tank_cm):
+    return [f"v({positive})={tank_cm + TANK_PRESET / 2:.4f}", f"v({negative})={tank_cm - TANK_PRESET / 2:.4f}"]
+
+
+def band_deck(corner, band, vctrl, tank_cm, stop, table):
+    """The oscillator in one band, with the divider and output buffer on the tank as in the pll."""
+    words = " ".join({1: "hi", 0: "lo"}[bit] for bit in band_word(band))
+    body = f"""
+vdd vdd 0 {corner.vdd}
+vddb vddb 0 {corner.vdd}
+xtie 0 0 vddb vddb hi lo sky130_fd_sc_hd__conb_1
+
+* bias, vctrl through the filter's output resistance
+xbias ivco icp idiv ic2c ibuf vmid vlo vhi vdd 0 bias
+xicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vc vcs 0 {vctrl:.6f}
+xrc vcs vctrl 0 sky130_fd_pr__res_high_po w=0.35 l=3
+xvco tp tn vctrl {words} {words} ivco vdd 0 vco
+
+* next stages on the tank
+xdiv tp tn dp dn idiv vdd 0 div2_cml
+xc2c dp dn c2g ic2c vdd 0 cml2cmos
+xt1 c2g q1 vdd 0 tspc_div2
+xobuf tp tn bclk ibuf vdd 0 out_buf
+xgate bclk hi clk_out vdd 0 out_gate
+cout clk_out 0 50f
+
+{transient(tank_start("tp", "tn", tank_cm) + divider_start("xdiv", corner.vdd), stop, 5e-12, table, "v(tp) v(tn) v(dp) v(dn)")}"""
+    return corner.deck(f"band {band} at vctrl {vctrl:.4f} V", body, parents=("vco",))
+
+
+def band_run(corner, band, tank_cm, vctrl=None, name=None):
+    """Frequency and tank common mode of one band, at vmid unless vctrl is given."""
+    vctrl = corner.vdd / 2 if vctrl is None else vctrl
+    name = name or f"band{band}"
+    table = corner.folder / f"{name}.txt"
+    began = time.monotonic()
+    spice.run(band_deck(corner, band, vctrl, tank_cm, BAND_RUN, table.name), corner.folder, name, timeout=900)
+    print(f"{name}: {time.monotonic() - began:.0f} s", file=sys.stderr)
+    data = spice.read_table(table, ["time", "v(tp)", "v(tn)", "v(dp)", "v(dn)"])
+    late = data["time"] >= BAND_FROM
+    osc = measure.crossings(data["time"], data["v(tp)"] - data["v(tn)"], 0.0, "rise")
+    divided = measure.crossings(data["time"], data["v(dp)"] - data["v(dn)"], 0.0, "rise")
+    halves = divided[divided >= BAND_FROM]
+    divides = halves.size >= 2 and abs(osc[(osc >= halves[0]) & (osc < halves[-1])].size - 2 * (halves.size - 1)) <= 1
+    if not divides:
+        print(f"{name}: div2_cml does not divide the tank by 2", file=sys.stderr)
+    return {
+        "divides": divides,
+        "frequency": measure.frequency(osc[osc >= BAND_FROM]),
+        "tank_cm": float(np.mean(0.5 * (data["v(tp)"] + data["v(tn)"])[late])),
+    }
+
+
+def next_bands(frequencies):
+    """Bands still to simulate in the search for the band nearest 4.000 GHz at vmid; none once it is known.
+
+    Band 0 is the highest. Between the nearest simulated bands on either side of 4.000 GHz the
+    next two are placed where 1/f^2, linear in the bank capacitance, crosses 4.000 GHz.
+    """
+    above = [band for band, f in frequencies.items() if f >= F_OUT]
+    below = [band for band, f in frequencies.items() if f < F_OUT]
+    if not above or not below:
+        return []
+    high, low = max(above), min(below)
+    if low <= high:
+        raise measure.MeasureError(f"band {low} runs faster than band {high}; the bank does not tune downward")
+    if low == high + 1:
+        return []
+    x_high, x_low = frequencies[high] ** -2, frequencies[low] ** -2
+    crossing = high + (F_OUT ** -2 - x_high) / (x_low - x_high) * (low - high)
+    first = int(np.clip(np.floor(crossing), high + 1, low - 1))
+    return sorted({first, int(np.clip(first + 1, high + 1, low - 1))})
+
+
+def nearest_band(frequencies):
+    return min(frequencies, key=lambda band: (abs(frequencies[band] - F_OUT), band))
+
+
+def band_search(corner):
+    """The band nearest 4.000 GHz at vmid, from short runs two at a time: both ends, then where the curve crosses."""
+    tank_cm = corner.vdd / 3
+    runs = {}
+    bands = [0, 15]
+    while bands:
+        for band, run in zip(bands, side_by_side(*(lambda b=b: band_run(corner, b, tank_cm) for b in bands))):
+            runs[band] = run
+            print(f"band {band}: {run['frequency'] / 1e9:.4f} GHz at vmid", file=sys.stderr)
+        bands = next_bands({band: run["frequency"] for band, run in runs.items()})
+    band = nearest_band({band: run["frequency"] for band, run in runs.items()})
+    if not runs[band]["divides"]:
+        raise measure.MeasureError(f"div2_cml does not divide the tank by 2 in band {band}")
+    return band, runs
+
+
+def band_fit(corner, band, band_point):
+    """Straight line f(vctrl) through two runs of the band LOCK_SPAN apart about the guess for 4.000 GHz:
+    the control voltage for 4.000 GHz, the slope and the two points."""
+    guess = secant([(corner.vdd / 2, band_point["frequency"])], KVCO_CENTRE, corner.vdd)
+    volts = (guess - LOCK_SPAN / 2, guess + LOCK_SPAN / 2)
+    runs = side_by_side(*(lambda k=k: band_run(corner, band, band_point["tank_cm"], volts[k], f"fit{k}") for k in (0, 1)))
+    points = [(v, run["frequency"]) for v, run in zip(volts, runs)]
+    slope = (points[1][1] - points[0][1]) / (volts[1] - volts[0])
+    if not slope > 0:
+        raise measure.MeasureError(f"band {band} falls by {-slope / 1e6:.1f} MHz/V as vctrl rises; its gain must be positive")
+    for v, f in points:
+        print(f"band {band}: {f / 1e9:.4f} GHz at vctrl {v:.4f} V", file=sys.stderr)
+    return secant(points, slope, corner.vdd), slope, points
+
+
 def transistor_deck(corner, band, vctrl, tank_cm, ref_edges, enable, stop, table):
     """The whole pll on transistors, preset in band with vctrl held on the filter's capacitors."""
     presets = [f"v(xpll.vctrl)={vctrl:.6f}", f"v(xpll.cpo)={vctrl:.6f}"]
     presets += [f"v(xpll.xlf.{node})={vctrl:.6f}" for node in filter_nodes(corner.netlist_text)]
-    presets += [f"v(xpll.tp)={tank_cm + 0.3:.4f}", f"v(xpll.tn)={tank_cm - 0.3:.4f}"]
+    presets += tank_start("xpll.tp", "xpll.tn", tank_cm)
+    presets += divider_start("xpll.xdiv2", corner.vdd)
     body = f"""
 vdd vdd 0 {corner.vdd}
 vddb vddb 0 {corner.vdd}
@@ -206,7 +343,9 @@ def pre_run(corner, band, vctrl, tank_cm, index):
     table = corner.folder / f"{name}.txt"
     edges = reference_edges(T_REF / 2, 0, PRE_RUN, 0.0, 0.0)
     deck = transistor_deck(corner, band, vctrl, tank_cm, edges, None, PRE_RUN, table.name)
-    spice.run(deck, corner.folder, name, timeout=3600)
+    began = time.monotonic()
+    spice.run(deck, corner.folder, name, timeout=900)
+    print(f"{name}: {time.monotonic() - began:.0f} s", file=sys.stderr)
     run = read_transistor_run(corner, table)
     start = run["fb"][run["fb"] > TEN_START]
     if start.size == 0:
@@ -215,6 +354,8 @@ def pre_run(corner, band, vctrl, tank_cm, index):
     run["start"] = start[0]
     run["frequency"] = measure.frequency(window)
     run["ref_delay"] = run["ref"][0] - edges[0]
+    run["preset"] = vctrl
+    print(f"{name}: vctrl {vctrl:.5f} V, {run['frequency'] / 1e9:.6f} GHz", file=sys.stderr)
     return run
 
 
@@ -223,41 +364,36 @@ def nearest_two(points):
     return sorted(points, key=lambda point: abs(point[1] - F_OUT))[:2]
 
 
-def lock_point(corner, band, vctrl_guess, kvco_guess):
-    """Secant steps on the preset vctrl until the oscillator runs at 4.000 GHz over the ten cycles.
-
-    Every pre-run starts from the same tank preset, because the bank's weak bias nodes and the
-    filter settle from the start-up for longer than the run and the frequency follows them.
-    If no step lands within the tolerance, the nearest run is kept and its error is reported.
-    """
-    if not kvco_guess > 0:
-        raise measure.MeasureError(f"the band bench gives a Kvco of {kvco_guess / 1e6:.1f} MHz/V; it must be positive")
-    tank_cm = corner.vdd / 3
-    points = []
-    runs = []
-    vctrl = vctrl_guess
-    for index in range(SECANT_STEPS):
-        run = pre_run(corner, band, vctrl, tank_cm, index)
-        points.append((vctrl, run["frequency"]))
-        runs.append(run)
-        print(f"pre-run {index}: vctrl {vctrl:.5f} V, {run['frequency'] / 1e9:.6f} GHz", file=sys.stderr)
-        if abs(run["frequency"] - F_OUT) < FREQUENCY_TOLERANCE:
-            break
-        if len(points) == 1:
+def secant(points, kvco_guess, vdd):
+    """Next vctrl for 4.000 GHz from the two points nearest it, or from the nearest with the guessed gain."""
+    if len(points) == 1:
+        (v0, f0), slope = points[0], kvco_guess
+    else:
+        (v0, f0), (v1, f1) = nearest_two(points)
+        slope = (f1 - f0) / (v1 - v0) if v1 != v0 else 0.0
+        if not slope > 0:
             slope = kvco_guess
-            base_v, base_f = points[0]
-        else:
-            (v0, f0), (v1, f1) = nearest_two(points)
-            slope = (f1 - f0) / (v1 - v0) if v1 != v0 else 0.0
-            if not slope > 0:
-                slope = kvco_guess
-            base_v, base_f = v0, f0
-        vctrl = float(np.clip(base_v + (F_OUT - base_f) / slope, 0.1, corner.vdd - 0.1))
-    best = min(range(len(points)), key=lambda k: abs(points[k][1] - F_OUT))
-    if abs(points[best][1] - F_OUT) >= FREQUENCY_TOLERANCE:
-        print(f"no pre-run landed within {FREQUENCY_TOLERANCE / 1e6:.1f} MHz of 4.000 GHz; the nearest, "
-              f"{(points[best][1] - F_OUT) / 1e6:+.2f} MHz at vctrl {points[best][0]:.4f} V, is used", file=sys.stderr)
-    return points[best][0], tank_cm, runs[best], points
+    return float(np.clip(v0 + (F_OUT - f0) / slope, 0.1, vdd - 0.1))
+
+
+def predicted_placement(runs, vctrl):
+    """fb edges and start of a pre-run at vctrl, before it has run.
+
+    From two pre-runs, each edge is interpolated by vctrl between the two nearest 4 GHz. From one,
+    its edges are stretched by the frequency ratio, as if the new run were at 4.000 GHz from the start.
+    """
+    if len(runs) >= 2:
+        first, second = sorted(runs, key=lambda run: abs(run["frequency"] - F_OUT))[:2]
+        count = min(first["fb"].size, second["fb"].size)
+        weight = (vctrl - first["preset"]) / (second["preset"] - first["preset"])
+        fb = first["fb"][:count] + weight * (second["fb"][:count] - first["fb"][:count])
+    else:
+        first = runs[0]
+        fb = first["fb"] * first["frequency"] / F_OUT
+    start = fb[fb > TEN_START]
+    if start.size == 0:
+        raise measure.MeasureError(f"the pre-runs have no fb edge after {TEN_START * 1e9:.0f} ns")
+    return {"fb": fb, "start": start[0], "ref_delay": first["ref_delay"]}
 
 
 def divider_ratio(run):
@@ -269,29 +405,39 @@ def divider_ratio(run):
     return N_DIV
 
 
-def kvco_fit(points, band_figures):
-    """Oscillator gain about the lock point: from the two pre-runs nearest 4 GHz where they give a
-    positive slope, else the band bench's."""
+def kvco_fit(points, fallback=KVCO_CENTRE):
+    """Oscillator gain about the lock point, from the two pre-runs nearest 4 GHz where they give a positive slope."""
     if len(points) >= 2:
         (v0, f0), (v1, f1) = nearest_two(points)
         if abs(v1 - v0) > 1e-4 and (f1 - f0) / (v1 - v0) > 0:
             return (f1 - f0) / (v1 - v0)
-    return band_figures["kvco_mhz_v"] * 1e6
+    return fallback
 
 
-def ten_cycle_run(corner, band, vctrl, tank_cm, pre):
-    """All transistors, started in lock: the pump is enabled half a cycle before the first reference edge that leads fb by 50 ps."""
-    start = pre["start"]
-    first = start - T_REF * np.floor((start - pre["ref_delay"] - 0.2e-9) / T_REF)
-    stop = start + (TEN_CYCLES + 1) * T_REF
+def ten_cycle_transient(corner, band, vctrl, tank_cm, placement, index):
+    """All transistors, started in lock: the pump is enabled half a cycle before the first reference edge that leads fb by 50 ps.
+
+    The reference edges are placed on the fb edges that a pre-run at the same vctrl gives, or is expected to give.
+    """
+    start = placement["start"]
+    first = start - T_REF * np.floor((start - placement["ref_delay"] - 0.2e-9) / T_REF)
+    stop = start + TEN_CYCLES * T_REF + 2e-9
     step_index = int(round((start - first) / T_REF))
-    edges = reference_edges(first - pre["ref_delay"], step_index, stop, 0.0, -TEN_OFFSET)
-    table = corner.folder / "ten.txt"
+    edges = reference_edges(first - placement["ref_delay"], step_index, stop, 0.0, -TEN_OFFSET)
+    name = f"ten{index}"
+    table = corner.folder / f"{name}.txt"
     deck = transistor_deck(corner, band, vctrl, tank_cm, edges, start - T_REF / 2, stop, table.name)
-    spice.run(deck, corner.folder, "ten", timeout=3600)
+    began = time.monotonic()
+    spice.run(deck, corner.folder, name, timeout=900)
+    print(f"{name}: {time.monotonic() - began:.0f} s", file=sys.stderr)
     run = read_transistor_run(corner, table)
+    run["start"] = start
+    return run
 
-    ref = run["ref"][run["ref"] > start - T_REF / 2][: TEN_CYCLES + 1]
+
+def ten_cycle_figures(corner, run, pre):
+    """Count, power and the correction against the pre-run at the same vctrl, which runs free."""
+    ref = run["ref"][run["ref"] > run["start"] - T_REF / 2][: TEN_CYCLES + 1]
     if ref.size < TEN_CYCLES + 1:
         raise measure.MeasureError("the ten-cycle run has fewer than eleven reference edges after its start")
     times, errors = measure.phase_errors(ref, run["fb"], T_REF)
@@ -301,6 +447,9 @@ def ten_cycle_run(corner, band, vctrl, tank_cm, pre):
     counts = measure.cycle_counts(run["osc"], measure.centred_windows(run["osc"], ref))
     power = measure.average_power(run["t"], run["supply"], corner.vdd, ref[0], ref[-1])
     return {
+        "times": times - times[0],
+        "errors": errors,
+        "free": free,
         "initial_ps": errors[0] * 1e12,
         "final_ps": errors[TEN_CYCLES] * 1e12,
         "free_final_ps": free[TEN_CYCLES] * 1e12,
@@ -311,6 +460,47 @@ def ten_cycle_run(corner, band, vctrl, tank_cm, pre):
         "correction_pct": measure.correction_pct(errors[0], errors[TEN_CYCLES], free[TEN_CYCLES]),
         "power_mw": power * 1e3,
     }
+
+
+def lock_rounds(corner, band, vctrl_guess, kvco_guess, tank_cm, beside, after_first=None):
+    """Lock point and ten-cycle run, two ngspice runs at a time.
+
+    The first pre-run runs beside `beside`, followed on its side by `after_first` (given the
+    first pre-run and the secant's next vctrl). Each later round runs the pre-run at the secant's
+    vctrl next to the ten-cycle run at the same vctrl, whose reference edges are placed on the fb
+    edges predicted from the earlier pre-runs, until a pre-run lands within the tolerance of
+    4.000 GHz. Returns what `beside` gave, the pre-run and ten-cycle run kept, every (vctrl,
+    frequency) point and what `after_first` gave.
+    """
+    if not kvco_guess > 0:
+        raise measure.MeasureError(f"the oscillator's gain guess is {kvco_guess / 1e6:.1f} MHz/V; it must be positive")
+
+    def first_side():
+        run = pre_run(corner, band, vctrl_guess, tank_cm, 0)
+        following = secant([(run["preset"], run["frequency"])], kvco_guess, corner.vdd)
+        return run, after_first(run, following) if after_first else None
+
+    (first, after), beside_result = side_by_side(first_side, beside)
+    runs, tens = [first], {}
+    if abs(first["frequency"] - F_OUT) < FREQUENCY_TOLERANCE:
+        tens[0] = ten_cycle_transient(corner, band, first["preset"], tank_cm, first, 0)
+    for index in range(1, SECANT_STEPS):
+        if tens:
+            break
+        vctrl = secant([(run["preset"], run["frequency"]) for run in runs], kvco_guess, corner.vdd)
+        placement = predicted_placement(runs, vctrl)
+        run, ten = side_by_side(lambda: pre_run(corner, band, vctrl, tank_cm, index),
+                                lambda: ten_cycle_transient(corner, band, vctrl, tank_cm, placement, index))
+        runs.append(run)
+        if abs(run["frequency"] - F_OUT) < FREQUENCY_TOLERANCE or index == SECANT_STEPS - 1:
+            tens[index] = ten
+    index = min(tens)
+    pre = runs[index]
+    if abs(pre["frequency"] - F_OUT) >= FREQUENCY_TOLERANCE:
+        print(f"no pre-run landed within {FREQUENCY_TOLERANCE / 1e6:.1f} MHz of 4.000 GHz; the last, "
+              f"{(pre['frequency'] - F_OUT) / 1e6:+.2f} MHz at vctrl {pre['preset']:.4f} V, is used", file=sys.stderr)
+    points = [(run["preset"], run["frequency"]) for run in runs]
+    return beside_result, pre, ten_cycle_figures(corner, tens[index], pre), points, after
 
 
 def settling_deck(corner, vctrl, tank_cm, f_lock, kvco, stop, table):
@@ -342,12 +532,16 @@ xlbuf ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps
 * behavioural oscillator and divider: advance of fb in ns, from the fitted f(vctrl)
 cadvance advance 0 1
 badvance 0 advance i = 1e9*(({f_lock:.6e} + {kvco:.6e}*(v(vctrl) - {vctrl:.6f}))/{F_OUT:.6e} - 1)
-bfb fbraw 0 v = {corner.vdd / 2}*(1 + tanh(30*sin(2*pi*({F_REF:.6e}*(time + 1e-9*v(advance)) - {SETTLE_FIRST_FB * F_REF:.6f}))))
+* The solver steps over an edge that has no breakpoint, so fb would land anywhere in a 160 ps
+* step. The RC on the behavioural edge, with trtol=1, makes it resolve each fb edge to a picosecond.
+bfb fbsharp 0 v = {corner.vdd / 2}*(1 + tanh(30*sin(2*pi*({F_REF:.6e}*(time + 1e-9*v(advance)) - {SETTLE_FIRST_FB * F_REF:.6f}))))
+rfb fbsharp fbraw 1k
+cfb fbraw 0 20f
 xfb1 fbraw 0 0 vddb vddb fbb sky130_fd_sc_hd__inv_2
 xfb2 fbb 0 0 vddb vddb fb sky130_fd_sc_hd__inv_4
 xseen wide_seen 0 0 vddb vddb seen_logic sky130_fd_sc_hd__buf_2
 
-{transient(presets, stop, SETTLE_MAX_STEP, table, "v(ref) v(fb) v(vctrl)")}"""
+{transient(presets, stop, SETTLE_MAX_STEP, table, "v(ref) v(fb) v(vctrl)", "trtol=1")}"""
     return corner.deck("settling run", body, parents=())
 
 
@@ -358,7 +552,9 @@ def settling_run(corner, vctrl, tank_cm, f_lock, kvco):
         name = f"settle{index}"
         table = corner.folder / f"{name}.txt"
         deck = settling_deck(corner, vctrl, tank_cm, f_lock, kvco, length, table.name)
-        spice.run(deck, corner.folder, name, timeout=5400)
+        began = time.monotonic()
+        spice.run(deck, corner.folder, name, timeout=900)
+        print(f"{name}: {time.monotonic() - began:.0f} s", file=sys.stderr)
         data = spice.read_table(table, ["time", "v(ref)", "v(fb)", "v(vctrl)"])
         half = corner.vdd / 2
         ref = measure.crossings(data["time"], data["v(ref)"], half, "rise")
@@ -372,37 +568,212 @@ def settling_run(corner, vctrl, tank_cm, f_lock, kvco):
     return {
         "settle": None if settle is None else settle - step_time,
         "length": length - step_time,
+        "times": times - step_time,
+        "errors": errors,
         "initial_ps": errors[0] * 1e12,
         "final_ps": errors[-1] * 1e12,
     }
 
 
+def fill_bands(known):
+    """Frequencies of bands 0 to 15 from the simulated ones (both ends among them), 1/f^2 interpolated between.
+
+    Only the lock band enters a step response, but the loop model takes a whole band curve.
+    """
+    bands = sorted(known)
+    if not bands or bands[0] != 0 or bands[-1] != 15:
+        raise measure.MeasureError("a band curve needs bands 0 and 15 simulated")
+    curve = np.interp(np.arange(16), bands, [known[band] ** -2 for band in bands]) ** -0.5
+    curve[bands] = [known[band] for band in bands]
+    return curve
+
+
+def loop_gap(model, errors, free, step):
+    """Largest gap between the model's trajectory and a run's phase errors, in percent of the step.
+
+    The phase that the same circuit drifts by without the loop (`free`, from its first edge) is
+    taken off the run first, because the model carries neither the start-up drift nor a residual
+    frequency error.
+    """
+    model, errors, free = (np.asarray(x, dtype=float) for x in (model, errors, free))
+    if errors.size < 2 or model.shape != errors.shape or free.shape != errors.shape:
+        raise measure.MeasureError("model, run and free-running errors need equal lengths of two or more")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(errors)) and np.all(np.isfinite(free))):
+        raise measure.MeasureError("a trajectory holds a value that is not finite")
+    if not np.isfinite(step) or step == 0:
+        raise measure.MeasureError("the step must be finite and non-zero")
+    loop_only = errors - (free - free[0])
+    return float(100 * np.max(np.abs(model - loop_only)) / abs(step))
+
+
+def model_inputs(corner, vctrl, tank_cm):
+    """The blocks' figures that the loop model takes at this corner, from the model bench's runs and the pump's gain."""
+    from model import noise
+
+    from . import model as model_bench, pump
+
+    bench = model_bench.Bench()
+    network = bench.filter_values()
+    varactor = bench.varactor_load(vctrl, tank_cm)
+    _, pump_load, calibration, levels = bench.pump_small_signal(vctrl, noise.grid())
+    pfd = bench.pfd_run()
+    return {
+        "vdd": corner.vdd,
+        "network": network.with_loads({"vctrl": varactor, "in": pump_load}),
+        "calibration": calibration,
+        "levels": levels,
+        "reset_pulse": 0.5 * (pfd["up_width"] + pfd["dn_width"]),
+        "icp": pump.pump_gain(corner),
+    }
+
+
+def charge_levels(settle_vctrl, following):
+    """Pump output levels of the charge tables: the settling run's vctrl and the next pre-run's, or a span above the first."""
+    if abs(following - settle_vctrl) < CHARGE_LEVEL_SPAN / 5:
+        following = settle_vctrl + CHARGE_LEVEL_SPAN
+    return sorted((settle_vctrl, following))
+
+
+def charge_tables(corner, tank_cm, levels):
+    """The pump's charge per cycle on CHARGE_OFFSETS with its output held at each level: {level: charges}."""
+    from . import pump
+
+    began = time.monotonic()
+    named = [(f"level{index}", level) for index, level in enumerate(levels)]
+    curves = pump.charge_curves(corner, tank_cm, named, CHARGE_OFFSETS, corner.folder / "charge", "charge")
+    print(f"charge: {time.monotonic() - began:.0f} s", file=sys.stderr)
+    tables = {level: curves[name] for name, level in named}
+    for level, charges in tables.items():
+        print(f"charge per cycle at {level:.4f} V (ps:fC): "
+              + " ".join(f"{x * 1e12:+.0f}:{q * 1e15:.2f}" for x, q in zip(CHARGE_OFFSETS, charges)), file=sys.stderr)
+    return tables
+
+
+def charge_at(tables, vctrl):
+    """(offset, charge) table at vctrl, straight between the two levels run and carried on past them."""
+    (low, low_charges), (high, high_charges) = sorted(tables.items())
+    weight = (vctrl - low) / (high - low)
+    charges = low_charges + weight * (high_charges - low_charges)
+    return [(x, float(q)) for x, q in zip(CHARGE_OFFSETS, charges)]
+
+
+def large_signal_current(table):
+    """Mean pump current across +-1 ns from a charge table (A)."""
+    offsets, charges = np.array(table).T
+    return float((np.interp(1e-9, offsets, charges) - np.interp(-1e-9, offsets, charges)) / 2e-9)
+
+
+def model_errors(folder, inputs, band, bands, f_vmid, settle_points, settle, ten_points, ten):
+    """Gaps between the event-driven loop and the settling run (1 ns step) and the ten-cycle run (50 ps offset), in percent.
+
+    Each run takes the pump's charge table at its own vctrl where `inputs` holds one
+    (settle_charge, ten_charge), else the single pump current icp. Both trajectories are
+    written beside the runs' own errors for the plots.
+    """
+    from model import compare
+
+    from .model import loop_params
+
+    def params(points, charge):
+        return loop_params(inputs["network"], inputs["icp"], inputs["vdd"], inputs["levels"], bands, points,
+                           f_vmid, inputs["reset_pulse"], inputs["calibration"], charge)
+
+    settle_params = params(settle_points, inputs.get("settle_charge"))
+    settle_error = compare.step_error(settle_params, settle["times"], settle["errors"], SETTLE_STEP, band)
+    index = np.rint((settle["times"] - settle["times"][0]) * F_REF).astype(int)
+    measured = settle["errors"] - compare.static_error(settle_params, settle["errors"])
+    settle_model = compare.trajectory(settle_params, band, compare.lock_voltage(settle_params, band), measured[0],
+                                      int(index[-1]) + 1)[index]
+    np.savetxt(folder / "settle_model.txt", np.column_stack([settle["times"], measured, settle_model]),
+               header="time from the step (s), settling run less any static error the model lacks (s), model (s)")
+
+    ten_params = params(ten_points, inputs.get("ten_charge"))
+    vctrl = compare.lock_voltage(ten_params, band)
+    trajectory = compare.trajectory(ten_params, band, vctrl, ten["errors"][0], ten["errors"].size)
+    ten_error = loop_gap(trajectory, ten["errors"], ten["free"], TEN_OFFSET)
+    np.savetxt(folder / "ten_model.txt", np.column_stack([ten["times"], ten["errors"], ten["free"], trajectory]),
+               header="time from the first edge (s), ten-cycle run (s), free-running pre-run (s), model (s)")
+    return settle_error, ten_error
+
+
+class Clock:
+    """Wall time of the bench and of each of its parts."""
+
+    def __init__(self):
+        self.began = time.monotonic()
+        self.parts = []
+
+    def part(self, name, began):
+        self.parts.append((name, time.monotonic() - began))
+
+    def report(self):
+        for name, seconds in self.parts:
+            print(f"{name}: {seconds:.0f} s", file=sys.stderr)
+        print(f"bench_seconds = {time.monotonic() - self.began:.0f}")
+
+
+def model_job(job):
+    """The model's inputs come from other benches' code, so a failure there is reported and the bench goes on."""
+    def run():
+        try:
+            return job()
+        except (ImportError, ValueError, KeyError, RuntimeError, OSError) as exc:
+            return exc
+    return run
+
+
 def main():
+    clock = Clock()
     corner = Corner()
 
-    # oscillator and divider benches
-    band = corner.block_bench("band", timeout=3600)
-    for key in ("band_nearest", "vctrl_4g_v", "kvco_mhz_v"):
-        if key not in band:
-            raise measure.MeasureError(f"the band bench printed no {key}")
-    nearest = int(round(band["band_nearest"]))
+    # band nearest 4 GHz at vmid, and its tuning about 4 GHz
+    began = time.monotonic()
+    band, band_runs = band_search(corner)
+    band_point = band_runs[band]
+    tank_cm = band_point["tank_cm"]
+    vctrl_fit, kvco_band, fit_points = band_fit(corner, band, band_point)
+    clock.part("band search and fit", began)
 
-    # lock point on transistors; the last pre-run also fits the divider
-    vctrl, tank_cm, pre, points = lock_point(corner, nearest, band["vctrl_4g_v"], band["kvco_mhz_v"] * 1e6)
-    kvco = kvco_fit(points, band)
+    # The settling run takes the oscillator fitted on the band deck, so it runs beside the first
+    # pre-run, and the model's block runs follow it on the same side.
+    def beside():
+        began = time.monotonic()
+        settle = settling_run(corner, vctrl_fit, tank_cm, F_OUT, kvco_band)
+        clock.part("settling run", began)
+        began = time.monotonic()
+        inputs = model_job(lambda: model_inputs(corner, vctrl_fit, tank_cm))()
+        clock.part("model inputs", began)
+        return settle, inputs
+
+    # The pump's charge tables follow the first pre-run on its side, which is otherwise idle
+    # while the settling run goes on.
+    def charge_job(first, following):
+        return model_job(lambda: charge_tables(corner, tank_cm, charge_levels(vctrl_fit, following)))()
+
+    began = time.monotonic()
+    (settle, inputs), pre, ten, points, tables = lock_rounds(corner, band, vctrl_fit, kvco_band, tank_cm, beside,
+                                                             charge_job)
+    clock.part("pre-runs and ten-cycle run", began)
     ratio = divider_ratio(pre)
+    kvco = kvco_fit(points, kvco_band)
 
-    # settling run
-    settle = settling_run(corner, vctrl, pre["tank_cm"], pre["frequency"], kvco)
+    # event-driven loop against both runs, each with the pump's charge table at its own vctrl
+    comparison = inputs if isinstance(inputs, Exception) else tables
+    if not isinstance(comparison, Exception):
+        inputs = dict(inputs, settle_charge=charge_at(tables, vctrl_fit), ten_charge=charge_at(tables, pre["preset"]))
+        bands = fill_bands({b: run["frequency"] for b, run in band_runs.items()})
+        lock_points = [(pre["preset"] + dv, pre["frequency"] + kvco * dv) for dv in (-LOCK_SPAN / 2, LOCK_SPAN / 2)]
+        comparison = model_job(lambda: model_errors(corner.folder, inputs, band, bands, band_point["frequency"],
+                                                    fit_points, settle, lock_points, ten))()
 
-    # ten-cycle transistor run
-    ten = ten_cycle_run(corner, nearest, vctrl, tank_cm, pre)
-
-    print(f"band = {nearest}")
+    print(f"band = {band}")
+    print(f"band_ghz = {band_point['frequency'] / 1e9:.4f}")
     print(f"divider_ratio = {ratio}")
-    print(f"vctrl_lock_v = {vctrl:.5f}")
+    print(f"vctrl_lock_v = {pre['preset']:.5f}")
     print(f"start_error_mhz = {(pre['frequency'] - F_OUT) / 1e6:.3f}")
     print(f"kvco_fit_mhz_v = {kvco / 1e6:.2f}")
+    print(f"kvco_band_mhz_v = {kvco_band / 1e6:.2f}")
+    print(f"settle_vctrl_v = {vctrl_fit:.5f}")
     print(f"settle_initial_ps = {settle['initial_ps']:.2f}")
     print(f"settle_final_ps = {settle['final_ps']:.2f}")
     if settle["settle"] is None:
@@ -418,9 +789,18 @@ def main():
     print(f"count_error = {ten['count_error']}")
     print(f"correction_pct = {ten['correction_pct']:.2f}")
     print(f"power_mw = {ten['power_mw']:.3f}")
+    if isinstance(comparison, Exception):
+        print(f"the loop model could not be compared, so no model_error_pct is given: {comparison}", file=sys.stderr)
+    else:
+        print(f"icp_ua = {inputs['icp'] * 1e6:.1f}")
+        print(f"pump_large_signal_ua = {large_signal_current(inputs['settle_charge']) * 1e6:.1f}")
+        print(f"model_error_settle_pct = {comparison[0]:.2f}")
+        print(f"model_error_ten_pct = {comparison[1]:.2f}")
+        print(f"model_error_pct = {max(comparison):.2f}")
     print("ten-cycle phase errors (ps): " + " ".join(f"{e:.1f}" for e in ten["errors_ps"]), file=sys.stderr)
     print("free-running phase errors (ps): " + " ".join(f"{e:.1f}" for e in ten["free_ps"]), file=sys.stderr)
     print("ten-cycle counts: " + " ".join(str(c) for c in ten["counts"]), file=sys.stderr)
+    clock.report()
     return 0
 
 

@@ -49,7 +49,12 @@ def run(deck, folder, name, timeout):
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    # two runs may share a folder, so the settings file is replaced whole, never rewritten in place
+    init = folder / ".spiceinit"
+    if not init.is_file() or init.read_text() != SPICEINIT:
+        staged = folder / f".spiceinit.{name}"
+        staged.write_text(SPICEINIT)
+        os.replace(staged, init)
     try:
         done = subprocess.run(
             ["ngspice", "-b", deck_path.name],

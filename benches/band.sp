@@ -33,6 +33,8 @@ xobuf tp tn bufout ibuf vdd 0 out_buf
 cbufout bufout 0 20f
 
 .ic v(tp)=1.1 v(tn)=0.7
+* the divider is symmetric, so its master latch is started on one side
+.ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
 .options method=trap
 
 .control

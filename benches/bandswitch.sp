@@ -1,9 +1,17 @@
-* bandswitch: MSB switched on and off with separate gate and drain/source control
+* bandswitch: MSB switched between bands 0111 and 1000 at vmid, with the controller's sequence or every edge together
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/vco.spice
 
-* ds3 leads g3 by 8 logic cycles of 16 ns on the way on, and trails it on the way off
-.param t_ds_on=40n t_g_on=168n t_g_off=260n t_ds_off=388n t_edge=0.2n
+* msb_on=1 switches 0111 to 1000, msb_on=0 switches 1000 to 0111
+* together=0 gives the controller's sequence, together=1 moves every gate and drain/source at once
+.param msb_on=1
+.param together=0
+.param t_on=15n t_lead=128n t_cycle=16n t_edge=0.2n
+
+* ds of the cells turning on, every gate 8 logic cycles later, then ds of the cells turning off released
+.param t_ds_on={t_on+together*t_lead} t_gate={t_on+t_lead} t_ds_off={t_on+t_lead+t_cycle-together*t_cycle}
+.param t_ds3={msb_on*t_ds_on+(1-msb_on)*t_ds_off} t_dsl={msb_on*t_ds_off+(1-msb_on)*t_ds_on}
+.param v3_from={(1-msb_on)*vdd} v3_to={msb_on*vdd}
 
 vsup vdd 0 {vdd}
 vvco vddvco 0 {vdd}
@@ -11,98 +19,50 @@ vvco vddvco 0 {vdd}
 xbias ibp icp idiv ic2c ibuf vmid vlo vhi vdd 0 bias
 ricp icp 0 10k
 
+* vctrl held at vmid through the loop filter, as the controller's cal hold does during a search
 vc vcs 0 {vdd/2}
-xrc vcs vctrl 0 sky130_fd_pr__res_high_po w=0.35 l=3
+xlf vcs vctrl 0 loop_filter
 
-* band 7 (0111) is the band nearest 4 GHz with the MSB off
-vg3 pg3 0 pwl(0 0 {t_g_on} 0 {t_g_on+t_edge} {vdd} {t_g_off} {vdd} {t_g_off+t_edge} 0)
-vds3 pds3 0 pwl(0 0 {t_ds_on} 0 {t_ds_on+t_edge} {vdd} {t_ds_off} {vdd} {t_ds_off+t_edge} 0)
-vlow plow 0 {vdd}
+* band words through kit buffers, bits 2 to 0 on one word
+vg3 pg3 0 pwl(0 {v3_from} {t_gate} {v3_from} {t_gate+t_edge} {v3_to})
+vds3 pds3 0 pwl(0 {v3_from} {t_ds3} {v3_from} {t_ds3+t_edge} {v3_to})
+vgl pgl 0 pwl(0 {v3_to} {t_gate} {v3_to} {t_gate+t_edge} {v3_from})
+vdsl pdsl 0 pwl(0 {v3_to} {t_dsl} {v3_to} {t_dsl+t_edge} {v3_from})
 xbg3 pg3 0 0 vdd vdd g3 sky130_fd_sc_hd__buf_2
 xbds3 pds3 0 0 vdd vdd ds3 sky130_fd_sc_hd__buf_2
-xbg2 plow 0 0 vdd vdd g2 sky130_fd_sc_hd__buf_2
-xbg1 plow 0 0 vdd vdd g1 sky130_fd_sc_hd__buf_2
-xbg0 plow 0 0 vdd vdd g0 sky130_fd_sc_hd__buf_2
-xbds2 plow 0 0 vdd vdd ds2 sky130_fd_sc_hd__buf_2
-xbds1 plow 0 0 vdd vdd ds1 sky130_fd_sc_hd__buf_2
-xbds0 plow 0 0 vdd vdd ds0 sky130_fd_sc_hd__buf_2
+xbg2 pgl 0 0 vdd vdd g2 sky130_fd_sc_hd__buf_2
+xbg1 pgl 0 0 vdd vdd g1 sky130_fd_sc_hd__buf_2
+xbg0 pgl 0 0 vdd vdd g0 sky130_fd_sc_hd__buf_2
+xbds2 pdsl 0 0 vdd vdd ds2 sky130_fd_sc_hd__buf_2
+xbds1 pdsl 0 0 vdd vdd ds1 sky130_fd_sc_hd__buf_2
+xbds0 pdsl 0 0 vdd vdd ds0 sky130_fd_sc_hd__buf_2
 
 xvco tp tn vctrl g3 g2 g1 g0 ds3 ds2 ds1 ds0 ibp vddvco 0 vco
 
+* next stages on the tank
 xdiv tp tn dp dn idiv vdd 0 div2_cml
 xc2c dp dn c2cout ic2c vdd 0 cml2cmos
 xobuf tp tn bufout ibuf vdd 0 out_buf
 cbufout bufout 0 20f
 
-.ic v(tp)=1.1 v(tn)=0.7
+* start near the steady swing of the first band
+* The small differential preset sets the coil current and so the starting amplitude. The
+* terminals of the cells that start off are preset where they sit once the swing has
+* shifted them.
+.param dp_off={vdd-0.08} dn_off={vdd-0.16}
+.ic v(tp)=0.675 v(tn)=0.565 v(vctrl)={vdd/2}
+.ic v(xvco.xbank.dp3)={msb_on*dp_off} v(xvco.xbank.dn3)={msb_on*dn_off}
+.ic v(xvco.xbank.dp2)={(1-msb_on)*dp_off} v(xvco.xbank.dn2)={(1-msb_on)*dn_off}
+.ic v(xvco.xbank.dp1)={(1-msb_on)*dp_off} v(xvco.xbank.dn1)={(1-msb_on)*dn_off}
+.ic v(xvco.xbank.dp0)={(1-msb_on)*dp_off} v(xvco.xbank.dn0)={(1-msb_on)*dn_off}
+.ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
 .options method=trap
 
 .control
 set num_threads=1
-setplot const
-let amin = vector(2)
-let run = 0
-while run < 2
-  if run = 1
-    alterparam t_ds_on = 168n
-    alterparam t_ds_off = 260n
-    reset
-  end
-  tran 5p 520n 0 5p
-  let vd = v(tp) - v(tn)
-
-* smallest peak over 2 ns windows after start-up
-  let amp = 10
-  let tw = 30e-9
-  while tw < 518e-9
-    let tw2 = tw + 2e-9
-    meas tran wmax max vd from=$&tw to=$&tw2
-    meas tran wmin min vd from=$&tw to=$&tw2
-    let wamp = (wmax - wmin)/2
-    if wamp < amp
-      let amp = wamp
-    end
-    let tw = tw2
-  end
-  let const.amin[const.run] = amp
-
-* MSB drain/source level just before its gate rises
-  meas tran vdsg avg v(xvco.xbank.dp3) from=158n to=168n
-
-* frequency before and after each edge, 40 cycles or more a window
-  meas tran ta when vd=0 rise=1 td=25n
-  meas tran tb when vd=0 rise=41 td=25n
-  let f1 = 40/(tb - ta)/1e9
-  meas tran ta when vd=0 rise=1 td=120n
-  meas tran tb when vd=0 rise=41 td=120n
-  let f2 = 40/(tb - ta)/1e9
-  meas tran ta when vd=0 rise=1 td=210n
-  meas tran tb when vd=0 rise=41 td=210n
-  let f3 = 40/(tb - ta)/1e9
-  meas tran ta when vd=0 rise=1 td=330n
-  meas tran tb when vd=0 rise=41 td=330n
-  let f4 = 40/(tb - ta)/1e9
-  meas tran ta when vd=0 rise=1 td=470n
-  meas tran tb when vd=0 rise=41 td=470n
-  let f5 = 40/(tb - ta)/1e9
-  if run = 0
-    echo "amp_min_seq_v = $&amp"
-    echo "ds_at_gate_seq_v = $&vdsg"
-    echo "f_seq_before_ghz = $&f1"
-    echo "f_seq_ds_on_ghz = $&f2"
-    echo "f_seq_on_ghz = $&f3"
-    echo "f_seq_gate_off_ghz = $&f4"
-    echo "f_seq_off_ghz = $&f5"
-  else
-    echo "amp_min_together_v = $&amp"
-    echo "ds_at_gate_together_v = $&vdsg"
-    echo "f_tog_before_ghz = $&f1"
-    echo "f_tog_on_ghz = $&f3"
-    echo "f_tog_off_ghz = $&f5"
-  end
-  setplot const
-  destroy all
-  let run = run + 1
-end
+set wr_singlescale
+set wr_vecnames
+tran 5p 459n 0 5p
+wrdata bandswitch.txt v(tp) v(tn)
 .endc
 .end

@@ -23,6 +23,8 @@ xrctrl vmid vctrl 0 sky130_fd_pr__res_high_po w=0.35 l=3
 * chain; vsensep reads the current that the divider draws from tp
 vsensep tp tpdiv 0
 xdiv2 tpdiv tn d2p d2n idiv vddc 0 div2_cml
+* the divider is symmetric, so its master latch is started on one side
+.ic v(xdiv2.mp)={vdd} v(xdiv2.mn)={vdd-0.6}
 xc2c d2p d2n c2g ic2c vddc 0 cml2cmos
 xt1 c2g q1 vddt 0 tspc_div2
 xt2 q1 q2 vddt 0 tspc_div2

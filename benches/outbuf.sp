@@ -47,6 +47,8 @@ xvco tp tn vctrl w3 w2 w1 w0 w3 w2 w1 w0 ivco vdd 0 vco
 
 * divider path, the tank's other load
 xdiv tp tn dp dn idiv vdd 0 div2_cml
+* the divider is symmetric, so its master latch is started on one side
+.ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
 xc2c dp dn c2g ic2c vdd 0 cml2cmos
 xt1 c2g q1 vdd 0 tspc_div2
 

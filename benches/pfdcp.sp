@@ -51,8 +51,8 @@ xlbuf ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=2
 xlwide wide 0 0 vddl vddl wide_l sky130_fd_sc_hd__inv_2
 xlseen wide_seen 0 0 vddl vddl seen_l sky130_fd_sc_hd__inv_2
 
-* varactor gates on vctrl
-cvar vctrl 0 0.3p
+* varactor wells on vctrl at the lock point (pump bench, tt)
+cvar vctrl 0 0.92p
 
 * output hold and ammeter
 rhold out outm {rh}

@@ -34,9 +34,24 @@ xmic2c ic2c ngate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd
 xmibuf ibuf ngate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
 
 * VCO tail sink, 20 uA diode mirrored 1:5
+* The mirror gate is low-pass filtered at 28 kHz and the devices are long, because noise
+* anywhere ahead of the tail reaches it 125 times larger and moves the phase through
+* the oscillator amplitude.
 xmnref nsd ngate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xmnd nsd nsd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnvco ivco nsd vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; 1:5
+xmnd nsd nsd vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; unit 2/6 as in xmnvco
+xrnf nsd nvg vss sky130_fd_pr__res_high_po w=0.35 l=500 ; 0.5 Mohm
+xcnf nvg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, 11.5 pF with the gate
+xmnvco ivco nvg vss vss sky130_fd_pr__nfet_01v8 w=30 l=6 nf=15 ad=8.7 as=8.7 pd=68.7 ps=68.7 ; 1:5, low gm and 180 um2 for low noise, 0.36 V vdsat
+
+* filter bypass at power-up
+* The bypass shorts the filter until ntim crosses the inverter threshold, about 2 us
+* after the reference starts. Without it the 6 us filter would hold the oscillator
+* off for several microseconds.
+xmnt ntim ngate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.3 uA
+xctim ntim vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 ; 1 pF
+xmkp nkick ntim vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn nkick ntim vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnbp nsd nkick nvg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide because the body effect leaves it little overdrive
 
 * control ladder, 18 units of 1 kohm: 7 to vlo, 2 to vmid, 2 to vhi, 7 to vdd
 xl1 vss nl1 vss sky130_fd_pr__res_high_po w=2.85 l=7.5 ; 1 kohm unit, 100 uA, wide for matching

@@ -14,8 +14,7 @@ xsensem2 mp op am vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=
 xlatchm1 mn mp bm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; loop gain 2.3 at tt
 xlatchm2 mp mn bm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xloadm1 vdd mp vss sky130_fd_pr__res_high_po w=0.69 l=4.0 ; 2.4 kohm, 0.6 V swing
-* 1 % longer, so that a simulation without noise leaves the balanced metastable state
-xloadm2 vdd mn vss sky130_fd_pr__res_high_po w=0.69 l=4.04
+xloadm2 vdd mn vss sky130_fd_pr__res_high_po w=0.69 l=4.0
 
 * slave latch, transparent while ip is high
 xtails ss ibn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16

@@ -2,11 +2,11 @@ Design review findings
 ======================
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it.
-Each finding below held for the plan as reviewed. The first five (DR) come from the first
-review and were fixed in the plan before any circuit was drawn. The second five (R2) come
-from a second reading of the plan and the specification, in which nothing was simulated.
-"Not built yet" means the part that must carry the fix does not exist in the project yet,
-and the case stands on ``signoff/pending`` until it does.
+Each finding below held for the plan as reviewed and was fixed in the plan. DR-1 to DR-5 come
+from the first review, R2-1 to R2-5 from a second reading of the plan and the specification,
+and DR-6 to DR-10 from a review of the plan as changed by the first cut's figures. None of the
+reviews simulated anything. The last column names the test or run that now covers each case,
+and a case whose part is not built yet stands on ``signoff/pending``.
 
 Severity is fatal (the product cannot meet its specification), serious (a binding row fails
 at some corner or start-up) or minor.
@@ -25,81 +25,122 @@ at some corner or start-up) or minor.
        wrong early bit is never undone and the search ends a band or two away.
      - fatal
      - Every binary decision counts both edges of ``clk_div`` over 256 reference cycles, the
-       window gate is launched on the falling edge of ``ref``, and a final step at ``vlo`` and
-       ``vhi`` picks the nearer of two neighbouring bands.
-     - Logic bench with band frequencies on count boundaries; ``lock_time`` at every corner.
-       Not built yet.
+       window gate is launched on the falling edge of ``ref``, and a final step over 512
+       cycles at ``vmid`` keeps the nearer of the chosen band and its neighbour.
+     - Logic bench cases ``boundary_d1`` to ``boundary_d4`` (band frequencies half a MHz from a
+       count boundary at each decision, both ways); ``lock_time`` on the model bench at every
+       corner.
    * - DR-2
      - A 1.3 LSB varactor cannot absorb the landing error of half a step plus a count at ss.
      - fatal
-     - ``vmid`` centres the window, the search lands within 36 MHz at ss, and the varactor
-       reaches ±66 MHz about ``vmid`` at ss.
-     - ``band`` deck prints ``reach_mhz`` (tt only in this first cut); a row on the ``vco``
-       bench at every corner is not built yet.
+     - ``vmid`` centres the window, the search lands within 36 MHz, and the varactor reaches at
+       least 66 MHz each way about ``vmid``.
+     - ``tuning_reach`` and ``landing_error`` on the ``vco`` bench at every corner;
+       ``lock_corners`` on the loop bench.
    * - DR-3
      - In lock Kvco follows the varactor's slope, not the band, so a band-keyed Icp table
        corrects the bandwidth in the wrong direction.
      - serious
-     - Sectioned varactor for an even slope, Icp·Rz held by a bias on the same resistor kind,
-       and ``icp_trim`` set from a measured Kvco.
-     - ``band`` deck prints ``kvco_spread_pct`` (tt only); ``loop_bandwidth`` on the model
-       bench is not built yet.
+     - Sectioned varactor for an even slope and Icp·Rz held by a bias on the same resistor
+       kind. The trim from a measured Kvco was later dropped (DR-8).
+     - ``kvco_spread`` and the project row ``kvco_centre`` on the ``vco`` bench;
+       ``loop_bandwidth`` on the model bench at every corner.
    * - DR-4
      - Lock and frequency-error windows of 32 reference cycles cannot resolve 0.5 %, so lock
        is declared off frequency and the frequency error never fires.
      - serious
-     - Lock is declared from phase (no pulse over 1 ns for 128 cycles); frequency is checked
-       over 512 cycles.
-     - ``wide`` in the ``pfd`` cell, seen in the ``pfdcp`` deck; logic bench cases are not
-       built yet.
+     - Lock is declared from phase through ``wide_seen``, and frequency is checked over 512
+       cycles.
+     - Logic bench cases ``railed_1p5`` (never locked), ``drift_0p6_phase_watch`` and
+       ``drift_0p6_frequency_window`` (``freq_err`` within two windows, output parked).
    * - DR-5
      - When ``ref`` stops in lock, dn stays set and the pump drains about 4 pC before the
        monitor's flag, so holdover starts 0.4 to 0.8 % off.
      - minor
      - With ``hold_arm`` set in lock, ``wide`` turns the pump off within about 2 ns.
-     - Pump gating in the ``cp`` cell, checked once in the ``pfdcp`` deck; the ``outgate``
-       bench's ``vctrl`` droop is not built yet.
+     - Logic bench cases ``ref_stop_lock_*`` with the model's pump stop. The transistor row
+       ``holdover_droop`` on the ``outgate`` bench is not built yet.
    * - R2-1
-     - At ss the tank can drift 10 MHz (0.25 %) past the varactor's reach while locked. The
-       loop slips a cycle every 400 reference cycles, a 512-cycle window reads 1.3 counts off
-       against a threshold of 2.6, and ``locked`` stays high at the wrong frequency.
+     - At ss the tank can drift 10 MHz past the varactor's reach while locked. The loop slips
+       a cycle every 400 reference cycles, a 512-cycle window reads 1.3 counts off against a
+       threshold of 2.6, and ``locked`` stays high at the wrong frequency.
      - serious
-     - While watching, ``wide`` in several consecutive reference cycles with the reference
-       present clears ``locked``, parks the output and restarts the search.
-     - Controller rule; not built yet.
+     - While watching, ``wide_seen`` in 8 consecutive logic cycles with ``ref_lost`` low
+       clears ``locked``, parks the output and restarts the search.
+     - Logic bench case ``slip_in_lock``.
    * - R2-2
      - ``wide`` falls with the ``fb`` edge that resets the PFD, and ``clk_div`` is divided from
-       that same edge, so the logic samples ``wide`` after it has fallen in every cycle and
-       declares lock on a slow loop.
+       that same edge, so the logic samples ``wide`` after it has fallen and declares lock on
+       a slow loop.
      - serious
-     - The ``pfd`` cell holds a latch, ``wide_seen``, set by ``wide`` and held until the
-       controller clears it with ``wide_clr``. Lock detection reads the latch; the pump keeps
-       the direct ``wide``.
-     - Latch in the ``pfd`` cell, seen in the ``pfdcp`` deck; the controller's use is not built
-       yet.
+     - The ``pfd`` cell holds ``wide`` in a latch, ``wide_seen``, which the controller reads and
+       clears with ``wide_clr`` once a logic cycle.
+     - Latch in the ``pfd`` cell (``pfdcp`` deck); logic bench case
+       ``wide_seen_read_and_cleared``.
    * - R2-3
      - A reference pause inside a search window stops the reference-domain counter while
        ``clk_div`` is still counted, so the band is judged too fast, the search ends about
-       350 MHz off, ``cal_fail`` stays low, and the wait for lock never ends.
+       350 MHz off, and the wait for lock never ends.
      - serious
-     - On ``ref_lost`` the window is discarded and the search restarts when the reference
-       returns; the wait for lock has a timeout that restarts the search and sets
-       ``freq_err``.
-     - Controller rule; not built yet.
+     - A window that sees ``ref_lost`` is discarded and the search restarts when the reference
+       returns. The wait for lock has a 40 µs timeout that sets ``freq_err`` and restarts the
+       search.
+     - Logic bench cases ``ref_pause_search`` and ``lock_timeout``.
    * - R2-4
      - The final step resolves Kvco to one count of 7.8 MHz in 58 MHz, so a nominal part can
-       read Kvco 19 % low, raise Icp by 1.25× and land at 2.5 to 2.7 MHz bandwidth in about
-       3 % of start-ups.
+       read Kvco 19 % low, raise Icp by 1.25× and land at 2.5 to 2.7 MHz bandwidth.
      - serious
-     - Count a faster divider tap in the two final windows, or keep ``icp_trim`` at nominal
-       if the corner benches show Kvco within ±12 % without it.
-     - Controller rule and a model case over window phase; not built yet.
+     - No trim is set from a measured Kvco (DR-8). ``icp_trim`` stays nominal unless the
+       register port overrides it.
+     - Logic bench cases ``startup_*`` (trim stays 01) and ``trim_override``; ``kvco_centre``
+       at every corner.
    * - R2-5
      - The 30 MHz drift reserve equals 12 fF in a 790 fF tank, and no drift of a held band from
-       −40 to 125 °C is estimated or simulated, so every row can pass with a drift that
-       breaks lock during warm-up.
+       −40 to 125 °C was estimated, so every row could pass with a drift that breaks lock
+       during warm-up.
      - serious
-     - Simulate the shift of a fixed band over temperature at each process corner, add it as
-       a row, and size the varactor's reach for landing error plus that shift.
-     - Project row ``temperature_drift`` on the ``drift`` deck at every corner. It fails
-       (41 MHz at tt), so the case is still open and listed; the varactor is not resized yet.
+     - The drift of a held band is simulated at every process corner and held to 30 MHz at
+       its source (varactor taps on a diode that follows temperature).
+     - Project row ``temperature_drift`` on the ``vco`` bench at every corner, with the reach
+       printed at both temperature ends.
+   * - DR-6
+     - The reach rule used the paper landing error. The first cut's step is 65 MHz at ss, so
+       its landing error is 40.4 MHz and a part searched hot and held cold is 4 MHz past its
+       reach.
+     - serious
+     - The landing error is a locked row, met by a bank LSB about a quarter smaller.
+     - ``landing_error``, ``tuning_reach`` and ``temperature_drift`` on the ``vco`` bench at
+       every corner.
+   * - DR-7
+     - Loss of lock raced the reference monitor: a count of 4 logic cycles of ``wide_seen``
+       fired level with the monitor's limit, so a stopped reference could restart the search
+       and pull ``vctrl`` to ``vmid``.
+     - serious
+     - Loss of lock needs 8 consecutive logic cycles of ``wide_seen`` with ``ref_lost`` low,
+       and the count clears while ``ref_lost`` is set.
+     - Logic bench cases ``ref_stop_lock_fall_phase0`` to ``ref_stop_lock_rise_phase3`` (both
+       phases against ``clk_div``, the monitor at its slowest, and the return).
+       ``holdover_droop`` on the ``outgate`` bench is not built yet.
+   * - DR-8
+     - A 1.25× trim step set from a measured Kvco leaves ±11.8 % after a perfect measurement,
+       and the chord between ``vlo`` and ``vhi`` is not the slope at the lock point, so the
+       bandwidth can land at 2.71 or 1.46 MHz.
+     - serious
+     - No trim from a measured Kvco. The varactor holds Kvco at the lock point within ±12 % of
+       the filter's centre, Icp·Rz holds ±8 %, and ``icp_trim`` stays nominal.
+     - ``loop_bandwidth`` and ``phase_margin`` on the model bench at every corner, with Kvco
+       taken where ``vctrl`` lands; ``kvco_spread`` and ``kvco_centre`` on the ``vco`` bench.
+   * - DR-9
+     - The Kvco target stayed at the old filter's value, so a varactor that met it could give
+       1.44 MHz of bandwidth.
+     - serious
+     - Kvco at the lock point is held within ±12 % of the 164 MHz/V that the filter is centred
+       on, at every corner.
+     - Project row ``kvco_centre`` on the ``vco`` bench; ``loop_bandwidth`` on the model bench.
+   * - DR-10
+     - The CI budget was twice the specification's aim, and the ``outgate`` run would need 1 µs
+       of transistor oscillator before the gate opens.
+     - minor
+     - CI aims at 30 minutes on 8 cores, no ngspice run takes over 15 minutes, and benches that
+       need lock start in it.
+     - The table of bench times in the README and CI's time in each closing note.

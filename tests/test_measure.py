@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from arbona import measure, spice
+from arbona import loop
 from arbona.loop import divider_ratio, filter_nodes, ties
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -267,3 +268,170 @@ def test_divider_ratio_refuses_a_wrong_count():
     run = {"osc": osc, "fb": 0.2e-9 + np.arange(6) * (PERIOD - 250e-12)}
     with pytest.raises(measure.MeasureError):
         divider_ratio(run)
+
+
+# band search and lock point
+
+def band_curve(crossing):
+    """A bank curve with 1/f^2 linear in the band and 4.000 GHz at the given (fractional) band."""
+    step = 0.03 / 4e9**2
+    return lambda band: (1 / 4e9**2 + step * (band - crossing)) ** -0.5
+
+
+class FakeCorner:
+    vdd = 1.8
+
+
+@pytest.mark.parametrize("crossing, nearest", [(7.3, 7), (7.7, 8), (0.2, 0), (14.6, 15), (-2.0, 0), (17.0, 15)])
+def test_band_search_finds_the_band_nearest_4ghz(monkeypatch, crossing, nearest):
+    curve = band_curve(crossing)
+    simulated = []
+
+    def fake_run(corner, band, tank_cm, vctrl=None, name=None):
+        simulated.append(band)
+        return {"frequency": curve(band), "tank_cm": 0.6, "divides": True}
+
+    monkeypatch.setattr(loop, "band_run", fake_run)
+    band, runs = loop.band_search(FakeCorner())
+    assert band == nearest
+    assert runs[band]["frequency"] == pytest.approx(curve(nearest))
+    assert len(simulated) <= 6 and len(set(simulated)) == len(simulated)
+
+
+def test_band_search_refuses_a_band_that_does_not_divide(monkeypatch):
+    curve = band_curve(7.3)
+    monkeypatch.setattr(loop, "band_run", lambda corner, band, tank_cm, vctrl=None, name=None:
+                        {"frequency": curve(band), "tank_cm": 0.6, "divides": band != 7})
+    with pytest.raises(measure.MeasureError):
+        loop.band_search(FakeCorner())
+
+
+def test_next_bands_straddle_the_crossing():
+    curve = band_curve(7.3)
+    assert loop.next_bands({0: curve(0), 15: curve(15)}) == [7, 8]
+    assert loop.next_bands({7: curve(7), 8: curve(8), 0: curve(0)}) == []
+
+
+def test_next_bands_refuse_a_bank_that_tunes_upward():
+    with pytest.raises(measure.MeasureError):
+        loop.next_bands({3: 3.9e9, 5: 4.1e9})
+
+
+@pytest.mark.parametrize("frequencies, nearest", [
+    ({7: 4.028e9, 8: 3.966e9}, 7),
+    ({7: 4.034e9, 8: 3.972e9}, 8),
+])
+def test_nearest_band_in_both_orders(frequencies, nearest):
+    assert loop.nearest_band(frequencies) == nearest
+    assert loop.nearest_band(dict(reversed(list(frequencies.items())))) == nearest
+
+
+def test_secant_lands_on_a_straight_tuning():
+    assert loop.secant([(0.8, 3.990e9), (0.9, 4.006e9)], 164e6, 1.8) == pytest.approx(0.8625)
+    assert loop.secant([(0.9, 4.006e9), (0.8, 3.990e9)], 164e6, 1.8) == pytest.approx(0.8625)
+
+
+def test_secant_takes_the_guessed_gain_from_one_point_or_a_falling_pair():
+    assert loop.secant([(0.9, 4.0164e9)], 164e6, 1.8) == pytest.approx(0.8)
+    assert loop.secant([(0.9, 4.0164e9), (1.0, 4.0082e9)], 164e6, 1.8) == pytest.approx(0.95)
+    assert loop.secant([(0.3, 4.1e9)], 164e6, 1.8) == pytest.approx(0.1)
+    assert loop.secant([(1.5, 3.9e9)], 164e6, 1.8) == pytest.approx(1.7)
+
+
+# model comparison
+
+def test_fill_bands_follows_a_straight_1_over_f_squared():
+    curve = band_curve(7.3)
+    known = {band: curve(band) for band in (0, 15, 7, 8)}
+    np.testing.assert_allclose(loop.fill_bands(known), [curve(band) for band in range(16)], rtol=1e-12)
+
+
+def test_fill_bands_needs_both_ends():
+    curve = band_curve(7.3)
+    with pytest.raises(measure.MeasureError):
+        loop.fill_bands({band: curve(band) for band in (0, 7, 8)})
+
+
+def test_loop_gap_takes_off_the_free_running_drift():
+    model = 50e-12 * np.exp(-np.arange(11) / 12)
+    drift = np.linspace(0, 10e-12, 11)
+    assert loop.loop_gap(model, model + drift, 3e-12 + drift, 50e-12) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_loop_gap_in_percent_of_the_step_either_sign():
+    model = np.linspace(50e-12, 25e-12, 11)
+    run = np.linspace(50e-12, 30e-12, 11)
+    free = np.zeros(11)
+    assert loop.loop_gap(model, run, free, 50e-12) == pytest.approx(10.0)
+    assert loop.loop_gap(-model, -run, free, -50e-12) == pytest.approx(10.0)
+    assert loop.loop_gap(run, model, free, 50e-12) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("model, run, free, step", [
+    ([1e-12] * 3, [1e-12] * 4, [0.0] * 4, 50e-12),
+    ([1e-12] * 3, [1e-12, float("nan"), 1e-12], [0.0] * 3, 50e-12),
+    ([1e-12] * 3, [1e-12] * 3, [0.0] * 3, 0.0),
+])
+def test_loop_gap_refuses_broken_input(model, run, free, step):
+    with pytest.raises(measure.MeasureError):
+        loop.loop_gap(model, run, free, step)
+
+
+def offsets_in_ps():
+    return np.array(loop.CHARGE_OFFSETS) * 1e12
+
+
+def test_charge_at_is_straight_between_levels_and_carried_past_them():
+    low = 250e-6 * np.array(loop.CHARGE_OFFSETS)
+    high = low - 2e-15
+    for tables in ({0.9: low, 1.0: high}, {1.0: high, 0.9: low}):
+        middle = np.array(loop.charge_at(tables, 0.95))
+        np.testing.assert_allclose(middle[:, 0] * 1e12, offsets_in_ps())
+        np.testing.assert_allclose(middle[:, 1], low - 1e-15, rtol=0, atol=1e-21)
+        beyond = np.array(loop.charge_at(tables, 1.1))
+        np.testing.assert_allclose(beyond[:, 1], low - 4e-15, rtol=0, atol=1e-21)
+
+
+def test_charge_levels_are_the_settling_and_next_vctrl_or_a_span():
+    assert loop.charge_levels(1.03, 1.09) == [1.03, 1.09]
+    assert loop.charge_levels(1.03, 0.97) == [0.97, 1.03]
+    assert loop.charge_levels(1.03, 1.031) == pytest.approx([1.03, 1.03 + loop.CHARGE_LEVEL_SPAN])
+
+
+def test_large_signal_current_across_one_nanosecond():
+    x = np.array(loop.CHARGE_OFFSETS)
+    bent = np.where(np.abs(x) <= 20e-12, 320e-6 * x, np.sign(x) * (320e-6 * 20e-12 + 250e-6 * (np.abs(x) - 20e-12)))
+    assert loop.large_signal_current(list(zip(x, bent))) == pytest.approx((320e-6 * 20e-12 + 250e-6 * 980e-12) / 1e-9)
+    assert loop.large_signal_current(list(zip(x, 260e-6 * x))) == pytest.approx(260e-6)
+
+
+# placement of the ten-cycle run
+
+def test_placement_interpolates_fb_edges_by_vctrl():
+    low = {"preset": 0.70, "frequency": 3.996e9, "fb": 6e-9 + np.arange(12) * PERIOD * 1.001, "ref_delay": 0.1e-9}
+    high = {"preset": 0.80, "frequency": 4.012e9, "fb": 6e-9 + np.arange(12) * PERIOD * 0.997, "ref_delay": 0.1e-9}
+    for runs in ([low, high], [high, low]):
+        placement = loop.predicted_placement(runs, 0.725)
+        np.testing.assert_allclose(placement["fb"], 6e-9 + np.arange(12) * PERIOD * 1.0, rtol=1e-12)
+        assert placement["start"] == pytest.approx(6e-9 + 1 * PERIOD * 1.0)
+        assert placement["ref_delay"] == pytest.approx(0.1e-9)
+
+
+def test_placement_from_one_run_stretches_by_the_frequency():
+    run = {"preset": 0.70, "frequency": 3.996e9, "fb": 6e-9 + np.arange(12) * PERIOD, "ref_delay": 0.1e-9}
+    placement = loop.predicted_placement([run], 0.72)
+    np.testing.assert_allclose(placement["fb"], run["fb"] * 0.999, rtol=1e-12)
+
+
+def test_placement_needs_an_fb_edge_after_the_start():
+    run = {"preset": 0.70, "frequency": 4e9, "fb": np.array([2e-9, 10e-9]), "ref_delay": 0.1e-9}
+    with pytest.raises(measure.MeasureError):
+        loop.predicted_placement([run], 0.72)
+
+
+def test_kvco_fit_from_the_two_points_nearest_4ghz():
+    points = [(0.70, 3.9834e9), (0.80, 4.0000e9), (0.75, 3.9917e9), (1.2, 4.5e9)]
+    assert loop.kvco_fit(points) == pytest.approx(166e6)
+    assert loop.kvco_fit(list(reversed(points))) == pytest.approx(166e6)
+    assert loop.kvco_fit([(0.8, 4.0e9)], 170e6) == 170e6
+    assert loop.kvco_fit([(0.8, 4.0e9), (0.9, 3.99e9)], 170e6) == 170e6

@@ -1,0 +1,533 @@
+* vco: band curves at the ends of the control window, tuning and drift in the band nearest 4 GHz
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/cells/vco.spice
+
+* point and start state, set by the control block before each run
+.param vset={vdd/2} bit3=0 bit2=0 bit1=0 bit0=0
+.param vcm_ic=0.62 vdiff_ic=0.11 vctrl_ic={vdd/2}
+.param dp3_ic={vdd-0.1} dn3_ic={vdd-0.15} dp2_ic={vdd-0.1} dn2_ic={vdd-0.15}
+.param dp1_ic={vdd-0.1} dn1_ic={vdd-0.15} dp0_ic={vdd-0.1} dn0_ic={vdd-0.15}
+
+* supplies, VCO apart so its current can be read
+vsup vdd 0 {vdd}
+vvco vddvco 0 {vdd}
+
+* bias block sinks the tail reference and feeds the loads
+xbias ibp icp idiv ic2c ibuf vmid vlo vhi vdd 0 bias
+ricp icp 0 10k
+
+* control voltage through the loop filter, its input held where the pump would drive it
+vc vcs 0 {vset}
+xlf vcs vctrl 0 loop_filter
+
+* band word through kit buffers, steady state gk = dsk
+vb3 b3 0 {bit3*vdd}
+vb2 b2 0 {bit2*vdd}
+vb1 b1 0 {bit1*vdd}
+vb0 b0 0 {bit0*vdd}
+xbuf3 b3 0 0 vdd vdd w3 sky130_fd_sc_hd__buf_2
+xbuf2 b2 0 0 vdd vdd w2 sky130_fd_sc_hd__buf_2
+xbuf1 b1 0 0 vdd vdd w1 sky130_fd_sc_hd__buf_2
+xbuf0 b0 0 0 vdd vdd w0 sky130_fd_sc_hd__buf_2
+
+xvco tp tn vctrl w3 w2 w1 w0 w3 w2 w1 w0 ibp vddvco 0 vco
+
+* next stages on the tank
+xdiv tp tn dp dn idiv vdd 0 div2_cml
+xc2c dp dn c2cout ic2c vdd 0 cml2cmos
+xobuf tp tn bufout ibuf vdd 0 out_buf
+cbufout bufout 0 20f
+
+* start near the steady swing
+* The coil is a DC short, so the small differential preset sets the coil current and
+* with it the starting amplitude. The swing that starts at once shifts the mean of every
+* capacitively coupled node, and the weak bank bias devices and the varactor bias take
+* hundreds of nanoseconds to pull them back. Each run therefore starts vctrl and the
+* off-cell terminals offset by the shift that the previous runs showed.
+.ic v(tp)={vcm_ic+vdiff_ic/2} v(tn)={vcm_ic-vdiff_ic/2} v(vctrl)={vctrl_ic}
+.ic v(xvco.xbank.dp3)={(1-bit3)*dp3_ic} v(xvco.xbank.dn3)={(1-bit3)*dn3_ic}
+.ic v(xvco.xbank.dp2)={(1-bit2)*dp2_ic} v(xvco.xbank.dn2)={(1-bit2)*dn2_ic}
+.ic v(xvco.xbank.dp1)={(1-bit1)*dp1_ic} v(xvco.xbank.dn1)={(1-bit1)*dn1_ic}
+.ic v(xvco.xbank.dp0)={(1-bit0)*dp0_ic} v(xvco.xbank.dn0)={(1-bit0)*dn0_ic}
+.ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
+.options method=trap
+
+.control
+set num_threads=1
+setplot new
+set startdate = "$curplotdate"
+op
+setplot const
+let vddv = op1.v(vdd)
+let vmidv = op1.v(vmid)
+destroy all
+
+* window and run lengths
+let vlov = 0.4
+let vhiv = vddv - 0.4
+let tsettle = 6e-9
+let tmeas = 6.5e-9
+let tcount = 7.8125
+
+* results, MHz unless named otherwise
+let flo = vector(16)*0
+let fhi = vector(16)*0
+let fmid = vector(16)*0
+let fw = vector(5)*0
+let vw = vector(5)*0
+let fk = vector(2)*0
+let vk = vector(2)*0
+let ft = vector(4)*0
+let it = vector(4)*0
+* An off cell's terminals settle about 0.125 V below vdd, where the weak pull-up
+* passes no mean current over the swing.
+let doff = vddv - 0.125
+let icp = vector(4)*0 + vddv - 0.1
+let icn = vector(4)*0 + vddv - 0.15
+let mp = vector(4)
+let mn = vector(4)
+let cmic = 0.62
+let dvic = 0.11
+let voff = 0
+let ampmin = 10
+let ampmax = 0
+let ampstep = 0
+let fr = 0
+let a0 = 0
+let a1 = 0
+let a2 = 0
+let cm = 0
+let ivco = 0
+let vcavg = 0
+let vcmiss = 0
+let redo = 0
+let repeated = 0
+let runs = 0
+
+* schedule: 0 warm-up, 1 vlo sweep, 2 vhi sweep, 3 vmid search, 4 tuning, 5 lock point, 6 temperatures
+let stage = 0
+let idx = 0
+let kc = 0
+let nb = 0
+let v4g = vmidv
+while stage < 7
+
+* next point
+  let pk = 0
+  let pv = vlov
+  let pt = -999
+  let tset = tsettle
+  if stage = 0
+    let tset = 30e-9
+  end
+  if stage = 1
+    let pk = idx
+  end
+  if stage = 2
+    let pk = 15 - idx
+    let pv = vhiv
+  end
+  if stage = 3
+    let pk = kc
+    let pv = vmidv
+  end
+  if stage = 4
+    let pk = nb
+    let pv = vmidv - 0.2 + 0.4*idx
+  end
+  if stage = 5
+    let pk = nb
+    let pv = v4g - 0.05 + 0.1*idx
+    if pv < vlov + 0.1
+      let pv = vlov + 0.1*idx
+    end
+    if pv > vhiv - 0.1
+      let pv = vhiv - 0.1 + 0.1*idx
+    end
+  end
+  if stage = 6
+    let pk = nb
+    let pv = vmidv
+    let pt = -40
+
+* The bias and the tank amplitude need longer to settle after a temperature step.
+    let tset = 20e-9
+    if idx = 1
+      let pv = vlov
+    end
+    if idx > 1
+      let pt = 125
+    end
+    if idx = 3
+      let pv = vhiv
+    end
+  end
+
+* run it
+  let l3 = floor(pk/8)
+  let l2 = floor(pk/4) - 2*floor(pk/8)
+  let l1 = floor(pk/2) - 2*floor(pk/4)
+  let l0 = pk - 2*floor(pk/2)
+  let vic = pv + voff
+  alterparam vset = $&pv
+  alterparam vctrl_ic = $&vic
+  alterparam bit3 = $&l3
+  alterparam bit2 = $&l2
+  alterparam bit1 = $&l1
+  alterparam bit0 = $&l0
+  alterparam vcm_ic = $&cmic
+  alterparam vdiff_ic = $&dvic
+  let j = 0
+  while j < 4
+    let dpic = icp[j]
+    let dnic = icn[j]
+    set jj = "$&j"
+    alterparam dp{$jj}_ic = $&dpic
+    alterparam dn{$jj}_ic = $&dnic
+    let j = j + 1
+  end
+  reset
+  if pt > -100
+    option temp = $&pt
+  end
+  let tstop = tset + tmeas
+  tran 5p $&tstop 0 5p
+
+  let vd = v(tp) - v(tn)
+  let vcm = (v(tp) + v(tn))/2
+  meas tran t1 when vd=0 rise=1 td=$&const.tset
+  meas tran t11 when vd=0 rise=11 td=$&const.tset
+  meas tran t21 when vd=0 rise=21 td=$&const.tset
+  meas tran a0max max vd from=0 to=0.3n
+  meas tran a0min min vd from=0 to=0.3n
+  meas tran a1max max vd from=$&t1 to=$&t11
+  meas tran a1min min vd from=$&t1 to=$&t11
+  meas tran a2max max vd from=$&t11 to=$&t21
+  meas tran a2min min vd from=$&t11 to=$&t21
+  meas tran cm avg vcm from=$&t1 to=$&t21
+  meas tran ivco avg i(vvco) from=$&t1 to=$&t21
+  meas tran vcavg avg v(vctrl) from=$&t1 to=$&t21
+  meas tran mp3 avg v(xvco.xbank.dp3) from=$&t1 to=$&t21
+  meas tran mp2 avg v(xvco.xbank.dp2) from=$&t1 to=$&t21
+  meas tran mp1 avg v(xvco.xbank.dp1) from=$&t1 to=$&t21
+  meas tran mp0 avg v(xvco.xbank.dp0) from=$&t1 to=$&t21
+  meas tran mn3 avg v(xvco.xbank.dn3) from=$&t1 to=$&t21
+  meas tran mn2 avg v(xvco.xbank.dn2) from=$&t1 to=$&t21
+  meas tran mn1 avg v(xvco.xbank.dn1) from=$&t1 to=$&t21
+  meas tran mn0 avg v(xvco.xbank.dn0) from=$&t1 to=$&t21
+  let const.fr = 20/(t21 - t1)/1e6
+  let const.a0 = (a0max - a0min)/2
+  let const.a1 = (a1max - a1min)/2
+  let const.a2 = (a2max - a2min)/2
+  let const.cm = cm
+  let const.ivco = ivco
+  let const.vcavg = vcavg
+  let const.mp[3] = mp3
+  let const.mp[2] = mp2
+  let const.mp[1] = mp1
+  let const.mp[0] = mp0
+  let const.mn[3] = mn3
+  let const.mn[2] = mn2
+  let const.mn[1] = mn1
+  let const.mn[0] = mn0
+  setplot const
+
+* The vctrl mean can sit a few millivolts off its setting in the first run at a new
+* setting, so the frequency is referred to the setting with the band's own slope.
+  let kest = 165
+  if stage > 2
+    let kest = (fhi[pk] - flo[pk])/(vhiv - vlov)
+  end
+  let fr = fr + kest*(pv - vcavg)
+  if stage > 0
+    if abs(pv - vcavg) > vcmiss
+      let vcmiss = abs(pv - vcavg)
+    end
+  end
+
+* start state of the next run from this one
+  let cmic = cm
+  let dvic = dvic*a2/a0
+  let voff = voff + pv - vcavg
+  let bits = vector(4)
+  let bits[3] = l3
+  let bits[2] = l2
+  let bits[1] = l1
+  let bits[0] = l0
+  let j = 0
+  while j < 4
+    if bits[j] = 0
+      let icp[j] = icp[j] + doff - mp[j]
+      let icn[j] = icn[j] + doff - mn[j]
+    end
+    let j = j + 1
+  end
+
+* A run whose amplitude still moves over the count is run again from its own end state.
+  let redo = 0
+  if stage > 0
+    if abs(a2 - a1) > 1.5e-3
+      if repeated = 0
+        let redo = 1
+      end
+    end
+  end
+  let repeated = redo
+  let runs = runs + 1
+
+* amplitude range and its change over the count
+  if stage > 0
+    if redo = 0
+      if a2 < ampmin
+        let ampmin = a2
+      end
+      if a2 > ampmax
+        let ampmax = a2
+      end
+      if abs(a2 - a1) > ampstep
+        let ampstep = abs(a2 - a1)
+      end
+    end
+  end
+
+* store and step
+  if redo = 1
+    let stage = stage + 10
+  end
+  if stage = 6
+    let ft[idx] = fr
+    let it[idx] = -ivco*1e3
+    let idx = idx + 1
+    if idx = 4
+      let stage = 7
+    end
+  end
+  if stage = 5
+    let fk[idx] = fr
+    let vk[idx] = pv
+    let idx = idx + 1
+    if idx = 2
+      let stage = 6
+      let idx = 0
+    end
+  end
+  if stage = 4
+    let j = 1 + 2*idx
+    let fw[j] = fr
+    let idx = idx + 1
+    if idx = 2
+      let vw[0] = vlov
+      let vw[1] = vmidv - 0.2
+      let vw[2] = vmidv
+      let vw[3] = vmidv + 0.2
+      let vw[4] = vhiv
+      let fw[0] = flo[nb]
+      let fw[2] = fmid[nb]
+      let fw[4] = fhi[nb]
+
+* segment holding 4.000 GHz, or the nearer end segment
+      let seg = 0
+      if fw[4] < 4000
+        let seg = 3
+      end
+      let j = 0
+      while j < 4
+        if (fw[j] - 4000)*(fw[j+1] - 4000) <= 0
+          let seg = j
+        end
+        let j = j + 1
+      end
+      let v4g = vw[seg] + (4000 - fw[seg])*(vw[seg+1] - vw[seg])/(fw[seg+1] - fw[seg])
+      let stage = 5
+      let idx = 0
+    end
+  end
+  if stage = 3
+    let fmid[kc] = fr
+    let done = 0
+    if fr >= 4000
+      if kc = 15
+        let done = 1
+      else
+        if fmid[kc+1] > 0
+          let done = 1
+        else
+          let kc = kc + 1
+        end
+      end
+    else
+      if kc = 0
+        let done = 1
+      else
+        if fmid[kc-1] > 0
+          let done = 1
+        else
+          let kc = kc - 1
+        end
+      end
+    end
+    if done = 1
+      let nb = 0
+      let k = 0
+      while k < 16
+        if fmid[k] > 0
+          if abs(fmid[k] - 4000) < abs(fmid[nb] - 4000)
+            let nb = k
+          end
+        end
+        let k = k + 1
+      end
+      let stage = 4
+      let idx = 0
+    end
+  end
+  if stage = 2
+    let fhi[pk] = fr
+    let idx = idx + 1
+    if idx = 16
+      let stage = 3
+
+* first guess of the band nearest 4 GHz at vmid, from the window ends
+      let kc = 0
+      let k = 1
+      while k < 16
+        if abs((flo[k] + fhi[k])/2 - 4000) < abs((flo[kc] + fhi[kc])/2 - 4000)
+          let kc = k
+        end
+        let k = k + 1
+      end
+    end
+  end
+  if stage = 1
+    let flo[pk] = fr
+    let idx = idx + 1
+    if idx = 16
+      let stage = 2
+      let idx = 0
+    end
+  end
+  if stage = 0
+    let stage = 1
+  end
+  if stage > 9
+    let stage = stage - 10
+  end
+  destroy all
+end
+
+* landing error: half the step that straddles 4.000 GHz at vmid, plus one count
+let landing = abs(fmid[nb] - 4000) + tcount
+let k = 0
+while k < 15
+  if fmid[k] >= 4000
+    if fmid[k+1] > 0
+      if fmid[k+1] < 4000
+        let landing = (fmid[k] - fmid[k+1])/2 + tcount
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* smallest overlap of adjacent bands over the window
+let overlap = fhi[1] - flo[0]
+let k = 1
+while k < 15
+  if fhi[k+1] - flo[k] < overlap
+    let overlap = fhi[k+1] - flo[k]
+  end
+  let k = k + 1
+end
+
+* tuning in the band nearest 4 GHz, slopes in MHz/V
+let sl = vector(4)
+let j = 0
+while j < 4
+  let sl[j] = (fw[j+1] - fw[j])/(vw[j+1] - vw[j])
+  let j = j + 1
+end
+let slmean = mean(sl)
+let spread = vecmax(abs(sl - slmean))/slmean*100
+let reach = fw[4] - fw[2]
+if fw[2] - fw[0] < reach
+  let reach = fw[2] - fw[0]
+end
+let kvco = (fk[1] - fk[0])/(vk[1] - vk[0])
+
+* held band from -40 to 125 C, and the reach left at each end
+let fcold = ft[0]
+let fhot = ft[2]
+let drift = abs(fhot - fcold)
+if abs(fw[2] - fcold) > drift
+  let drift = abs(fw[2] - fcold)
+end
+if abs(fw[2] - fhot) > drift
+  let drift = abs(fw[2] - fhot)
+end
+let reachhot = ft[3] - ft[2]
+let reachcold = ft[0] - ft[1]
+
+* band curves
+let k = 0
+while k < 16
+  let flov = flo[k]/1000
+  let fhiv = fhi[k]/1000
+  set kk = "$&k"
+  echo "f_b{$kk}_lo_ghz = $&flov"
+  echo "f_b{$kk}_hi_ghz = $&fhiv"
+  if fmid[k] > 0
+    let fmv = fmid[k]/1000
+    echo "f_b{$kk}_mid_ghz = $&fmv"
+  end
+  let k = k + 1
+end
+print vw fw
+
+* figures
+let flow = flo[15]/1000
+let fhigh = fhi[0]/1000
+let fcoldg = fcold/1000
+let fhotg = fhot/1000
+let ampstepmv = ampstep*1e3
+let icold = it[0]
+let ihot = it[2]
+echo "vmid_v = $&vmidv"
+echo "band_nearest = $&nb"
+echo "f_low_ghz = $&flow"
+echo "f_high_ghz = $&fhigh"
+echo "overlap_mhz = $&overlap"
+echo "landing_mhz = $&landing"
+echo "reach_mhz = $&reach"
+echo "kvco_spread_pct = $&spread"
+echo "kvco_mhz_v = $&kvco"
+echo "vctrl_4g_v = $&v4g"
+echo "drift_mhz = $&drift"
+echo "f_cold_ghz = $&fcoldg"
+echo "f_hot_ghz = $&fhotg"
+echo "reach_up_hot_mhz = $&reachhot"
+echo "reach_down_cold_mhz = $&reachcold"
+echo "i_vco_cold_ma = $&icold"
+echo "i_vco_hot_ma = $&ihot"
+echo "amp_min_v = $&ampmin"
+echo "amp_max_v = $&ampmax"
+echo "amp_step_mv = $&ampstepmv"
+let vcmissmv = vcmiss*1e3
+echo "vctrl_miss_mv = $&vcmissmv"
+echo "runs = $&runs"
+
+* run time, from the clock of two plots
+setplot new
+set enddate = "$curplotdate"
+strslice hour0 $startdate 11 2
+strslice minute0 $startdate 14 2
+strslice second0 $startdate 17 2
+strslice hour1 $enddate 11 2
+strslice minute1 $enddate 14 2
+strslice second1 $enddate 17 2
+let elapsed = ($hour1 - $hour0)*3600 + ($minute1 - $minute0)*60 + $second1 - $second0
+if elapsed < 0
+  let elapsed = elapsed + 86400
+end
+echo "bench_seconds = $&elapsed"
+.endc
+.end

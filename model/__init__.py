@@ -1,0 +1,1 @@
+"""Arbona's loop model: phase-domain noise model and event-driven loop."""

@@ -1,0 +1,166 @@
+"""Known-answer tests of the bandswitch bench's measurements."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from arbona import bandswitch
+from arbona.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+STEP = 5e-12
+
+
+def tank(stop, frequency, amplitude):
+    """A differential tank voltage whose frequency and amplitude follow the given functions of time."""
+    t = np.arange(0, stop, STEP)
+    phase = 2 * np.pi * np.cumsum(frequency(t)) * STEP
+    return t, amplitude(t) * np.sin(phase)
+
+
+def settling(start, final, release, tau):
+    """Frequency that jumps to start at the release and then decays towards final."""
+    def frequency(t):
+        after = np.clip(t - release, 0, None)
+        value = final + (start - final) * np.exp(-after / tau)
+        return np.where(t < release, final + 50e6, value)
+    return frequency
+
+
+# frequency and amplitude
+
+def test_frequency_track_reads_a_steady_tank():
+    t, vd = tank(20e-9, lambda t: np.full_like(t, 4.0e9), lambda t: np.full_like(t, 1.3))
+    times, frequency = bandswitch.frequency_track(bandswitch.cycle_edges(t, vd))
+    np.testing.assert_allclose(frequency, 4.0e9, rtol=1e-4)
+    t, vd = tank(20e-9, lambda t: np.full_like(t, 2.0e9), lambda t: np.full_like(t, 1.3))
+    times, frequency = bandswitch.frequency_track(bandswitch.cycle_edges(t, vd))
+    np.testing.assert_allclose(frequency, 2.0e9, rtol=1e-4)
+
+
+def test_amplitude_track_reads_half_the_swing():
+    t, vd = tank(10e-9, lambda t: np.full_like(t, 4.0e9), lambda t: np.full_like(t, 1.3))
+    times, amplitude = bandswitch.amplitude_track(t, vd, bandswitch.cycle_edges(t, vd))
+    np.testing.assert_allclose(amplitude, 1.3, rtol=2e-3)
+
+
+def test_amplitude_ratio_takes_the_deepest_dip_wherever_it_lies():
+    times = np.arange(0, 100e-9, 0.25e-9)
+    for dip_at, other_at in ((30e-9, 60e-9), (60e-9, 30e-9)):
+        amplitude = np.full_like(times, 1.2)
+        amplitude[np.abs(times - dip_at) < 1e-9] = 0.6
+        amplitude[np.abs(times - other_at) < 1e-9] = 0.9
+        assert bandswitch.amplitude_ratio(times, amplitude, 10e-9, 20e-9, 100e-9) == pytest.approx(50.0)
+
+
+def test_amplitude_ratio_ignores_a_dip_before_the_switch():
+    times = np.arange(0, 100e-9, 0.25e-9)
+    amplitude = np.full_like(times, 1.2)
+    amplitude[times < 5e-9] = 0.3
+    assert bandswitch.amplitude_ratio(times, amplitude, 10e-9, 20e-9, 100e-9) == pytest.approx(100.0)
+
+
+# settling
+
+def test_settle_time_of_an_exponential_approach():
+    # 40 MHz low at the release, tau 20 ns: within 2 MHz after 20 ns * ln(20) = 59.9 ns
+    t, vd = tank(400e-9, settling(3.96e9, 4.0e9, 100e-9, 20e-9), lambda t: np.full_like(t, 1.3))
+    figures = bandswitch.switch_figures(t, vd, 60e-9, 100e-9, 400e-9)
+    assert figures["settle"] == pytest.approx(59.9e-9, abs=3e-9)
+    assert figures["final"] == pytest.approx(4.0e9, abs=0.2e6)
+    assert figures["before"] == pytest.approx(4.05e9, abs=0.2e6)
+    assert figures["ratio"] == pytest.approx(100.0, abs=0.5)
+
+
+def test_settle_time_is_the_same_from_above_and_below():
+    low = bandswitch.switch_figures(*tank(400e-9, settling(3.96e9, 4.0e9, 100e-9, 20e-9),
+                                          lambda t: np.full_like(t, 1.3)), 60e-9, 100e-9, 400e-9)
+    high = bandswitch.switch_figures(*tank(400e-9, settling(4.04e9, 4.0e9, 100e-9, 20e-9),
+                                           lambda t: np.full_like(t, 1.3)), 60e-9, 100e-9, 400e-9)
+    assert high["settle"] == pytest.approx(low["settle"], abs=3e-9)
+
+
+def test_settle_time_doubles_with_tau():
+    short = bandswitch.switch_figures(*tank(500e-9, settling(3.96e9, 4.0e9, 100e-9, 20e-9),
+                                            lambda t: np.full_like(t, 1.3)), 60e-9, 100e-9, 500e-9)
+    long = bandswitch.switch_figures(*tank(500e-9, settling(3.96e9, 4.0e9, 100e-9, 40e-9),
+                                           lambda t: np.full_like(t, 1.3)), 60e-9, 100e-9, 500e-9)
+    assert long["settle"] == pytest.approx(2 * short["settle"], rel=0.05)
+
+
+def test_a_frequency_that_never_settles_gives_no_settle_time():
+    drift = lambda t: 4.0e9 + 0.5e6 * np.clip(t - 100e-9, 0, None) / 1e-9
+    t, vd = tank(300e-9, drift, lambda t: np.full_like(t, 1.3))
+    with pytest.raises(MeasureError):
+        times, frequency = bandswitch.frequency_track(bandswitch.cycle_edges(t, vd))
+        bandswitch.settle_time(times, frequency, 100e-9, frequency[-1])
+    figures = bandswitch.switch_figures(t, vd, 60e-9, 100e-9, 300e-9)
+    assert figures["settle"] is None
+    assert "still" in figures["unsettled"]
+    settled = {"ratio": 95.0, "settle": 40e-9, "unsettled": None, "before": 4.01e9, "final": 3.95e9}
+    result = bandswitch.bench_figures((settled, figures), (settled, settled))
+    assert "settle_ns" not in result
+    assert result["settle_together_ns"] == pytest.approx(40.0)
+    assert result["amp_ratio_pct"] == pytest.approx(95.0)
+
+
+def test_a_settled_frequency_gives_zero_only_when_it_never_left():
+    times = np.arange(0, 300e-9, 1e-9)
+    frequency = np.full_like(times, 4.0e9)
+    assert bandswitch.settle_time(times, frequency, 100e-9, 4.0e9) == 0.0
+    frequency[150] = 4.003e9
+    assert bandswitch.settle_time(times, frequency, 100e-9, 4.0e9) == pytest.approx(times[150] - 100e-9)
+
+
+# missing or garbled input
+
+def test_a_stopped_tank_is_refused():
+    t = np.arange(0, 20e-9, STEP)
+    with pytest.raises(MeasureError):
+        bandswitch.cycle_edges(t, np.zeros_like(t))
+
+
+def test_a_missing_or_garbled_table_is_refused(tmp_path):
+    times = {"t_on": 15e-9, "t_lead": 128e-9, "t_cycle": 16e-9, "t_stop": 459e-9}
+    with pytest.raises(MeasureError):
+        bandswitch.measure_run(tmp_path / "absent.txt", times, False)
+    with pytest.raises(MeasureError):
+        bandswitch.measure_run(CASES / "table_text.txt", times, False)
+
+
+def test_deck_times_read_scaled_numbers_and_refuse_a_missing_one():
+    text = ".param t_on=15n t_lead=128n t_cycle=16n t_edge=0.2n\n  tran 5p 459n 0 5p\n"
+    times = bandswitch.deck_times(text)
+    assert times["t_on"] == pytest.approx(15e-9)
+    assert times["t_cycle"] == pytest.approx(16e-9)
+    assert times["t_stop"] == pytest.approx(459e-9)
+    with pytest.raises(MeasureError):
+        bandswitch.deck_times(text.replace("t_cycle=16n ", ""))
+    with pytest.raises(MeasureError):
+        bandswitch.deck_times(text.replace("459n", "100n"))
+    with pytest.raises(MeasureError):
+        bandswitch.spice_number("16 ns")
+
+
+def test_bench_figures_take_the_worse_switch_in_either_order():
+    mild = {"ratio": 95.0, "settle": 40e-9, "unsettled": None, "before": 4.01e9, "final": 3.95e9}
+    harsh = {"ratio": 70.0, "settle": 120e-9, "unsettled": None, "before": 3.95e9, "final": 4.01e9}
+    for first, second in ((mild, harsh), (harsh, mild)):
+        figures = bandswitch.bench_figures((first, second), (second, first))
+        assert figures["amp_ratio_pct"] == 70.0
+        assert figures["settle_ns"] == pytest.approx(120.0)
+        assert figures["amp_ratio_together_pct"] == 70.0
+        assert figures["settle_together_ns"] == pytest.approx(120.0)
+
+
+def test_measure_run_counts_the_settle_from_the_right_edge(tmp_path):
+    # sequenced: first edge at t_on, release one logic cycle after the gates; together: both at the gates
+    times = {"t_on": 15e-9, "t_lead": 128e-9, "t_cycle": 16e-9, "t_stop": 459e-9}
+    t, vd = tank(459e-9, settling(3.96e9, 4.0e9, 159e-9, 20e-9), lambda t: np.full_like(t, 1.3))
+    table = tmp_path / "bandswitch.txt"
+    np.savetxt(table, np.column_stack([t, vd / 2 + 0.6, -vd / 2 + 0.6]), header="time v(tp) v(tn)", comments="")
+    sequenced = bandswitch.measure_run(table, times, False)
+    together = bandswitch.measure_run(table, times, True)
+    assert sequenced["settle"] == pytest.approx(59.9e-9, abs=3e-9)
+    assert together["settle"] == pytest.approx(59.9e-9 + 16e-9, abs=3e-9)

@@ -10,8 +10,24 @@ The state with every differential node at zero is a valid (metastable) solution 
 
 ## Fix
 
-One master load resistor (`xloadm2`) is drawn 1 % longer than its partner. The DC solution is then slightly unbalanced and the latch loop regenerates from it at once, in every deck that contains the cell (the closed loop too), with no initial condition on the divider. The offset is about 2 mV against a 0.6 V swing, so it moves the 2 GHz edges by well under a picosecond.
+The first fix drew one master load resistor (`xloadm2`) 1 % longer than its partner, so the product netlist carried an offset that only the simulator needed. The cell is now symmetric again, and the symmetry is broken in the benches instead. Every deck that instantiates `div2_cml` presets its master latch outputs, for example
+
+```
+.ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
+```
+
+with the instance path of that deck (`v(xpll.xdiv2.mp)` in the loop bench's whole-loop decks). The preset holds only through the DC solution, so the latch starts 0.6 V off balance and the tank's first edges carry it into normal division.
 
 ## Runs
 
-`build/scratch/div/d2.sp` at tt before the fix printed a differential swing of about 10 fV at every input frequency. `build/scratch/div/d2noic.sp` after the fix, with no initial condition, divides at 3.5, 4.0 and 4.6 GHz with 0.5 and 0.8 V peak per side.
+Before the first fix, `build/scratch/div/d2.sp` at tt printed a differential swing of about 10 fV at every input frequency.
+
+With the symmetric cell and the preset, every deck of the loop bench and the block decks that holds the cell divides:
+
+| Deck | Check | Result |
+|---|---|---|
+| `benches/divider.sp` | `signoff sim signoff/arbona.toml divider --corner tt` | `ratio_fb` 32, `ratio_div` 64, tank at 3.9985 GHz |
+| `benches/band.sp` | a 14 ns copy of its circuit (`build/work/loop/divcheck.py band tt`) | 44 tank cycles for 22 cycles of `dp - dn`, 0.61 V peak |
+| `benches/outbuf.sp` | a 14 ns copy of its circuit (`build/work/loop/divcheck.py outbuf tt`) | 38 tank cycles for 19 cycles of `dp - dn`, 0.59 V peak |
+| loop bench, band runs | every run checks tank edges against `dp - dn` edges | divides in every band run at tt and ss |
+| loop bench, whole-loop decks | 32 tank cycles in every `fb` period of the kept pre-run | `divider_ratio` 32 at tt and ss |

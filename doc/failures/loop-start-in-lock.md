@@ -22,3 +22,5 @@ preset common mode of 0.9 V in place of 0.6 V moved the frequency over those cyc
 most likely because the bank's weak bias nodes recover slowly from the start-up (the bandswitch
 deck shows the tank still 22 MHz low 80 ns after a drain/source release); this was not isolated.
 With that, the second pre-run landed within 0.05 MHz of 4.000 GHz at tt, ss and ff.
+
+The tank preset has since been made gentler and takes its common mode from the band run, and the ten cycles now start at the first `fb` edge after 12 ns (`loop-tank-preset-kick.md`).

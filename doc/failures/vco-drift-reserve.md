@@ -2,34 +2,46 @@
 
 ## What failed
 
-The plan reserves 30 MHz of varactor reach for the drift of a locked band between −40 and 125 °C. With band 8 held and `vctrl` at vdd/2, the `drift` deck printed a drift of about 41 MHz at tt and ss and 36 MHz at ff:
-
-| Corner | f at −40 °C (GHz) | f at 27 °C (GHz) | f at 125 °C (GHz) | Drift (MHz) |
-|---|---|---|---|---|
-| tt, 1.8 V | 4.00413 | 3.98645 | 3.96312 | 41.0 |
-| ss, 1.71 V | 4.07359 | 4.05520 | 4.03238 | 41.2 |
-| ff, 1.89 V | 3.93334 | 3.91595 | 3.89756 | 35.8 |
-
-The frequency falls as the part warms. A band searched at −40 °C therefore needs upward reach for the landing error plus the drift. With the 36 MHz landing error at ss, that is 77 MHz above `vmid`, against the 66 MHz the plan provides. The `band` deck at tt printed `reach_mhz = 74.7` at 27 °C, in a run made before the latest `out_buf` change.
+The plan reserves 30 MHz of varactor reach for the drift of a locked band between −40 and 125 °C. In the first cut's sign-off run the `drift` deck (band 8 held, `vctrl` at vdd/2) printed 41.0 MHz at tt, 38.8 MHz at ss and 23.3 MHz at ff, so the project row `temperature_drift` failed at tt and ss. The frequency falls as the part warms.
 
 ## Cause
 
-The cause has not been isolated. The runs rule out two simple explanations:
+We drove each block of the tank on its own with the same differential sine (1.32 V peak at 3.974 GHz, common mode 0.62 V, band word 1000, `vctrl` at 0.9 V, tt) and took its large-signal capacitance from the quadrature part of the fundamental current. Only the core moves:
 
-- The small-signal differential capacitance of the varactor, the bank (word 1000) and the core at their DC points moves by less than 2 fF from −40 to 125 °C at tt, which is about 5 MHz. The MIM capacitors and the coil model have no temperature coefficient.
-- The VCO current stays within 1.5 % (2.37, 2.38 and 2.35 mA at tt) while the tank amplitude falls from 1.34 V to 1.19 V. At a fixed 27 °C, a change in tail current that lowers the amplitude raises the frequency by about 440 MHz per volt of amplitude. The lower hot amplitude therefore offsets part of the drift and does not cause it.
+| Block | −40 °C (fF) | 27 °C (fF) | 125 °C (fF) |
+|---|---|---|---|
+| varactor | 165.6 | 165.6 | 165.5 |
+| bank, word 1000 | 365.2 | 365.3 | 365.4 |
+| core (both pairs and tail) | 214.4 | 228.9 | 251.7 |
+| NMOS pair alone | 118.2 | 120.1 | 122.9 |
+| PMOS pair and tail alone | 98.2 | 110.7 | 130.8 |
+| divider and buffer inputs | 7.2 | 7.3 | 7.5 |
 
-This points to large-signal capacitance that moves with temperature at a fixed swing. The most likely source is the varactor sections, because the swing crosses their C-V steps and the step positions follow the device threshold. For comparison, the tail NMOS threshold in the `bias` cell falls from 0.65 V to 0.51 V over the range.
+The varactor is not the source. The kit's varactor model places its C-V steps with fixed parameters (`cnwvc2_vt1`, `cnwvc2_vt2`), which move with the process corner but have no temperature term, so the steps do not follow temperature at all. The source is the PMOS pair. As its threshold falls with temperature, the tail node drops from 1.43 V to 1.27 V in the running oscillator and the pair conducts over more of each cycle, which adds about 33 fF. At roughly 2.2 MHz/fF that is about 80 MHz, and the lower hot amplitude (1.34 V to 1.19 V, at about 440 MHz per volt of amplitude) gives back about half of it.
 
 ## Fix
 
-Not applied. The varactor's upward reach about `vmid` must cover the landing error plus the drift at every corner, so at least 77 MHz at ss with some margin. Alternatively, the drift must be reduced once its source is found. The drift is now the project row `temperature_drift`, and the reach should be checked at 125 °C as well as 27 °C.
+The varactor's gate taps now follow temperature and give the capacitance back near `vmid`. The tap ladder stands on a diode-connected lvt PMOS (w=40, l=1, about 4.5 µA) whose voltage falls from 0.60 V at −40 °C to 0.31 V at 125 °C. Each tap falls in proportion to its distance from vdd, so the sections below `vmid` move most, and a hot part needs less `vctrl` for the same frequency. At the same time the varactor went to six sections (see `vco-kvco-spread.md`).
+
+| Attempt | Change | Drift tt / ss / ff (MHz) |
+|---|---|---|
+| first cut | taps as fractions of vdd | 41.0 / 38.8 / 23.3 |
+| 1 | diode ladder, six sections of 32, 21, 21, 21, 21, 24 units | 12.9 / 12.3 / 11.8 |
+| 2 | end sections larger, middle ones smaller (36, 18, 18, 18, 18, 27) | 17.9 / 15.6 / 3.7 |
+| 3 | 38, 19, 19, 19, 19, 28 units, tail 6 % stronger | 12.6 / 12.2 / 11.6 |
+
+The design of attempt 3 is the one in `cells/`. In `signoff sim signoff/arbona.toml vco` at tt, ss and ff it prints:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `drift_mhz` | 5.8 | 9.4 | 19.6 |
+| `reach_up_hot_mhz` | 73.5 | 69.4 | 78.9 |
+| `reach_down_cold_mhz` | 87.4 | 85.9 | 88.2 |
+
+These are from the run made after the bias cell's VCO tail sink was given long devices and a filtered gate. The run before that change printed a drift of 12.1, 11.6 and 11.8 MHz. At ff the frequency now rises with temperature (4.010 GHz at −40 °C, 4.030 GHz at 125 °C), so the taps more than make up for the core there, and the new sink gives 1.4 % more current when cold, which lowers the cold frequency through the amplitude. A part searched at one end of the range and held at the other needs at most 28.5 + 19.6 = 48 MHz of reach, which both temperature ends cover at every corner.
+
+The taps that fall with temperature also pull the sections closer together when cold, so Kvco rises in a cold part. That is the cost of this fix, and `vco-kvco-temperature.md` follows it up.
 
 ## Run
 
-In the sign-off run the `drift` deck printed 41.0 MHz at tt, 38.8 MHz at ss and 23.3 MHz at ff
-(ss and ff there carry their high and low resistors and capacitors), so the project row
-`temperature_drift` fails at tt and ss and stands on the pending list.
-
-The first figures came from scratch copies of the deck, which are not kept in the repository:
-`benches/drift.sp` was run as `build/scratch/drift/drift_tt.sp`, `drift_ss.sp` and `drift_ff.sp` (schematic cells, `.lib sky130.lib.spice` sections tt, ss and ff, whose passives are typical). The support runs are in the same folder: `order_tt.sp` (temperatures in reverse order, same figures), `cdiag_tt.sp` (small-signal capacitances) and `amp_tt.sp` (tail current moved at 27 °C).
+Attempts 1 to 3 ran on copies of `benches/vco.sp` with the scratch cells, in `build/work/osc-design/` (not kept in the repository). The capacitance split used the scratch decks `ceff.sp` and `ceff_split.sp` there. The final figures are from `signoff sim signoff/arbona.toml vco --corner tt,ss,ff`, schematic.

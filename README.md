@@ -10,11 +10,16 @@ its drain/source bias separately, through weak bias devices, so a band change ne
 the tank. A CML ÷2 and a TSPC chain divide the tank down to `fb` (125 MHz) and the 62.5 MHz
 logic clock `clk_div`. A tristate PFD with a pulse-width discriminator, a current-steering
 pump and a passive third-order filter close the loop. A CML-to-CMOS buffer and a retiming
-gate give a glitch-free `clk_out` that a controller parks low on command.
+gate give a glitch-free `clk_out` that the controller parks low on command.
 
-This first cut closes the whole loop on transistors at the typical corner. The controller
-RTL, the loop model, the corner benches, the bank layout and the planted faults are not built
-yet; `signoff/pending` lists each of them.
+The controller in `rtl/` runs on `clk_div`. It searches the band on 256-cycle windows, closes
+the loop, declares lock from phase, opens the output gate and watches the loop and the
+reference. The loop model in `model/` predicts lock time, bandwidth, margin and jitter from
+block benches at each corner, and runs the RTL's own search through cocotb.
+
+Every analog block is still a schematic with estimated wire loads. The bank layout, the
+`outgate` bench and the controller's place and route are not built yet; `signoff/pending`
+lists them.
 
 ## Block diagram
 
@@ -24,8 +29,8 @@ yet; `signoff/pending` lists each of them.
                |                      | fb 125 MHz   |                          v
                |  tspc_div2 x4 <------+-- cml2cmos <-- div2_cml <---------- vco (coil, vco_core,
                |       | /64: clk_div 62.5 MHz                                   varactor, bank)
-               +--> controller (not built yet) --band_g/band_ds, cal, cp_en, trim-->  |
-                       | out_en                                                      v
+               +--> arbona_ctrl (rtl/) --band_g/band_ds, cal, cp_en, hold_arm, icp_trim--> |
+                       | out_en                                                          v
                        +------------------------------> out_gate <-- out_buf <-- tank
                                                             |
                                                       clk_out 4 GHz, 50 fF
@@ -36,68 +41,92 @@ devices. `cells/vco.spice` and `cells/pll.spice` are the parent netlists that be
 
 ## Results
 
-All figures are from simulations of the schematic netlists with estimated wire loads, at
-the typical corner (tt: 1.8 V, 27 °C) unless the row says otherwise. None is from an extracted
-layout. The loop figures come from one run of the loop bench (`make loop`, or the sign-off run
-in CI); the block figures from the block decks named.
+Every figure below is from a clean-clone CI run (`make check`) of commit dad879a, whose cells,
+benches and tests this commit keeps unchanged (schematic netlists with estimated wire loads, no
+extracted layout) and is the worst over tt (1.8 V, 27 °C),
+ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, low). Model
+figures are estimates from simulated blocks. `doc/datasheet.md` gives every corner.
 
-| Figure | Value | Limit | Run |
+| Row | Worst figure | Limit | Run |
 |---|---|---|---|
-| Settling after a 1 ns phase step to within ±10 ps, held 1 µs (`settle_us`) | 1.20 µs | ≤ 5 µs | loop bench, settling run: PFD, pump, filter and bias on transistors, oscillator and divider behavioural, fitted at tt |
-| Static phase error at the end of the settling run | 3.4 ps | | loop bench, settling run, tt |
-| Largest deviation from 32 oscillator cycles in a reference cycle (`count_error`) | 0 | 0 | loop bench, ten-cycle run, every block on transistors, tt |
-| Share of a 50 ps offset removed in ten reference cycles (`correction_pct`) | 58.4 % | ≥ 5 % | loop bench, ten-cycle run, tt |
-| Supply power in lock, every analog block (`power_mw`) | 11.4 mW | ≤ 36 mW | loop bench, ten-cycle run, tt |
-| Preset `vctrl` for 4.000 GHz in band 8 | 1.130 V | | loop bench, pre-runs, tt |
-| Band 0 and band 15 at `vmid` | 4.517, 3.648 GHz | 4.10, 3.90 GHz at the window's ends | band deck, tt |
-| Kvco, reach about `vmid`, Kvco spread in band 8 | 164 MHz/V, 75 MHz, 9.0 % | reach ≥ 66 MHz at ss, spread ≤ 12 % | band deck, tt |
-| Smallest tank amplitude, MSB switched sequenced and together | 1.18 V, 0.75 V | | bandswitch deck, tt |
-| Shift of band 8 at `vmid` from −40 to 125 °C | 41.0 MHz | ≤ 30 MHz (project row) | drift deck, tt |
+| Coverage, band 15 at 0.4 V (`coverage_low`) | 3.648 GHz (ff) | ≤ 3.90 GHz | vco bench |
+| Coverage, band 0 at vdd − 0.4 V (`coverage_high`) | 4.363 GHz (ff) | ≥ 4.10 GHz | vco bench |
+| Overlap of adjacent bands (`band_overlap`) | 76.5 MHz (ss) | ≥ 1 MHz | vco bench |
+| Landing error (`landing_error`) | 28.5 MHz (ss) | ≤ 36 MHz | vco bench |
+| Reach about `vmid` (`tuning_reach`) | 70.8 MHz (ss) | ≥ 66 MHz | vco bench |
+| Kvco spread over the window (`kvco_spread`) | 8.9 % (ff) | ≤ 12 % | vco bench |
+| Kvco at the lock point (project row `kvco_centre`) | 156.5 to 172.6 MHz/V | 144.3 to 183.7 MHz/V | vco bench |
+| Drift of a held band, −40 to 125 °C (project row `temperature_drift`) | 19.6 MHz (ff) | ≤ 30 MHz | vco bench |
+| Amplitude across an MSB switch, sequenced (project row `bandswitch_amplitude`) | 82.7 % (ff) | ≥ 80 % | bandswitch bench |
+| Settling after a drain/source release (project row `bandswitch_settle`) | 148.7 ns (ss) | ≤ 960 ns | bandswitch bench |
+| Lock from preset codes, search included (`lock_time`) | 24.7 µs (ff) | ≤ 30 µs | model bench, the RTL against the event-driven loop |
+| Loop bandwidth (`loop_bandwidth`) | 1.66 to 2.23 MHz | 1.5 to 2.5 MHz | model bench |
+| Phase margin (`phase_margin`) | 60.5° (ff) | ≥ 55° | model bench |
+| Integrated jitter, 10 kHz to 40 MHz (`jitter`, estimate) | 1.28 ps (ss) | ≤ 1.5 ps (stretch 1.2 ps, missed at ss) | model bench |
+| Reference spur (`reference_spur`) | −78.5 dBc (ss) | ≤ −42 dBc | pump bench |
+| Static phase error, untrimmed (`static_phase_error`) | 33.1 ps (ss) | ≤ 80 ps | pump bench |
+| Static phase error with mismatch, 10 seeds a corner (`static_phase_error_mismatch`) | 76.5 ps (ss, seed 8) | ≤ 80 ps | pump bench |
+| Missing reference flagged (`missing_reference`) | not built | ≤ 8 cycles | outgate bench, pending |
+| Narrowest output pulse (`output_pulse`) | not built | ≥ 40 % | outgate bench, pending |
+| Holdover droop of `vctrl` (`holdover_droop`) | not built | ≤ 20 mV | outgate bench, pending |
+| Settling after a 1 ns step (`lock_typical`, `lock_corners`) | 1.38 µs (ss) | ≤ 5 µs | loop bench, settling run (fitted oscillator and divider, the rest on transistors) |
+| Count in ten reference cycles (`transistor_count`) | 0 cycles off 32 | 0 | loop bench, ten-cycle run (all transistors) |
+| Correction of a 50 ps offset in ten cycles (`transistor_correction`) | 50.5 % (ss) | ≥ 5 % | loop bench, ten-cycle run |
+| Model against both runs (`model_agreement`) | 10.0 % (ff) | ≤ 20 % | loop bench and model |
+| Power in lock (`power`) | 11.75 mW (tt) | ≤ 36 mW | loop bench, ten-cycle run |
+| Logic bench failures (`logic_bench`) | 0 of 39 cases | 0 | logic bench (RTL in Icarus) |
+| Outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench, reset test |
+| Setup and hold slack, routing, derate (`logic_*`) | not built | ≥ 0 ns, 0, ≥ 5 % | flow bench, pending |
 
-At ss and ff the same sign-off run gives the figures below.
+The stretch row for jitter (1.2 ps) is printed and gates nothing. In that run the `spec` check
+printed OPEN (25 of 32 items passed, every failure on the pending list). Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed stands on the pending list.
 
-| Figure | tt | ss (1.71 V, 125 °C) | ff (1.89 V, −40 °C) | Limit |
+### Bench times
+
+Wall time of one run at one corner in the sign-off run (8 cores, corners side by side), as
+each bench prints it in `bench_seconds`.
+
+| Bench | tt | ss | ff | Cores |
 |---|---|---|---|---|
-| band used (nearest 4 GHz at `vmid`) | 8 | 7 | 8 | |
-| `settle_us` | 1.20 | 1.29 | 1.35 | ≤ 5 µs |
-| `count_error` | 0 | 0 | 0 | 0 |
-| `correction_pct` | 58.4 | 53.1 | 61.1 | ≥ 5 % |
-| `power_mw` | 11.4 | 6.5 | 14.5 | ≤ 36 mW at tt |
-| band 0, band 15 at `vmid` (GHz) | 4.517, 3.648 | 4.560, 3.566 | 4.424, 3.686 | |
-| reach about `vmid`, Kvco spread (band deck) | 75 MHz, 9.0 % | 64 MHz, 20.7 % | 78 MHz, 11.0 % | ≥ 66 MHz at ss, ≤ 12 % |
-| shift of band 8 from −40 to 125 °C (drift deck) | 41.0 MHz | 38.8 MHz | 23.3 MHz | ≤ 30 MHz |
+| `vco` | 568 s | 512 s | 541 s | 1 |
+| `bandswitch` | 1370 s | 1286 s | 1348 s | 2 |
+| `pump` (each of 11 runs a corner) | 190 s | 185 s | 216 s | 1 |
+| `model` | 923 s | 876 s | 973 s | 1 to 2 |
+| `loop` | 1339 s | 1256 s | 1393 s | 2 |
+| `logic` (no corners) | 77 s | | | 1 |
 
-The loop closes and holds at all three corners. At ss the varactor's reach (64 MHz) and its
-Kvco spread (20.7 %) miss the plan's figures, which the `vco` bench will hold as rows once it
-is built.
-
-Sign-off runs the loop bench and the drift deck at every corner. The other block decks are
-design benches, run at one corner with `make bench BENCH=name`. `doc/datasheet.md` has the block figures and the
-ports.
+The machine ran every bench and corner side by side, with more ngspice runs than cores at
+times, so these times are longer than a quiet machine gives (the `loop` bench took 10 to 12
+minutes alone). The spec check of the sign-off run took 2884 s and the faults ran after it.
 
 ## Commands
 
-The project needs `signoff`, the sign-off tool installed on the design machines, with
-ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest
-(matplotlib only for `doc/plots.py`, which draws the datasheet's plots from a loop run).
+The project needs `signoff`, the sign-off tool of the design machines, ngspice 45, the
+SKY130 kit under `$PDK_ROOT`, Yosys with its built-in `read_slang`, Icarus Verilog and
+Verilator. `make deps` installs what a registry has (Icarus, Verilator and make from the
+distribution if missing, and the Python packages of `requirements.txt`), and every command
+below runs it first.
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the loop bench at tt (block benches, settling run, ten-cycle transistor run) and prints its table |
-| `make check` | runs the unit tests, prints `signoff/pending`, then `signoff run signoff/arbona.toml` at every corner |
-| `make bench BENCH=band CORNER=tt` | runs one block deck at one corner |
+| `make loop` | runs the loop bench at tt (band fit, settling run, ten-cycle transistor run, model comparison) and prints its table |
+| `make check` | runs the unit tests and the controller's lint, prints `signoff/pending`, then `signoff run signoff/arbona.toml` at every corner |
+| `make bench BENCH=vco CORNER=ss` | runs one bench at one corner |
+| `make lint` | Verilator and Yosys lint of `rtl/` |
+| `make plots` | draws the datasheet's plots from the last sign-off run |
 
 `make check` is the test command that CI runs. The last line of `signoff run` is the verdict.
-Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the
-pending list, which is the state of this first cut.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | leaf cells and the two parent netlists |
-| `benches/` | block decks in plain ngspice |
-| `arbona/` | the loop bench and its measurements (Python) |
-| `tests/` | unit tests of the measurements; `tests/cases/` holds their inputs |
+| `rtl/` | controller RTL, one module a file |
+| `model/` | loop model: open loop, noise, event-driven loop |
+| `benches/` | plain ngspice decks (`vco` and the design decks) |
+| `arbona/` | command benches (`loop`, `pump`, `bandswitch`, `model`, `logic`) and their measurements |
+| `tests/` | unit tests; `tests/logic/` the cocotb cases and reset test, `tests/faults/` the planted faults, `tests/cases/` inputs |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review table, failure notes, plots |
+| `doc/` | datasheet, controller, design review table, failure notes, plots |

@@ -78,8 +78,9 @@ figures are estimates from simulated blocks. `doc/datasheet.md` gives every corn
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench, reset test |
 | Setup and hold slack, routing, derate (`logic_*`) | not built | ≥ 0 ns, 0, ≥ 5 % | flow bench, pending |
 
-The stretch row for jitter (1.2 ps) is printed and gates nothing. In that run the `spec` check
-printed OPEN (25 of 32 items passed, every failure on the pending list). Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+The stretch row for jitter (1.2 ps) is printed and gates nothing. That run's last line was
+SIGNOFF OPEN: the `spec` check passed 25 of 32 items with every failure on the pending list,
+and the `faults` check caught all three planted faults. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on the pending list.
 
 ### Bench times
@@ -98,7 +99,7 @@ each bench prints it in `bench_seconds`.
 
 The machine ran every bench and corner side by side, with more ngspice runs than cores at
 times, so these times are longer than a quiet machine gives (the `loop` bench took 10 to 12
-minutes alone). The spec check of the sign-off run took 2884 s and the faults ran after it.
+minutes alone). The spec check of the sign-off run took 2884 s and the whole CI run 4431 s, against the 30-minute aim.
 
 ## Commands
 

@@ -6,14 +6,14 @@ BENCH ?= vco
 PYTHON ?= python3
 APT := DEBIAN_FRONTEND=noninteractive apt-get
 
-.PHONY: all deps loop bench test lint check pending plots clean
+.PHONY: all deps loop bench test lint check pending plots clean layout
 
 all: check
 
 # simulators from the distribution, Python packages from requirements.txt
 deps:
-	@for tool in make ngspice iverilog verilator; do \
-	  command -v $$tool >/dev/null || missing="$$missing $$tool"; \
+	@for tool in make ngspice iverilog verilator magic netgen:netgen-lvs klayout; do \
+	  command -v $${tool%%:*} >/dev/null || missing="$$missing $${tool#*:}"; \
 	done; \
 	if [ -n "$$missing" ]; then $(APT) update -qq && $(APT) install -y -qq $$missing; fi
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -21,12 +21,12 @@ deps:
 	@yosys -p help 2>/dev/null | grep -q read_slang || { echo "Yosys with its built-in read_slang is not installed" >&2; exit 1; }
 
 # whole loop at one corner, then its table
-loop: deps
+loop: deps layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	@cat build/signoff/arbona.sim.loop/spec/table.md
 
 # one bench at one corner
-bench: deps
+bench: deps layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: deps
@@ -37,9 +37,18 @@ lint: deps
 	verilator --lint-only -Wall --top-module arbona_ctrl rtl/*.sv
 	yosys -q -p "read_slang rtl/*.sv --top arbona_ctrl; synth -top arbona_ctrl; check -assert"
 
-# unit tests and lint, then sign-off of every configuration
-check: test lint pending
+# unit tests and lint, then sign-off of the drawn bank and of the whole design
+check: test lint pending layout
+	signoff run signoff/bank.toml
 	signoff run $(CONFIG)
+
+# bank layout in Magic on the kit's generators, written to build/layout/bank.gds
+layout: deps
+	mkdir -p build/layout
+	rm -f build/layout/bank.gds
+	cd build/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/bank.tcl </dev/null >magic.log 2>&1
+	@test -s build/layout/bank.gds || { echo "layout/bank.tcl wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -4,8 +4,10 @@
 
 * fixed tank capacitance
 * The rest of the tank capacitance is placed here as one loss-free MIM across the tank.
-* It sets band 15 at 0.4 V and band 0 at vdd - 0.4 V about equally far outside
-* 3.90 to 4.10 GHz in the ff corner, where both ends are tightest.
+* It was sized on the schematic to set band 15 at 0.4 V and band 0 at vdd - 0.4 V about
+* equally far outside 3.90 to 4.10 GHz in the ff corner, where both ends are tightest.
+* The drawn bank's wiring pulls band 0 down more than band 15, so on the extraction band 0
+* keeps the smaller margin at ff (111 MHz, against 301 MHz for band 15).
 xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94
 
 * bit 3, 8 LSB
@@ -70,17 +72,5 @@ xi1p0 gb0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xi1n0 gb0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xi2p0 sg0 gb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2n0 sg0 gb0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-
-* wire estimates
-cw_tp tp vss 4f ; wire estimate, 40 um
-cw_tn tn vss 4f ; wire estimate, 40 um
-cw_g3 g3 vss 2f ; wire estimate, 20 um
-cw_ds3 ds3 vss 2f ; wire estimate, 20 um
-cw_g2 g2 vss 2f ; wire estimate, 20 um
-cw_ds2 ds2 vss 2f ; wire estimate, 20 um
-cw_g1 g1 vss 2f ; wire estimate, 20 um
-cw_ds1 ds1 vss 2f ; wire estimate, 20 um
-cw_g0 g0 vss 2f ; wire estimate, 20 um
-cw_ds0 ds0 vss 2f ; wire estimate, 20 um
 
 .ends bank

@@ -97,6 +97,29 @@ module sequencer (
     assign bank_busy   = (state == GATE) || (state == RELEASE);
     assign restart_now = restart || restart_pending;
 
+    // Entry into lock
+    task automatic enter_lock();
+        locked       <= 1'b1;
+        out_en       <= 1'b1;
+        hold_arm     <= hold_enable;
+        freq_err     <= 1'b0;
+        window_long  <= 1'b1;
+        window_start <= 1'b1;
+        state        <= WATCH;
+    endtask
+
+    // Wait for phase lock, with its timeout
+    task automatic wait_for_lock();
+        if (phase_locked) begin
+            enter_lock();
+        end else if (lock_timer == LOCK_TIMEOUT - 12'd1) begin
+            freq_err <= 1'b1;
+            state    <= START;
+        end else begin
+            lock_timer <= lock_timer + 12'd1;
+        end
+    endtask
+
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
             state           <= START;
@@ -287,33 +310,16 @@ module sequencer (
                     LOCK_WAIT: begin
                         if (ref_lost) begin
                             state <= REF_WAIT;
-                        end else if (phase_locked) begin
-                            locked       <= 1'b1;
-                            out_en       <= 1'b1;
-                            hold_arm     <= hold_enable;
-                            freq_err     <= 1'b0;
-                            window_long  <= 1'b1;
-                            window_start <= 1'b1;
-                            state        <= WATCH;
-                        end else if (lock_timer == LOCK_TIMEOUT - 12'd1) begin
-                            freq_err <= 1'b1;
-                            state    <= START;
                         end else begin
-                            lock_timer <= lock_timer + 12'd1;
+                            wait_for_lock();
                         end
                     end
 
                     // Start in lock
                     FORCE: begin
-                        cal          <= CAL_PUMP;
-                        cp_en        <= 1'b1;
-                        locked       <= 1'b1;
-                        out_en       <= 1'b1;
-                        hold_arm     <= hold_enable;
-                        freq_err     <= 1'b0;
-                        window_long  <= 1'b1;
-                        window_start <= 1'b1;
-                        state        <= WATCH;
+                        cal   <= CAL_PUMP;
+                        cp_en <= 1'b1;
+                        enter_lock();
                     end
 
                     // In lock
@@ -354,19 +360,8 @@ module sequencer (
                         if (ref_lost) begin
                             hold_arm <= hold_enable;
                             state    <= HOLD;
-                        end else if (phase_locked) begin
-                            locked       <= 1'b1;
-                            out_en       <= 1'b1;
-                            hold_arm     <= hold_enable;
-                            freq_err     <= 1'b0;
-                            window_long  <= 1'b1;
-                            window_start <= 1'b1;
-                            state        <= WATCH;
-                        end else if (lock_timer == LOCK_TIMEOUT - 12'd1) begin
-                            freq_err <= 1'b1;
-                            state    <= START;
                         end else begin
-                            lock_timer <= lock_timer + 12'd1;
+                            wait_for_lock();
                         end
                     end
 

@@ -26,12 +26,12 @@ RIPPLE_SPAN = 4 * PERIOD
 # The reference stops after some cycles in lock, so the start of the run has settled a little.
 # The flag is looked for up to FLAG_REACH cycles after the first missing edge, past the row's 8,
 # then the run goes on for out_en to fall and the gate to park.
-LOCK_CYCLES = 8
+LOCK_CYCLES = 4
 FLAG_REACH = 9
 PARK_TIME = T_CLK + 4e-9
 SWITCH_CYCLES = 9
 SWITCH_TAIL = 20e-9
-TOGGLES = 2
+TOGGLES = 1
 TOGGLE_CYCLES = 6
 TOGGLE_TAIL = 6e-9
 

@@ -28,6 +28,14 @@ def figures(path):
     return {name: float(value) for name, value in found.items()}
 
 
+def netlist_kind(bench):
+    """'extracted bank' when the run simulated the bank's extraction, else 'schematic'."""
+    cells = RUN / bench / "tt" / "cells.spice"
+    if not cells.is_file():
+        raise SystemExit(f"missing {cells}")
+    return "extracted bank" if "* bank, extracted by Magic" in cells.read_text() else "schematic"
+
+
 def tuning_curves(axes):
     for axis, (corner, vdd) in zip(axes, CORNERS.items()):
         values = figures(RUN / "vco" / corner / "run.log")
@@ -98,11 +106,11 @@ def main():
 
     figure, axes = plt.subplots(1, 3, figsize=(9, 3.4), dpi=100, sharey=True)
     tuning_curves(axes)
-    figure.suptitle("Tuning curves of the 16 bands (vco bench, schematic)", fontsize=10)
+    figure.suptitle(f"Tuning curves of the 16 bands (vco bench, {netlist_kind('vco')})", fontsize=10)
     save("tuning_curves", figure)
 
     for name, draw, title in (
-            ("lock_transient", settling, "Settling run against the model (loop bench, tt, schematic)"),
+            ("lock_transient", settling, f"Settling run against the model (loop bench, tt, {netlist_kind('loop')})"),
             ("ten_cycles", ten_cycles, "Ten-cycle run (loop bench, tt, every block on transistors)"),
             ("phase_noise", phase_noise, "Phase noise by source, closed loop (model bench, tt, estimate)")):
         figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)

@@ -1,11 +1,17 @@
 # Arbona datasheet
 
-Arbona multiplies a 125 MHz reference by 32 to 4.000 GHz. Every figure below comes from the
-clean-clone CI run (`make check`) of commit dad879a on the schematic
-netlists in `cells/`, with junction areas and estimated wire loads, at the three corners
-tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V,
-−40 °C, low). Nothing here is from an extracted layout. Each table names the bench that
-printed it. Model figures are estimates from simulated block sensitivities and device noise,
+Arbona multiplies a 125 MHz reference by 32 to 4.000 GHz. The figures below are at the three
+corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff
+(1.89 V, −40 °C, low). The band bank is drawn (`layout/bank.tcl`), and every bench that holds
+it simulates its extraction (capacitance only). The other blocks are the schematic netlists
+in `cells/`, with junction areas and estimated wire loads. So every oscillator, loop and
+output figure below is from the extracted bank with the other blocks as schematics.
+
+Most figures come from the clean-clone CI run of commit 48676dd, whose circuits and benches
+the current commit keeps. That run stopped on two time-outs (`doc/failures/outgate-ci-run-time.md`),
+so the `bandswitch` figures, the `loop` figures at ff and the `outgate` figures come from
+design runs (`signoff sim`, or `make outgate`) of the same circuits. Each table names its
+run. Model figures are estimates from simulated block sensitivities and device noise,
 because ngspice simulates no noise in a running loop. Figures of design decks that sign-off
 does not run say so.
 
@@ -59,36 +65,41 @@ phase through the amplitude (about −0.44 GHz per volt). The varactor has six s
 over a diode-connected PMOS, so the taps fall as the part warms and the held band drifts less.
 The bank has four binary cells (MIM, NMOS switch, MIM, weak off-state bias on the switch
 terminals) and a fixed MIM. Its LSB is about a quarter smaller than the first cut's, so the
-landing error stays within 36 MHz.
+landing error stays within 36 MHz. The bank is the one drawn block (see below).
 
 The `vco` bench measures the oscillator on transistors, loaded by the divider and the output
 buffer, with `vctrl` through the loop filter. The control window is 0.4 V to vdd − 0.4 V.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| band 15 at 0.4 V, `f_low_ghz` (GHz) | 3.6454 | 3.6028 | 3.6482 | ≤ 3.90 |
-| band 0 at vdd − 0.4 V, `f_high_ghz` (GHz) | 4.4502 | 4.4818 | 4.3633 | ≥ 4.10 |
-| smallest overlap of adjacent bands, `overlap_mhz` | 104.1 | 76.5 | 118.3 | ≥ 1 |
-| band nearest 4 GHz at `vmid` | 7 | 7 | 6 |  |
-| landing error, `landing_mhz` | 26.9 | 28.5 | 26.4 | ≤ 36 |
-| reach about `vmid`, `reach_mhz` | 84.0 | 70.8 | 89.1 | ≥ 66 |
-| Kvco spread over the window, `kvco_spread_pct` | 2.4 | 3.5 | 8.9 | ≤ 12 |
-| Kvco at the lock point, `kvco_mhz_v` | 168.9 | 156.5 | 172.6 | 144.3 to 183.7 (project row) |
-| drift of that band, −40 to 125 °C, `drift_mhz` | 5.8 | 9.4 | 19.6 | ≤ 30 (project row) |
-| upward reach at 125 °C (MHz) | 73.5 | 69.4 | 78.9 | ≥ landing + drift |
-| downward reach at −40 °C (MHz) | 87.4 | 85.9 | 88.2 | ≥ landing + drift |
-| smallest amplitude over the bands (V) | 1.228 | 0.989 | 1.377 | 1.0 to 1.6 (plan) |
-| largest amplitude (V) | 1.435 | 1.256 | 1.608 |  |
-| bench time (s) | 568 | 512 | 541 |  |
+| band 15 at 0.4 V, `f_low_ghz` (GHz) | 3.5976 | 3.5546 | 3.6002 | ≤ 3.90 |
+| band 0 at vdd − 0.4 V, `f_high_ghz` (GHz) | 4.2884 | 4.3112 | 4.2125 | ≥ 4.10 |
+| smallest overlap of adjacent bands, `overlap_mhz` | 105.4 | 79.3 | 118.1 | ≥ 1 |
+| band nearest 4 GHz at `vmid` | 5 | 5 | 3 |  |
+| landing error, `landing_mhz` | 24.9 | 28.6 | 25.9 | ≤ 36 |
+| reach about `vmid`, `reach_mhz` | 81.5 | 68.7 | 88.4 | ≥ 66 |
+| Kvco spread over the window, `kvco_spread_pct` | 5.1 | 4.4 | 9.1 | ≤ 12 |
+| Kvco at the lock point, `kvco_mhz_v` | 165.1 | 155.2 | 171.8 | 144.3 to 183.7 (project row) |
+| drift of that band, −40 to 125 °C, `drift_mhz` | 6.8 | 10.1 | 20.3 | ≤ 30 (project row) |
+| upward reach at 125 °C (MHz) | 72.5 | 68.7 | 79.0 | ≥ landing + drift |
+| downward reach at −40 °C (MHz) | 86.4 | 85.6 | 88.1 | ≥ landing + drift |
+| smallest amplitude over the bands (V) | 1.211 | 0.971 | 1.386 | 1.0 to 1.6 (plan) |
+| largest amplitude (V) | 1.415 | 1.259 | 1.586 |  |
+| bench time (s) | 447 | 407 | 438 |  |
 
-Run: `vco` bench in the sign-off run, schematic.
+Run: `vco` bench in the CI run of 48676dd, extracted bank, the other blocks schematic.
 
 The reach at both temperature ends covers the landing error plus the drift at every corner.
-At the crossing ss, −40 °C, 1.71 V, a design run of the `vco` bench (not in sign-off) gives
+At the crossing ss, −40 °C, 1.71 V, a design run of the `vco` bench on the schematic bank (not in sign-off) gives
 Kvco at the lock point of 203.9 MHz/V against 183.7, and a small-signal start-up deck gives a
 start-up margin of 1.24 there. Both stand on the pending list as finds for the crossings.
 
 ![Tuning curves](img/tuning_curves.png)
+
+The drawn bank adds about 53 fF at band 0 and moves every band down, band 0 by about 160 MHz
+at ff, so the band nearest 4 GHz is now band 5 or 3 rather than 7 or 6. The plots of this
+datasheet are drawn by `doc/plots.py` from the CI run of 48676dd, and the layout plot by
+`doc/layout_plot.py`.
 
 ### Band switching
 
@@ -99,15 +110,45 @@ amplitude and the time from the drain/source release until the frequency holds w
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| smallest amplitude, sequenced, `amp_ratio_pct` (%) | 87.7 | 85.5 | 82.7 | ≥ 80 (project row) |
-| settling after the release, sequenced, `settle_ns` | 104.6 | 148.7 | 72.3 | ≤ 960 (project row) |
-| smallest amplitude, gate and drain/source together (%) | 72.6 | 62.9 | 72.6 |  |
-| settling, together (ns) | 116.5 | 155.0 | 87.2 |  |
-| bench time (s) | 1370 | 1286 | 1348 |  |
+| smallest amplitude, sequenced, `amp_ratio_pct` (%) | 89.7 | 84.8 | 87.2 | ≥ 80 (project row) |
+| settling after the release, sequenced, `settle_ns` | 106.6 | 147.6 | 73.0 | ≤ 960 (project row) |
+| smallest amplitude, gate and drain/source together (%) | 75.7 | 66.8 | 81.4 |  |
+| settling, together (ns) | 119.7 | 158.4 | 88.0 |  |
+| bench time (s) | 1211 | 792 | 754 |  |
 
-Run: `bandswitch` bench in the sign-off run, schematic.
+Run: `bandswitch` bench, design runs (`signoff sim`) of the same circuits, extracted bank, the other blocks schematic.
 
 The controller waits 60 logic cycles (960 ns) after a release before it counts.
+
+## Band bank layout
+
+The bank is drawn by `layout/bank.tcl` in Magic from the kit's device generators and joined
+with straight metal. Bit 0 sits at the bottom. Each cell has its `tp` MIM on the left and its
+`tn` MIM on the right, with the switch, its tie ring and the weak bias pairs on the centre
+line between them. The tank nets run as 3.6 µm metal5 buses over the MIM columns, and the
+switch and control nets stay on metal1 to metal4 in the middle. The fixed MIM sits at the top
+on the centre line. The output inverters of bits 3 and 2 are drawn as single-finger copies,
+which LVS merges.
+
+`signoff run signoff/bank.toml` (kind analog) checks the drawing and simulates the `bank_ac`
+bench on its extraction. The bench drives each of the 16 codes at 4 GHz with the gate and
+drain/source words set as in lock and the tank nets at 0.62 V.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| smallest Q over the 16 codes, `q_min` | 45.4 | 27.6 | 89.2 | ≥ 25 (`bank_q`) |
+| band 0, all cells off (fF, differential) | 231.5 | 255.1 | 209.2 |  |
+| band 15, all cells on (fF) | 479.3 | 540.7 | 421.8 |  |
+| step of bit 0, `cstep_b0_ff` (fF) | 15.5 | 18.5 | 12.9 |  |
+| step of bit 1 (fF) | 32.7 | 38.1 | 27.6 |  |
+| step of bit 2 (fF) | 65.9 | 76.0 | 56.4 |  |
+| step of bit 3 (fF) | 133.8 | 153.0 | 115.7 |  |
+
+Run: `bank_ac` bench in the CI run of 48676dd (`signoff run signoff/bank.toml`), extraction of the drawn bank.
+
+![Bank layout](img/bank_layout.png)
+
+The plot is drawn by `doc/layout_plot.py` from the GDS that `make layout` writes.
 
 ## Phase detector, pump and filter
 
@@ -121,12 +162,12 @@ corner.
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | static phase error, worst of three voltages, `phase_error_ps` | 21.3 | 33.1 | 10.9 | ≤ 80 |
-| reference spur, `spur_dbc` | -79.6 | -78.5 | -78.9 | ≤ −42 |
+| reference spur, `spur_dbc` | -79.4 | -78.2 | -79.2 | ≤ −42 |
 | small-signal gain at `vmid`, `gain_fc_ps` (fC/ps) | 0.244 | 0.186 | 0.320 |  |
-| Kvco measured by this bench (MHz/V) | 158.6 | 146.2 | 164.7 |  |
-| bench time (s) | 190 | 185 | 216 |  |
+| Kvco measured by this bench (MHz/V) | 162.4 | 151.6 | 157.9 |  |
+| bench time (s) | 177 | 169 | 176 |  |
 
-Run: `pump` bench in the sign-off run, schematic.
+Run: `pump` bench in the CI run of 48676dd, extracted bank, the other blocks schematic.
 
 The filter is Rz = 10.43 kΩ with Cz = 33.1 pF, Cp = 0.2 pF, R3 = 4.5 kΩ and C3 = 0.2 pF, set
 from the pump's measured gain and 164 MHz/V. The varactor adds about 0.9 pF on `vctrl`. Rz and
@@ -144,21 +185,21 @@ budget and the RTL's own search in Icarus against the event-driven loop.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| lock from preset codes, search included, `lock_time_us` | 23.19 | 23.38 | 24.71 | ≤ 30 |
-| bandwidth, `bandwidth_mhz` | 1.953 | 1.660 | 2.230 | 1.5 to 2.5 |
-| phase margin, `phase_margin_deg` | 63.4 | 66.0 | 60.5 | ≥ 55 |
-| integrated jitter 10 kHz to 40 MHz, `jitter_ps` (estimate) | 1.170 | 1.277 | 1.056 | ≤ 1.5 (stretch 1.2) |
-| share: tail current through the amplitude (%) | 31.0 | 20.7 | 39.9 |  |
-| share: pump (%) | 66.3 | 77.0 | 57.0 |  |
+| lock from preset codes, search included, `lock_time_us` | 23.34 | 24.43 | 23.63 | ≤ 30 |
+| bandwidth, `bandwidth_mhz` | 1.980 | 1.706 | 2.234 | 1.5 to 2.5 |
+| phase margin, `phase_margin_deg` | 62.8 | 65.1 | 60.5 | ≥ 55 |
+| integrated jitter 10 kHz to 40 MHz, `jitter_ps` (estimate) | 1.177 | 1.284 | 1.061 | ≤ 1.5 (stretch 1.2) |
+| share: tail current through the amplitude (%) | 31.4 | 20.8 | 40.4 |  |
+| share: pump (%) | 65.8 | 76.9 | 56.4 |  |
 | share: oscillator devices (%) | 2.1 | 1.5 | 2.8 |  |
-| share: filter resistors (%) | 0.59 | 0.79 | 0.44 |  |
-| lock `vctrl` (V) | 0.928 | 0.989 | 0.934 |  |
-| Kvco where `vctrl` lands (MHz/V) | 160.4 | 148.0 | 165.4 |  |
+| share: filter resistors (%) | 0.59 | 0.81 | 0.43 |  |
+| lock `vctrl` (V) | 0.793 | 0.753 | 0.918 |  |
+| Kvco where `vctrl` lands (MHz/V) | 163.4 | 153.2 | 165.8 |  |
 | pump gain (µA) | 244.4 | 187.0 | 324.2 |  |
-| varactor load on `vctrl` (pF) | 0.934 | 0.749 | 1.110 |  |
-| bench time (s) | 923 | 876 | 973 |  |
+| varactor load on `vctrl` (pF) | 0.988 | 0.834 | 1.118 |  |
+| bench time (s) | 764 | 796 | 852 |  |
 
-Run: `model` bench in the sign-off run, schematic.
+Run: `model` bench in the CI run of 48676dd, extracted bank, the other blocks schematic.
 
 The reference is left out of the jitter row. For a 125 MHz crystal with a −150 dBc/Hz floor and
 a 1/f² part at −120 dBc/Hz at 1 kHz it adds 0.116, 0.105 and 0.126 ps at tt, ss and ff through the loop.
@@ -177,20 +218,52 @@ the same steps and compared.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| settling after a 1 ns step, `settle_us` | 1.023 | 1.375 | 0.775 | ≤ 5 |
+| settling after a 1 ns step, `settle_us` | 1.039 | 1.383 | 0.775 | ≤ 5 |
 | largest deviation from 32 cycles, `count_error` | 0 | 0 | 0 | 0 |
-| share of a 50 ps offset removed, `correction_pct` | 65.2 | 50.5 | 63.5 | ≥ 5 |
-| supply power in lock, `power_mw` | 11.75 | 6.73 | 14.96 | ≤ 36 at tt |
-| model against both runs, `model_error_pct` | 6.91 | 8.96 | 10.02 | ≤ 20 |
-| band used | 7 | 7 | 7 |  |
-| lock `vctrl` (V) | 0.808 | 0.821 | 1.091 |  |
-| bench time (s) | 1339 | 1256 | 1393 |  |
+| share of a 50 ps offset removed, `correction_pct` | 60.2 | 48.0 | 64.5 | ≥ 5 |
+| supply power in lock, `power_mw` | 12.13 | 9.28 | 15.24 | ≤ 36 at tt |
+| model against both runs, `model_error_pct` | 8.12 | 10.22 | 9.49 | ≤ 20 |
+| band used | 5 | 5 | 4 |  |
+| lock `vctrl` (V) | 0.904 | 0.858 | 1.069 |  |
+| bench time (s) | 1517 | 1479 | 1037 |  |
 
-Run: `loop` bench in the sign-off run, schematic.
+Run: `loop` bench, tt and ss in the CI run of 48676dd, ff a design run (`signoff sim`) of the same circuits, extracted bank.
 
 ![Settling run](img/lock_transient.png)
 
 ![Ten-cycle run](img/ten_cycles.png)
+
+## Output gate and monitor
+
+The `outgate` bench puts the oscillator with the extracted bank, the divider chain, the PFD,
+pump, filter, bias, the output buffer and the gate with its 50 fF load on transistors, and
+co-simulates the controller RTL through `d_cosim` (Icarus). A bench wrapper
+(`benches/outgate_ctrl.sv`) takes the controller through reset and the BAND and CTRL writes
+(start in lock) on a fast bench clock in the first 160 ps, then hands it to the analog
+`clk_div` and `ref`. Each run starts in lock in the band nearest 4 GHz at the `vctrl` of a
+40 ns pre-run. The events are the reference stopped on a rising and on a falling edge of
+`clk_div` with `hold_arm` set, the MSB band switch with the controller's own sequence and
+the gate held open, and `out_en` toggled at eight delays spread over one output period.
+The bridges have 1 ps (ADC) and 100 ps (DAC) edges, and every bridge output drives a kit
+`buf_2`.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| reference cycles from the first missing edge to `ref_lost`, `flag_cycles` | 6.11 | 6.12 | 6.10 | ≤ 8 (`missing_reference`) |
+| fall of `vctrl` from the last reference edge to the flag, `droop_mv` | 25.3 | 29.8 | 17.7 | ≤ 20 (`holdover_droop`) |
+| lowest `vctrl` between them, below its level in lock (mV) | 121.3 | 130.8 | 115.5 |  |
+| narrowest `clk_out` high or low time, `min_pulse_pct` (% of 250 ps) | 47.67 | 1.08 | 49.34 | ≥ 40 (`output_pulse`) |
+| band used | 5 | 5 | 4 |  |
+| lock `vctrl` (V) | 0.889 | 0.850 | 1.055 |  |
+| bench time (s) | 1786 | 1640 | 2042 |  |
+
+Run: `outgate_events` bench outside CI, design runs of commit 6589fb1 with the three corners side by side (`doc/records/outgate.txt`), extracted bank, the other blocks schematic.
+
+The holdover droop comes from the pump's last `dn` pulse, which runs about 1.3 ns before
+`wide` and `hold_arm` stop it, and from the flag arriving while that charge is still spreading
+from Cp into Cz. The narrowest output pulse at ss comes from the output path, which is
+balanced at tt and does not reach the rails at ss within a half period. Both rows stand on
+the pending list with their failure notes.
 
 ## Controller and logic bench
 
@@ -211,14 +284,14 @@ case also checks the bank sequence.
 | lock time of the start-up case on the tt, ss, ff band curves | 23.30, 23.58, 24.26 µs | |
 | reference cycles from the first missing edge to `ref_lost` (model and RTL) | 5.0 to 6.0 | 8 |
 
-Run: `logic` bench in the sign-off run (RTL in Icarus, no corners). The transistor rows for
-the monitor and the output gate wait for the `outgate` bench.
+Run: `logic` bench in the CI run of 48676dd (RTL in Icarus, no corners).
 
 ## Divider chain and output path (design decks, tt)
 
 These figures come from the `divider` and `outbuf` design decks of the first cut at tt, which
 sign-off does not run. `div2_cml` is now symmetric and the decks break its symmetry with an
-initial condition. They were not run again at ss or ff.
+initial condition. `out_buf` has since been AC-coupled to the tank, so the two output-path
+lines describe the first cut's buffer. The decks were not run again.
 
 | Figure | Value | Run |
 |---|---|---|

@@ -1,0 +1,126 @@
+"""Writes doc/datasheet.md from doc/datasheet.tmpl.md, filling its tables from the logs of the runs it names.
+
+Usage: datasheet_fill.py RUN_SPEC_FOLDER OUTPUT TEMPLATE BANK_SPEC_FOLDER, where each folder holds BENCH/CORNER/
+command.log or run.log as signoff writes them. Missing figures print as n/a.
+"""
+import re, sys
+from pathlib import Path
+RUN = Path(sys.argv[1])
+out = Path(sys.argv[2])
+CORNERS = ("tt", "ss", "ff")
+
+def figs(bench, corner):
+    d = RUN / bench / corner
+    for name in ("command.log", "run.log"):
+        p = d / name
+        if p.is_file():
+            return {k: float(v) for k, v in re.findall(r"^([a-z_0-9]+) = ([-+0-9.eE]+)\s*$", p.read_text(), re.M)}
+    return {}
+
+BANKRUN = Path(sys.argv[4])
+F = {(b, c): figs(b, c) for b in ("vco", "bandswitch", "pump", "model", "loop", "outgate") for c in CORNERS}
+RUN_SAVED = RUN
+RUN = BANKRUN
+F.update({("bank_ac", c): figs("bank_ac", c) for c in CORNERS})
+RUN = RUN_SAVED
+
+def v(b, c, k, fmt):
+    x = F[(b, c)].get(k)
+    return "n/a" if x is None else format(x, fmt)
+
+RUNS = {
+    "vco": "`vco` bench in the CI run of 48676dd, extracted bank, the other blocks schematic.",
+    "pump": "`pump` bench in the CI run of 48676dd, extracted bank, the other blocks schematic.",
+    "model": "`model` bench in the CI run of 48676dd, extracted bank, the other blocks schematic.",
+    "bandswitch": "`bandswitch` bench, design runs (`signoff sim`) of the same circuits, extracted bank, the other blocks schematic.",
+    "loop": "`loop` bench, tt and ss in the CI run of 48676dd, ff a design run (`signoff sim`) of the same circuits, extracted bank.",
+    "bank_ac": "`bank_ac` bench in the CI run of 48676dd (`signoff run signoff/bank.toml`), extraction of the drawn bank.",
+    "outgate": "`outgate_events` bench outside CI, design runs of commit 6589fb1 with the three corners side by side (`doc/records/outgate.txt`), extracted bank, the other blocks schematic.",
+}
+
+def table(rows, bench, title):
+    lines = [f"| {title} | tt | ss | ff | Limit |", "|---|---|---|---|---|"]
+    for label, key, fmt, limit in rows:
+        lines.append(f"| {label} | " + " | ".join(v(bench, c, key, fmt) for c in CORNERS) + f" | {limit} |")
+    return "\n".join(lines) + "\n\nRun: " + RUNS[bench]
+
+vco = table([
+    ("band 15 at 0.4 V, `f_low_ghz` (GHz)", "f_low_ghz", ".4f", "≤ 3.90"),
+    ("band 0 at vdd − 0.4 V, `f_high_ghz` (GHz)", "f_high_ghz", ".4f", "≥ 4.10"),
+    ("smallest overlap of adjacent bands, `overlap_mhz`", "overlap_mhz", ".1f", "≥ 1"),
+    ("band nearest 4 GHz at `vmid`", "band_nearest", ".0f", ""),
+    ("landing error, `landing_mhz`", "landing_mhz", ".1f", "≤ 36"),
+    ("reach about `vmid`, `reach_mhz`", "reach_mhz", ".1f", "≥ 66"),
+    ("Kvco spread over the window, `kvco_spread_pct`", "kvco_spread_pct", ".1f", "≤ 12"),
+    ("Kvco at the lock point, `kvco_mhz_v`", "kvco_mhz_v", ".1f", "144.3 to 183.7 (project row)"),
+    ("drift of that band, −40 to 125 °C, `drift_mhz`", "drift_mhz", ".1f", "≤ 30 (project row)"),
+    ("upward reach at 125 °C (MHz)", "reach_up_hot_mhz", ".1f", "≥ landing + drift"),
+    ("downward reach at −40 °C (MHz)", "reach_down_cold_mhz", ".1f", "≥ landing + drift"),
+    ("smallest amplitude over the bands (V)", "amp_min_v", ".3f", "1.0 to 1.6 (plan)"),
+    ("largest amplitude (V)", "amp_max_v", ".3f", ""),
+    ("bench time (s)", "bench_seconds", ".0f", ""),
+], "vco", "Figure")
+bsw = table([
+    ("smallest amplitude, sequenced, `amp_ratio_pct` (%)", "amp_ratio_pct", ".1f", "≥ 80 (project row)"),
+    ("settling after the release, sequenced, `settle_ns`", "settle_ns", ".1f", "≤ 960 (project row)"),
+    ("smallest amplitude, gate and drain/source together (%)", "amp_ratio_together_pct", ".1f", ""),
+    ("settling, together (ns)", "settle_together_ns", ".1f", ""),
+    ("bench time (s)", "bench_seconds", ".0f", ""),
+], "bandswitch", "Figure")
+pump = table([
+    ("static phase error, worst of three voltages, `phase_error_ps`", "phase_error_ps", ".1f", "≤ 80"),
+    ("reference spur, `spur_dbc`", "spur_dbc", ".1f", "≤ −42"),
+    ("small-signal gain at `vmid`, `gain_fc_ps` (fC/ps)", "gain_fc_ps", ".3f", ""),
+    ("Kvco measured by this bench (MHz/V)", "kvco_mhz_v", ".1f", ""),
+    ("bench time (s)", "bench_seconds", ".0f", ""),
+], "pump", "Figure")
+model = table([
+    ("lock from preset codes, search included, `lock_time_us`", "lock_time_us", ".2f", "≤ 30"),
+    ("bandwidth, `bandwidth_mhz`", "bandwidth_mhz", ".3f", "1.5 to 2.5"),
+    ("phase margin, `phase_margin_deg`", "phase_margin_deg", ".1f", "≥ 55"),
+    ("integrated jitter 10 kHz to 40 MHz, `jitter_ps` (estimate)", "jitter_ps", ".3f", "≤ 1.5 (stretch 1.2)"),
+    ("share: tail current through the amplitude (%)", "share_tail_amplitude_pct", ".1f", ""),
+    ("share: pump (%)", "share_pump_pct", ".1f", ""),
+    ("share: oscillator devices (%)", "share_oscillator_pct", ".1f", ""),
+    ("share: filter resistors (%)", "share_filter_resistors_pct", ".2f", ""),
+    ("lock `vctrl` (V)", "vctrl_lock_v", ".3f", ""),
+    ("Kvco where `vctrl` lands (MHz/V)", "kvco_mhz_v", ".1f", ""),
+    ("pump gain (µA)", "icp_ua", ".1f", ""),
+    ("varactor load on `vctrl` (pF)", "varactor_load_pf", ".3f", ""),
+    ("bench time (s)", "bench_seconds", ".0f", ""),
+], "model", "Figure")
+loop = table([
+    ("settling after a 1 ns step, `settle_us`", "settle_us", ".3f", "≤ 5"),
+    ("largest deviation from 32 cycles, `count_error`", "count_error", ".0f", "0"),
+    ("share of a 50 ps offset removed, `correction_pct`", "correction_pct", ".1f", "≥ 5"),
+    ("supply power in lock, `power_mw`", "power_mw", ".2f", "≤ 36 at tt"),
+    ("model against both runs, `model_error_pct`", "model_error_pct", ".2f", "≤ 20"),
+    ("band used", "band", ".0f", ""),
+    ("lock `vctrl` (V)", "vctrl_lock_v", ".3f", ""),
+    ("bench time (s)", "bench_seconds", ".0f", ""),
+], "loop", "Figure")
+bank = table([
+    ("smallest Q over the 16 codes, `q_min`", "q_min", ".1f", "≥ 25 (`bank_q`)"),
+    ("band 0, all cells off (fF, differential)", "c_band0_ff", ".1f", ""),
+    ("band 15, all cells on (fF)", "c_band15_ff", ".1f", ""),
+    ("step of bit 0, `cstep_b0_ff` (fF)", "cstep_b0_ff", ".1f", ""),
+    ("step of bit 1 (fF)", "cstep_b1_ff", ".1f", ""),
+    ("step of bit 2 (fF)", "cstep_b2_ff", ".1f", ""),
+    ("step of bit 3 (fF)", "cstep_b3_ff", ".1f", ""),
+], "bank_ac", "Figure")
+outgate = table([
+    ("reference cycles from the first missing edge to `ref_lost`, `flag_cycles`", "flag_cycles", ".2f", "≤ 8 (`missing_reference`)"),
+    ("fall of `vctrl` from the last reference edge to the flag, `droop_mv`", "droop_mv", ".1f", "≤ 20 (`holdover_droop`)"),
+    ("lowest `vctrl` between them, below its level in lock (mV)", "droop_peak_mv", ".1f", ""),
+    ("narrowest `clk_out` high or low time, `min_pulse_pct` (% of 250 ps)", "min_pulse_pct", ".2f", "≥ 40 (`output_pulse`)"),
+    ("band used", "band", ".0f", ""),
+    ("lock `vctrl` (V)", "vctrl_lock_v", ".3f", ""),
+    ("bench time (s)", "bench_seconds", ".0f", ""),
+], "outgate", "Figure")
+refj = "/".join(v("model", c, "reference_jitter_ps", ".3f") for c in CORNERS)
+t = Path(sys.argv[3]).read_text()
+for key, val in (("VCO_TABLE", vco), ("BANDSWITCH_TABLE", bsw), ("PUMP_TABLE", pump), ("MODEL_TABLE", model), ("LOOP_TABLE", loop), ("BANK_TABLE", bank), ("OUTGATE_TABLE", outgate), ("REFJ", refj)):
+    t = t.replace(key, val)
+out.write_text(t)
+for k, d in F.items():
+    print(k, len(d))

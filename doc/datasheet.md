@@ -11,7 +11,8 @@ Most figures come from the clean-clone CI run of commit 48676dd, whose circuits 
 the current commit keeps. That run stopped on two time-outs (`doc/failures/outgate-ci-run-time.md`),
 so the `bandswitch` figures, the `loop` figures at ff and the `outgate` figures come from
 design runs (`signoff sim`, or `make outgate`) of the same circuits. Each table names its
-run. Model figures are estimates from simulated block sensitivities and device noise,
+run. The tables are written into `doc/datasheet.tmpl.md` by `doc/datasheet_fill.py` from the
+runs' logs, so this file is generated. Model figures are estimates from simulated block sensitivities and device noise,
 because ngspice simulates no noise in a running loop. Figures of design decks that sign-off
 does not run say so.
 

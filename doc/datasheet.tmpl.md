@@ -1,0 +1,223 @@
+# Arbona datasheet
+
+Arbona multiplies a 125 MHz reference by 32 to 4.000 GHz. The figures below are at the three
+corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff
+(1.89 V, −40 °C, low). The band bank is drawn (`layout/bank.tcl`), and every bench that holds
+it simulates its extraction (capacitance only). The other blocks are the schematic netlists
+in `cells/`, with junction areas and estimated wire loads. So every oscillator, loop and
+output figure below is from the extracted bank with the other blocks as schematics.
+
+Most figures come from the clean-clone CI run of commit 48676dd, whose circuits and benches
+the current commit keeps. That run stopped on two time-outs (`doc/failures/outgate-ci-run-time.md`),
+so the `bandswitch` figures, the `loop` figures at ff and the `outgate` figures come from
+design runs (`signoff sim`, or `make outgate`) of the same circuits. Each table names its
+run. The tables are written into `doc/datasheet.tmpl.md` by `doc/datasheet_fill.py` from the
+runs' logs, so this file is generated. Model figures are estimates from simulated block sensitivities and device noise,
+because ngspice simulates no noise in a running loop. Figures of design decks that sign-off
+does not run say so.
+
+## Top-level ports
+
+| Port | Dir | Level | Description |
+|---|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V | one supply |
+| `ref` | in | CMOS | 125 MHz reference |
+| `rst_n` | in | CMOS | asynchronous reset, released synchronously in `clk_div` |
+| `clk_out` | out | CMOS | 4.000 GHz into 50 fF, parked low while `out_en` is low |
+| `clk_div` | out | CMOS | 62.5 MHz logic clock, the register port's clock |
+| `reg_sel`, `reg_we`, `reg_addr[3:0]`, `reg_wdata[7:0]` | in | CMOS | register port |
+| `reg_rdata[7:0]` | out | CMOS | register read data, one cycle after the address |
+| `locked`, `ref_lost`, `freq_err`, `cal_fail` | out | CMOS | status flags |
+
+Between the controller and the analog blocks run `band_g[3:0]` and `band_ds[3:0]` (bank gate
+and drain/source words), `cal[1:0]` (00 loop, 01 `vmid`, 10 `vlo`, 11 `vhi` with the pump
+off), `cp_en`, `hold_arm`, `icp_trim[1:0]` (0.8, 1.0, 1.25, 1.5625 × nominal), `out_en` and
+`wide_clr`, and back `clk_div`, `fb`, `wide_seen` and `ref`.
+
+## Registers
+
+A write takes effect on the rising edge of `clk_div` when `reg_sel` and `reg_we` are both
+high. Unused bits and addresses read as 0. `doc/controller.md` describes the controller's
+operation, its clock-domain crossings and its timing.
+
+| Address | Name | Bits | Reset | Description |
+|---|---|---|---|---|
+| 0x0 | CTRL | 0 | 1 | enable |
+| | | 1 | 0 | manual band enable |
+| | | 2 | 0 | start in lock (with bit 1) |
+| | | 3 | 1 | `hold_arm` enable |
+| 0x1 | BAND | 3:0 | 1000 | manual band |
+| 0x2 | TRIM | 2 | 0 | `icp_trim` override enable |
+| | | 1:0 | 01 | `icp_trim` override value |
+| 0x3 | STATUS | 0 | 0 | `locked` (read only) |
+| | | 1 | 0 | `ref_lost` (read only) |
+| | | 2 | 0 | `freq_err` (read only) |
+| | | 3 | 0 | `cal_fail` (read only) |
+| | | 7:4 | 1000 | band in use (read only) |
+| 0x4 | COUNT | 7:0 | 0 | low byte of the last window count (read only) |
+
+## Oscillator
+
+The core is an NMOS and PMOS cross-coupled pair with a 1:26.5 PMOS tail mirror (2.5 mA at tt)
+on a 2 nH pi-model coil of Q 10. The tail's reference comes through a sink in the `bias` cell
+whose mirror gate is low-pass filtered at about 28 kHz, because tail current noise reaches the
+phase through the amplitude (about −0.44 GHz per volt). The varactor has six sections of
+`cap_var_hvt` a side, AC-coupled through MIM capacitors. Their gate taps stand on a ladder
+over a diode-connected PMOS, so the taps fall as the part warms and the held band drifts less.
+The bank has four binary cells (MIM, NMOS switch, MIM, weak off-state bias on the switch
+terminals) and a fixed MIM. Its LSB is about a quarter smaller than the first cut's, so the
+landing error stays within 36 MHz. The bank is the one drawn block (see below).
+
+The `vco` bench measures the oscillator on transistors, loaded by the divider and the output
+buffer, with `vctrl` through the loop filter. The control window is 0.4 V to vdd − 0.4 V.
+
+VCO_TABLE
+
+The reach at both temperature ends covers the landing error plus the drift at every corner.
+At the crossing ss, −40 °C, 1.71 V, a design run of the `vco` bench on the schematic bank (not in sign-off) gives
+Kvco at the lock point of 203.9 MHz/V against 183.7, and a small-signal start-up deck gives a
+start-up margin of 1.24 there. Both stand on the pending list as finds for the crossings.
+
+![Tuning curves](img/tuning_curves.png)
+
+The drawn bank adds about 53 fF at band 0 and moves every band down, band 0 by about 160 MHz
+at ff, so the band nearest 4 GHz is now band 5 or 3 rather than 7 or 6. The plots of this
+datasheet are drawn by `doc/plots.py` from the CI run of 48676dd, and the layout plot by
+`doc/layout_plot.py`.
+
+### Band switching
+
+The `bandswitch` bench switches 0111 to 1000 and back at `vmid` (every bit changes, the MSB
+turns on and then off), once with the controller's sequence and once with gate and
+drain/source driven together. It prints the smallest amplitude in percent of the steady
+amplitude and the time from the drain/source release until the frequency holds within 2 MHz.
+
+BANDSWITCH_TABLE
+
+The controller waits 60 logic cycles (960 ns) after a release before it counts.
+
+## Band bank layout
+
+The bank is drawn by `layout/bank.tcl` in Magic from the kit's device generators and joined
+with straight metal. Bit 0 sits at the bottom. Each cell has its `tp` MIM on the left and its
+`tn` MIM on the right, with the switch, its tie ring and the weak bias pairs on the centre
+line between them. The tank nets run as 3.6 µm metal5 buses over the MIM columns, and the
+switch and control nets stay on metal1 to metal4 in the middle. The fixed MIM sits at the top
+on the centre line. The output inverters of bits 3 and 2 are drawn as single-finger copies,
+which LVS merges.
+
+`signoff run signoff/bank.toml` (kind analog) checks the drawing and simulates the `bank_ac`
+bench on its extraction. The bench drives each of the 16 codes at 4 GHz with the gate and
+drain/source words set as in lock and the tank nets at 0.62 V.
+
+BANK_TABLE
+
+![Bank layout](img/bank_layout.png)
+
+The plot is drawn by `doc/layout_plot.py` from the GDS that `make layout` writes.
+
+## Phase detector, pump and filter
+
+The `pump` bench puts the PFD, pump, bias, filter and varactor on transistors, with the
+reference and `fb` through kit inverters, and measures the charge per reference cycle against
+the offset at `vlo`, `vmid` and `vhi`. The static phase error is the offset of zero net charge.
+The spur comes from the 125 MHz ripple on `vctrl` in a lock-like run and the Kvco the same
+bench measures on the oscillator. The mismatch row runs the bench with ten fixed seeds at each
+corner.
+
+PUMP_TABLE
+
+The filter is Rz = 10.43 kΩ with Cz = 33.1 pF, Cp = 0.2 pF, R3 = 4.5 kΩ and C3 = 0.2 pF, set
+from the pump's measured gain and 164 MHz/V. The varactor adds about 0.9 pF on `vctrl`. Rz and
+the bias block's reference resistor are the same `res_high_po`, so Icp·Rz does not follow the
+sheet resistance. `icp_trim` stays at its nominal code, because the varactor holds Kvco at the
+lock point within 12 % of 164 MHz/V at every corner.
+
+## Loop model
+
+The model bench measures the blocks at each corner (filter elements, pump gain and charge
+curve, band curve, Kvco where `vctrl` lands, the oscillator's impulse sensitivity from 20
+charge kicks, `.noise` at 16 bias points over one cycle, the tail's sensitivity and noise, the
+pump's output noise and the PFD's reset width) and then runs the linear loop, the noise
+budget and the RTL's own search in Icarus against the event-driven loop.
+
+MODEL_TABLE
+
+The reference is left out of the jitter row. For a 125 MHz crystal with a −150 dBc/Hz floor and
+a 1/f² part at −120 dBc/Hz at 1 kHz it adds 0.116, 0.105 and 0.126 ps at tt, ss and ff through the loop.
+
+![Phase noise by source](img/phase_noise.png)
+
+## Whole loop
+
+The loop bench finds the band nearest 4 GHz with short oscillator runs and fits the
+behavioural oscillator and divider from them. The settling run puts the PFD, pump, filter,
+bias and the varactor's load on transistors around that fitted oscillator, and applies a 1 ns
+phase step. The ten-cycle run is the whole `pll` on transistors, started in lock with the
+reference 50 ps ahead, and its correction is taken against the same circuit with the pump
+never enabled. The event-driven model, with the pump's measured charge per cycle, is run from
+the same steps and compared.
+
+LOOP_TABLE
+
+![Settling run](img/lock_transient.png)
+
+![Ten-cycle run](img/ten_cycles.png)
+
+## Output gate and monitor
+
+The `outgate` bench puts the oscillator with the extracted bank, the divider chain, the PFD,
+pump, filter, bias, the output buffer and the gate with its 50 fF load on transistors, and
+co-simulates the controller RTL through `d_cosim` (Icarus). A bench wrapper
+(`benches/outgate_ctrl.sv`) takes the controller through reset and the BAND and CTRL writes
+(start in lock) on a fast bench clock in the first 160 ps, then hands it to the analog
+`clk_div` and `ref`. Each run starts in lock in the band nearest 4 GHz at the `vctrl` of a
+40 ns pre-run. The events are the reference stopped on a rising and on a falling edge of
+`clk_div` with `hold_arm` set, the MSB band switch with the controller's own sequence and
+the gate held open, and `out_en` toggled at eight delays spread over one output period.
+The bridges have 1 ps (ADC) and 100 ps (DAC) edges, and every bridge output drives a kit
+`buf_2`.
+
+OUTGATE_TABLE
+
+The holdover droop comes from the pump's last `dn` pulse, which runs about 1.3 ns before
+`wide` and `hold_arm` stop it, and from the flag arriving while that charge is still spreading
+from Cp into Cz. The narrowest output pulse at ss comes from the output path, which is
+balanced at tt and does not reach the rails at ss within a half period. Both rows stand on
+the pending list with their failure notes.
+
+## Controller and logic bench
+
+The logic bench runs the RTL in Icarus through cocotb, its loops closed around the
+event-driven model with the band curves of tt, ss and ff typed into `tests/cases/` (band
+design deck, schematic). Its 39 cases cover a normal start-up at each corner, band
+frequencies on a count boundary at each decision both ways, a tank that cannot reach 4 GHz, a
+loop railed 1.5 % off, a drift of 0.6 % in lock, cycle slips, the `wide_seen` latch, a
+reference pause during the search, the lock timeout, the reference stopped in lock at both
+phases against `clk_div` and its return, start in lock and register writes at any time. Every
+case also checks the bank sequence.
+
+| Figure | Value | Limit |
+|---|---|---|
+| cases run | 39 | |
+| failed checks (`failures`) | 0 | 0 |
+| outputs unknown after reset (`reset_unknowns`) | 0 | 0 |
+| lock time of the start-up case on the tt, ss, ff band curves | 23.30, 23.58, 24.26 µs | |
+| reference cycles from the first missing edge to `ref_lost` (model and RTL) | 5.0 to 6.0 | 8 |
+
+Run: `logic` bench in the CI run of 48676dd (RTL in Icarus, no corners).
+
+## Divider chain and output path (design decks, tt)
+
+These figures come from the `divider` and `outbuf` design decks of the first cut at tt, which
+sign-off does not run. `div2_cml` is now symmetric and the decks break its symmetry with an
+initial condition. `out_buf` has since been AC-coupled to the tank, so the two output-path
+lines describe the first cut's buffer. The decks were not run again.
+
+| Figure | Value | Run |
+|---|---|---|
+| tank cycles per `fb` cycle, per `clk_div` cycle | 32, 64 | divider deck, tt |
+| duty cycle after `cml2cmos` at 2 GHz | 49.5 % | divider deck, tt (first cut) |
+| highest toggle frequency of one `tspc_div2` | 6.25 GHz | divider deck, tt (first cut) |
+| narrowest `clk_out` pulse over 16 arrivals of `out_en` | 48.5 % of the period | outbuf deck, tt (first cut) |
+| rise and fall into 50 fF (20 to 80 %) | 40 ps, 36 ps | outbuf deck, tt (first cut) |

@@ -9,8 +9,8 @@ RUN = Path(sys.argv[1])
 out = Path(sys.argv[2])
 CORNERS = ("tt", "ss", "ff")
 
-def figs(bench, corner):
-    d = RUN / bench / corner
+def figs(run, bench, corner):
+    d = run / bench / corner
     for name in ("command.log", "run.log"):
         p = d / name
         if p.is_file():
@@ -18,11 +18,8 @@ def figs(bench, corner):
     return {}
 
 BANKRUN = Path(sys.argv[4])
-F = {(b, c): figs(b, c) for b in ("vco", "bandswitch", "pump", "model", "loop", "outgate") for c in CORNERS}
-RUN_SAVED = RUN
-RUN = BANKRUN
-F.update({("bank_ac", c): figs("bank_ac", c) for c in CORNERS})
-RUN = RUN_SAVED
+F = {(b, c): figs(RUN, b, c) for b in ("vco", "bandswitch", "pump", "model", "loop", "outgate") for c in CORNERS}
+F.update({("bank_ac", c): figs(BANKRUN, "bank_ac", c) for c in CORNERS})
 
 def v(b, c, k, fmt):
     x = F[(b, c)].get(k)

@@ -50,16 +50,15 @@ layout: deps
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/bank.tcl </dev/null >magic.log 2>&1
 	@test -s build/layout/bank.gds || { echo "layout/bank.tcl wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
 
-# outgate bench outside CI, one corner after another, figures appended to doc/records/outgate.txt
-# Its runs pass 15 minutes under the sign-off run's load, so CI does not run it.
+# outgate bench one corner after another, figures appended to doc/records/outgate.txt
 OUTGATE_CORNERS ?= tt ss ff
 outgate: deps layout
 	@mkdir -p doc/records
 	@test -s doc/records/outgate.txt || echo "# outgate bench figures, appended by 'make outgate' (one block a corner)" > doc/records/outgate.txt
 	for corner in $(OUTGATE_CORNERS); do \
-	  signoff sim $(CONFIG) outgate_events --corner $$corner || exit 1; \
+	  signoff sim $(CONFIG) outgate --corner $$corner || exit 1; \
 	  { echo; echo "## $$corner, commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; \
-	    grep -E '^[a-z_0-9]+ = |: [0-9]+ s for ' build/signoff/arbona.sim.outgate_events/spec/outgate_events/$$corner/command.log; \
+	    grep -E '^[a-z_0-9]+ = |: [0-9]+ s for ' build/signoff/arbona.sim.outgate/spec/outgate/$$corner/command.log; \
 	  } >> doc/records/outgate.txt; \
 	done
 

@@ -29,14 +29,17 @@ RIPPLE_SPAN = 4 * PERIOD
 LOCK_CYCLES = 4
 FLAG_REACH = 9
 PARK_TIME = T_CLK + 4e-9
-SWITCH_CYCLES = 9
+# The band switch run hands over one logic cycle before the gate step, and the drain/source
+# release comes one cycle after it. The out_en toggles come in one run, a toggle every
+# TOGGLE_SPACING from TOGGLE_START after the first clock edge.
+SWITCH_CYCLES = 2
 SWITCH_TAIL = 20e-9
-TOGGLES = 1
-TOGGLE_CYCLES = 6
-TOGGLE_TAIL = 6e-9
+TOGGLE_START = 4e-9
+TOGGLE_SPACING = 4e-9
+TOGGLE_TAIL = 4e-9
 
-# at most three ngspice runs at once
-PARALLEL_RUNS = 3
+# the four runs of a corner side by side
+PARALLEL_RUNS = 4
 RUN_TIMEOUT = 15 * 60
 
 VECTORS = ("v(clk_out)", "v(xpll.vctrl)", "v(ref)", "v(fb)", "v(clk_tree)", "v(ref_lost)", "v(out_en)",
@@ -127,8 +130,9 @@ class Bench:
         self.corner = loop.Corner()
         self.vdd = self.corner.vdd
         self.template = spice.bench_body("outgate")
-        if not re.search(r"^\.param band=7$", self.template, re.M):
-            raise spice.SimulationError("benches/outgate.sp must set .param band=7 on its own line")
+        for name in ("band", "ds_band"):
+            if not re.search(rf"^\.param {name}=7$", self.template, re.M):
+                raise spice.SimulationError(f"benches/outgate.sp must set .param {name}=7 on its own line")
 
     def compile(self, folder, parameters):
         folder.mkdir(parents=True, exist_ok=True)
@@ -139,12 +143,13 @@ class Bench:
         if done.returncode != 0:
             raise spice.SimulationError(f"iverilog failed: {done.stderr.strip()}")
 
-    def deck(self, band, vctrl, tank_cm, edges, stop):
+    def deck(self, band, ds_band, vctrl, tank_cm, edges, stop):
         presets = [f"v(xpll.vctrl)={vctrl:.6f}", f"v(xpll.cpo)={vctrl:.6f}"]
         presets += [f"v(xpll.xlf.{node})={vctrl:.6f}" for node in loop.filter_nodes(self.corner.netlist_text)]
         presets += loop.tank_start("xpll.tp", "xpll.tn", tank_cm)
         presets += loop.divider_start("xpll.xdiv2", self.vdd)
         body = re.sub(r"^\.param band=7$", f".param band={band}", self.template, flags=re.M)
+        body = re.sub(r"^\.param ds_band=7$", f".param ds_band={ds_band}", body, flags=re.M)
         body += "\n* reference through kit inverters\n" + loop.reference_source(edges, stop, self.vdd)
         body += "\n\n" + loop.transient(presets, stop, MAX_STEP, "outgate.txt", " ".join(VECTORS))
         return self.corner.deck(f"outgate in band {band} at vctrl {vctrl:.4f} V", body)
@@ -153,7 +158,8 @@ class Bench:
         folder = self.corner.folder / name
         self.compile(folder, dict(parameters, BAND=band))
         began = time.monotonic()
-        output = spice.run(self.deck(band, vctrl, tank_cm, edges, stop), folder, name, RUN_TIMEOUT)
+        ds_band = band | parameters["SWITCH_BAND"] if parameters.get("SWITCH_BAND", -1) >= 0 else band
+        output = spice.run(self.deck(band, ds_band, vctrl, tank_cm, edges, stop), folder, name, RUN_TIMEOUT)
         print(f"{name}: {time.monotonic() - began:.0f} s for {stop * 1e9:.0f} ns", file=sys.stderr)
         if "unexpected state at the handover" in output:
             raise spice.SimulationError(f"{name}: the controller was not in its start state at the handover (see {folder / name}.log)")
@@ -213,10 +219,10 @@ def event_runs(place, band):
     other = 8 if band < 8 else 7
     runs.append(Run("switch", switch_stop, reference_train(place, int(switch_stop / T_REF) + 1),
                     dict(common, SWITCH_BAND=other, GATE_HELD_OPEN=1)))
-    toggle_stop = clock + TOGGLES * TOGGLE_CYCLES * T_CLK + TOGGLE_TAIL
-    for index in range(PHASES // TOGGLES):
-        runs.append(Run(f"toggle{index}", toggle_stop, reference_train(place, int(toggle_stop / T_REF) + 1),
-                        dict(common, TOGGLES=TOGGLES, FIRST_PHASE=TOGGLES * index)))
+    toggle_stop = clock + TOGGLE_START + PHASES * TOGGLE_SPACING + TOGGLE_TAIL
+    runs.append(Run("toggles", toggle_stop, reference_train(place, int(toggle_stop / T_REF) + 1),
+                    dict(common, TOGGLES=PHASES, TOGGLE_START_PS=int(TOGGLE_START * 1e12),
+                         TOGGLE_SPACING_PS=int(TOGGLE_SPACING * 1e12))))
     return runs
 
 

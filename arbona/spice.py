@@ -1,8 +1,11 @@
 """Deck assembly, ngspice runs and the tables that decks write."""
 
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # the settings that signoff gives its own decks, so block benches read the same here
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+# Command benches start ngspice runs of their own beside the sign-off run's, so every run
+# first takes one of a fixed number of machine-wide slots. Each run then has a core to itself,
+# and its time-out counts from its start, not from its wait.
+SLOTS = Path(os.environ.get("ARBONA_SLOTS", "/tmp/arbona-ngspice-slots"))
+SLOT_COUNT = int(os.environ.get("ARBONA_SLOT_COUNT", os.cpu_count() or 1))
+SLOT_POLL = 0.5
 FAILURE = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|simulation\(s\) aborted|no such vector)", re.I)
 
 
@@ -43,6 +52,29 @@ def bench_body(name):
     return "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
 
 
+@contextlib.contextmanager
+def slot(slots=SLOTS, count=SLOT_COUNT, poll=SLOT_POLL):
+    """Hold one of `count` lock files in `slots` for the duration of the block, waiting for a free one."""
+    if count < 1:
+        raise SimulationError(f"slot count {count} must be at least 1")
+    slots.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(slots / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(poll)
+
+
 def run(deck, folder, name, timeout):
     """Run one deck in batch mode; return its output. Raise on any sign of failure."""
     folder = Path(folder)
@@ -55,13 +87,14 @@ def run(deck, folder, name, timeout):
         staged = folder / f".spiceinit.{name}"
         staged.write_text(SPICEINIT)
         os.replace(staged, init)
-    try:
-        done = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=folder, capture_output=True, text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    with slot():
+        try:
+            done = subprocess.run(
+                ["ngspice", "-b", deck_path.name],
+                cwd=folder, capture_output=True, text=True, timeout=timeout,
+            )
+        except subprocess.TimeoutExpired as exc:
+            raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
     bad = [line for line in output.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]

@@ -43,7 +43,9 @@ xband2 b2 0 0 vdd vdd w2 sky130_fd_sc_hd__buf_2
 xband1 b1 0 0 vdd vdd w1 sky130_fd_sc_hd__buf_2
 xband0 b0 0 0 vdd vdd w0 sky130_fd_sc_hd__buf_2
 xvco tp tn vctrl w3 w2 w1 w0 w3 w2 w1 w0 ivco vdd 0 vco
-.ic v(tp)=1.1 v(tn)=0.7
+* The tank starts 0.106 V apart, as in the loop bench. A wider preset kicks it through the
+* coil, and its coupling into out_buf then takes about 13 ns to settle (ss).
+.ic v(tp)=0.653 v(tn)=0.547
 
 * divider path, the tank's other load
 xdiv tp tn dp dn idiv vdd 0 div2_cml
@@ -80,6 +82,9 @@ xenbuf enin 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+setplot new
+set startdate = "$curplotdate"
+setplot const
 
 * Two short passes run to ten0. The first moves from the preset band to the one
 * nearest 4 GHz, about 58 MHz a band. The second measures the period, and the
@@ -237,5 +242,20 @@ echo "delay_en_cycles = $&delay_en_cycles"
 echo "delay_en_min_cycles = $&delay_en_min_cycles"
 echo "park_max_mv = $&park_max_mv"
 echo "p_out_mw = $&p_out_mw"
+
+* run time, from the clock of two plots
+setplot new
+set enddate = "$curplotdate"
+strslice hour0 $startdate 11 2
+strslice minute0 $startdate 14 2
+strslice second0 $startdate 17 2
+strslice hour1 $enddate 11 2
+strslice minute1 $enddate 14 2
+strslice second1 $enddate 17 2
+let elapsed = ($hour1 - $hour0)*3600 + ($minute1 - $minute0)*60 + $second1 - $second0
+if elapsed < 0
+  let elapsed = elapsed + 86400
+end
+echo "bench_seconds = $&elapsed"
 .endc
 .end

@@ -1,8 +1,11 @@
 * outgate: the whole PLL on transistors with the controller RTL co-simulated through d_cosim
 
 .param band=7
+.param ds_band=7
 .param b3={floor(band/8)} b2={floor(band/4) - 2*floor(band/8)}
 .param b1={floor(band/2) - 2*floor(band/4)} b0={band - 2*floor(band/2)}
+.param d3={floor(ds_band/8)} d2={floor(ds_band/4) - 2*floor(ds_band/8)}
+.param d1={floor(ds_band/2) - 2*floor(ds_band/4)} d0={ds_band - 2*floor(ds_band/2)}
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
@@ -36,10 +39,18 @@ actrl [dclk dref dseen]
 .model from_logic_b2 dac_bridge out_low={vdd*b2} out_high={vdd*(1-b2)} out_undef={vdd/2} t_rise=100p t_fall=100p
 .model from_logic_b1 dac_bridge out_low={vdd*b1} out_high={vdd*(1-b1)} out_undef={vdd/2} t_rise=100p t_fall=100p
 .model from_logic_b0 dac_bridge out_low={vdd*b0} out_high={vdd*(1-b0)} out_undef={vdd/2} t_rise=100p t_fall=100p
-abit3 [dg3 dds3] [lg3 lds3] from_logic_b3
-abit2 [dg2 dds2] [lg2 lds2] from_logic_b2
-abit1 [dg1 dds1] [lg1 lds1] from_logic_b1
-abit0 [dg0 dds0] [lg0 lds0] from_logic_b0
+.model from_logic_d3 dac_bridge out_low={vdd*d3} out_high={vdd*(1-d3)} out_undef={vdd/2} t_rise=100p t_fall=100p
+.model from_logic_d2 dac_bridge out_low={vdd*d2} out_high={vdd*(1-d2)} out_undef={vdd/2} t_rise=100p t_fall=100p
+.model from_logic_d1 dac_bridge out_low={vdd*d1} out_high={vdd*(1-d1)} out_undef={vdd/2} t_rise=100p t_fall=100p
+.model from_logic_d0 dac_bridge out_low={vdd*d0} out_high={vdd*(1-d0)} out_undef={vdd/2} t_rise=100p t_fall=100p
+ag3 [dg3] [lg3] from_logic_b3
+ag2 [dg2] [lg2] from_logic_b2
+ag1 [dg1] [lg1] from_logic_b1
+ag0 [dg0] [lg0] from_logic_b0
+ads3 [dds3] [lds3] from_logic_d3
+ads2 [dds2] [lds2] from_logic_d2
+ads1 [dds1] [lds1] from_logic_d1
+ads0 [dds0] [lds0] from_logic_d0
 alow [dcal1 dcal0 dcp_en dtrim1 dwide_clr dref_lost] [lcal1 lcal0 lcp_en ltrim1 lwide_clr lref_lost] from_logic
 ahigh [dhold_arm dtrim0 dout_en dlocked] [lhold_arm ltrim0 lout_en llocked] from_logic_high
 

@@ -6,13 +6,14 @@
 `timescale 1ns / 1ps
 
 module outgate_ctrl #(
-    parameter int BAND           = 7,
-    parameter int HANDOVER_PS    = 12000,
-    parameter int SWITCH_BAND    = -1,
-    parameter int TOGGLES        = 0,
-    parameter int FIRST_PHASE    = 0,
-    parameter int PHASE_STEP_FS  = 31250,
-    parameter bit GATE_HELD_OPEN = 1'b0
+    parameter int BAND              = 7,
+    parameter int HANDOVER_PS       = 12000,
+    parameter int SWITCH_BAND       = -1,
+    parameter int TOGGLES           = 0,
+    parameter int TOGGLE_START_PS   = 4000,
+    parameter int TOGGLE_SPACING_PS = 4000,
+    parameter int PHASE_STEP_FS     = 31250,
+    parameter bit GATE_HELD_OPEN    = 1'b0
 ) (
     input  logic [2:0]  analog_in,
     output logic [17:0] to_analog
@@ -22,8 +23,7 @@ module outgate_ctrl #(
     localparam int RESET_CYCLES    = 2;
     localparam int BAND_WRITE      = 5;
     localparam int CTRL_WRITE      = 6;
-    localparam int SWITCH_WRITE    = PREAMBLE_CYCLES - 2;
-    localparam int TOGGLE_CYCLES   = 6;
+    localparam int SWITCH_WRITE    = PREAMBLE_CYCLES - 9;
 
     localparam logic [3:0] ADDR_CTRL = 4'h0;
     localparam logic [3:0] ADDR_BAND = 4'h1;
@@ -49,7 +49,6 @@ module outgate_ctrl #(
     logic [7:0] reg_wdata;
     logic [7:0] reg_rdata;
     int         cycle;
-    int         first_analog;
 
     logic [3:0] band_g;
     logic [3:0] band_ds;
@@ -58,16 +57,16 @@ module outgate_ctrl #(
     logic       hold_arm;
     logic [1:0] icp_trim;
     logic       out_en;
-    logic       out_en_late;
     logic       wide_clr;
     logic       locked;
     logic       ref_lost;
     logic       freq_err;
     logic       cal_fail;
 
+    logic [3:0]  start_ds;
     logic [17:0] start_word;
     logic [17:0] run_word;
-    real         out_en_delay;
+    logic        bench_enable;
 
     assign {clk_div, ref_in, wide_seen_in} = analog_in;
 
@@ -104,9 +103,11 @@ module outgate_ctrl #(
     // with a flip-flop set and needs a pair of edges to clear itself.
     // d_cosim holds every output at 0 through the operating point, so the vector carries each
     // bit's change from its start value, and the bridge of a bit that starts at 1 inverts it.
-    assign start_word = {BAND[3:0], BAND[3:0], 2'b00, 1'b0, 1'b1, 2'b01, 1'b1, 1'b0, 1'b0, 1'b1};
-    assign run_word   = {band_g, band_ds, cal, cp_en, hold_arm, icp_trim, out_en_late | GATE_HELD_OPEN, wide_clr,
-                         ref_lost, locked};
+    // A band switch run starts with the drain/source step already taken (see the handover).
+    assign start_ds   = SWITCH_BAND >= 0 ? BAND[3:0] | SWITCH_BAND[3:0] : BAND[3:0];
+    assign start_word = {BAND[3:0], start_ds, 2'b00, 1'b0, 1'b1, 2'b01, 1'b1, 1'b0, 1'b0, 1'b1};
+    assign run_word   = {band_g, band_ds, cal, cp_en, hold_arm, icp_trim, (out_en & bench_enable) | GATE_HELD_OPEN,
+                         wide_clr, ref_lost, locked};
     assign to_analog  = analog ? run_word ^ start_word : 18'b0;
 
     // Fast preamble
@@ -130,18 +131,19 @@ module outgate_ctrl #(
     end
 
     // Handover
-    // A band switch is written late in the preamble, so the controller hands over with the
-    // output parked by its restart and takes the drain/source step on the first analog edge.
+    // A band switch is written in the preamble early enough that the controller hands over
+    // in its wait between the drain/source step and the gate step, with the output parked by
+    // its restart. The analog side starts from that drain/source word, so the run begins one
+    // or two logic cycles before the gate step instead of 128 ns before it.
     initial begin
         #(HANDOVER_PS / 1000.0);
-        if ({band_g, band_ds, cal, cp_en, icp_trim, ref_lost} != {BAND[3:0], BAND[3:0], 2'b00, 1'b1, 2'b01, 1'b0} ||
+        if ({band_g, band_ds, cal, cp_en, icp_trim, ref_lost} != {BAND[3:0], start_ds, 2'b00, 1'b1, 2'b01, 1'b0} ||
                 {hold_arm, out_en, locked} != (SWITCH_BAND >= 0 ? 3'b000 : 3'b111))
             $display("outgate_ctrl: unexpected state at the handover: band_g %b band_ds %b cal %b cp_en %b hold_arm %b out_en %b locked %b",
                      band_g, band_ds, cal, cp_en, hold_arm, out_en, locked);
         else
             $display("outgate_ctrl: handover at %0.3f ns in band %0d", $realtime, BAND);
         analog       = 1'b1;
-        first_analog = cycle + 1;
     end
 
     // Rising edges of the controller clock
@@ -156,8 +158,6 @@ module outgate_ctrl #(
         reg_we       = 1'b0;
         reg_addr     = 4'h0;
         reg_wdata    = 8'h00;
-        first_analog = PREAMBLE_CYCLES + 1;
-        out_en_delay = 0.0;
     end
 
     always @(negedge clk) begin
@@ -165,10 +165,8 @@ module outgate_ctrl #(
         logic [3:0] addr;
         logic [7:0] data;
         int         next;
-        int         after;
 
         next  = cycle + 1;
-        after = next - first_analog;
         write = 1'b0;
         addr  = 4'h0;
         data  = 8'h00;
@@ -193,26 +191,27 @@ module outgate_ctrl #(
             data  = 8'(SWITCH_BAND);
         end
 
-        // out_en toggles: enable cleared, then set again with start in lock
-        if (analog && after >= 1 && after <= TOGGLE_CYCLES * TOGGLES && (after % TOGGLE_CYCLES == 1 || after % TOGGLE_CYCLES == 2)) begin
-            write = 1'b1;
-            addr  = ADDR_CTRL;
-            data  = (after % TOGGLE_CYCLES == 1) ? CTRL_DISABLED : CTRL_LOCK;
-            out_en_delay <= (FIRST_PHASE + after / TOGGLE_CYCLES) * PHASE_STEP_FS / 1.0e6;
-        end
-
         reg_sel   <= write;
         reg_we    <= write;
         reg_addr  <= addr;
         reg_wdata <= data;
     end
 
-    // out_en arrival
-    // A band switch parks the output through the restart that starts it, so the band switch
-    // run holds the gate open (GATE_HELD_OPEN) to show the output across the switch.
-    // Each toggle delays out_en by its own step, so the toggles of a run reach the gate at
-    // different points of the output period. The delay is transport, so no edge is lost.
-    initial out_en_late = 1'b1;
-    always @(out_en) out_en_late <= #(out_en_delay) out_en;
+    // out_en toggles
+    // The bench clears and sets the controller's out_en at TOGGLES arrival times after the
+    // first analog clock edge, each a phase step later within the output period than the one
+    // before, so the gate sees its enable fall and rise at every point of the period.
+    initial begin
+        bench_enable = 1'b1;
+        if (TOGGLES > 0) begin
+            wait (analog && clk_div);
+            #(TOGGLE_START_PS / 1000.0);
+            for (int index = 0; index < TOGGLES; index++) begin
+                #(PHASE_STEP_FS / 1.0e6) bench_enable = 1'b0;
+                #(TOGGLE_SPACING_PS / 2000.0) bench_enable = 1'b1;
+                #(TOGGLE_SPACING_PS / 2000.0);
+            end
+        end
+    end
 
 endmodule

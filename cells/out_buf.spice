@@ -5,6 +5,7 @@
 * tail mirror
 xmd ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 50 uA diode, long L for matching, wide for a low tail saturation voltage
 xmt tail ibn vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 ; 8x mirror, 400 uA tail
+xmt2 tail2 ibn vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 ; matches xmt for the second stage
 
 * input coupling
 * The tank sits at 0.57 to 0.67 V, where a pair on it left the tail in triode and the tank's
@@ -25,44 +26,36 @@ xm2 op gn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.87 as=0.87 p
 xr1 vdd on vss sky130_fd_pr__res_high_po w=1.41 l=5 ; 1.4 kohm, 0.56 V swing a side
 xr2 vdd op vss sky130_fd_pr__res_high_po w=1.41 l=5 ; matches xr1
 
-* coupling to the slicers
-xc1 op ap sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 72 fF against about 10 fF of inverter input
-xc2 on an sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; matches xc1
+* second stage
+* The first stage does not switch fully when the tank amplitude dips at a band switch, and
+* the change of its waveform moved a single-ended slicing point by up to 10 ps an edge (ss).
+* A second limiting stage gives the slicer the same waveform at any tank amplitude.
+xm3 on2 op tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 ; gates sit near 1.45 V, so no lvt is needed
+xm4 op2 on tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 ; matches xm3
+xr5 vdd on2 vss sky130_fd_pr__res_high_po w=1.41 l=5 ; 1.4 kohm, as xr1
+xr6 vdd op2 vss sky130_fd_pr__res_high_po w=1.41 l=5 ; matches xr5
 
-* self-biased inverters
-* The feedback resistor holds each input at its own trip point, so the duty cycle
-* does not depend on the CML common mode.
-xr3 ap xa vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 ; 73 kohm, high-pass corner far below 4 GHz
-xr4 an xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 ; matches xr3
-xian xa ap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sets the trip point the input is held at
-xiap xa ap vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 ; p/n tuned for equal delays
-xibn xb an vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches ia
-xibp xb an vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 ; p/n tuned for equal delays
+* slicers
+* Only the a side drives out. The b side carries the same devices, so both stage outputs
+* see equal loads. Each slicer input is held at its own trip point by its feedback resistor.
+xc1 op2 ap sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 72 fF against about 10 fF of slicer input
+xc2 on2 an sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; matches xc1
+xr3 ap xa vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.5 ; about 40 kohm, high-pass near 55 MHz with xc1
+xr4 an xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.5 ; matches xr3
+xian xa ap vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; fanout about 2 into the gain stage
+xiap xa ap vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=1.131 as=1.131 pd=8.67 ps=8.67 ; p/n 2.9
+xibn xb an vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; matches xian
+xibp xb an vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=1.131 as=1.131 pd=8.67 ps=8.67 ; matches xiap
 
-* gain stage
-xjan ya xa vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; gain stage
-xjap ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 nf=3 ad=1.4693 as=1.4693 pd=11.2933 ps=11.2933 ; p/n tuned for equal delays
-xjbn yb xb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; matches ja
-xjbp yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=7.6 l=0.15 nf=3 ad=1.4693 as=1.4693 pd=11.2933 ps=11.2933 ; p/n tuned for equal delays
-
-* cross-coupled pair
-* The weak pair pulls ya and yb into antiphase and evens out their crossings.
-* Keep it weak: at 0.5/2.6 um it latches and the buffer stops toggling.
-xkan yb ya vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, a third of the gain stage
-xkap yb ya vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 ; about 2.5x the nmos
-xkbn ya yb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matches ka
-xkbp ya yb vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 ; about 2.5x the nmos
+* gain stage and its dummy
+xjan ya xa vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; fanout about 2 into the output stage
+xjap ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=9.3 l=0.15 nf=3 ad=1.798 as=1.798 pd=13.56 ps=13.56 ; p/n 3.1
+xjbn yb xb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; load for xb, output left open
+xjbp yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=9.3 l=0.15 nf=3 ad=1.798 as=1.798 pd=13.56 ps=13.56 ; matches xjap
 
 * output stage
-* out is driven by two equal inverters, one from yb and one from ya through dummy. A step of
-* the tank's amplitude or common mode moves the slicing point of both halves the same way,
-* which moves their edges in opposite directions, so the blend holds the duty cycle.
-xoan out yb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half of the out_gate clock drive
-xoap out yb vdd vdd sky130_fd_pr__pfet_01v8 w=9.87 l=0.15 nf=5 ad=1.7174 as=1.7174 pd=13.584 ps=13.584 ; p/n tuned for 50 % at clk_out with the blend
-xobn dummy ya vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; load balance for ya, drives the other half
-xobp dummy ya vdd vdd sky130_fd_pr__pfet_01v8 w=14.1 l=0.15 nf=5 ad=2.4534 as=2.4534 pd=18.66 ps=18.66 ; p/n tuned for equal delays
-xldn out dummy vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; other half, matches xoan
-xldp out dummy vdd vdd sky130_fd_pr__pfet_01v8 w=9.87 l=0.15 nf=5 ad=1.7174 as=1.7174 pd=13.584 ps=13.584 ; matches xoap
+xoan out ya vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87 ; drives about 40 fF of out_gate clock input
+xoap out ya vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 nf=5 ad=3.306 as=3.306 pd=24.54 ps=24.54 ; p/n 3.2 sets out near 50 % at every corner
 
 * wires
 cw_ip ip vss 2f ; wire estimate, 20 um

@@ -3,8 +3,8 @@
 * junction areas with nf fingers: ad = as = 0.145*(nf+1)*W/nf, pd = ps = (nf+1)*(W/nf+0.29)
 
 * local clock phase
-xickn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives the pass gates and feedback stacks
-xickp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; about 2.5x the nmos
+xickn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the pass gates and feedback stacks
+xickp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=5.05 l=0.15 nf=2 ad=1.098 as=1.098 pd=8.445 ps=8.445 ; 5 um or more, because the kit's pfet at l = 0.15 and 3 to 5 um misbehaves at 125 C
 
 * enable input
 xienn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; keeps the pass gate off the controller wire
@@ -46,30 +46,29 @@ xf2skp1 f2sks q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xf2skp2 x4 clkb f2sks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf2skn2 x4 clk f2skt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf2skn1 f2skt q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xiegn engate q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the AND input
-xiegp engate q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; about 2.5x the nmos
+xiegn engate q2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the 8 um AND input
+xiegp engate q2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=1.131 as=1.131 pd=8.67 ps=8.67 ; about 2.5x the nmos
 
 * delayed clock for the AND
-* The AND sees clk about 60 ps late. engate moves about 120 ps after a falling
-* edge of clk, which puts it 50 ps after clkd falls and 70 ps before it rises (tt).
-xidan clkdb clk vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; delay stage
-xidap clkdb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; p/n tuned for equal delays
-xidbn clkd clkdb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; drives the AND clock input
-xidbp clkd clkdb vdd vdd sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 nf=2 ad=0.8809 as=0.8809 pd=6.945 ps=6.945 ; p/n tuned for equal delays
+* The AND sees clk about 65 ps late. engate moves about 125 ps after a falling
+* edge of clk, which puts it 60 ps after clkd falls and 65 ps before it rises (tt).
+* At ss the margin before the rise is down to about 40 ps.
+xidan clkdb clk vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; delay stage, fanout 2.5
+xidap clkdb clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87 ; about 2.5x the nmos
+xidbn clkd clkdb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87 ; drives the AND clock input
+xidbp clkd clkdb vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=4 ad=2.719 as=2.719 pd=20.2 ps=20.2 ; about 2.5x the nmos
 
 * clock AND
-xgn1 gb clkd gs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series stack, 2x
-xgn2 gs engate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgp1 gb clkd vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; rise matched to the stack
-xgp2 gb engate vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xgn1 gb clkd gs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 ; series stack, fanout about 2 into the driver
+xgn2 gs engate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xgp1 gb clkd vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.538 as=2.538 pd=18.95 ps=18.95 ; rise matched to the stack
+xgp2 gb engate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; only holds gb high while parked
 
 * driver into 50 fF
-xd1n d1 gb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fanout 2.5 chain
-xd1p d1 gb vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 ; p/n tuned for equal delays
-xd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=2 ad=0.4785 as=0.4785 pd=4.17 ps=4.17 ; fanout 2.5 chain
-xd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.05 l=0.15 nf=2 ad=1.3159 as=1.3159 pd=9.945 ps=9.945 ; p/n tuned for equal delays
-xd3n out d2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.0875 as=1.0875 pd=8.37 ps=8.37 ; about 40 ps edges into 55 fF
-xd3p out d2 vdd vdd sky130_fd_pr__pfet_01v8 w=13.85 l=0.15 nf=4 ad=2.5103 as=2.5103 pd=18.7625 ps=18.7625 ; p/n tuned for equal delays
+* The AND drives the output stage directly. Every stage added here stretched a duty error
+* at ss, about 1.2 times a stage.
+xdn out gb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=3 ad=1.933 as=1.933 pd=14.49 ps=14.49 ; one stage into 55 fF, edges about 35 ps at ss
+xdp out gb vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=6 ad=3.722 as=3.722 pd=27.7 ps=27.7 ; p/n 2.2
 
 * wires
 cw_clk clk vss 2f ; wire estimate, 20 um from out_buf

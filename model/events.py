@@ -9,7 +9,8 @@ from scipy.interpolate import PchipInterpolator
 
 TRIM_GAIN = (0.8, 1.0, 1.25, 1.5625)
 
-# With hold_arm set the pump stops 1 ns after wide rises, about 2 ns after the pulse begins
+# With hold_arm set the pump stops 1 ns after wide rises, about 2 ns after the pulse begins,
+# and a dn pulse that up has not joined stops after miss_stop
 HOLD_DELAY = 1e-9
 
 # The calibration source is a resistor from the pump node to its level, sized so that Cz
@@ -60,13 +61,15 @@ class LoopParams:
     tuning: Union[Callable[[float], float], Sequence[Sequence[float]]]
     reset_pulse: float
     wide_threshold: float = 1e-9
+    # the pump's missing-reference stop, 0.35 to 0.68 ns over the corners
+    miss_stop: float = 0.5e-9
     bank_tau: float
     bank_offset: float
     charge: Optional[Sequence[Sequence[float]]] = None
 
     def __post_init__(self):
         positive = ("f_ref", "icp", "rz", "cz", "cp", "r3", "c3", "vdd", "cal_tau",
-                    "reset_pulse", "wide_threshold", "bank_tau")
+                    "reset_pulse", "wide_threshold", "miss_stop", "bank_tau")
         for name in positive:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
@@ -83,6 +86,8 @@ class LoopParams:
             raise ValueError("the levels must keep 0 < vlo < vmid < vhi < vdd")
         if self.reset_pulse >= self.wide_threshold:
             raise ValueError("the reset pulse must be shorter than the wide threshold")
+        if self.miss_stop >= self.wide_threshold:
+            raise ValueError("the missing-reference stop must come before the wide threshold")
 
         bands = np.asarray(self.bands, dtype=float)
         if bands.shape != (16,) or not np.all(np.isfinite(bands)) or np.any(bands <= 0):
@@ -376,11 +381,14 @@ class Loop:
                 events.append(self.reset_time)
             if self.pulse_start is not None and self.wide_start is None:
                 events.append(self.pulse_start + p.wide_threshold)
-            hold_time = None
+            stops = []
             if hold_arm and self.wide_start is not None:
-                hold_time = self.wide_start + HOLD_DELAY
-                if hold_time > t:
-                    events.append(hold_time)
+                stops.append(self.wide_start + HOLD_DELAY)
+            if hold_arm and self.dn and not self.up:
+                stops.append(self.pulse_start + p.miss_stop)
+            hold_time = min(stops, default=None)
+            if hold_time is not None and hold_time > t:
+                events.append(hold_time)
             curve_current, breakpoint = self._curve_current(t)
             if breakpoint is not None:
                 events.append(breakpoint)

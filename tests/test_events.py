@@ -91,13 +91,35 @@ def test_a_stuck_dn_sinks_the_pump_until_the_cycle_ends():
     assert cycle.wide
 
 
-def test_hold_arm_stops_a_stuck_dn_after_wide():
+def test_hold_arm_stops_a_stuck_dn_after_the_missing_reference_stop():
     p = params()
     loop = Loop(p)
     before = charge(p, loop.nodes)
     run(loop, 3, hold_arm=1, ref_present=False)
     lost = before - charge(p, loop.nodes)
-    assert lost == pytest.approx(p.icp * (p.wide_threshold + HOLD_DELAY), rel=1e-6)
+    assert lost == pytest.approx(p.icp * p.miss_stop, rel=1e-6)
+
+
+def test_hold_arm_leaves_a_short_dn_first_pulse_alone():
+    p = params()
+    charges = []
+    for hold_arm in (0, 1):
+        loop = Loop(p, phase=-300e-12)
+        before = charge(p, loop.nodes)
+        cycle = run(loop, 1, hold_arm=hold_arm)[0]
+        charges.append(charge(p, loop.nodes) - before)
+        assert cycle.dn_width == pytest.approx(300e-12 + p.reset_pulse, abs=1e-15)
+    assert charges[1] == pytest.approx(charges[0], rel=1e-9)
+    assert charges[0] == pytest.approx(-p.icp * 300e-12, rel=1e-3)
+
+
+def test_hold_arm_stops_an_up_pulse_only_after_wide():
+    p = params()
+    loop = Loop(p, phase=2.5e-9)
+    before = charge(p, loop.nodes)
+    run(loop, 1, hold_arm=1)
+    gained = charge(p, loop.nodes) - before
+    assert gained == pytest.approx(p.icp * (p.wide_threshold + HOLD_DELAY), rel=1e-6)
 
 
 def test_no_pump_without_cp_en():

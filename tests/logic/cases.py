@@ -416,7 +416,7 @@ def ref_stop_case(phase, release_edge):
                     f"{delay} cycles")
         park_ps = bench.first_change("out_en", 0, missing_ps)
         bench.check("output parked", park_ps is not None and park_ps < return_ps, "")
-        # The hold stop costs the filter about 18 mV here, while a cal move to vmid shifts
+        # The hold stop costs the filter about 5 mV here, while a cal move to vmid shifts
         # vctrl by some 80 mV and a pump left running rails it. The droop limit itself is
         # held on transistors by the outgate bench.
         bench.figure("droop_mv", (before - held) * 1e3)

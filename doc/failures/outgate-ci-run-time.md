@@ -18,12 +18,20 @@ those three benches running together the machine carries more than twice its cor
 
 ## Fix
 
-Partial. The bench now keeps one `out_en` toggle a run and four reference cycles in lock before
-the reference stops (runs of 120 to 190 ns instead of 220), which was not enough. The bench is
-taken out of the sign-off run and renamed `outgate_events`, so no row reads it. `make outgate`
-runs it one corner after another and appends its figures to `doc/records/outgate.txt`, and the
-three `outgate` rows stand on the pending list. Putting it back needs shorter runs (the band
-switch waits 128 ns between the drain/source and the gate step) or fewer processes beside it.
+The first attempt kept one `out_en` toggle a run and four reference cycles in lock before the
+reference stops (runs of 120 to 190 ns instead of 220), which was not enough, and the bench was
+taken out of the sign-off run for a while (as `outgate_events`, run by `make outgate`).
+
+The bench is back in the sign-off run as `outgate` with two changes:
+
+- Every ngspice run of a command bench first takes one of eight machine-wide slots (a lock file
+  each, `arbona/spice.py`), so the benches' own parallel runs no longer push the machine past
+  its cores, and each run's 15-minute limit counts from its start.
+- The runs start nearer their events. The band switch hands over in the controller's wait
+  between the drain/source step and the gate step, with the analog side started from that
+  drain/source word, so the run covers the gate step and the release without the 128 ns before
+  them. The eight `out_en` toggles come in one run, a toggle every 4 ns, made by the bench
+  wrapper on the controller's `out_en`.
 
 ## Runs
 

@@ -26,10 +26,29 @@ before the instant.
 
 ## Fix
 
-None in the cells this bench owns. The pump must stop sooner on a missing edge, or the dump
-must be smaller: for example a shorter discriminator delay for `hold_arm` alone, or a pump
-enable that also falls on a `dn` pulse once `hold_arm` is set and no reference edge has come.
-Both are changes to `pfd` or `cp`, and the row stays open until one of them is made.
+The pump now stops on the missing edge itself. With `hold_arm` set, a detector in `cp` turns
+the pump enable off once `dn` has been high with `up` low for about 0.3 ns (0.2 ns at ff,
+0.45 ns at ss), while `wide` keeps its 1 ns threshold for lock detection. In lock `dn` leads
+`up` by less than 0.1 ns and the reset pulse raises both together, so the detector stays
+quiet there, and it lets go as soon as `up` rises when the reference comes back. Note that
+with `hold_arm` set a `dn` pulse in lock is now cut near 0.5 ns instead of 1.5 ns. We checked
+it in a scratch deck with the `pfd`, `cp`, `bias` and `loop_filter` cells, 0.92 pF of
+varactor on `vctrl` and the reference stopped after five edges in lock. The droop is taken
+from the last reference edge to 48 ns after the first missing edge, without the tank ripple.
+
+| Corner | Pump on after `dn` | Charge lost | Droop | Charge lost, before | Droop, before |
+|---|---|---|---|---|---|
+| tt | 0.48 ns | 0.079 pC | 3.0 mV | 0.247 pC | 15.1 mV |
+| ss | 0.68 ns | 0.089 pC | 6.4 mV | 0.249 pC | 21.9 mV |
+| ff | 0.35 ns | 0.072 pC | 2.0 mV | 0.240 pC | 11.4 mV |
+
+The runs are `python3 build/work/hold/gen.py after CORNER` (and `before` with the old `cp`),
+in `build/work/hold/run.after.*` and `run.before.*`. With `fb` leading by 150 ps in lock at
+ff the detector's delayed node peaked at 0.33 V and the pump enable never moved
+(`run.after.ff.-150`). In the `pump` bench (`signoff sim`, schematic cells) the untrimmed
+static phase error went from 21.28 to 20.61 ps at tt and from 33.13 to 32.27 ps at ss, and
+the worst mismatch sample from 52.02 to 52.21 ps at tt and from 76.51 to 77.15 ps at ss
+(sample 8 at both). The `outgate` bench has not been run on the new pump.
 
 ## Runs
 

@@ -58,7 +58,7 @@ outgate: deps layout
 	for corner in $(OUTGATE_CORNERS); do \
 	  signoff sim $(CONFIG) outgate --corner $$corner || exit 1; \
 	  { echo; echo "## $$corner, commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; \
-	    grep -E '^[a-z_0-9]+ = |: [0-9]+ s for ' build/signoff/arbona.sim.outgate/spec/outgate/$$corner/command.log; \
+	    grep -E '^[a-z_0-9]+ = |: ngspice [0-9]+ s|ns in [0-9]+ s' build/signoff/arbona.sim.outgate/spec/outgate/$$corner/command.log; \
 	  } >> doc/records/outgate.txt; \
 	done
 

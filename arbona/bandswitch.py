@@ -19,7 +19,7 @@ HOLD = 40e-9
 STEADY_SPAN = 10e-9
 FINAL_SPAN = 30e-9
 RUN_TIMEOUT = 15 * 60
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = 4
 
 
 def cycle_edges(t, vd):
@@ -208,11 +208,10 @@ def main():
     began = time.monotonic()
     corner = Corner()
     times = deck_times((spice.ROOT / "benches" / "bandswitch.sp").read_text())
-    results = {}
+    cases = [(together, msb_on) for together in (False, True) for msb_on in (True, False)]
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        for together in (False, True):
-            jobs = {msb_on: pool.submit(run_switch, corner, times, msb_on, together) for msb_on in (True, False)}
-            results[together] = tuple(jobs[msb_on].result() for msb_on in (True, False))
+        jobs = {case: pool.submit(run_switch, corner, times, case[1], case[0]) for case in cases}
+        results = {together: tuple(jobs[(together, msb_on)].result() for msb_on in (True, False)) for together in (False, True)}
     figures = bench_figures(results[False], results[True])
     for together, switches in results.items():
         for msb_on, switch in zip((True, False), switches):

@@ -51,8 +51,8 @@ FREQUENCY_TOLERANCE = 1e6
 CHARGE_OFFSETS = tuple(x * 1e-12 for x in (-1200, -300, -100, -30, -10, 0, 10, 30, 50, 100, 300, 1000, 1200))
 CHARGE_LEVEL_SPAN = 0.05
 
-# at most two ngspice runs at once, so the loop bench takes two cores
-PARALLEL_RUNS = 2
+# ngspice runs side by side; the machine-wide slots keep the load within the cores
+PARALLEL_RUNS = 4
 
 KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__buf_2",
              "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__conb_1")

@@ -160,7 +160,7 @@ class Bench:
         began = time.monotonic()
         ds_band = band | parameters["SWITCH_BAND"] if parameters.get("SWITCH_BAND", -1) >= 0 else band
         output = spice.run(self.deck(band, ds_band, vctrl, tank_cm, edges, stop), folder, name, RUN_TIMEOUT)
-        print(f"{name}: {time.monotonic() - began:.0f} s for {stop * 1e9:.0f} ns", file=sys.stderr)
+        print(f"{name}: {stop * 1e9:.0f} ns in {time.monotonic() - began:.0f} s, slot wait included", file=sys.stderr)
         if "unexpected state at the handover" in output:
             raise spice.SimulationError(f"{name}: the controller was not in its start state at the handover (see {folder / name}.log)")
         return output, spice.read_table(folder / "outgate.txt", ["time", *VECTORS])

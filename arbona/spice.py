@@ -5,6 +5,7 @@ import fcntl
 import os
 import re
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -87,7 +88,9 @@ def run(deck, folder, name, timeout):
         staged = folder / f".spiceinit.{name}"
         staged.write_text(SPICEINIT)
         os.replace(staged, init)
+    queued = time.monotonic()
     with slot():
+        began = time.monotonic()
         try:
             done = subprocess.run(
                 ["ngspice", "-b", deck_path.name],
@@ -95,6 +98,8 @@ def run(deck, folder, name, timeout):
             )
         except subprocess.TimeoutExpired as exc:
             raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    ended = time.monotonic()
+    print(f"{name}: ngspice {ended - began:.0f} s, {began - queued:.0f} s waiting for a slot", file=sys.stderr)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
     bad = [line for line in output.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]

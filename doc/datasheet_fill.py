@@ -26,13 +26,13 @@ def v(b, c, k, fmt):
     return "n/a" if x is None else format(x, fmt)
 
 RUNS = {
-    "vco": "`vco` bench in the CI run of 48676dd, extracted bank, the other blocks schematic.",
-    "pump": "`pump` bench in the CI run of 48676dd, extracted bank, the other blocks schematic.",
-    "model": "`model` bench in the CI run of 48676dd, extracted bank, the other blocks schematic.",
-    "bandswitch": "`bandswitch` bench, design runs (`signoff sim`) of the same circuits, extracted bank, the other blocks schematic.",
-    "loop": "`loop` bench, tt and ss in the CI run of 48676dd, ff a design run (`signoff sim`) of the same circuits, extracted bank.",
-    "bank_ac": "`bank_ac` bench in the CI run of 48676dd (`signoff run signoff/bank.toml`), extraction of the drawn bank.",
-    "outgate": "`outgate_events` bench outside CI, design runs of commit 6589fb1 with the three corners side by side (`doc/records/outgate.txt`), extracted bank, the other blocks schematic.",
+    "vco": "`vco` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.",
+    "pump": "`pump` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.",
+    "model": "`model` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.",
+    "bandswitch": "`bandswitch` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.",
+    "loop": "`loop` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.",
+    "bank_ac": "`bank_ac` bench in the CI run of 6e54e5d (`signoff run signoff/bank.toml`), extraction of the drawn bank.",
+    "outgate": "`outgate` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.",
 }
 
 def table(rows, bench, title):

@@ -57,11 +57,12 @@ at some corner or start-up) or minor.
      - When ``ref`` stops in lock, dn stays set and the pump drains about 4 pC before the
        monitor's flag, so holdover starts 0.4 to 0.8 % off.
      - minor
-     - With ``hold_arm`` set in lock, ``wide`` turns the pump off within about 2 ns.
+     - With ``hold_arm`` set in lock, ``wide`` turns the pump off within about 2 ns, and a
+       ``dn`` pulse that ``up`` has not joined within about 0.3 ns (0.45 ns at ss) turns it
+       off sooner.
      - Logic bench cases ``ref_stop_lock_*`` with the model's pump stop. The transistor row
-       ``holdover_droop`` on the ``outgate`` bench (run outside CI by ``make outgate``) reads
-       25.3, 29.8 and 17.7 mV at tt, ss and ff against 20, because the pump runs about 1.3 ns
-       on dn before ``wide`` stops it. Open on the pending list.
+       ``holdover_droop`` on the ``outgate`` bench reads 10.0, 11.3 and 5.7 mV at tt, ss and
+       ff against 20 (CI of 6e54e5d).
    * - R2-1
      - At ss the tank can drift 10 MHz past the varactor's reach while locked. The loop slips
        a cycle every 400 reference cycles, a 512-cycle window reads 1.3 counts off against a
@@ -122,8 +123,8 @@ at some corner or start-up) or minor.
        and the count clears while ``ref_lost`` is set.
      - Logic bench cases ``ref_stop_lock_fall_phase0`` to ``ref_stop_lock_rise_phase3`` (both
        phases against ``clk_div``, the monitor at its slowest, and the return).
-       ``missing_reference`` on the ``outgate`` bench (outside CI) flags the stop after 6.1
-       reference cycles at every corner, on transistors with the RTL.
+       ``missing_reference`` on the ``outgate`` bench flags the stop after 6.1 reference
+       cycles at every corner, on transistors with the RTL (CI of 6e54e5d).
    * - DR-8
      - A 1.25× trim step set from a measured Kvco leaves ±11.8 % after a perfect measurement,
        and the chord between ``vlo`` and ``vhi`` is not the slope at the lock point, so the
@@ -146,6 +147,6 @@ at some corner or start-up) or minor.
      - minor
      - CI aims at 30 minutes on 8 cores, no ngspice run takes over 15 minutes, and benches that
        need lock start in it.
-     - The table of bench times in the README and CI's time in each closing note. The
-       ``outgate`` bench's band-switch run passed 15 minutes under the sign-off run's load, so
-       it runs outside CI for now (``doc/failures/outgate-ci-run-time.md``).
+     - The table of bench times in the README and CI's time in each closing note. Every
+       ngspice run of a command bench takes one of eight machine-wide slots, and the
+       ``outgate`` runs start at their events (``doc/failures/outgate-ci-run-time.md``).

@@ -44,75 +44,81 @@ devices. `cells/vco.spice` and `cells/pll.spice` are the parent netlists that be
 ## Results
 
 The figures below are the worst over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and
-capacitors high) and ff (1.89 V, −40 °C, low). Every oscillator, pump, model, loop and output
-figure is simulated on the extracted bank, with the other blocks as schematics. Most come from
-the clean-clone CI run of commit 48676dd, whose circuits and benches this commit keeps (it only
-takes the `outgate` bench out of the sign-off run). That run failed on run time: the `outgate`
-bench's band-switch run passed the 15-minute limit for one ngspice run at every corner, and
-with it the `loop` bench's settling run at ff (`doc/failures/outgate-ci-run-time.md`). So the
-`loop` figures at ff, the `bandswitch` figures and the `outgate` figures come from design runs
-of the same circuits, named in the table. Model figures are estimates from simulated blocks.
-`doc/datasheet.md` gives every corner.
+capacitors high) and ff (1.89 V, −40 °C, low). Every oscillator, pump, model, loop, band-switch
+and output figure is simulated on the extracted bank, with the other blocks as schematics.
+All of them come from the clean-clone CI run of commit 6e54e5d, the last commit that changed a
+circuit or a bench. Model figures are estimates from simulated blocks. `doc/datasheet.md`
+gives every corner.
 
 | Row | Worst figure | Limit | Run |
 |---|---|---|---|
-| Coverage, band 15 at 0.4 V (`coverage_low`) | 3.600 GHz (ff) | ≤ 3.90 GHz | vco bench, CI of 48676dd |
-| Coverage, band 0 at vdd − 0.4 V (`coverage_high`) | 4.212 GHz (ff) | ≥ 4.10 GHz | vco bench, CI of 48676dd |
-| Overlap of adjacent bands (`band_overlap`) | 79.3 MHz (ss) | ≥ 1 MHz | vco bench, CI of 48676dd |
-| Landing error (`landing_error`) | 28.6 MHz (ss) | ≤ 36 MHz | vco bench, CI of 48676dd |
-| Reach about `vmid` (`tuning_reach`) | 68.7 MHz (ss) | ≥ 66 MHz | vco bench, CI of 48676dd |
-| Kvco spread over the window (`kvco_spread`) | 9.1 % (ff) | ≤ 12 % | vco bench, CI of 48676dd |
-| Kvco at the lock point (project row `kvco_centre`) | 155.2 to 171.8 MHz/V | 144.3 to 183.7 MHz/V | vco bench, CI of 48676dd |
-| Drift of a held band, −40 to 125 °C (project row `temperature_drift`) | 20.3 MHz (ff) | ≤ 30 MHz | vco bench, CI of 48676dd |
-| Bank Q at 4 GHz over the 16 codes (`bank_q`, `signoff/bank.toml`) | 27.6 (ss) | ≥ 25 | bank_ac bench, CI of 48676dd |
-| Amplitude across an MSB switch, sequenced (project row `bandswitch_amplitude`) | 84.8 % (ss) | ≥ 80 % | bandswitch bench, design runs (`signoff sim`) |
-| Settling after a drain/source release (project row `bandswitch_settle`) | 147.6 ns (ss) | ≤ 960 ns | bandswitch bench, design runs |
-| Lock from preset codes, search included (`lock_time`) | 24.4 µs (ss) | ≤ 30 µs | model bench, CI of 48676dd (the RTL against the event-driven loop) |
-| Loop bandwidth (`loop_bandwidth`) | 1.71 to 2.23 MHz | 1.5 to 2.5 MHz | model bench, CI of 48676dd |
-| Phase margin (`phase_margin`) | 60.5° (ff) | ≥ 55° | model bench, CI of 48676dd |
-| Integrated jitter, 10 kHz to 40 MHz (`jitter`, estimate) | 1.28 ps (ss) | ≤ 1.5 ps (stretch 1.2 ps, missed at ss) | model bench, CI of 48676dd |
-| Reference spur (`reference_spur`) | −78.2 dBc (ss) | ≤ −42 dBc | pump bench, CI of 48676dd |
-| Static phase error, untrimmed (`static_phase_error`) | 33.1 ps (ss) | ≤ 80 ps | pump bench, CI of 48676dd |
-| Static phase error with mismatch, 10 seeds a corner (`static_phase_error_mismatch`) | 76.5 ps (ss, seed 8) | ≤ 80 ps | pump bench, CI of 48676dd |
-| Missing reference flagged (`missing_reference`) | 6.13 cycles (ss) | ≤ 8 cycles | outgate bench, `make outgate` (pending: outside CI) |
-| Narrowest output pulse (`output_pulse`) | 1.08 % (ss), missed | ≥ 40 % | outgate bench, `make outgate` (pending) |
-| Holdover droop of `vctrl` (`holdover_droop`) | 29.8 mV (ss), missed at tt (25.3) and ss | ≤ 20 mV | outgate bench, `make outgate` (pending) |
-| Settling after a 1 ns step (`lock_typical`, `lock_corners`) | 1.38 µs (ss) | ≤ 5 µs | loop bench, settling run (fitted oscillator and divider, the rest on transistors); tt and ss in CI of 48676dd, ff a design run |
+| Coverage, band 15 at 0.4 V (`coverage_low`) | 3.600 GHz (ff) | ≤ 3.90 GHz | vco bench |
+| Coverage, band 0 at vdd − 0.4 V (`coverage_high`) | 4.212 GHz (ff) | ≥ 4.10 GHz | vco bench |
+| Overlap of adjacent bands (`band_overlap`) | 79.3 MHz (ss) | ≥ 1 MHz | vco bench |
+| Landing error (`landing_error`) | 28.6 MHz (ss) | ≤ 36 MHz | vco bench |
+| Reach about `vmid` (`tuning_reach`) | 68.7 MHz (ss) | ≥ 66 MHz | vco bench |
+| Kvco spread over the window (`kvco_spread`) | 9.2 % (ff) | ≤ 12 % | vco bench |
+| Kvco at the lock point (project row `kvco_centre`) | 155.3 to 171.9 MHz/V | 144.3 to 183.7 MHz/V | vco bench |
+| Drift of a held band, −40 to 125 °C (project row `temperature_drift`) | 20.3 MHz (ff) | ≤ 30 MHz | vco bench |
+| Bank Q at 4 GHz over the 16 codes (`bank_q`, `signoff/bank.toml`) | 27.6 (ss) | ≥ 25 | bank_ac bench |
+| Amplitude across an MSB switch, sequenced (project row `bandswitch_amplitude`) | 84.8 % (ss) | ≥ 80 % | bandswitch bench |
+| Settling after a drain/source release (project row `bandswitch_settle`) | 147.6 ns (ss) | ≤ 960 ns | bandswitch bench |
+| Lock from preset codes, search included (`lock_time`) | 24.4 µs (ss) | ≤ 30 µs | model bench (the RTL against the event-driven loop) |
+| Loop bandwidth (`loop_bandwidth`) | 1.73 to 2.26 MHz | 1.5 to 2.5 MHz | model bench |
+| Phase margin (`phase_margin`) | 60.5° (ff) | ≥ 55° | model bench |
+| Integrated jitter, 10 kHz to 40 MHz (`jitter`, estimate) | 1.28 ps (ss) | ≤ 1.5 ps (stretch 1.2 ps, missed at ss) | model bench |
+| Reference spur (`reference_spur`) | −78.1 dBc (ss) | ≤ −42 dBc | pump bench |
+| Static phase error, untrimmed (`static_phase_error`) | 32.3 ps (ss) | ≤ 80 ps | pump bench |
+| Static phase error with mismatch, 10 seeds a corner (`static_phase_error_mismatch`) | 77.2 ps (ss, seed 8) | ≤ 80 ps | pump bench |
+| Missing reference flagged (`missing_reference`) | 6.12 cycles (ss) | ≤ 8 cycles | outgate bench (transistors with the RTL) |
+| Narrowest output pulse (`output_pulse`) | 47.95 % (ss) | ≥ 40 % | outgate bench |
+| Holdover droop of `vctrl` (`holdover_droop`) | 11.3 mV (ss) | ≤ 20 mV | outgate bench |
+| Settling after a 1 ns step (`lock_typical`, `lock_corners`) | 1.37 µs (ss) | ≤ 5 µs | loop bench, settling run (fitted oscillator and divider, the rest on transistors) |
 | Count in ten reference cycles (`transistor_count`) | 0 cycles off 32 | 0 | loop bench, ten-cycle run (all transistors) |
-| Correction of a 50 ps offset in ten cycles (`transistor_correction`) | 48.0 % (ss) | ≥ 5 % | loop bench, ten-cycle run |
-| Model against both runs (`model_agreement`) | 10.2 % (ss) | ≤ 20 % | loop bench and model |
-| Power in lock (`power`) | 12.13 mW (tt) | ≤ 36 mW | loop bench, ten-cycle run, CI of 48676dd |
-| Logic bench failures (`logic_bench`) | 0 of 39 cases | 0 | logic bench (RTL in Icarus), CI of 48676dd |
-| Outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench, reset test, CI of 48676dd |
+| Correction of a 50 ps offset in ten cycles (`transistor_correction`) | 49.1 % (ss) | ≥ 5 % | loop bench, ten-cycle run |
+| Model against both runs (`model_agreement`) | 10.1 % (ss) | ≤ 20 % | loop bench and model |
+| Power in lock (`power`, at the typical corner) | 13.32 mW (tt; 16.64 mW at ff) | ≤ 36 mW | loop bench, ten-cycle run |
+| Logic bench failures (`logic_bench`) | 0 of 39 cases | 0 | logic bench (RTL in Icarus) |
+| Outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench, reset test |
 | Setup and hold slack, routing, derate (`logic_*`) | not built | ≥ 0 ns, 0, ≥ 5 % | flow bench, pending |
 
-The stretch row for jitter (1.2 ps) is printed and gates nothing. `signoff run
-signoff/bank.toml` ended with SIGNOFF PASS in that CI run (DRC, LVS, extraction, `bank_q` at
-three corners and the layout fault caught). `signoff run signoff/arbona.toml` did not finish
-there. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed
-stands on the pending list.
+The stretch row for jitter (1.2 ps) is printed and gates nothing. In that CI run
+`signoff run signoff/bank.toml` ended with SIGNOFF PASS (DRC, LVS, extraction, `bank_q` at
+three corners and the layout fault caught), and `signoff run signoff/arbona.toml` ended with
+SIGNOFF OPEN (28 of 32 spec items passed, and the three planted faults caught). Only
+SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands on the
+pending list (the four flow rows, which are not built yet).
 
 ### Bench times
 
-Wall time of one run at one corner, as each bench prints it in `bench_seconds`.
+Wall time of one run at one corner, as each bench prints it in `bench_seconds`, from the CI
+run of 6e54e5d. Every ngspice run of a command bench first takes one of eight machine-wide
+slots, so the command benches never load the machine past its cores. Their times include the
+wait for a slot, a large part of the `loop`, `bandswitch` and `outgate` times there. Each
+ngspice run's 15-minute limit counts from its own start, and none ran out. Each ngspice run
+now also prints its own time and its wait, for example `msb_on_sequenced: ngspice 509 s, 0 s
+waiting for a slot` (bandswitch design run at tt), which that CI run did not print yet.
 
-| Bench | tt | ss | ff | Cores | Run |
-|---|---|---|---|---|---|
-| `vco` | 447 s | 407 s | 438 s | 1 | CI of 48676dd |
-| `bandswitch` | 1211 s | 792 s | 754 s | 2 | design runs |
-| `pump` (each of 11 runs a corner) | 177 s | 169 s | 176 s | 1 | CI of 48676dd |
-| `model` | 764 s | 796 s | 852 s | 1 to 2 | CI of 48676dd |
-| `loop` | 1517 s | 1479 s | 1037 s (design run) | 2 | CI of 48676dd; ff a design run |
-| `logic` (no corners) | 79 s | | | 1 | CI of 48676dd |
-| `bank_ac` (`signoff/bank.toml`) | 1 s | 1 s | 1 s | 1 | CI of 48676dd |
-| `outgate_events` (`make outgate`, outside CI) | 1786 s | 1640 s | 2042 s | 3 | design runs of 6589fb1, the corners side by side |
+| Bench | tt | ss | ff | ngspice runs side by side |
+|---|---|---|---|---|
+| `vco` (deck) | 566 s | 547 s | 538 s | 1 |
+| `bandswitch` | 1657 s | 1888 s | 1241 s | 2 (4 since) |
+| `pump` (each of 11 runs a corner) | 221 s | 203 s | 231 s | 1 |
+| `model` | 966 s | 929 s | 1007 s | 1 to 2 |
+| `loop` | 1823 s | 2044 s | 2071 s | 2 (up to 4 since) |
+| `outgate` | 1632 s | 1622 s | 1985 s | 4 |
+| `logic` (no corners) | 57 s | | | 1 |
+| `bank_ac` (`signoff/bank.toml`) | 1 s | | | 1 |
 
-The CI run carried 17 to 19 ngspice processes on 8 cores while the `outgate`, `loop` and
-`bandswitch` benches ran together, so its times are about twice what a quiet machine gives,
-and it was stopped by hand after the `outgate` and `loop` time-outs, before its `bandswitch` runs
-and the faults had finished. The last
-complete CI run, of commit dad879a before the bank was drawn, took 4431 s, and the landing of
-a52aa52 3475 s, against the 30-minute aim.
+The `outgate` runs alone on a quiet machine (design runs of the same commit, four at once)
+took 75 ns in 193 to 249 s for the band switch, 63 ns in 163 to 208 s for the toggles and
+155 to 163 ns in 338 to 535 s for a reference stop. The whole CI run took 6493 s (108
+minutes), far over the 30-minute aim and close to CI's limit of 120 minutes. The sign-off
+run's rows took 4350 s, with the `bandswitch` bench at ff last (it started only when the
+`outgate` bench at tt had ended), and the three faults 2122 s, because a fault reruns the
+`model` or `bandswitch` bench at every corner, two corners at a time. Since that run the
+`bandswitch` bench keeps its four runs going at once (524 s at tt on a quiet machine,
+design run) and the `loop` bench up to four.
 
 ## Commands
 
@@ -127,7 +133,7 @@ the Python packages of `requirements.txt`), and every command below runs it firs
 | `make loop` | runs the loop bench at tt (band fit, settling run, ten-cycle transistor run, model comparison) and prints its table |
 | `make check` | runs the unit tests and the controller's lint, prints `signoff/pending`, draws the bank, then `signoff run signoff/bank.toml` and `signoff run signoff/arbona.toml` at every corner |
 | `make layout` | draws the bank with `layout/bank.tcl` into `build/layout/bank.gds` |
-| `make outgate` | runs the `outgate_events` bench at tt, ss and ff, one after another (about 25 minutes each on three cores), and appends its figures to `doc/records/outgate.txt`; CI does not run it |
+| `make outgate` | runs the `outgate` bench at tt, ss and ff, one after another (10 to 16 minutes each on four cores), and appends its figures to `doc/records/outgate.txt` |
 | `make bench BENCH=vco CORNER=ss` | runs one bench at one corner |
 | `make lint` | Verilator and Yosys lint of `rtl/` |
 | `make plots` | draws the datasheet's plots from the last sign-off run |
@@ -147,4 +153,4 @@ the Python packages of `requirements.txt`), and every command below runs it firs
 | `arbona/` | command benches (`loop`, `pump`, `bandswitch`, `model`, `logic`, `outgate`) and their measurements |
 | `tests/` | unit tests; `tests/logic/` the cocotb cases and reset test, `tests/faults/` the planted faults, `tests/cases/` inputs |
 | `signoff/` | sign-off configurations (`arbona.toml`, `bank.toml`), the locked limits and the pending list |
-| `doc/` | datasheet, controller, design review table, failure notes, plots, and `records/` with the figures of make targets run outside CI |
+| `doc/` | datasheet, controller, design review table, failure notes, plots, and `records/` with the figures that make targets append |

@@ -7,10 +7,8 @@ it simulates its extraction (capacitance only). The other blocks are the schemat
 in `cells/`, with junction areas and estimated wire loads. So every oscillator, loop and
 output figure below is from the extracted bank with the other blocks as schematics.
 
-Most figures come from the clean-clone CI run of commit 48676dd, whose circuits and benches
-the current commit keeps. That run stopped on two time-outs (`doc/failures/outgate-ci-run-time.md`),
-so the `bandswitch` figures, the `loop` figures at ff and the `outgate` figures come from
-design runs (`signoff sim`, or `make outgate`) of the same circuits. Each table names its
+Every figure of the tables below comes from the clean-clone CI run of commit 6e54e5d, the
+last commit that changed a circuit or a bench. Each table names its
 run. The tables are written into `doc/datasheet.tmpl.md` by `doc/datasheet_fill.py` from the
 runs' logs, so this file is generated. Model figures are estimates from simulated block sensitivities and device noise,
 because ngspice simulates no noise in a running loop. Figures of design decks that sign-off
@@ -73,22 +71,22 @@ buffer, with `vctrl` through the loop filter. The control window is 0.4 V to vdd
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| band 15 at 0.4 V, `f_low_ghz` (GHz) | 3.5976 | 3.5546 | 3.6002 | ≤ 3.90 |
-| band 0 at vdd − 0.4 V, `f_high_ghz` (GHz) | 4.2884 | 4.3112 | 4.2125 | ≥ 4.10 |
+| band 15 at 0.4 V, `f_low_ghz` (GHz) | 3.5976 | 3.5546 | 3.6001 | ≤ 3.90 |
+| band 0 at vdd − 0.4 V, `f_high_ghz` (GHz) | 4.2886 | 4.3112 | 4.2124 | ≥ 4.10 |
 | smallest overlap of adjacent bands, `overlap_mhz` | 105.4 | 79.3 | 118.1 | ≥ 1 |
 | band nearest 4 GHz at `vmid` | 5 | 5 | 3 |  |
-| landing error, `landing_mhz` | 24.9 | 28.6 | 25.9 | ≤ 36 |
+| landing error, `landing_mhz` | 24.9 | 28.6 | 25.8 | ≤ 36 |
 | reach about `vmid`, `reach_mhz` | 81.5 | 68.7 | 88.4 | ≥ 66 |
-| Kvco spread over the window, `kvco_spread_pct` | 5.1 | 4.4 | 9.1 | ≤ 12 |
-| Kvco at the lock point, `kvco_mhz_v` | 165.1 | 155.2 | 171.8 | 144.3 to 183.7 (project row) |
-| drift of that band, −40 to 125 °C, `drift_mhz` | 6.8 | 10.1 | 20.3 | ≤ 30 (project row) |
+| Kvco spread over the window, `kvco_spread_pct` | 5.0 | 4.4 | 9.2 | ≤ 12 |
+| Kvco at the lock point, `kvco_mhz_v` | 165.3 | 155.3 | 171.9 | 144.3 to 183.7 (project row) |
+| drift of that band, −40 to 125 °C, `drift_mhz` | 7.0 | 10.0 | 20.3 | ≤ 30 (project row) |
 | upward reach at 125 °C (MHz) | 72.5 | 68.7 | 79.0 | ≥ landing + drift |
-| downward reach at −40 °C (MHz) | 86.4 | 85.6 | 88.1 | ≥ landing + drift |
+| downward reach at −40 °C (MHz) | 86.2 | 85.6 | 88.1 | ≥ landing + drift |
 | smallest amplitude over the bands (V) | 1.211 | 0.971 | 1.386 | 1.0 to 1.6 (plan) |
-| largest amplitude (V) | 1.415 | 1.259 | 1.586 |  |
-| bench time (s) | 447 | 407 | 438 |  |
+| largest amplitude (V) | 1.414 | 1.259 | 1.586 |  |
+| bench time (s) | 566 | 547 | 538 |  |
 
-Run: `vco` bench in the CI run of 48676dd, extracted bank, the other blocks schematic.
+Run: `vco` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.
 
 The reach at both temperature ends covers the landing error plus the drift at every corner.
 At the crossing ss, −40 °C, 1.71 V, a design run of the `vco` bench on the schematic bank (not in sign-off) gives
@@ -99,7 +97,7 @@ start-up margin of 1.24 there. Both stand on the pending list as finds for the c
 
 The drawn bank adds about 53 fF at band 0 and moves every band down, band 0 by about 160 MHz
 at ff, so the band nearest 4 GHz is now band 5 or 3 rather than 7 or 6. The plots of this
-datasheet are drawn by `doc/plots.py` from the CI run of 48676dd, and the layout plot by
+datasheet are drawn by `doc/plots.py` from the CI run of 6e54e5d, and the layout plot by
 `doc/layout_plot.py`.
 
 ### Band switching
@@ -112,12 +110,12 @@ amplitude and the time from the drain/source release until the frequency holds w
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | smallest amplitude, sequenced, `amp_ratio_pct` (%) | 89.7 | 84.8 | 87.2 | ≥ 80 (project row) |
-| settling after the release, sequenced, `settle_ns` | 106.6 | 147.6 | 73.0 | ≤ 960 (project row) |
-| smallest amplitude, gate and drain/source together (%) | 75.7 | 66.8 | 81.4 |  |
-| settling, together (ns) | 119.7 | 158.4 | 88.0 |  |
-| bench time (s) | 1211 | 792 | 754 |  |
+| settling after the release, sequenced, `settle_ns` | 106.4 | 147.6 | 73.0 | ≤ 960 (project row) |
+| smallest amplitude, gate and drain/source together (%) | 75.6 | 66.7 | 81.4 |  |
+| settling, together (ns) | 119.5 | 158.4 | 87.7 |  |
+| bench time (s) | 1657 | 1888 | 1241 |  |
 
-Run: `bandswitch` bench, design runs (`signoff sim`) of the same circuits, extracted bank, the other blocks schematic.
+Run: `bandswitch` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.
 
 The controller waits 60 logic cycles (960 ns) after a release before it counts.
 
@@ -145,7 +143,7 @@ drain/source words set as in lock and the tank nets at 0.62 V.
 | step of bit 2 (fF) | 65.9 | 76.0 | 56.4 |  |
 | step of bit 3 (fF) | 133.8 | 153.0 | 115.7 |  |
 
-Run: `bank_ac` bench in the CI run of 48676dd (`signoff run signoff/bank.toml`), extraction of the drawn bank.
+Run: `bank_ac` bench in the CI run of 6e54e5d (`signoff run signoff/bank.toml`), extraction of the drawn bank.
 
 ![Bank layout](img/bank_layout.png)
 
@@ -158,17 +156,18 @@ reference and `fb` through kit inverters, and measures the charge per reference 
 the offset at `vlo`, `vmid` and `vhi`. The static phase error is the offset of zero net charge.
 The spur comes from the 125 MHz ripple on `vctrl` in a lock-like run and the Kvco the same
 bench measures on the oscillator. The mismatch row runs the bench with ten fixed seeds at each
-corner.
+corner. Its worst samples are 52.2, 77.2 and 32.9 ps at tt, ss and ff, all with seed 8 (CI run
+of 6e54e5d), against 80 ps.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| static phase error, worst of three voltages, `phase_error_ps` | 21.3 | 33.1 | 10.9 | ≤ 80 |
-| reference spur, `spur_dbc` | -79.4 | -78.2 | -79.2 | ≤ −42 |
-| small-signal gain at `vmid`, `gain_fc_ps` (fC/ps) | 0.244 | 0.186 | 0.320 |  |
-| Kvco measured by this bench (MHz/V) | 162.4 | 151.6 | 157.9 |  |
-| bench time (s) | 177 | 169 | 176 |  |
+| static phase error, worst of three voltages, `phase_error_ps` | 20.6 | 32.3 | 10.4 | ≤ 80 |
+| reference spur, `spur_dbc` | -79.2 | -78.0 | -79.3 | ≤ −42 |
+| small-signal gain at `vmid`, `gain_fc_ps` (fC/ps) | 0.246 | 0.187 | 0.325 |  |
+| Kvco measured by this bench (MHz/V) | 162.4 | 151.6 | 157.8 |  |
+| bench time (s) | 221 | 203 | 231 |  |
 
-Run: `pump` bench in the CI run of 48676dd, extracted bank, the other blocks schematic.
+Run: `pump` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.
 
 The filter is Rz = 10.43 kΩ with Cz = 33.1 pF, Cp = 0.2 pF, R3 = 4.5 kΩ and C3 = 0.2 pF, set
 from the pump's measured gain and 164 MHz/V. The varactor adds about 0.9 pF on `vctrl`. Rz and
@@ -186,21 +185,21 @@ budget and the RTL's own search in Icarus against the event-driven loop.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| lock from preset codes, search included, `lock_time_us` | 23.34 | 24.43 | 23.63 | ≤ 30 |
-| bandwidth, `bandwidth_mhz` | 1.980 | 1.706 | 2.234 | 1.5 to 2.5 |
+| lock from preset codes, search included, `lock_time_us` | 23.34 | 24.43 | 23.58 | ≤ 30 |
+| bandwidth, `bandwidth_mhz` | 2.006 | 1.725 | 2.258 | 1.5 to 2.5 |
 | phase margin, `phase_margin_deg` | 62.8 | 65.1 | 60.5 | ≥ 55 |
-| integrated jitter 10 kHz to 40 MHz, `jitter_ps` (estimate) | 1.177 | 1.284 | 1.061 | ≤ 1.5 (stretch 1.2) |
-| share: tail current through the amplitude (%) | 31.4 | 20.8 | 40.4 |  |
-| share: pump (%) | 65.8 | 76.9 | 56.4 |  |
-| share: oscillator devices (%) | 2.1 | 1.5 | 2.8 |  |
-| share: filter resistors (%) | 0.59 | 0.81 | 0.43 |  |
+| integrated jitter 10 kHz to 40 MHz, `jitter_ps` (estimate) | 1.163 | 1.276 | 1.050 | ≤ 1.5 (stretch 1.2) |
+| share: tail current through the amplitude (%) | 31.7 | 20.9 | 40.8 |  |
+| share: pump (%) | 65.5 | 76.9 | 56.0 |  |
+| share: oscillator devices (%) | 2.1 | 1.5 | 2.9 |  |
+| share: filter resistors (%) | 0.60 | 0.81 | 0.44 |  |
 | lock `vctrl` (V) | 0.793 | 0.753 | 0.918 |  |
-| Kvco where `vctrl` lands (MHz/V) | 163.4 | 153.2 | 165.8 |  |
-| pump gain (µA) | 244.4 | 187.0 | 324.2 |  |
-| varactor load on `vctrl` (pF) | 0.988 | 0.834 | 1.118 |  |
-| bench time (s) | 764 | 796 | 852 |  |
+| Kvco where `vctrl` lands (MHz/V) | 163.2 | 153.6 | 165.6 |  |
+| pump gain (µA) | 248.2 | 188.8 | 328.4 |  |
+| varactor load on `vctrl` (pF) | 0.988 | 0.834 | 1.117 |  |
+| bench time (s) | 966 | 929 | 1007 |  |
 
-Run: `model` bench in the CI run of 48676dd, extracted bank, the other blocks schematic.
+Run: `model` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.
 
 The reference is left out of the jitter row. For a 125 MHz crystal with a −150 dBc/Hz floor and
 a 1/f² part at −120 dBc/Hz at 1 kHz it adds 0.116, 0.105 and 0.126 ps at tt, ss and ff through the loop.
@@ -219,16 +218,16 @@ the same steps and compared.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| settling after a 1 ns step, `settle_us` | 1.039 | 1.383 | 0.775 | ≤ 5 |
+| settling after a 1 ns step, `settle_us` | 1.047 | 1.367 | 0.767 | ≤ 5 |
 | largest deviation from 32 cycles, `count_error` | 0 | 0 | 0 | 0 |
-| share of a 50 ps offset removed, `correction_pct` | 60.2 | 48.0 | 64.5 | ≥ 5 |
-| supply power in lock, `power_mw` | 12.13 | 9.28 | 15.24 | ≤ 36 at tt |
-| model against both runs, `model_error_pct` | 8.12 | 10.22 | 9.49 | ≤ 20 |
+| share of a 50 ps offset removed, `correction_pct` | 62.1 | 49.1 | 66.4 | ≥ 5 |
+| supply power in lock, `power_mw` | 13.32 | 10.60 | 16.64 | ≤ 36 at tt |
+| model against both runs, `model_error_pct` | 8.09 | 10.10 | 9.56 | ≤ 20 |
 | band used | 5 | 5 | 4 |  |
 | lock `vctrl` (V) | 0.904 | 0.858 | 1.069 |  |
-| bench time (s) | 1517 | 1479 | 1037 |  |
+| bench time (s) | 1823 | 2044 | 2071 |  |
 
-Run: `loop` bench, tt and ss in the CI run of 48676dd, ff a design run (`signoff sim`) of the same circuits, extracted bank.
+Run: `loop` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.
 
 ![Settling run](img/lock_transient.png)
 
@@ -242,29 +241,36 @@ co-simulates the controller RTL through `d_cosim` (Icarus). A bench wrapper
 (`benches/outgate_ctrl.sv`) takes the controller through reset and the BAND and CTRL writes
 (start in lock) on a fast bench clock in the first 160 ps, then hands it to the analog
 `clk_div` and `ref`. Each run starts in lock in the band nearest 4 GHz at the `vctrl` of a
-40 ns pre-run. The events are the reference stopped on a rising and on a falling edge of
-`clk_div` with `hold_arm` set, the MSB band switch with the controller's own sequence and
-the gate held open, and `out_en` toggled at eight delays spread over one output period.
+40 ns pre-run, and each starts at its event:
+
+| Run | Event | Circuit time |
+|---|---|---|
+| `stop_rise`, `stop_fall` | the reference stops on a rising and on a falling edge of `clk_div` after four cycles in lock, with `hold_arm` set | 155 to 163 ns |
+| `switch` | the MSB band switch with the controller's own sequence and the gate held open: the run starts in the controller's wait after the drain/source step, one logic cycle before the gate step | 75 ns |
+| `toggles` | the wrapper clears and sets the controller's `out_en` eight times, 4 ns apart, each a 31 ps step later within the output period | 63 ns |
+
 The bridges have 1 ps (ADC) and 100 ps (DAC) edges, and every bridge output drives a kit
-`buf_2`.
+`buf_2`. The four runs of a corner run side by side.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| reference cycles from the first missing edge to `ref_lost`, `flag_cycles` | 6.11 | 6.12 | 6.10 | ≤ 8 (`missing_reference`) |
-| fall of `vctrl` from the last reference edge to the flag, `droop_mv` | 25.3 | 29.8 | 17.7 | ≤ 20 (`holdover_droop`) |
-| lowest `vctrl` between them, below its level in lock (mV) | 121.3 | 130.8 | 115.5 |  |
-| narrowest `clk_out` high or low time, `min_pulse_pct` (% of 250 ps) | 47.67 | 1.08 | 49.34 | ≥ 40 (`output_pulse`) |
+| reference cycles from the first missing edge to `ref_lost`, `flag_cycles` | 6.10 | 6.12 | 6.09 | ≤ 8 (`missing_reference`) |
+| fall of `vctrl` from the last reference edge to the flag, `droop_mv` | 10.0 | 11.3 | 5.7 | ≤ 20 (`holdover_droop`) |
+| lowest `vctrl` between them, below its level in lock (mV) | 39.3 | 47.3 | 35.4 |  |
+| narrowest `clk_out` high or low time, `min_pulse_pct` (% of 250 ps) | 48.74 | 47.95 | 48.12 | ≥ 40 (`output_pulse`) |
 | band used | 5 | 5 | 4 |  |
-| lock `vctrl` (V) | 0.889 | 0.850 | 1.055 |  |
-| bench time (s) | 1786 | 1640 | 2042 |  |
+| lock `vctrl` (V) | 0.889 | 0.850 | 1.054 |  |
+| bench time (s) | 1632 | 1622 | 1985 |  |
 
-Run: `outgate_events` bench outside CI, design runs of commit 6589fb1 with the three corners side by side (`doc/records/outgate.txt`), extracted bank, the other blocks schematic.
+Run: `outgate` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.
 
-The holdover droop comes from the pump's last `dn` pulse, which runs about 1.3 ns before
-`wide` and `hold_arm` stop it, and from the flag arriving while that charge is still spreading
-from Cp into Cz. The narrowest output pulse at ss comes from the output path, which is
-balanced at tt and does not reach the rails at ss within a half period. Both rows stand on
-the pending list with their failure notes.
+With the reference stopped, the first `fb` edge sets `dn` and nothing resets it. With
+`hold_arm` set, the pump's missing-reference stop turns the pump off once `dn` has been high
+without `up` for about 0.3 ns (0.2 ns at ff, 0.45 ns at ss), well before `wide`. About
+0.08 pC then leaves the filter, and `vctrl` has fallen 6 to 11 mV by the flag. The output
+path (`out_buf` with two CML stages ahead of one slicer, and `out_gate` with a single output
+stage after its AND) holds `clk_out` near 50 % at every corner, so the narrowest pulse over
+the band switch and the 16 `out_en` edges stays above 47 %.
 
 ## Controller and logic bench
 
@@ -285,19 +291,32 @@ case also checks the bank sequence.
 | lock time of the start-up case on the tt, ss, ff band curves | 23.30, 23.58, 24.26 µs | |
 | reference cycles from the first missing edge to `ref_lost` (model and RTL) | 5.0 to 6.0 | 8 |
 
-Run: `logic` bench in the CI run of 48676dd (RTL in Icarus, no corners).
+Run: `logic` bench in the CI run of 6e54e5d (RTL in Icarus, no corners).
 
-## Divider chain and output path (design decks, tt)
+## Divider chain (design deck, tt)
 
-These figures come from the `divider` and `outbuf` design decks of the first cut at tt, which
-sign-off does not run. `div2_cml` is now symmetric and the decks break its symmetry with an
-initial condition. `out_buf` has since been AC-coupled to the tank, so the two output-path
-lines describe the first cut's buffer. The decks were not run again.
+These figures come from the `divider` design deck of the first cut at tt, which sign-off does
+not run. `div2_cml` is now symmetric and the deck breaks its symmetry with an initial
+condition. The deck was not run again.
 
 | Figure | Value | Run |
 |---|---|---|
 | tank cycles per `fb` cycle, per `clk_div` cycle | 32, 64 | divider deck, tt |
 | duty cycle after `cml2cmos` at 2 GHz | 49.5 % | divider deck, tt (first cut) |
 | highest toggle frequency of one `tspc_div2` | 6.25 GHz | divider deck, tt (first cut) |
-| narrowest `clk_out` pulse over 16 arrivals of `out_en` | 48.5 % of the period | outbuf deck, tt (first cut) |
-| rise and fall into 50 fF (20 to 80 %) | 40 ps, 36 ps | outbuf deck, tt (first cut) |
+
+## Output path (design deck)
+
+The `outbuf` deck runs `out_buf` and `out_gate` on the oscillator at `vmid` in band 8 and
+sweeps the arrival of `out_en` over one period in 16 steps. Sign-off does not run it. The
+figures are from design runs (`signoff sim`) of the cells of commit 6e54e5d, extracted bank.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `clk_out` duty cycle | 51.0 % | 50.5 % | 51.7 % |
+| narrowest `clk_out` pulse over the 16 arrivals of `out_en` | 48.7 % | 47.6 % | 48.2 % |
+| rise and fall into 50 fF | 29.0, 21.6 ps | 36.0, 28.6 ps | 23.4, 17.3 ps |
+| power of `out_buf` and `out_gate` | 5.78 mW | 4.86 mW | 6.77 mW |
+
+At the crossing ss, −40 °C, 1.71 V the buffer gives no clock (a design run of the same deck),
+and the pending list holds it as a find.

@@ -7,10 +7,8 @@ it simulates its extraction (capacitance only). The other blocks are the schemat
 in `cells/`, with junction areas and estimated wire loads. So every oscillator, loop and
 output figure below is from the extracted bank with the other blocks as schematics.
 
-Most figures come from the clean-clone CI run of commit 48676dd, whose circuits and benches
-the current commit keeps. That run stopped on two time-outs (`doc/failures/outgate-ci-run-time.md`),
-so the `bandswitch` figures, the `loop` figures at ff and the `outgate` figures come from
-design runs (`signoff sim`, or `make outgate`) of the same circuits. Each table names its
+Every figure of the tables below comes from the clean-clone CI run of commit 6e54e5d, the
+last commit that changed a circuit or a bench. Each table names its
 run. The tables are written into `doc/datasheet.tmpl.md` by `doc/datasheet_fill.py` from the
 runs' logs, so this file is generated. Model figures are estimates from simulated block sensitivities and device noise,
 because ngspice simulates no noise in a running loop. Figures of design decks that sign-off
@@ -82,7 +80,7 @@ start-up margin of 1.24 there. Both stand on the pending list as finds for the c
 
 The drawn bank adds about 53 fF at band 0 and moves every band down, band 0 by about 160 MHz
 at ff, so the band nearest 4 GHz is now band 5 or 3 rather than 7 or 6. The plots of this
-datasheet are drawn by `doc/plots.py` from the CI run of 48676dd, and the layout plot by
+datasheet are drawn by `doc/plots.py` from the CI run of 6e54e5d, and the layout plot by
 `doc/layout_plot.py`.
 
 ### Band switching
@@ -123,7 +121,8 @@ reference and `fb` through kit inverters, and measures the charge per reference 
 the offset at `vlo`, `vmid` and `vhi`. The static phase error is the offset of zero net charge.
 The spur comes from the 125 MHz ripple on `vctrl` in a lock-like run and the Kvco the same
 bench measures on the oscillator. The mismatch row runs the bench with ten fixed seeds at each
-corner.
+corner. Its worst samples are 52.2, 77.2 and 32.9 ps at tt, ss and ff, all with seed 8 (CI run
+of 6e54e5d), against 80 ps.
 
 PUMP_TABLE
 
@@ -172,19 +171,26 @@ co-simulates the controller RTL through `d_cosim` (Icarus). A bench wrapper
 (`benches/outgate_ctrl.sv`) takes the controller through reset and the BAND and CTRL writes
 (start in lock) on a fast bench clock in the first 160 ps, then hands it to the analog
 `clk_div` and `ref`. Each run starts in lock in the band nearest 4 GHz at the `vctrl` of a
-40 ns pre-run. The events are the reference stopped on a rising and on a falling edge of
-`clk_div` with `hold_arm` set, the MSB band switch with the controller's own sequence and
-the gate held open, and `out_en` toggled at eight delays spread over one output period.
+40 ns pre-run, and each starts at its event:
+
+| Run | Event | Circuit time |
+|---|---|---|
+| `stop_rise`, `stop_fall` | the reference stops on a rising and on a falling edge of `clk_div` after four cycles in lock, with `hold_arm` set | 155 to 163 ns |
+| `switch` | the MSB band switch with the controller's own sequence and the gate held open: the run starts in the controller's wait after the drain/source step, one logic cycle before the gate step | 75 ns |
+| `toggles` | the wrapper clears and sets the controller's `out_en` eight times, 4 ns apart, each a 31 ps step later within the output period | 63 ns |
+
 The bridges have 1 ps (ADC) and 100 ps (DAC) edges, and every bridge output drives a kit
-`buf_2`.
+`buf_2`. The four runs of a corner run side by side.
 
 OUTGATE_TABLE
 
-The holdover droop comes from the pump's last `dn` pulse, which runs about 1.3 ns before
-`wide` and `hold_arm` stop it, and from the flag arriving while that charge is still spreading
-from Cp into Cz. The narrowest output pulse at ss comes from the output path, which is
-balanced at tt and does not reach the rails at ss within a half period. Both rows stand on
-the pending list with their failure notes.
+With the reference stopped, the first `fb` edge sets `dn` and nothing resets it. With
+`hold_arm` set, the pump's missing-reference stop turns the pump off once `dn` has been high
+without `up` for about 0.3 ns (0.2 ns at ff, 0.45 ns at ss), well before `wide`. About
+0.08 pC then leaves the filter, and `vctrl` has fallen 6 to 11 mV by the flag. The output
+path (`out_buf` with two CML stages ahead of one slicer, and `out_gate` with a single output
+stage after its AND) holds `clk_out` near 50 % at every corner, so the narrowest pulse over
+the band switch and the 16 `out_en` edges stays above 47 %.
 
 ## Controller and logic bench
 
@@ -205,19 +211,32 @@ case also checks the bank sequence.
 | lock time of the start-up case on the tt, ss, ff band curves | 23.30, 23.58, 24.26 µs | |
 | reference cycles from the first missing edge to `ref_lost` (model and RTL) | 5.0 to 6.0 | 8 |
 
-Run: `logic` bench in the CI run of 48676dd (RTL in Icarus, no corners).
+Run: `logic` bench in the CI run of 6e54e5d (RTL in Icarus, no corners).
 
-## Divider chain and output path (design decks, tt)
+## Divider chain (design deck, tt)
 
-These figures come from the `divider` and `outbuf` design decks of the first cut at tt, which
-sign-off does not run. `div2_cml` is now symmetric and the decks break its symmetry with an
-initial condition. `out_buf` has since been AC-coupled to the tank, so the two output-path
-lines describe the first cut's buffer. The decks were not run again.
+These figures come from the `divider` design deck of the first cut at tt, which sign-off does
+not run. `div2_cml` is now symmetric and the deck breaks its symmetry with an initial
+condition. The deck was not run again.
 
 | Figure | Value | Run |
 |---|---|---|
 | tank cycles per `fb` cycle, per `clk_div` cycle | 32, 64 | divider deck, tt |
 | duty cycle after `cml2cmos` at 2 GHz | 49.5 % | divider deck, tt (first cut) |
 | highest toggle frequency of one `tspc_div2` | 6.25 GHz | divider deck, tt (first cut) |
-| narrowest `clk_out` pulse over 16 arrivals of `out_en` | 48.5 % of the period | outbuf deck, tt (first cut) |
-| rise and fall into 50 fF (20 to 80 %) | 40 ps, 36 ps | outbuf deck, tt (first cut) |
+
+## Output path (design deck)
+
+The `outbuf` deck runs `out_buf` and `out_gate` on the oscillator at `vmid` in band 8 and
+sweeps the arrival of `out_en` over one period in 16 steps. Sign-off does not run it. The
+figures are from design runs (`signoff sim`) of the cells of commit 6e54e5d, extracted bank.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `clk_out` duty cycle | 51.0 % | 50.5 % | 51.7 % |
+| narrowest `clk_out` pulse over the 16 arrivals of `out_en` | 48.7 % | 47.6 % | 48.2 % |
+| rise and fall into 50 fF | 29.0, 21.6 ps | 36.0, 28.6 ps | 23.4, 17.3 ps |
+| power of `out_buf` and `out_gate` | 5.78 mW | 4.86 mW | 6.77 mW |
+
+At the crossing ss, −40 °C, 1.71 V the buffer gives no clock (a design run of the same deck),
+and the pending list holds it as a find.

@@ -37,3 +37,6 @@ The bench is back in the sign-off run as `outgate` with two changes:
 
 CI of 029323a (stopped) and of 48676dd (`outgate bench failed: switch: ngspice ran past 900 s`
 at tt, ss and ff; `loop bench failed: settle0: ngspice ran past 900 s` at ff).
+
+The clean-clone CI run of 6e54e5d ran the `outgate` bench at every corner with no run past its
+limit, and the whole CI run took 6493 s.

@@ -29,8 +29,7 @@ module outgate_ctrl #(
     localparam logic [3:0] ADDR_BAND = 4'h1;
 
     // enable, manual band, start in lock, hold_arm enable
-    localparam logic [7:0] CTRL_LOCK     = 8'h0f;
-    localparam logic [7:0] CTRL_DISABLED = 8'h0e;
+    localparam logic [7:0] CTRL_LOCK = 8'h0f;
 
     logic       clk_div;
     logic       ref_in;

@@ -6,7 +6,7 @@ BENCH ?= vco
 PYTHON ?= python3
 APT := DEBIAN_FRONTEND=noninteractive apt-get
 
-.PHONY: all deps loop bench test lint check pending plots clean layout outgate
+.PHONY: all deps loop bench test lint check pending plots clean layout outgate bandswitch-together crossings
 
 all: check
 
@@ -51,16 +51,31 @@ layout: deps
 	@test -s build/layout/bank.gds || { echo "layout/bank.tcl wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
 
 # outgate bench one corner after another, figures appended to doc/records/outgate.txt
-OUTGATE_CORNERS ?= tt ss ff
+RECORD_CORNERS ?= tt ss ff
 outgate: deps layout
 	@mkdir -p doc/records
 	@test -s doc/records/outgate.txt || echo "# outgate bench figures, appended by 'make outgate' (one block a corner)" > doc/records/outgate.txt
-	for corner in $(OUTGATE_CORNERS); do \
+	for corner in $(RECORD_CORNERS); do \
 	  signoff sim $(CONFIG) outgate --corner $$corner || exit 1; \
 	  { echo; echo "## $$corner, commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; \
 	    grep -E '^[a-z_0-9]+ = |: ngspice [0-9]+ s|ns in [0-9]+ s' build/signoff/arbona.sim.outgate/spec/outgate/$$corner/command.log; \
 	  } >> doc/records/outgate.txt; \
 	done
+
+# band switch with gate and drain/source driven together beside the sequenced one, figures appended to doc/records/bandswitch.txt
+bandswitch-together: deps layout
+	@mkdir -p doc/records
+	@test -s doc/records/bandswitch.txt || echo "# bandswitch bench with BANDSWITCH_TOGETHER=1, appended by 'make bandswitch-together' (one block a corner)" > doc/records/bandswitch.txt
+	for corner in $(RECORD_CORNERS); do \
+	  BANDSWITCH_TOGETHER=1 signoff sim $(CONFIG) bandswitch --corner $$corner --out build/bandswitch-together || exit 1; \
+	  { echo; echo "## $$corner, commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; \
+	    grep -E '^[a-z_0-9]+ = ' build/bandswitch-together/spec/bandswitch/$$corner/command.log; \
+	  } >> doc/records/bandswitch.txt; \
+	done
+
+# each block's shortest bench once at the corner crossings, three runs at once, table in doc/records/crossings.md
+crossings: deps layout
+	$(PYTHON) -m arbona.crossings
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,5 +1,5 @@
-"""Bandswitch bench: the MSB switched between bands 0111 and 1000 with the controller's sequence, and with
-gate and drain/source driven together. Each switch is one ngspice run, two of them side by side."""
+"""Bandswitch bench: the MSB switched between bands 0111 and 1000 with the controller's sequence, each switch
+one ngspice run. With BANDSWITCH_TOGETHER=1 it also switches gate and drain/source together ('make bandswitch-together')."""
 
 import os
 import re
@@ -20,6 +20,14 @@ STEADY_SPAN = 10e-9
 FINAL_SPAN = 30e-9
 RUN_TIMEOUT = 15 * 60
 PARALLEL_RUNS = 4
+
+# The unsequenced switch shows what the sequence buys. It doubles the bench, and the bank fault
+# reruns the bench at every corner, so sign-off leaves it to a make target whose figures are recorded.
+def together_wanted(environment=os.environ):
+    value = environment.get("BANDSWITCH_TOGETHER", "0")
+    if value not in ("0", "1"):
+        raise spice.SimulationError(f"BANDSWITCH_TOGETHER must be 0 or 1, not {value!r}")
+    return value == "1"
 
 
 def cycle_edges(t, vd):
@@ -152,19 +160,22 @@ def measure_run(table, times, together):
     return switch_figures(t, vd, first, release, times["t_stop"])
 
 
-def bench_figures(sequenced, together):
+def bench_figures(sequenced, together=None):
     """The bench's figures from the MSB turning on and off: the smaller amplitude ratio, the longer settle.
 
     A settle time that a run could not show is left out, so its row is not met, and the other figures stand."""
     figures = {
         "amp_ratio_pct": min(switch["ratio"] for switch in sequenced),
-        "amp_ratio_together_pct": min(switch["ratio"] for switch in together),
         "amp_ratio_msb_on_pct": sequenced[0]["ratio"],
         "amp_ratio_msb_off_pct": sequenced[1]["ratio"],
         "f_0111_ghz": sequenced[0]["before"] / 1e9,
         "f_1000_ghz": sequenced[0]["final"] / 1e9,
     }
-    for name, switches in (("settle_ns", sequenced), ("settle_together_ns", together)):
+    kinds = [("settle_ns", sequenced)]
+    if together is not None:
+        figures["amp_ratio_together_pct"] = min(switch["ratio"] for switch in together)
+        kinds.append(("settle_together_ns", together))
+    for name, switches in kinds:
         if all(switch["settle"] is not None for switch in switches):
             figures[name] = max(switch["settle"] for switch in switches) * 1e9
     for name, switch in (("settle_msb_on_ns", sequenced[0]), ("settle_msb_off_ns", sequenced[1])):
@@ -208,11 +219,12 @@ def main():
     began = time.monotonic()
     corner = Corner()
     times = deck_times((spice.ROOT / "benches" / "bandswitch.sp").read_text())
-    cases = [(together, msb_on) for together in (False, True) for msb_on in (True, False)]
+    kinds = (False, True) if together_wanted() else (False,)
+    cases = [(together, msb_on) for together in kinds for msb_on in (True, False)]
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         jobs = {case: pool.submit(run_switch, corner, times, case[1], case[0]) for case in cases}
-        results = {together: tuple(jobs[(together, msb_on)].result() for msb_on in (True, False)) for together in (False, True)}
-    figures = bench_figures(results[False], results[True])
+        results = {together: tuple(jobs[(together, msb_on)].result() for msb_on in (True, False)) for together in kinds}
+    figures = bench_figures(results[False], results.get(True))
     for together, switches in results.items():
         for msb_on, switch in zip((True, False), switches):
             if switch["unsettled"]:

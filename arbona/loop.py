@@ -167,15 +167,18 @@ def divider_start(instance, vdd):
     return [f"v({instance}.mp)={vdd:.4f}", f"v({instance}.mn)={vdd - 0.6:.4f}"]
 
 
-def transient(presets, stop, max_step, table, vectors, options=""):
-    """Presets, then one trapezoidal transient that writes the named vectors to a table."""
+def transient(presets, stop, max_step, table, vectors, options="", halt=None):
+    """Presets, then one trapezoidal transient that writes the named vectors to a table.
+
+    `halt` is an ngspice condition ("v(done) > 0.9") that ends the transient before `stop`."""
+    halt_line = f"stop when {halt}\n" if halt else ""
     return f""".ic {' '.join(presets)}
 .options method=trap {options}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.6e} 0 {max_step:.3e}
+{halt_line}tran 1p {stop:.6e} 0 {max_step:.3e}
 wrdata {table} {vectors}
 .endc
 """

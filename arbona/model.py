@@ -7,6 +7,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -22,6 +23,7 @@ RUN_TIMEOUT = 900
 BAND_RUN = 14.5e-9
 BAND_START = 7e-9
 BAND_CYCLES = 22
+BAND_GROUPS = 4
 WINDOW_MARGIN = 0.4
 SECANT_STEPS = 4
 KVCO_STEP = 0.025
@@ -207,7 +209,14 @@ cbufout bufout 0 20f
         return result
 
     def band_curve(self):
-        return [f for f, _ in self.sweep("bands", [(band, self.vmid) for band in range(16)])]
+        """Frequency of the 16 bands at vmid, BAND_GROUPS runs side by side."""
+        groups = [list(range(first, 16, BAND_GROUPS)) for first in range(BAND_GROUPS)]
+        with ThreadPoolExecutor(max_workers=BAND_GROUPS) as pool:
+            swept = list(pool.map(lambda group: self.sweep(f"bands{group[0]}", [(band, self.vmid) for band in group]), groups))
+        frequency = {}
+        for group, results in zip(groups, swept):
+            frequency.update({band: f for band, (f, _) in zip(group, results)})
+        return [frequency[band] for band in range(16)]
 
     def tuning(self, band, f_vmid):
         """The band's tuning over the window, its control voltage for 4.000 GHz and the slope there.
@@ -670,29 +679,38 @@ def main():
     # filter elements at the corner
     network = bench.filter_values()
 
-    # band curve, the band nearest 4 GHz and its tuning
-    bands = bench.band_curve()
-    nearest = oscillator.nearest_band(bands, F_OUT)
-    points, vctrl, kvco, tuning_points = bench.tuning(nearest, bands[nearest])
+    # Runs that need no result of another start together: the band curve beside the pump's
+    # gain and the PFD, then the impulse sensitivity beside the pump's small-signal run.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pump_job = pool.submit(pump_gain, bench.corner)
+        pfd_job = pool.submit(bench.pfd_run)
 
-    # pump gain, loads on the filter
-    icp = pump_gain(bench.corner)
-    isf_data = bench.isf_run(nearest, vctrl)
+        # band curve, the band nearest 4 GHz and its tuning
+        bands = bench.band_curve()
+        nearest = oscillator.nearest_band(bands, F_OUT)
+        points, vctrl, kvco, tuning_points = bench.tuning(nearest, bands[nearest])
+
+        # pump gain, loads on the filter
+        small_signal_job = pool.submit(bench.pump_small_signal, vctrl, f)
+        isf_data = bench.isf_run(nearest, vctrl)
+        icp, pfd = pump_job.result(), pfd_job.result()
+        pump_current, c_pump, r_cal, levels = small_signal_job.result()
     osc = bench.analyse_isf(*isf_data)
     c_var = bench.varactor_load(vctrl, osc["common"])
-    pump_current, c_pump, r_cal, levels = bench.pump_small_signal(vctrl, f)
     loaded = network.with_loads({"vctrl": c_var + 5e-15, "in": c_pump})
     params = LoopParameters(icp=icp, kvco=kvco, filter=loaded, temperature=bench.temperature)
     fc = linear.crossover(params)
     margin = linear.phase_margin(params, fc)
 
-    # noise sources
-    white, flicker = bench.tank_noise(nearest, vctrl, osc["bias_tp"], osc["bias_tn"], osc["bias_top"])
+    # noise sources, with the pump's charge curve for the lock run beside them
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        charge_job = pool.submit(pump_charge, bench.corner, osc["common"], vctrl)
+        white, flicker = bench.tank_noise(nearest, vctrl, osc["bias_tp"], osc["bias_tn"], osc["bias_top"])
+        charge = charge_job.result()
     isf = {"d": osc["tp"] - osc["tn"], "c": osc["tp"] + osc["tn"]}
     free = noise.oscillator_free(f, isf, white, flicker)
     tail_current = bench.tail_noise(vctrl, nearest, osc["top"], f)
     tail_free = noise.amplitude_path(f, osc["hz_per_ampere"], tail_current)
-    pfd = bench.pfd_run()
     duty = 0.5 * (pfd["up_width"] + pfd["dn_width"]) * F_REF
     sources = {
         "oscillator": noise.oscillator(params, f, free),
@@ -710,7 +728,6 @@ def main():
 
     # The lock run works the pump far from zero offset, so it takes the measured charge per cycle.
     reset_pulse = 0.5 * (pfd["up_width"] + pfd["dn_width"])
-    charge = pump_charge(bench.corner, osc["common"], vctrl)
     events_params = loop_params(loaded, icp, bench.vdd, levels, bands, tuning_points, bands[nearest], reset_pulse, r_cal,
                                 charge)
 

@@ -29,6 +29,9 @@ RIPPLE_SPAN = 4 * PERIOD
 LOCK_CYCLES = 4
 FLAG_REACH = 9
 PARK_TIME = T_CLK + 4e-9
+# A stop run ends PARK_HOLD after out_en has fallen, which is long enough for the gate to park and
+# hold clk_out low; the flag comes about six cycles after the stop, so most runs end well before their stop time.
+PARK_HOLD = 8e-9
 # The band switch run hands over one logic cycle before the gate step, and the drain/source
 # release comes one cycle after it. The out_en toggles come in one run, a toggle every
 # TOGGLE_SPACING from TOGGLE_START after the first clock edge.
@@ -143,7 +146,7 @@ class Bench:
         if done.returncode != 0:
             raise spice.SimulationError(f"iverilog failed: {done.stderr.strip()}")
 
-    def deck(self, band, ds_band, vctrl, tank_cm, edges, stop):
+    def deck(self, band, ds_band, vctrl, tank_cm, edges, stop, halt_on_park=False):
         presets = [f"v(xpll.vctrl)={vctrl:.6f}", f"v(xpll.cpo)={vctrl:.6f}"]
         presets += [f"v(xpll.xlf.{node})={vctrl:.6f}" for node in loop.filter_nodes(self.corner.netlist_text)]
         presets += loop.tank_start("xpll.tp", "xpll.tn", tank_cm)
@@ -151,19 +154,36 @@ class Bench:
         body = re.sub(r"^\.param band=7$", f".param band={band}", self.template, flags=re.M)
         body = re.sub(r"^\.param ds_band=7$", f".param ds_band={ds_band}", body, flags=re.M)
         body += "\n* reference through kit inverters\n" + loop.reference_source(edges, stop, self.vdd)
-        body += "\n\n" + loop.transient(presets, stop, MAX_STEP, "outgate.txt", " ".join(VECTORS))
+        halt = None
+        if halt_on_park:
+            body += "\n\n" + park_timer(self.vdd)
+            presets.append("v(done)=0")
+            halt = f"v(done) > {self.vdd / 2:.4f}"
+        body += "\n\n" + loop.transient(presets, stop, MAX_STEP, "outgate.txt", " ".join(VECTORS), halt=halt)
         return self.corner.deck(f"outgate in band {band} at vctrl {vctrl:.4f} V", body)
 
-    def simulate(self, name, band, vctrl, tank_cm, edges, stop, parameters):
+    def simulate(self, name, band, vctrl, tank_cm, edges, stop, parameters, halt_on_park=False):
         folder = self.corner.folder / name
         self.compile(folder, dict(parameters, BAND=band))
         began = time.monotonic()
         ds_band = band | parameters["SWITCH_BAND"] if parameters.get("SWITCH_BAND", -1) >= 0 else band
-        output = spice.run(self.deck(band, ds_band, vctrl, tank_cm, edges, stop), folder, name, RUN_TIMEOUT)
-        print(f"{name}: {stop * 1e9:.0f} ns in {time.monotonic() - began:.0f} s, slot wait included", file=sys.stderr)
+        deck = self.deck(band, ds_band, vctrl, tank_cm, edges, stop, halt_on_park)
+        output = spice.run(deck, folder, name, RUN_TIMEOUT)
+        table = spice.read_table(folder / "outgate.txt", ["time", *VECTORS])
+        print(f"{name}: {table['time'][-1] * 1e9:.0f} of {stop * 1e9:.0f} ns in {time.monotonic() - began:.0f} s, "
+              "slot wait included", file=sys.stderr)
         if "unexpected state at the handover" in output:
             raise spice.SimulationError(f"{name}: the controller was not in its start state at the handover (see {folder / name}.log)")
-        return output, spice.read_table(folder / "outgate.txt", ["time", *VECTORS])
+        return output, table
+
+
+def park_timer(vdd, hold=PARK_HOLD):
+    """Node `done`, which crosses vdd/2 once out_en has been low for `hold`."""
+    current = 1e-12 * (vdd / 2) / hold
+    return f"""* run end, {hold * 1e9:.0f} ns after out_en falls
+bdone 0 done i = v(out_en) < {vdd / 2:.4f} ? {current:.4e} : 0
+cdone done 0 1p
+rdone done 0 1g"""
 
 
 def pre_run(bench, band, vctrl, tank_cm, index):
@@ -272,7 +292,8 @@ def main():
     runs.sort(key=lambda run: -run.stop)
 
     def job(run):
-        _, data = bench.simulate(run.name, band, pre["vctrl"], tank_cm, run.edges, run.stop, run.wrapper)
+        _, data = bench.simulate(run.name, band, pre["vctrl"], tank_cm, run.edges, run.stop, run.wrapper,
+                                 halt_on_park=run.missing is not None)
         return run_figures(run, data, bench.vdd, place["handover"])
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:

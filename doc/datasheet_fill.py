@@ -3,7 +3,7 @@
 Usage: datasheet_fill.py RUN_SPEC_FOLDER OUTPUT TEMPLATE BANK_SPEC_FOLDER, where each folder holds BENCH/CORNER/
 command.log or run.log as signoff writes them. Missing figures print as n/a.
 """
-import re, sys
+import csv, re, sys, tomllib
 from pathlib import Path
 RUN = Path(sys.argv[1])
 out = Path(sys.argv[2])
@@ -114,9 +114,75 @@ outgate = table([
     ("lock `vctrl` (V)", "vctrl_lock_v", ".3f", ""),
     ("bench time (s)", "bench_seconds", ".0f", ""),
 ], "outgate", "Figure")
+def rows(config):
+    """The [[spec]] rows of a configuration and of the files it includes, in order."""
+    data = tomllib.loads(config.read_text())
+    found = []
+    for name in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        found += rows(Path(name))
+    return found + data.get("spec", [])
+
+def values(folder):
+    """Figures of a sign-off run's spec/values.csv by row and corner; samples keep their worst per corner."""
+    path = folder / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"missing {path}")
+    found = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            corner, _, sample = record["where"].partition(" sample ")
+            found.setdefault((record["row"], corner), []).append((float(record["value"]), sample))
+    return found
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
+
+def worst(row, figures):
+    """The figure that comes closest to the row's limit; for samples, the worst sample with its number."""
+    pick = max if "max" in row and "min" not in row else min
+    if "min" in row and "max" in row:
+        middle = (row["min"] + row["max"]) / 2
+        pick = lambda items, key: max(items, key=lambda item: abs(key(item) - middle))
+    value, sample = pick(figures, key=lambda item: item[0])
+    text = f"{value:.4g}"
+    return f"{text} (sample {sample}, worst of {len(figures)})" if sample else text
+
+def summary(configs):
+    lines = ["| Row | Unit | tt | ss | ff | Limit | Run |", "|---|---|---|---|---|---|---|"]
+    for config, folder in configs:
+        found = values(folder)
+        for row in rows(config):
+            cells = []
+            for corner in CORNERS:
+                figures = found.get((row["name"], corner))
+                if figures:
+                    cells.append(worst(row, figures))
+                elif corner in row.get("corners", CORNERS):
+                    cells.append("not measured")
+                else:
+                    cells.append("·")
+            bench = row["figure"].split(".")[0]
+            lines.append(f"| `{row['name']}` | {row.get('unit', '')} | " + " | ".join(cells)
+                         + f" | {limit_text(row)} | {SUMMARY_RUNS.get(bench, bench + ' bench')} |")
+    return "\n".join(lines)
+
+SUMMARY_RUNS = {
+    "vco": "vco bench, extracted bank", "bandswitch": "bandswitch bench, extracted bank",
+    "pump": "pump bench, extracted bank", "model": "model bench (model on simulated blocks)",
+    "loop": "loop bench, extracted bank", "outgate": "outgate bench, extracted bank, RTL",
+    "logic": "logic bench (RTL)", "flow": "flow bench (routed netlist)", "bank_ac": "bank_ac bench, extraction",
+}
+ROOT = Path(__file__).resolve().parent.parent
+summary_table = summary([(ROOT / "signoff/arbona.toml", RUN), (ROOT / "signoff/bank.toml", BANKRUN)])
+
 refj = "/".join(v("model", c, "reference_jitter_ps", ".3f") for c in CORNERS)
 t = Path(sys.argv[3]).read_text()
-for key, val in (("VCO_TABLE", vco), ("BANDSWITCH_TABLE", bsw), ("PUMP_TABLE", pump), ("MODEL_TABLE", model), ("LOOP_TABLE", loop), ("BANK_TABLE", bank), ("OUTGATE_TABLE", outgate), ("REFJ", refj)):
+for key, val in (("VCO_TABLE", vco), ("BANDSWITCH_TABLE", bsw), ("PUMP_TABLE", pump), ("MODEL_TABLE", model), ("LOOP_TABLE", loop), ("BANK_TABLE", bank), ("OUTGATE_TABLE", outgate), ("SUMMARY_TABLE", summary_table), ("REFJ", refj)):
     t = t.replace(key, val)
 out.write_text(t)
 for k, d in F.items():

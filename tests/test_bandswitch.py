@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arbona import bandswitch
+from arbona import bandswitch, spice
 from arbona.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -152,6 +152,20 @@ def test_bench_figures_take_the_worse_switch_in_either_order():
         assert figures["settle_ns"] == pytest.approx(120.0)
         assert figures["amp_ratio_together_pct"] == 70.0
         assert figures["settle_together_ns"] == pytest.approx(120.0)
+
+
+def test_bench_figures_leave_out_the_unsequenced_switch_when_not_run():
+    switch = {"ratio": 88.0, "settle": 90e-9, "unsettled": None, "before": 3.95e9, "final": 4.01e9}
+    figures = bandswitch.bench_figures((switch, switch))
+    assert figures["amp_ratio_pct"] == 88.0
+    assert "amp_ratio_together_pct" not in figures and "settle_together_ns" not in figures
+
+
+def test_together_runs_only_on_request():
+    assert not bandswitch.together_wanted({})
+    assert bandswitch.together_wanted({"BANDSWITCH_TOGETHER": "1"})
+    with pytest.raises(spice.SimulationError):
+        bandswitch.together_wanted({"BANDSWITCH_TOGETHER": "yes"})
 
 
 def test_measure_run_counts_the_settle_from_the_right_edge(tmp_path):

@@ -1,11 +1,12 @@
 """Measurements of the outgate bench on signals with known answers."""
 
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from arbona import outgate, spice
+from arbona import loop, outgate, spice
 from arbona.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -166,3 +167,17 @@ def test_run_table_without_the_flag_fails():
 def test_missing_run_table_fails():
     with pytest.raises(MeasureError):
         spice.read_table(CASES / "outgate_absent.txt", ["time", *outgate.VECTORS])
+
+
+def test_park_timer_reaches_half_supply_after_the_hold():
+    text = outgate.park_timer(1.8, hold=8e-9)
+    current = float(re.search(r"\? ([0-9.e+-]+) : 0", text).group(1))
+    assert 1e-12 * 0.9 / current == pytest.approx(8e-9, rel=1e-3)
+    assert "v(out_en) < 0.9000" in text and "cdone done 0 1p" in text
+
+
+def test_transient_halts_only_when_asked():
+    plain = loop.transient(["v(a)=0"], 100e-9, 5e-12, "t.txt", "v(a)")
+    halted = loop.transient(["v(a)=0"], 100e-9, 5e-12, "t.txt", "v(a)", halt="v(done) > 0.9")
+    assert "stop when" not in plain
+    assert halted.index("stop when v(done) > 0.9") < halted.index("tran 1p")

@@ -6,7 +6,7 @@ BENCH ?= vco
 PYTHON ?= python3
 APT := DEBIAN_FRONTEND=noninteractive apt-get
 
-.PHONY: all deps loop bench test lint check pending plots clean layout outgate bandswitch-together crossings
+.PHONY: all deps loop bench test lint check pending plots clean layout outgate bandswitch-together crossings flow
 
 all: check
 
@@ -19,6 +19,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@command -v signoff >/dev/null || { echo "signoff, the sign-off tool of the design machines, is not installed" >&2; exit 1; }
 	@yosys -p help 2>/dev/null | grep -q read_slang || { echo "Yosys with its built-in read_slang is not installed" >&2; exit 1; }
+	@command -v openroad >/dev/null && test -f "$(FLOW_HOME)/Makefile" || { echo "OpenROAD and its flow scripts (FLOW_HOME) are not installed" >&2; exit 1; }
 
 # whole loop at one corner, then its table
 loop: deps layout
@@ -31,6 +32,10 @@ bench: deps layout
 
 test: deps
 	$(PYTHON) -m pytest -q tests
+
+# controller through the stock OpenROAD flow, slow and fast corners
+flow: deps
+	signoff sim $(CONFIG) flow
 
 # controller lint, Verilator and Yosys's slang front end
 lint: deps

@@ -49,19 +49,23 @@ In lock the rising edges of `ref` and `clk_div` coincide, and every other rising
 
 `rst_n` resets every flop asynchronously. It is released through a two-flop synchroniser in each domain (on the rising edge of `clk_div` and on the falling edge of `ref`). The reference domain stays in reset until `ref` runs.
 
-The crossings are:
+## Clock-domain crossings
+
+Every signal between `clk_div` and `ref`, and every asynchronous input, enters its new domain through a two-flop synchroniser, with one exception that is held steady while it is sampled:
 
 | Signal | From | To | Synchroniser | Reason |
 |---|---|---|---|---|
-| window request toggle | `clk_div` rise | `ref` fall | two flops | starts a window in the reference domain |
-| window length select | `clk_div` rise | `ref` fall | none | set with the request toggle and steady for two reference cycles when the toggle emerges |
-| window gate | `ref` fall | `clk_div` rise and fall | two flops on each edge | each edge counts while its own copy is high |
-| window acknowledge toggle | `ref` fall | `clk_div` rise | two flops | marks the end of a window |
-| reference toggle (`ref` ÷ 4) | `ref` fall | `clk_div` rise and fall | two flops on each edge | the monitor samples it every half logic cycle |
-| `wide_seen` | pfd latch | `clk_div` rise | two flops | it can rise close to either edge of `clk_div`, because the `fb` edges that end `wide` are the edges of `clk_div` |
-| `rst_n` | pad | each domain | two flops | asynchronous assertion, synchronous release |
+| window request toggle (`request`) | `clk_div` rise | `ref` fall | `search.sync_request` | starts a window in the reference domain |
+| window length select (`long_select`) | `clk_div` rise | `ref` fall | none | set with the request toggle and steady for two reference cycles when the toggle emerges |
+| window gate (`gate`) | `ref` fall | `clk_div` rise and fall | `search.sync_gate_rise`, `search.sync_gate_fall` | each edge counts while its own copy is high |
+| window acknowledge toggle (`acknowledge`) | `ref` fall | `clk_div` rise | `search.sync_acknowledge` | marks the end of a window |
+| reference toggle (`ref_divider[1]`, `ref` ÷ 4) | `ref` fall | `clk_div` rise and fall | `monitor.sync_rise`, `monitor.sync_fall` | the monitor samples it every half logic cycle |
+| `wide_seen` | pfd latch | `clk_div` rise | `detector.sync_wide` | it can rise close to either edge of `clk_div`, because the `fb` edges that end `wide` are the edges of `clk_div` |
+| `rst_n` | pad | `clk_div` rise, `ref` fall | `reset_logic`, `reset_ref` | asynchronous assertion, synchronous release |
 
-For timing, `clk_div` and `ref` are asynchronous clock groups, because every signal between them goes through a synchroniser or is held steady while it is sampled. A few paths run from one edge of `clk_div` to the other and are timed as half-cycle paths: the counter clear into the falling-edge counter, the copies of the gate and of the reference toggle that each edge reads from the other, the falling-edge flag inside `ref_lost`, and the two flops that make `wide_clr`.
+In `flow/constraint.sdc` each path into a first synchroniser stage gets `set_max_delay 2.0 -ignore_clock_latency` and `set_false_path -hold`, in place of the setup (or recovery) and hold checks between unrelated edges. The 2 ns bound keeps a reference-domain edge well inside the quarter logic cycle (4 ns) that separates it from the edges of `clk_div` in lock. `long_select` into `search.remaining` gets one reference period (8 ns). We use no clock groups, so a new crossing that is missing from the SDC is still timed between the two clocks and shows up in the `clk_div` or `ref` path group of the reports. The flops that leave reset through `reset_logic` and `reset_ref` have ordinary recovery and removal checks in their own domain.
+
+A few paths run from one edge of `clk_div` to the other and are timed as half-cycle paths: the counter clear into the falling-edge counter, `count_fall` into `count_sum` and the search decisions, the copies of the gate and of the reference toggle that each edge reads from the other, the falling-edge flag inside `ref_lost`, and the two flops that make `wide_clr`. `count_sum` is the critical path of the whole controller (see below).
 
 ## Normal operation
 
@@ -196,3 +200,43 @@ Both are clean. Yosys prints one message from ABC ("The network is combinational
 The reset test (`tests/logic/reset_tb.sv`) runs in Icarus with both clocks running and every input known. It asserts `rst_n` for eight logic cycles, releases it, and watches all 13 output ports on both edges of `clk_div` for 400 logic cycles. A port counts as unknown if any of its bits is ever x or z in that time. `python3 -m arbona.reset_check` builds and runs it and prints `reset_unknowns`, which must be 0.
 
 The planted fault `tests/faults/rtl_gate_before_ds.patch` reverses the first two steps of the bank sequence, so `band_g` turns a cell on eight cycles before its `band_ds`.
+
+## Place and route
+
+`flow/run.sh` runs the stock OpenROAD flow for sky130hd (the Makefile under `$FLOW_HOME`) with `flow/config.mk` into the folder it is given, at two cores. Yosys reads `rtl/*.sv` through its built-in `read_slang` (`SYNTH_HDL_FRONTEND = slang`), and the flow places, builds the clock tree, routes and extracts the controller at 35 % core utilisation. The die is 188 µm square and holds about 1,360 cells (210 flops), 13,500 µm² of cell area in all. A whole run takes about 5.5 minutes. `python3 -m arbona.flow` runs it under `$SIGNOFF_DIR` and reads the figures back from the flow's own reports. With a folder as its argument it reads a finished run there instead.
+
+The flow times two Liberty corners in one session. The kit has no view at 1.71 V or 125 °C, so we take the nearest views that are no easier than the specification:
+
+| Corner | Liberty | Specification end | Judged by it |
+|---|---|---|---|
+| slow | `ss_100C_1v60` | 1.71 V, 125 °C | setup, recovery |
+| fast | `ff_n40C_1v95` | 1.89 V, −40 °C | hold, removal |
+
+The 0.11 V supply deficit of the slow view costs more delay than the missing 25 °C would. Every figure is the worst over both corners.
+
+The SDC clocks `clk_div` at 16.0 ns and `ref` at 8.0 ns and applies a 5 % derate on cells and nets (early 0.95, late 1.05). Clock uncertainty is 0.1 ns for setup and 0.05 ns for hold. Port budgets count from the mean clock arrival at the controller's registers, which stands for the arrival at the register master and the analog blocks on the same `clk_div` net:
+
+| Ports | Input delay (min, max) | Output delay (min, max) |
+|---|---|---|
+| `reg_sel`, `reg_we`, `reg_addr`, `reg_wdata` | 1.0 ns, 6.0 ns | |
+| `reg_rdata` | | 0.0 ns, 6.0 ns |
+| `band_g`, `band_ds`, `cal`, `cp_en`, `hold_arm`, `icp_trim`, `out_en`, `wide_clr` | | 0.0 ns, 4.0 ns |
+| `locked`, `ref_lost`, `freq_err`, `cal_fail` | | 0.0 ns, 4.0 ns |
+| `rst_n`, `wide_seen` | asynchronous, 2 ns bound | |
+
+Inputs are driven by a `buf_2` and every output carries 20 fF. The analog outputs are levels, and the 4 ns budget leaves room for `wide_clr` and `ref_lost`, which are also launched from the falling edge of `clk_div`.
+
+The stock flow repairs timing against the SDC as it stood before the clock tree. We skip that repair (`SKIP_CTS_REPAIR_TIMING = 1`) and, in `flow/post_cts.tcl`, source the SDC again once the tree is built, then repair and legalise. The repair margins are 0.5 ns for setup and 0.1 ns for hold. Adders are left to ABC (`ADDER_MAP_FILE` empty), because the platform's ripple-carry map made the `count_sum` path 3.7 ns too slow (`doc/failures/flow-half-cycle-count.md`).
+
+### Results
+
+| Row | Figure | Limit |
+|---|---|---|
+| worst setup slack (`logic_setup_slack`) | 0.114 ns (slow) | ≥ 0 |
+| worst hold slack (`logic_hold_slack`) | 0.086 ns (fast) | ≥ 0 |
+| routing violations after detailed routing (`logic_route`) | 0 | 0 |
+| derate applied (`logic_derate`) | 5 % | ≥ 5 % |
+
+The figures come from `signoff sim signoff/arbona.toml flow` on the RTL in this tree, with the routed netlist and RCX parasitics. The derate is read back from the SDC that the flow wrote after routing, and the slack from `6_corner_slack.rpt`, which `flow/final_corners.tcl` writes at the end of the flow with every path group at each corner.
+
+The worst setup path runs from `count_fall` (falling edge) through `count_sum` into the search's `stage` register (rising edge). It has half a logic cycle, and the window can really end on the rising edge right after the last falling-edge count, so no multicycle exception applies. A 0.1 ns margin is thin for a path that any change to `band_search` can lengthen. We therefore propose an RTL change: keep a rising-edge copy of `count_fall` and of `gate_fall`, and let `window_quiet` and `count_sum` use those copies. The result then comes one logic cycle later, and the path gets a full cycle.

@@ -12,9 +12,8 @@ export VERILOG_FILES      = $(sort $(wildcard $(ARBONA_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)constraint.sdc
 
-# Adders are left to ABC. The platform's ripple-carry map made count_sum miss its
-# half-cycle path (count_fall is launched on the falling edge of clk_div and read by the
-# search on the rising edge) by 3.7 ns at the slow corner.
+# Adders are left to ABC, which gave the window's count sum shorter paths than the
+# platform's ripple-carry map when that sum still had half a cycle.
 export ADDER_MAP_FILE :=
 
 # Floorplan
@@ -32,8 +31,8 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Repair margins
-# The setup margin is large because global routing costs the half-cycle count_sum path
-# about 0.3 ns after the repair at clock tree time.
+# Global routing costs the tightest paths about 0.3 ns after the repair at clock tree
+# time, so the setup margin is above the flow's default.
 export SETUP_SLACK_MARGIN = 0.5
 export HOLD_SLACK_MARGIN  = 0.1
 export TNS_END_PERCENT    = 100

@@ -85,12 +85,17 @@ module band_search (
     // The gate crosses into clk_div twice, through two flops on each edge, and each edge
     // counts while its own copy is high. The acknowledge toggle comes back the same way and
     // marks the end of the window, so a window cut by a missing reference is never read.
+    // The falling-edge gate and count are copied on the rising edge before anything reads
+    // them. The sum and the end of the window then come a logic cycle later, and the adder
+    // and the search decisions behind it get a full cycle instead of half of one.
 
     logic        gate_rise;
     logic        gate_fall;
     logic        acknowledge_sync;
     logic [9:0]  count_rise;
     logic [9:0]  count_fall;
+    logic        gate_fall_held;
+    logic [9:0]  count_fall_held;
     logic [10:0] count_sum;
     logic        counter_clear;
 
@@ -136,7 +141,17 @@ module band_search (
         end
     end
 
-    assign count_sum = {1'b0, count_rise} + {1'b0, count_fall};
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            gate_fall_held  <= 1'b0;
+            count_fall_held <= 10'd0;
+        end else begin
+            gate_fall_held  <= gate_fall;
+            count_fall_held <= count_fall;
+        end
+    end
+
+    assign count_sum = {1'b0, count_rise} + {1'b0, count_fall_held};
 
     // Window handshake
     // A new window waits until the previous one has ended in the reference domain and both
@@ -152,7 +167,7 @@ module band_search (
     logic          window_quiet;
     logic          window_end;
 
-    assign window_quiet  = (acknowledge_sync == request) && !gate_rise && !gate_fall;
+    assign window_quiet  = (acknowledge_sync == request) && !gate_rise && !gate_fall_held;
     assign window_end    = (window_state == WINDOW_RUN) && window_quiet && !window_abort;
     assign counter_clear = (window_state == WINDOW_DRAIN);
 

@@ -20,8 +20,9 @@ block benches at each corner, and runs the RTL's own search through cocotb.
 The band bank is the one drawn block. `layout/bank.tcl` draws it in Magic from the kit's
 device generators, `signoff/bank.toml` signs it off (DRC, LVS and its Q at 4 GHz on the
 extraction), and every bench that holds it simulates its extraction, capacitance only. The
-other blocks are schematics with estimated wire loads. The controller's place and route is
-not built yet, and `signoff/pending` lists it with the rows that are measured and not met.
+other blocks are schematics with estimated wire loads. The controller is placed and routed
+by the kit's stock OpenROAD flow for sky130hd (`flow/run.sh`), timed at its slow and fast
+Liberty corners with a 5 % derate. `signoff/pending` lists what is measured and not met.
 
 ## Block diagram
 
@@ -123,8 +124,9 @@ design run) and the `loop` bench up to four.
 ## Commands
 
 The project needs `signoff`, the sign-off tool of the design machines, ngspice 45, the
-SKY130 kit under `$PDK_ROOT`, Yosys with its built-in `read_slang`, Icarus Verilog,
-Verilator, Magic, Netgen and KLayout. `make deps` installs what a registry has (make,
+SKY130 kit under `$PDK_ROOT`, Yosys with its built-in `read_slang`, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, Icarus Verilog, Verilator, Magic, Netgen and
+KLayout. `make deps` installs what a registry has (make,
 ngspice, Icarus, Verilator, Magic, Netgen and KLayout from the distribution if missing, and
 the Python packages of `requirements.txt`), and every command below runs it first.
 
@@ -134,6 +136,9 @@ the Python packages of `requirements.txt`), and every command below runs it firs
 | `make check` | runs the unit tests and the controller's lint, prints `signoff/pending`, draws the bank, then `signoff run signoff/bank.toml` and `signoff run signoff/arbona.toml` at every corner |
 | `make layout` | draws the bank with `layout/bank.tcl` into `build/layout/bank.gds` |
 | `make outgate` | runs the `outgate` bench at tt, ss and ff, one after another (10 to 16 minutes each on four cores), and appends its figures to `doc/records/outgate.txt` |
+| `make bandswitch-together` | runs the `bandswitch` bench at tt, ss and ff with the unsequenced switch too (gate and drain/source together), and appends its figures to `doc/records/bandswitch.txt` |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI, and writes `doc/records/crossings.md` |
+| `make flow` | runs the controller through the stock OpenROAD flow (the `flow` bench, about 5 minutes on two cores) |
 | `make bench BENCH=vco CORNER=ss` | runs one bench at one corner |
 | `make lint` | Verilator and Yosys lint of `rtl/` |
 | `make plots` | draws the datasheet's plots from the last sign-off run |
@@ -149,8 +154,9 @@ the Python packages of `requirements.txt`), and every command below runs it firs
 | `rtl/` | controller RTL, one module a file |
 | `model/` | loop model: open loop, noise, event-driven loop |
 | `layout/` | the bank's Magic script |
+| `flow/` | the controller's configuration, SDC and script for the stock OpenROAD flow |
 | `benches/` | plain ngspice decks (`vco`, `bank_ac`, the `outgate` template and its controller wrapper, and the design decks) |
-| `arbona/` | command benches (`loop`, `pump`, `bandswitch`, `model`, `logic`, `outgate`) and their measurements |
+| `arbona/` | command benches (`loop`, `pump`, `bandswitch`, `model`, `logic`, `outgate`, `flow`), their measurements and the crossings' runner |
 | `tests/` | unit tests; `tests/logic/` the cocotb cases and reset test, `tests/faults/` the planted faults, `tests/cases/` inputs |
 | `signoff/` | sign-off configurations (`arbona.toml`, `bank.toml`), the locked limits and the pending list |
 | `doc/` | datasheet, controller, design review table, failure notes, plots, and `records/` with the figures that make targets append |

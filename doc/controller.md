@@ -65,7 +65,7 @@ Every signal between `clk_div` and `ref`, and every asynchronous input, enters i
 
 In `flow/constraint.sdc` each path into a first synchroniser stage gets `set_max_delay 2.0 -ignore_clock_latency` and `set_false_path -hold`, in place of the setup (or recovery) and hold checks between unrelated edges. The 2 ns bound keeps a reference-domain edge well inside the quarter logic cycle (4 ns) that separates it from the edges of `clk_div` in lock. `long_select` into `search.remaining` gets one reference period (8 ns). We use no clock groups, so a new crossing that is missing from the SDC is still timed between the two clocks and shows up in the `clk_div` or `ref` path group of the reports. The flops that leave reset through `reset_logic` and `reset_ref` have ordinary recovery and removal checks in their own domain.
 
-A few paths run from one edge of `clk_div` to the other and are timed as half-cycle paths: the counter clear into the falling-edge counter, `count_fall` into `count_sum` and the search decisions, the copies of the gate and of the reference toggle that each edge reads from the other, the falling-edge flag inside `ref_lost`, and the two flops that make `wide_clr`. `count_sum` is the critical path of the whole controller (see below).
+A few paths run from one edge of `clk_div` to the other and are timed as half-cycle paths: the counter clear into the falling-edge counter, the rising-edge copies of `gate_fall` and `count_fall`, the copies of the reference toggle that each edge reads from the other, the falling-edge flag inside `ref_lost`, and the two flops that make `wide_clr`. The adder and the search decisions read only the rising-edge copies, so none of them is on a half-cycle path.
 
 ## Normal operation
 
@@ -86,9 +86,9 @@ No restart and no register write interrupts steps 2 and 3, so `band_g` never hol
 
 ### Count windows
 
-A window is timed in the reference domain. Its gate opens on a falling edge of `ref` and closes exactly W reference cycles later (W = 256 or 512). Both edges of `clk_div` are counted while the gate is open, by a rising-edge counter and a falling-edge counter that are added. A count of W therefore means 4.000 GHz, and one count is 4 GHz / W (15.6 MHz at 256, 7.8 MHz at 512). For example, a tank at 4.054 GHz gives about 259 counts in a 256-cycle window.
+A window is timed in the reference domain. Its gate opens on a falling edge of `ref` and closes exactly W reference cycles later (W = 256 or 512). Both edges of `clk_div` are counted while the gate is open, by a rising-edge counter and a falling-edge counter. The falling-edge counter and its gate copy are copied on the rising edge, and the sum and the end of the window are taken from those copies, so the adder and the search decisions behind it have a full logic cycle. A count of W therefore means 4.000 GHz, and one count is 4 GHz / W (15.6 MHz at 256, 7.8 MHz at 512). For example, a tank at 4.054 GHz gives about 259 counts in a 256-cycle window.
 
-The clock-domain side requests a window only when the previous one has ended in the reference domain and both gate copies are low. A window cut short by a missing reference therefore drains first when the reference returns (up to 512 reference cycles), and its tail is never counted as a new window. The result is ready two to three logic cycles after the gate closes. Each half counter saturates at 1023.
+The clock-domain side requests a window only when the previous one has ended in the reference domain and both gate copies are low. A window cut short by a missing reference therefore drains first when the reference returns (up to 512 reference cycles), and its tail is never counted as a new window. The result is ready 2.5 to 3.5 logic cycles (40 to 56 ns) after the gate closes, depending on where the gate's edge falls between the edges of `clk_div`. Each half counter saturates at 1023.
 
 ### Band search
 
@@ -203,7 +203,7 @@ The planted fault `tests/faults/rtl_gate_before_ds.patch` reverses the first two
 
 ## Place and route
 
-`flow/run.sh` runs the stock OpenROAD flow for sky130hd (the Makefile under `$FLOW_HOME`) with `flow/config.mk` into the folder it is given, at two cores. Yosys reads `rtl/*.sv` through its built-in `read_slang` (`SYNTH_HDL_FRONTEND = slang`), and the flow places, builds the clock tree, routes and extracts the controller at 35 % core utilisation. The die is 188 µm square and holds about 1,360 cells (210 flops), 13,500 µm² of cell area in all. A whole run takes about 5.5 minutes. `python3 -m arbona.flow` runs it under `$SIGNOFF_DIR` and reads the figures back from the flow's own reports. With a folder as its argument it reads a finished run there instead.
+`flow/run.sh` runs the stock OpenROAD flow for sky130hd (the Makefile under `$FLOW_HOME`) with `flow/config.mk` into the folder it is given, at two cores. Yosys reads `rtl/*.sv` through its built-in `read_slang` (`SYNTH_HDL_FRONTEND = slang`), and the flow places, builds the clock tree, routes and extracts the controller at 35 % core utilisation. The die is 188 µm square and holds about 1,350 cells (221 flops), 13,500 µm² of cell area in all. A whole run takes about 5.5 minutes. `python3 -m arbona.flow` runs it under `$SIGNOFF_DIR` and reads the figures back from the flow's own reports. With a folder as its argument it reads a finished run there instead.
 
 The flow times two Liberty corners in one session. The kit has no view at 1.71 V or 125 °C, so we take the nearest views that are no easier than the specification:
 
@@ -226,17 +226,19 @@ The SDC clocks `clk_div` at 16.0 ns and `ref` at 8.0 ns and applies a 5 % derate
 
 Inputs are driven by a `buf_2` and every output carries 20 fF. The analog outputs are levels, and the 4 ns budget leaves room for `wide_clr` and `ref_lost`, which are also launched from the falling edge of `clk_div`.
 
-The stock flow repairs timing against the SDC as it stood before the clock tree. We skip that repair (`SKIP_CTS_REPAIR_TIMING = 1`) and, in `flow/post_cts.tcl`, source the SDC again once the tree is built, then repair and legalise. The repair margins are 0.5 ns for setup and 0.1 ns for hold. Adders are left to ABC (`ADDER_MAP_FILE` empty), because the platform's ripple-carry map made the `count_sum` path 3.7 ns too slow (`doc/failures/flow-half-cycle-count.md`).
+The stock flow repairs timing against the SDC as it stood before the clock tree. We skip that repair (`SKIP_CTS_REPAIR_TIMING = 1`) and, in `flow/post_cts.tcl`, source the SDC again once the tree is built, then repair and legalise. The repair margins are 0.5 ns for setup and 0.1 ns for hold. Adders are left to ABC (`ADDER_MAP_FILE` empty). Both settings were chosen while `count_sum` still had half a logic cycle (`doc/failures/flow-half-cycle-count.md`), and neither is needed now (see below).
 
 ### Results
 
 | Row | Figure | Limit |
 |---|---|---|
-| worst setup slack (`logic_setup_slack`) | 0.114 ns (slow) | ≥ 0 |
-| worst hold slack (`logic_hold_slack`) | 0.086 ns (fast) | ≥ 0 |
+| worst setup slack (`logic_setup_slack`) | 0.722 ns (slow) | ≥ 0 |
+| worst hold slack (`logic_hold_slack`) | 0.109 ns (fast) | ≥ 0 |
 | routing violations after detailed routing (`logic_route`) | 0 | 0 |
 | derate applied (`logic_derate`) | 5 % | ≥ 5 % |
 
 The figures come from `signoff sim signoff/arbona.toml flow` on the RTL in this tree, with the routed netlist and RCX parasitics. The derate is read back from the SDC that the flow wrote after routing, and the slack from `6_corner_slack.rpt`, which `flow/final_corners.tcl` writes at the end of the flow with every path group at each corner.
 
-The worst setup path runs from `count_fall` (falling edge) through `count_sum` into the search's `stage` register (rising edge). It has half a logic cycle, and the window can really end on the rising edge right after the last falling-edge count, so no multicycle exception applies. A 0.1 ns margin is thin for a path that any change to `band_search` can lengthen. We therefore propose an RTL change: keep a rising-edge copy of `count_fall` and of `gate_fall`, and let `window_quiet` and `count_sum` use those copies. The result then comes one logic cycle later, and the path gets a full cycle.
+The worst setup path is now the window request toggle into its first synchroniser stage in the reference domain (`search.request` to `search.sync_request.first`). It is held to the 2 ns crossing bound, and a single flop's clock-to-output time (0.87 ns) and setup time (0.41 ns) leave 0.72 ns of it. The worst path inside `clk_div` is the `ref_lost` output at 1.66 ns. The count path runs from `count_rise` or `count_fall_held` through `count_sum` into the search's `stage` register and has a full logic cycle, with 6.65 ns of slack at the slow corner (`report_checks` on the routed design with its RCX parasitics). The half-cycle copy from `count_fall` into `count_fall_held` has 6.69 ns.
+
+Two scratch runs of `flow/run.sh` on the same RTL checked the flow settings that the old half-cycle path needed. With `SETUP_SLACK_MARGIN = 0.2` every slack in `6_corner_slack.rpt` came out exactly as above. With the platform's ripple-carry adder map put back (`ADDER_MAP_FILE` set to `cells_adders_hd.v`, margin 0.5 ns), setup was 0.722 ns and hold 0.097 ns with no routing violations. Each setting was tried on its own, and each can go back to the platform's default.

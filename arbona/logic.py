@@ -19,6 +19,7 @@ HARNESS = ROOT / "tests" / "logic"
 TOP = "arbona_ctrl"
 CASE_MODULE = "cases"
 LOCK_MODULE = "lock"
+LOCK_TRACE = "lock_trace.txt"
 TUNING_POINTS = 37
 
 
@@ -127,12 +128,14 @@ def run_lock(params, phase=1e-9, limit=60e-6, work_dir=None):
 
     The oscillator starts at the reset preset (band 8, vctrl at vmid) with the first
     feedback edge `phase` after the first reference edge. Raises LogicBenchError if the
-    controller has not locked within `limit`.
+    controller has not locked within `limit`. The run writes its trace, one line a reference
+    cycle, to lock_trace.txt in the work folder.
     """
-    work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix="arbona-lock-"))
+    work = Path(work_dir).resolve() if work_dir else Path(tempfile.mkdtemp(prefix="arbona-lock-"))
     runner = build(work)
     request = work / "lock_request.json"
-    request.write_text(json.dumps({"params": params_to_json(params), "phase": phase, "limit": limit}))
+    request.write_text(json.dumps({"params": params_to_json(params), "phase": phase, "limit": limit,
+                                   "trace": str(work / LOCK_TRACE)}))
     ran, failed, lines = simulate(runner, work, LOCK_MODULE, environment={"LOGIC_REQUEST": str(request)})
     if not lines:
         raise LogicBenchError(f"the lock run gave no result, see {work / (LOCK_MODULE + '.log')}")

@@ -3,6 +3,7 @@
 Give it the run's spec folder, for example build/signoff/arbona/spec after 'make check' (the default).
 """
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -14,10 +15,13 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else ROOT / "build/signoff/arbona/spec"
+RUN = ROOT / "build/signoff/arbona/spec"
 IMAGES = ROOT / "doc/img"
 CORNERS = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 WINDOW_EDGE = 0.4
+LOCK_TRACE = "lock_trace.txt"
+TRACE_COLUMNS = ("time_us", "frequency_mhz", "band_g", "band_ds", "cal", "cp_en", "vctrl_v", "locked")
+CODE_COLUMNS = ("band_g", "band_ds", "cal", "cp_en", "locked")
 
 
 def figures(path):
@@ -28,17 +32,65 @@ def figures(path):
     return {name: float(value) for name, value in found.items()}
 
 
-def netlist_kind(bench):
+def lock_trace(path):
+    """The model bench's lock run from reset: its lock time (us) and the trace's columns by name."""
+    if not path.is_file():
+        raise SystemExit(f"missing {path}")
+    lines = path.read_text().splitlines()
+    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    rows = [line.split() for line in lines if line.strip() and not line.startswith("#")]
+    if len(comments) < 2:
+        raise SystemExit(f"{path}: expected a line with the run's lock time and a line naming the columns")
+    found = re.search(r"lock_time_us = (\S+)", comments[0])
+    if not found:
+        raise SystemExit(f"{path}: the first line gives no lock_time_us")
+    if found.group(1) == "none":
+        raise SystemExit(f"{path}: the controller never locked in this run")
+    names = tuple(comments[1].split())
+    if names != TRACE_COLUMNS:
+        raise SystemExit(f"{path}: columns {' '.join(names)}, expected {' '.join(TRACE_COLUMNS)}")
+    if len(rows) < 2:
+        raise SystemExit(f"{path}: fewer than two cycles")
+    for number, row in enumerate(rows, start=3):
+        if len(row) != len(names):
+            raise SystemExit(f"{path}:{number}: {len(row)} values for {len(names)} columns")
+    try:
+        lock_time = float(found.group(1))
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise SystemExit(f"{path}: {error}") from None
+    if not np.all(np.isfinite(data)):
+        raise SystemExit(f"{path}: a value is not finite")
+    trace = {name: data[:, k] for k, name in enumerate(names)}
+    for name in CODE_COLUMNS:
+        if np.any(trace[name] != np.round(trace[name])) or np.any(trace[name] < 0):
+            raise SystemExit(f"{path}: {name} holds a value that is not a code")
+        trace[name] = trace[name].astype(int)
+    if np.any(np.diff(trace["time_us"]) <= 0):
+        raise SystemExit(f"{path}: time does not rise through the trace")
+    if not trace["time_us"][0] <= lock_time <= trace["time_us"][-1]:
+        raise SystemExit(f"{path}: lock at {lock_time} us lies outside the trace")
+    return lock_time, trace
+
+
+def band_steps(trace):
+    """(time in us, new band) at each change of band_g, the starting band first."""
+    times, bands = trace["time_us"], trace["band_g"]
+    changes = np.flatnonzero(np.diff(bands)) + 1
+    return [(float(times[0]), int(bands[0]))] + [(float(times[k]), int(bands[k])) for k in changes]
+
+
+def netlist_kind(run, bench):
     """'extracted bank' when the run simulated the bank's extraction, else 'schematic'."""
-    cells = RUN / bench / "tt" / "cells.spice"
+    cells = run / bench / "tt" / "cells.spice"
     if not cells.is_file():
         raise SystemExit(f"missing {cells}")
     return "extracted bank" if "* bank, extracted by Magic" in cells.read_text() else "schematic"
 
 
-def tuning_curves(axes):
+def tuning_curves(run, axes):
     for axis, (corner, vdd) in zip(axes, CORNERS.items()):
-        values = figures(RUN / "vco" / corner / "run.log")
+        values = figures(run / "vco" / corner / "run.log")
         ends = np.array([WINDOW_EDGE, vdd - WINDOW_EDGE])
         for band in range(16):
             low, high = values.get(f"f_b{band}_lo_ghz"), values.get(f"f_b{band}_hi_ghz")
@@ -52,8 +104,8 @@ def tuning_curves(axes):
     axes[0].set_ylabel("frequency (GHz)")
 
 
-def settling(axis):
-    data = np.loadtxt(RUN / "loop" / "tt" / "settle_model.txt")
+def settling(run, axis):
+    data = np.loadtxt(run / "loop" / "tt" / "settle_model.txt")
     axis.plot(data[:, 0] * 1e6, data[:, 1] * 1e12, label="settling run")
     axis.plot(data[:, 0] * 1e6, data[:, 2] * 1e12, "--", label="event-driven model")
     axis.set_xlabel("time from the 1 ns phase step (us)")
@@ -62,8 +114,46 @@ def settling(axis):
     axis.grid(True, alpha=0.3)
 
 
-def ten_cycles(axis):
-    data = np.loadtxt(RUN / "loop" / "tt" / "ten_model.txt")
+def cold_start(run, axes):
+    lock_time, trace = lock_trace(run / "model" / "tt" / "lock" / LOCK_TRACE)
+    time = trace["time_us"]
+    upper, lower = axes
+
+    upper.plot(time, trace["frequency_mhz"] / 1e3, linewidth=1)
+    upper.axhline(4.0, color="0.5", linestyle="--", linewidth=0.8)
+    upper.set_ylabel("oscillator (GHz)")
+
+    # band steps
+    steps = band_steps(trace)
+    top = upper.get_ylim()[1]
+    for k, (start, band) in enumerate(steps):
+        if k:
+            for axis in axes:
+                axis.axvline(start, color="0.6", linestyle=":", linewidth=0.8)
+        upper.annotate(f"band {band}", (start, top), xytext=(3, -12), textcoords="offset points", fontsize=7)
+
+    # loop closed and lock
+    bottom = upper.get_ylim()[0]
+    closed = np.flatnonzero(trace["cp_en"] == 1)
+    if closed.size:
+        for axis in axes:
+            axis.axvspan(time[closed[0]], time[-1], color="tab:green", alpha=0.08, linewidth=0)
+        upper.annotate("pump on", (time[closed[0]], bottom), xytext=(-3, 14), textcoords="offset points",
+                       fontsize=7, color="tab:green", ha="right")
+    for axis in axes:
+        axis.axvline(lock_time, color="tab:red", linewidth=1)
+    upper.annotate(f"locked at {lock_time:.2f} us", (lock_time, bottom), xytext=(-3, 4), textcoords="offset points",
+                   fontsize=7, color="tab:red", ha="right")
+
+    lower.plot(time, trace["vctrl_v"], color="tab:orange", linewidth=1)
+    lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("time from reset release (us)")
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+
+
+def ten_cycles(run, axis):
+    data = np.loadtxt(run / "loop" / "tt" / "ten_model.txt")
     cycles = np.arange(len(data))
     axis.plot(cycles, data[:, 1] * 1e12, "o-", label="pump enabled (transistors)")
     axis.plot(cycles, data[:, 2] * 1e12, "s-", label="pump never enabled")
@@ -74,10 +164,14 @@ def ten_cycles(axis):
     axis.grid(True, alpha=0.3)
 
 
-def phase_noise(axis):
-    path = RUN / "model" / "tt" / "noise_sources.txt"
+def phase_noise(run, axis):
+    path = run / "model" / "tt" / "noise_sources.txt"
     if not path.is_file():
         raise SystemExit(f"missing {path}")
+    log = run / "model" / "tt" / "command.log"
+    jitter = figures(log).get("jitter_ps")
+    if jitter is None:
+        raise SystemExit(f"{log} gives no jitter_ps")
     with path.open() as handle:
         names = handle.readline().lstrip("# ").split()
     data = np.loadtxt(path)
@@ -91,32 +185,76 @@ def phase_noise(axis):
     axis.set_ylim(-180, -70)
     axis.set_xlabel("offset from 4 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.text(0.02, 0.04, f"integrated jitter {jitter:.3f} ps rms\n10 kHz to 40 MHz, tt", transform=axis.transAxes,
+              fontsize=8, bbox=dict(facecolor="white", edgecolor="0.7"))
     axis.legend(fontsize=7)
     axis.grid(True, which="both", alpha=0.3)
 
 
-def save(name, figure):
-    figure.tight_layout()
-    figure.savefig(IMAGES / f"{name}.png")
-    plt.close(figure)
-
-
-def main():
-    IMAGES.mkdir(exist_ok=True)
-
+def draw_tuning_curves(run):
     figure, axes = plt.subplots(1, 3, figsize=(9, 3.4), dpi=100, sharey=True)
-    tuning_curves(axes)
-    figure.suptitle(f"Tuning curves of the 16 bands (vco bench, {netlist_kind('vco')})", fontsize=10)
-    save("tuning_curves", figure)
+    tuning_curves(run, axes)
+    figure.suptitle(f"Tuning curves of the 16 bands (vco bench, {netlist_kind(run, 'vco')})", fontsize=10)
+    return figure
 
-    for name, draw, title in (
-            ("lock_transient", settling, f"Settling run against the model (loop bench, tt, {netlist_kind('loop')})"),
-            ("ten_cycles", ten_cycles, "Ten-cycle run (loop bench, tt, every block on transistors)"),
-            ("phase_noise", phase_noise, "Phase noise by source, closed loop (model bench, tt, estimate)")):
-        figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-        draw(axis)
-        axis.set_title(title, fontsize=10)
-        save(name, figure)
+
+def draw_lock_transient(run):
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    settling(run, axis)
+    axis.set_title(f"Settling run against the model (loop bench, tt, {netlist_kind(run, 'loop')})", fontsize=10)
+    return figure
+
+
+def draw_lock_transient_cold(run):
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True, height_ratios=(2, 1))
+    cold_start(run, axes)
+    axes[0].set_title(f"Lock from reset, the RTL's search against the event-driven loop\n"
+                      f"(model bench, tt, {netlist_kind(run, 'model')})", fontsize=10)
+    return figure
+
+
+def draw_ten_cycles(run):
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    ten_cycles(run, axis)
+    axis.set_title("Ten-cycle run (loop bench, tt, every block on transistors)", fontsize=10)
+    return figure
+
+
+def draw_phase_noise(run):
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    phase_noise(run, axis)
+    axis.set_title("Phase noise by source, closed loop (model bench, tt, estimate)", fontsize=10)
+    return figure
+
+
+PLOTS = {
+    "tuning_curves": draw_tuning_curves,
+    "lock_transient": draw_lock_transient,
+    "lock_transient_cold": draw_lock_transient_cold,
+    "ten_cycles": draw_ten_cycles,
+    "phase_noise": draw_phase_noise,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draws the datasheet's plots from a sign-off run.")
+    parser.add_argument("run", nargs="?", type=Path, default=RUN, help="the run's spec folder")
+    parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), metavar="PLOT",
+                        help=f"draw these plots alone ({', '.join(PLOTS)})")
+    parser.add_argument("--out", type=Path, default=IMAGES, help="folder for the PNG files")
+    options = parser.parse_args(argv)
+    run = options.run.resolve()
+    options.out.mkdir(parents=True, exist_ok=True)
+
+    for name, draw in PLOTS.items():
+        if options.only and name not in options.only:
+            print(f"plots: {name} not drawn (not named after --only)", file=sys.stderr)
+            continue
+        figure = draw(run)
+        figure.tight_layout()
+        figure.savefig(options.out / f"{name}.png")
+        plt.close(figure)
+        print(f"plots: {options.out / name}.png")
     return 0
 
 

@@ -39,7 +39,7 @@ xp1k pref pcas p1c vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.
 xp2 p2c pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xp2k nbias pcas p2c vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn1k nbias ncas n1c vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn1 n1c nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn1 n1c nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; long for low flicker, the pump's largest noise source
 
 * cascode gate biases
 xpcs pcas ibn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA
@@ -57,7 +57,7 @@ xcncas ncas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xmu upc pref vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28 ; 200 uA at trim 01
 xmuk nup pcas upc vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 xmdk ndn ncas dnc vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
-xmd dnc nbias vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8 ; 200 uA at trim 01
+xmd dnc nbias vss vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; 200 uA at trim 01, 10:1 on xn1 at its length
 
 * steering switches
 * The nmos pair is twice the first cut's width, which halves its drop at vhi, where
@@ -132,7 +132,7 @@ xgddpb gdn_dump pe vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd
 * replica amplifier, unity gain: dump follows out
 * nmos and pmos pairs in parallel so the input covers 0.4 V to vdd - 0.4 V
 * 40 uA tails, so the output can move 80 uA at mid range
-xant ant nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; 40 uA tail
+xant ant nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; 40 uA tail, at xn1's length
 xana ana out ant vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xanb dump dump ant vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xapa ana ana vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -1,7 +1,8 @@
 """Writes doc/datasheet.md from doc/datasheet.tmpl.md, filling its tables from the logs of the runs it names.
 
-Usage: datasheet_fill.py RUN_SPEC_FOLDER OUTPUT TEMPLATE BANK_SPEC_FOLDER, where each folder holds BENCH/CORNER/
-command.log or run.log as signoff writes them. Missing figures print as n/a.
+Usage: datasheet_fill.py RUN_SPEC_FOLDER OUTPUT TEMPLATE BANK_SPEC_FOLDER COMMIT, where each folder holds
+BENCH/CORNER/command.log or run.log as signoff writes them and COMMIT names the run's commit. Missing figures
+print as n/a.
 """
 import csv, re, sys, tomllib
 from pathlib import Path
@@ -18,7 +19,9 @@ def figs(run, bench, corner):
     return {}
 
 BANKRUN = Path(sys.argv[4])
+COMMIT = sys.argv[5]
 F = {(b, c): figs(RUN, b, c) for b in ("vco", "bandswitch", "pump", "model", "loop", "outgate") for c in CORNERS}
+F.update({(b, "tt"): figs(RUN, b, "tt") for b in ("logic", "flow")})
 F.update({("bank_ac", c): figs(BANKRUN, "bank_ac", c) for c in CORNERS})
 
 def v(b, c, k, fmt):
@@ -26,20 +29,21 @@ def v(b, c, k, fmt):
     return "n/a" if x is None else format(x, fmt)
 
 RUNS = {
-    "vco": "`vco` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.",
-    "pump": "`pump` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.",
-    "model": "`model` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.",
-    "bandswitch": "`bandswitch` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.",
-    "loop": "`loop` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.",
-    "bank_ac": "`bank_ac` bench in the CI run of 6e54e5d (`signoff run signoff/bank.toml`), extraction of the drawn bank.",
-    "outgate": "`outgate` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.",
+    "flow": "`flow` bench in the CI run of {COMMIT}, routed netlist with its extracted parasitics.",
+    "vco": "`vco` bench in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
+    "pump": "`pump` bench in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
+    "model": "`model` bench in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
+    "bandswitch": "`bandswitch` bench in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
+    "loop": "`loop` bench in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
+    "bank_ac": "`bank_ac` bench in the CI run of {COMMIT} (`signoff run signoff/bank.toml`), extraction of the drawn bank.",
+    "outgate": "`outgate` bench in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
 }
 
 def table(rows, bench, title):
     lines = [f"| {title} | tt | ss | ff | Limit |", "|---|---|---|---|---|"]
     for label, key, fmt, limit in rows:
         lines.append(f"| {label} | " + " | ".join(v(bench, c, key, fmt) for c in CORNERS) + f" | {limit} |")
-    return "\n".join(lines) + "\n\nRun: " + RUNS[bench]
+    return "\n".join(lines) + "\n\nRun: " + RUNS[bench].format(COMMIT=COMMIT)
 
 vco = table([
     ("band 15 at 0.4 V, `f_low_ghz` (GHz)", "f_low_ghz", ".4f", "≤ 3.90"),
@@ -60,8 +64,10 @@ vco = table([
 bsw = table([
     ("smallest amplitude, sequenced, `amp_ratio_pct` (%)", "amp_ratio_pct", ".1f", "≥ 80 (project row)"),
     ("settling after the release, sequenced, `settle_ns`", "settle_ns", ".1f", "≤ 960 (project row)"),
-    ("smallest amplitude, gate and drain/source together (%)", "amp_ratio_together_pct", ".1f", ""),
-    ("settling, together (ns)", "settle_together_ns", ".1f", ""),
+    ("smallest amplitude, MSB turning on (%)", "amp_ratio_msb_on_pct", ".1f", ""),
+    ("smallest amplitude, MSB turning off (%)", "amp_ratio_msb_off_pct", ".1f", ""),
+    ("settling, MSB turning on (ns)", "settle_msb_on_ns", ".1f", ""),
+    ("settling, MSB turning off (ns)", "settle_msb_off_ns", ".1f", ""),
     ("bench time (s)", "bench_seconds", ".0f", ""),
 ], "bandswitch", "Figure")
 pump = table([
@@ -172,6 +178,7 @@ def summary(configs):
     return "\n".join(lines)
 
 SUMMARY_RUNS = {
+    "flow": "`flow` bench in the CI run of {COMMIT}, routed netlist with its extracted parasitics.",
     "vco": "vco bench, extracted bank", "bandswitch": "bandswitch bench, extracted bank",
     "pump": "pump bench, extracted bank", "model": "model bench (model on simulated blocks)",
     "loop": "loop bench, extracted bank", "outgate": "outgate bench, extracted bank, RTL",
@@ -180,9 +187,25 @@ SUMMARY_RUNS = {
 ROOT = Path(__file__).resolve().parent.parent
 summary_table = summary([(ROOT / "signoff/arbona.toml", RUN), (ROOT / "signoff/bank.toml", BANKRUN)])
 
+flow = "\n".join(["| Figure | Value | Limit |", "|---|---|---|"] + [
+    f"| {label} | {v('flow', 'tt', key, fmt)} | {limit} |" for label, key, fmt, limit in (
+        ("worst setup slack, slow and fast corners, 5 % derate (ns)", "setup_slack_ns", ".3f", "≥ 0 (`logic_setup_slack`)"),
+        ("worst hold slack, slow and fast corners, 5 % derate (ns)", "hold_slack_ns", ".3f", "≥ 0 (`logic_hold_slack`)"),
+        ("routing and DRC violations after detailed routing", "route_violations", ".0f", "0 (`logic_route`)"),
+        ("derate applied in the flow's timing (%)", "derate_pct", ".0f", "≥ 5 (`logic_derate`)"),
+        ("bench time (s)", "bench_seconds", ".0f", ""))]) + "\n\nRun: " + RUNS["flow"].format(COMMIT=COMMIT)
+logic = "\n".join(["| Figure | Value | Limit |", "|---|---|---|"] + [
+    f"| {label} | {v('logic', 'tt', key, fmt)} | {limit} |" for label, key, fmt, limit in (
+        ("cases run", "cases", ".0f", ""),
+        ("failed checks (`failures`)", "failures", ".0f", "0 (`logic_bench`)"),
+        ("outputs unknown after reset (`reset_unknowns`)", "reset_unknowns", ".0f", "0 (`logic_reset`)"),
+        ("lock time of the start-up case on the tt band curves (µs)", "startup_tt_lock_us", ".2f", ""),
+        ("on the ss band curves (µs)", "startup_ss_lock_us", ".2f", ""),
+        ("on the ff band curves (µs)", "startup_ff_lock_us", ".2f", ""),
+        ("bench time (s)", "bench_seconds", ".0f", ""))]) + f"\n\nRun: `logic` bench in the CI run of {COMMIT} (RTL in Icarus, no corners)."
 refj = "/".join(v("model", c, "reference_jitter_ps", ".3f") for c in CORNERS)
 t = Path(sys.argv[3]).read_text()
-for key, val in (("VCO_TABLE", vco), ("BANDSWITCH_TABLE", bsw), ("PUMP_TABLE", pump), ("MODEL_TABLE", model), ("LOOP_TABLE", loop), ("BANK_TABLE", bank), ("OUTGATE_TABLE", outgate), ("SUMMARY_TABLE", summary_table), ("REFJ", refj)):
+for key, val in (("VCO_TABLE", vco), ("BANDSWITCH_TABLE", bsw), ("PUMP_TABLE", pump), ("MODEL_TABLE", model), ("LOOP_TABLE", loop), ("BANK_TABLE", bank), ("OUTGATE_TABLE", outgate), ("SUMMARY_TABLE", summary_table), ("FLOW_TABLE", flow), ("LOGIC_TABLE", logic), ("CIRUN", COMMIT), ("REFJ", refj)):
     t = t.replace(key, val)
 out.write_text(t)
 for k, d in F.items():

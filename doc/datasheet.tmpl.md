@@ -7,12 +7,20 @@ it simulates its extraction (capacitance only). The other blocks are the schemat
 in `cells/`, with junction areas and estimated wire loads. So every oscillator, loop and
 output figure below is from the extracted bank with the other blocks as schematics.
 
-Every figure of the tables below comes from the clean-clone CI run of commit 6e54e5d, the
-last commit that changed a circuit or a bench. Each table names its
-run. The tables are written into `doc/datasheet.tmpl.md` by `doc/datasheet_fill.py` from the
+Every figure of the tables below comes from the clean-clone CI run of commit CIRUN, unless
+a table names another run. Each table names its run. The tables are written into `doc/datasheet.tmpl.md` by `doc/datasheet_fill.py` from the
 runs' logs, so this file is generated. Model figures are estimates from simulated block sensitivities and device noise,
 because ngspice simulates no noise in a running loop. Figures of design decks that sign-off
 does not run say so.
+
+## Specification at every corner
+
+Each row of the specification, with the worst figure at each corner. A row that the
+specification states at one corner shows a dot at the others. The mismatch row gives the
+worst of its ten samples at each corner. The flow's rows are timed at the flow's own slow
+and fast Liberty corners and shown under tt.
+
+SUMMARY_TABLE
 
 ## Top-level ports
 
@@ -72,27 +80,31 @@ buffer, with `vctrl` through the loop filter. The control window is 0.4 V to vdd
 VCO_TABLE
 
 The reach at both temperature ends covers the landing error plus the drift at every corner.
-At the crossing ss, −40 °C, 1.71 V, a design run of the `vco` bench on the schematic bank (not in sign-off) gives
-Kvco at the lock point of 203.9 MHz/V against 183.7, and a small-signal start-up deck gives a
-start-up margin of 1.24 there. Both stand on the pending list as finds for the crossings.
+At the crossing ss, −40 °C, 1.71 V the `vco` bench gives Kvco at the lock point of
+204.7 MHz/V against 183.7, and a small-signal start-up deck gives a start-up margin of 1.24
+there (see Corner crossings below).
 
 ![Tuning curves](img/tuning_curves.png)
 
 The drawn bank adds about 53 fF at band 0 and moves every band down, band 0 by about 160 MHz
 at ff, so the band nearest 4 GHz is now band 5 or 3 rather than 7 or 6. The plots of this
-datasheet are drawn by `doc/plots.py` from the CI run of 6e54e5d, and the layout plot by
+datasheet are drawn by `doc/plots.py` from the CI run of CIRUN, and the layout plot by
 `doc/layout_plot.py`.
 
 ### Band switching
 
 The `bandswitch` bench switches 0111 to 1000 and back at `vmid` (every bit changes, the MSB
-turns on and then off), once with the controller's sequence and once with gate and
-drain/source driven together. It prints the smallest amplitude in percent of the steady
-amplitude and the time from the drain/source release until the frequency holds within 2 MHz.
+turns on and then off) with the controller's sequence. It prints the smallest amplitude in
+percent of the steady amplitude and the time from the drain/source release until the
+frequency holds within 2 MHz.
 
 BANDSWITCH_TABLE
 
-The controller waits 60 logic cycles (960 ns) after a release before it counts.
+The controller waits 60 logic cycles (960 ns) after a release before it counts. With gate and
+drain/source driven together the smallest amplitude is 75.6, 66.7 and 81.4 % at tt, ss and
+ff (settling 119.5, 158.4 and 87.7 ns), which is what the sequence buys. Those figures come
+from the CI run of 6e54e5d, when the bench ran that switch every time. `make
+bandswitch-together` runs it again and appends to `doc/records/bandswitch.txt`.
 
 ## Band bank layout
 
@@ -121,8 +133,12 @@ reference and `fb` through kit inverters, and measures the charge per reference 
 the offset at `vlo`, `vmid` and `vhi`. The static phase error is the offset of zero net charge.
 The spur comes from the 125 MHz ripple on `vctrl` in a lock-like run and the Kvco the same
 bench measures on the oscillator. The mismatch row runs the bench with ten fixed seeds at each
-corner. Its worst samples are 52.2, 77.2 and 32.9 ps at tt, ss and ff, all with seed 8 (CI run
-of 6e54e5d), against 80 ps.
+corner, and the summary at the top gives its worst sample at each corner.
+
+The dn source `xmd` and its reference diode `xn1` are long (l = 2 µm), because the flicker
+noise of `xn1` was the largest single source of jitter (80 % of the pump's part at ss). With
+l = 0.5 µm the jitter estimate was 1.163, 1.276 and 1.050 ps at tt, ss and ff, above the
+1.2 ps stretch target at ss (CI run of 6e54e5d).
 
 PUMP_TABLE
 
@@ -146,6 +162,13 @@ The reference is left out of the jitter row. For a 125 MHz crystal with a −150
 a 1/f² part at −120 dBc/Hz at 1 kHz it adds 0.116, 0.105 and 0.126 ps at tt, ss and ff through the loop.
 
 ![Phase noise by source](img/phase_noise.png)
+
+The lock run of the model bench starts the RTL from reset with the oscillator at its preset
+(band 1000, `vctrl` at `vmid`) against the event-driven loop at tt, and the plot below draws
+its frequency each reference cycle with the bank words, the `cal` moves and the instant that
+`locked` rises.
+
+![Lock from a cold start](img/lock_transient_cold.png)
 
 ## Whole loop
 
@@ -175,7 +198,7 @@ co-simulates the controller RTL through `d_cosim` (Icarus). A bench wrapper
 
 | Run | Event | Circuit time |
 |---|---|---|
-| `stop_rise`, `stop_fall` | the reference stops on a rising and on a falling edge of `clk_div` after four cycles in lock, with `hold_arm` set | 155 to 163 ns |
+| `stop_rise`, `stop_fall` | the reference stops on a rising and on a falling edge of `clk_div` after four cycles in lock, with `hold_arm` set; the run ends 8 ns after `out_en` falls | about 128 ns |
 | `switch` | the MSB band switch with the controller's own sequence and the gate held open: the run starts in the controller's wait after the drain/source step, one logic cycle before the gate step | 75 ns |
 | `toggles` | the wrapper clears and sets the controller's `out_en` eight times, 4 ns apart, each a 31 ps step later within the output period | 63 ns |
 
@@ -192,6 +215,37 @@ path (`out_buf` with two CML stages ahead of one slicer, and `out_gate` with a s
 stage after its AND) holds `clk_out` near 50 % at every corner, so the narrowest pulse over
 the band switch and the 16 `out_en` edges stays above 47 %.
 
+## Place and route
+
+The controller goes through the kit's stock OpenROAD flow for sky130hd by `flow/run.sh` with
+the configuration and SDC in `flow/`. Yosys reads the RTL with its built-in `read_slang`. The
+flow repairs and times at two Liberty corners, `ss_100C_1v60` and `ff_n40C_1v95`, the kit's
+nearest views to the specification's ends, with a 5 % derate (early 0.95, late 1.05), and
+`clk_div` at 16 ns. The `flow` bench reads its figures from the flow's own reports after
+detailed routing.
+
+FLOW_TABLE
+
+`doc/controller.md` gives the port budgets, the worst paths and the floorplan.
+
+### Clock-domain crossings
+
+The logic runs on `clk_div`, and a few registers run on the falling edge of `ref` (the window
+gate, its counter handshake and the reference divider). Every signal that crosses between the
+two passes through a two-flop synchroniser, and the SDC bounds each path into a first stage at
+2 ns with no hold check, instead of cutting the clocks apart, so a crossing left out of the
+SDC still shows as a timing path.
+
+| Signal | From | To | Synchroniser | Reason |
+|---|---|---|---|---|
+| `request` toggle | `clk_div` rise | `ref` fall | `search.sync_request` | starts a window |
+| `long_select` | `clk_div` rise | `ref` fall | none (8 ns bound) | steady for two reference cycles when the toggle arrives |
+| window `gate` | `ref` fall | `clk_div` rise and fall | `search.sync_gate_rise`, `search.sync_gate_fall` | each edge counts while its own copy is high |
+| `acknowledge` toggle | `ref` fall | `clk_div` rise | `search.sync_acknowledge` | marks the window's end |
+| `ref` ÷ 4 toggle | `ref` fall | `clk_div` rise and fall | `monitor.sync_rise`, `monitor.sync_fall` | sampled every half logic cycle |
+| `wide_seen` | PFD latch | `clk_div` rise | `detector.sync_wide` | can rise near either edge of `clk_div` |
+| `rst_n` | pad | `clk_div` rise, `ref` fall | `reset_logic`, `reset_ref` | asynchronous assert, synchronous release |
+
 ## Controller and logic bench
 
 The logic bench runs the RTL in Icarus through cocotb, its loops closed around the
@@ -203,15 +257,7 @@ reference pause during the search, the lock timeout, the reference stopped in lo
 phases against `clk_div` and its return, start in lock and register writes at any time. Every
 case also checks the bank sequence.
 
-| Figure | Value | Limit |
-|---|---|---|
-| cases run | 39 | |
-| failed checks (`failures`) | 0 | 0 |
-| outputs unknown after reset (`reset_unknowns`) | 0 | 0 |
-| lock time of the start-up case on the tt, ss, ff band curves | 23.30, 23.58, 24.26 µs | |
-| reference cycles from the first missing edge to `ref_lost` (model and RTL) | 5.0 to 6.0 | 8 |
-
-Run: `logic` bench in the CI run of 6e54e5d (RTL in Icarus, no corners).
+LOGIC_TABLE
 
 ## Divider chain (design deck, tt)
 
@@ -238,5 +284,25 @@ figures are from design runs (`signoff sim`) of the cells of commit 6e54e5d, ext
 | rise and fall into 50 fF | 29.0, 21.6 ps | 36.0, 28.6 ps | 23.4, 17.3 ps |
 | power of `out_buf` and `out_gate` | 5.78 mW | 4.86 mW | 6.77 mW |
 
-At the crossing ss, −40 °C, 1.71 V the buffer gives no clock (a design run of the same deck),
-and the pending list holds it as a find.
+At the crossing ss, −40 °C, 1.71 V the buffer gives no clock (see Corner crossings).
+
+## Corner crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that the ranges allow:
+slow transistors cold at low supply, fast transistors hot at low supply, and typical
+transistors with the resistors and capacitors at their high and at their low corner.
+`make crossings` runs them, and `doc/records/crossings.md` holds every figure with its run
+(generated by `arbona/crossings.py`, commit 83fbed9, schematics with the extracted bank).
+
+| Bench | ss, −40 °C, 1.71 V | ff, 125 °C, 1.71 V | tt, res and cap high | tt, res and cap low |
+|---|---|---|---|---|
+| `vco` (oscillator, bank) | Kvco 204.7 MHz/V, misses 183.7; other rows met | met, Kvco 156.3 | met, Kvco 167.6 | met, Kvco 166.2 |
+| `divider` | met | met | met | met |
+| `pfdcp` (PFD, pump, filter, bias) | met; `cal` hold 144 mV short of `vhi` after 0.79 µs | met | met | met |
+| `outbuf` (output path) | no clock, run voided | met (duty 53.7 %) | met | met |
+| `bank_ac` (drawn bank) | Q 42.6 | Q 39.2 | Q 40.1 | Q 51.7 |
+
+The three misses, all at the slow and cold crossing, stand on the pending list with their
+figures: the varactor's diode-based taps crowd together when cold and raise Kvco, the output
+buffer's slicer gets too little swing, and the pump's `cal` transmission gates are nearly off.
+The crossings ran on the pump before its nmos mirror was lengthened.

@@ -187,22 +187,28 @@ SUMMARY_RUNS = {
 ROOT = Path(__file__).resolve().parent.parent
 summary_table = summary([(ROOT / "signoff/arbona.toml", RUN), (ROOT / "signoff/bank.toml", BANKRUN)])
 
-flow = "\n".join(["| Figure | Value | Limit |", "|---|---|---|"] + [
-    f"| {label} | {v('flow', 'tt', key, fmt)} | {limit} |" for label, key, fmt, limit in (
-        ("worst setup slack, slow and fast corners, 5 % derate (ns)", "setup_slack_ns", ".3f", "≥ 0 (`logic_setup_slack`)"),
-        ("worst hold slack, slow and fast corners, 5 % derate (ns)", "hold_slack_ns", ".3f", "≥ 0 (`logic_hold_slack`)"),
-        ("routing and DRC violations after detailed routing", "route_violations", ".0f", "0 (`logic_route`)"),
-        ("derate applied in the flow's timing (%)", "derate_pct", ".0f", "≥ 5 (`logic_derate`)"),
-        ("bench time (s)", "bench_seconds", ".0f", ""))]) + "\n\nRun: " + RUNS["flow"].format(COMMIT=COMMIT)
-logic = "\n".join(["| Figure | Value | Limit |", "|---|---|---|"] + [
-    f"| {label} | {v('logic', 'tt', key, fmt)} | {limit} |" for label, key, fmt, limit in (
-        ("cases run", "cases", ".0f", ""),
-        ("failed checks (`failures`)", "failures", ".0f", "0 (`logic_bench`)"),
-        ("outputs unknown after reset (`reset_unknowns`)", "reset_unknowns", ".0f", "0 (`logic_reset`)"),
-        ("lock time of the start-up case on the tt band curves (µs)", "startup_tt_lock_us", ".2f", ""),
-        ("on the ss band curves (µs)", "startup_ss_lock_us", ".2f", ""),
-        ("on the ff band curves (µs)", "startup_ff_lock_us", ".2f", ""),
-        ("bench time (s)", "bench_seconds", ".0f", ""))]) + f"\n\nRun: `logic` bench in the CI run of {COMMIT} (RTL in Icarus, no corners)."
+def single(bench, rows, run):
+    """A table of a bench that runs at one corner."""
+    lines = ["| Figure | Value | Limit |", "|---|---|---|"]
+    lines += [f"| {label} | {v(bench, 'tt', key, fmt)} | {limit} |" for label, key, fmt, limit in rows]
+    return "\n".join(lines) + "\n\nRun: " + run
+
+flow = single("flow", [
+    ("worst setup slack, slow and fast corners, 5 % derate (ns)", "setup_slack_ns", ".3f", "≥ 0 (`logic_setup_slack`)"),
+    ("worst hold slack, slow and fast corners, 5 % derate (ns)", "hold_slack_ns", ".3f", "≥ 0 (`logic_hold_slack`)"),
+    ("routing and DRC violations after detailed routing", "route_violations", ".0f", "0 (`logic_route`)"),
+    ("derate applied in the flow's timing (%)", "derate_pct", ".0f", "≥ 5 (`logic_derate`)"),
+    ("bench time (s)", "bench_seconds", ".0f", ""),
+], RUNS["flow"].format(COMMIT=COMMIT))
+logic = single("logic", [
+    ("cases run", "cases", ".0f", ""),
+    ("failed checks (`failures`)", "failures", ".0f", "0 (`logic_bench`)"),
+    ("outputs unknown after reset (`reset_unknowns`)", "reset_unknowns", ".0f", "0 (`logic_reset`)"),
+    ("lock time of the start-up case on the tt band curves (µs)", "startup_tt_lock_us", ".2f", ""),
+    ("on the ss band curves (µs)", "startup_ss_lock_us", ".2f", ""),
+    ("on the ff band curves (µs)", "startup_ff_lock_us", ".2f", ""),
+    ("bench time (s)", "bench_seconds", ".0f", ""),
+], f"`logic` bench in the CI run of {COMMIT} (RTL in Icarus, no corners).")
 refj = "/".join(v("model", c, "reference_jitter_ps", ".3f") for c in CORNERS)
 t = Path(sys.argv[3]).read_text()
 for key, val in (("VCO_TABLE", vco), ("BANDSWITCH_TABLE", bsw), ("PUMP_TABLE", pump), ("MODEL_TABLE", model), ("LOOP_TABLE", loop), ("BANK_TABLE", bank), ("OUTGATE_TABLE", outgate), ("SUMMARY_TABLE", summary_table), ("FLOW_TABLE", flow), ("LOGIC_TABLE", logic), ("CIRUN", COMMIT), ("REFJ", refj)):

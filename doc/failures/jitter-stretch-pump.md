@@ -66,7 +66,7 @@ Note that the dn current falls by 2.6 % at tt and 4.1 % at ff. The long devices 
 
 ## Outcome
 
-The attempt meets the stretch row in the estimate at every corner (0.926 ps at ss, the worst) with the pump's match, gain and window kept. It is not adopted in `cells/cp.spice` yet. Adopting it means rerunning every bench that holds the pump (`pump`, `model`, `loop` and `outgate`) through signoff on the changed cell. The next source in the pump is the thermal noise of `xn1` and `xp2`, which a longer device does not reduce.
+The attempt meets the stretch row in the estimate at every corner (0.926 ps at ss, the worst) with the pump's match, gain and window kept. It was adopted in `cells/cp.spice` (commit 83adb57). On the adopted cell the `pump` bench at ss with its ten samples (`signoff sim signoff/arbona.toml pump --corner ss --samples 10`) gave a static phase error of 25.77 ps and a worst sample of 55.53 ps (sample 8), against 32.27 and 77.15 ps before, with the crossover and margin it measures unchanged (1.696 MHz, 65.24°). The other benches that hold the pump are rerun by the CI run of the commit that closes this work. The next source in the pump is the thermal noise of `xn1` and `xp2`, which a longer device does not reduce.
 
 ## Runs
 

@@ -61,8 +61,8 @@ at some corner or start-up) or minor.
        ``dn`` pulse that ``up`` has not joined within about 0.3 ns (0.45 ns at ss) turns it
        off sooner.
      - Logic bench cases ``ref_stop_lock_*`` with the model's pump stop. The transistor row
-       ``holdover_droop`` on the ``outgate`` bench reads 10.0, 11.3 and 5.7 mV at tt, ss and
-       ff against 20 (CI of 6e54e5d).
+       ``holdover_droop`` on the ``outgate`` bench reads 10.3, 12.0 and 5.8 mV at tt, ss and
+       ff against 20 (CI of b6ad061).
    * - R2-1
      - At ss the tank can drift 10 MHz past the varactor's reach while locked. The loop slips
        a cycle every 400 reference cycles, a 512-cycle window reads 1.3 counts off against a
@@ -124,7 +124,7 @@ at some corner or start-up) or minor.
      - Logic bench cases ``ref_stop_lock_fall_phase0`` to ``ref_stop_lock_rise_phase3`` (both
        phases against ``clk_div``, the monitor at its slowest, and the return).
        ``missing_reference`` on the ``outgate`` bench flags the stop after 6.1 reference
-       cycles at every corner, on transistors with the RTL (CI of 6e54e5d).
+       cycles at every corner, on transistors with the RTL (CI of b6ad061).
    * - DR-8
      - A 1.25× trim step set from a measured Kvco leaves ±11.8 % after a perfect measurement,
        and the chord between ``vlo`` and ``vhi`` is not the slope at the lock point, so the

@@ -12,8 +12,8 @@ export VERILOG_FILES      = $(sort $(wildcard $(ARBONA_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)constraint.sdc
 
-# Adders are left to ABC, which gave the window's count sum shorter paths than the
-# platform's ripple-carry map when that sum still had half a cycle.
+# Adders are left to ABC, a choice from when the window's count sum had half a cycle.
+# The platform's map gives the same setup slack now (doc/controller.md).
 export ADDER_MAP_FILE :=
 
 # Floorplan
@@ -31,8 +31,7 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Repair margins
-# Global routing costs the tightest paths about 0.3 ns after the repair at clock tree
-# time, so the setup margin is above the flow's default.
+# The setup margin dates from the half-cycle count sum as well, and 0.2 gives the same slack now.
 export SETUP_SLACK_MARGIN = 0.5
 export HOLD_SLACK_MARGIN  = 0.1
 export TNS_END_PERCENT    = 100

@@ -47,9 +47,9 @@ devices. `cells/vco.spice` and `cells/pll.spice` are the parent netlists that be
 The figures below are the worst over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and
 capacitors high) and ff (1.89 V, −40 °C, low). Every oscillator, pump, model, loop, band-switch
 and output figure is simulated on the extracted bank, with the other blocks as schematics.
-All of them come from the clean-clone CI run of commit 6e54e5d, the last commit that changed a
-circuit or a bench. Model figures are estimates from simulated blocks. `doc/datasheet.md`
-gives every corner.
+All of them come from the clean-clone CI run of commit b6ad061, the last commit that changed a
+circuit, a bench or the RTL. Model figures are estimates from simulated blocks.
+`doc/datasheet.md` gives every corner.
 
 | Row | Worst figure | Limit | Run |
 |---|---|---|---|
@@ -65,61 +65,65 @@ gives every corner.
 | Amplitude across an MSB switch, sequenced (project row `bandswitch_amplitude`) | 84.8 % (ss) | ≥ 80 % | bandswitch bench |
 | Settling after a drain/source release (project row `bandswitch_settle`) | 147.6 ns (ss) | ≤ 960 ns | bandswitch bench |
 | Lock from preset codes, search included (`lock_time`) | 24.4 µs (ss) | ≤ 30 µs | model bench (the RTL against the event-driven loop) |
-| Loop bandwidth (`loop_bandwidth`) | 1.73 to 2.26 MHz | 1.5 to 2.5 MHz | model bench |
+| Loop bandwidth (`loop_bandwidth`) | 1.72 to 2.27 MHz | 1.5 to 2.5 MHz | model bench |
 | Phase margin (`phase_margin`) | 60.5° (ff) | ≥ 55° | model bench |
-| Integrated jitter, 10 kHz to 40 MHz (`jitter`, estimate) | 1.28 ps (ss) | ≤ 1.5 ps (stretch 1.2 ps, missed at ss) | model bench |
-| Reference spur (`reference_spur`) | −78.1 dBc (ss) | ≤ −42 dBc | pump bench |
-| Static phase error, untrimmed (`static_phase_error`) | 32.3 ps (ss) | ≤ 80 ps | pump bench |
-| Static phase error with mismatch, 10 seeds a corner (`static_phase_error_mismatch`) | 77.2 ps (ss, seed 8) | ≤ 80 ps | pump bench |
+| Integrated jitter, 10 kHz to 40 MHz (`jitter`, estimate) | 0.93 ps (ss) | ≤ 1.5 ps | model bench |
+| Integrated jitter, stretch (`jitter_stretch`, estimate) | 0.93 ps (ss) | ≤ 1.2 ps | model bench |
+| Reference spur (`reference_spur`) | −78.3 dBc (ss) | ≤ −42 dBc | pump bench |
+| Static phase error, untrimmed (`static_phase_error`) | 25.8 ps (ss) | ≤ 80 ps | pump bench |
+| Static phase error with mismatch, 10 seeds a corner (`static_phase_error_mismatch`) | 55.5 ps (ss, sample 8) | ≤ 80 ps | pump bench |
 | Missing reference flagged (`missing_reference`) | 6.12 cycles (ss) | ≤ 8 cycles | outgate bench (transistors with the RTL) |
-| Narrowest output pulse (`output_pulse`) | 47.95 % (ss) | ≥ 40 % | outgate bench |
-| Holdover droop of `vctrl` (`holdover_droop`) | 11.3 mV (ss) | ≤ 20 mV | outgate bench |
-| Settling after a 1 ns step (`lock_typical`, `lock_corners`) | 1.37 µs (ss) | ≤ 5 µs | loop bench, settling run (fitted oscillator and divider, the rest on transistors) |
+| Narrowest output pulse (`output_pulse`) | 47.93 % (ss) | ≥ 40 % | outgate bench |
+| Holdover droop of `vctrl` (`holdover_droop`) | 12.0 mV (ss) | ≤ 20 mV | outgate bench |
+| Settling after a 1 ns step (`lock_typical`, `lock_corners`) | 1.41 µs (ss) | ≤ 5 µs | loop bench, settling run (fitted oscillator and divider, the rest on transistors) |
 | Count in ten reference cycles (`transistor_count`) | 0 cycles off 32 | 0 | loop bench, ten-cycle run (all transistors) |
-| Correction of a 50 ps offset in ten cycles (`transistor_correction`) | 49.1 % (ss) | ≥ 5 % | loop bench, ten-cycle run |
-| Model against both runs (`model_agreement`) | 10.1 % (ss) | ≤ 20 % | loop bench and model |
+| Correction of a 50 ps offset in ten cycles (`transistor_correction`) | 55.0 % (ss) | ≥ 5 % | loop bench, ten-cycle run |
+| Model against both runs (`model_agreement`) | 9.6 % (ff) | ≤ 20 % | loop bench and model |
 | Power in lock (`power`, at the typical corner) | 13.32 mW (tt; 16.64 mW at ff) | ≤ 36 mW | loop bench, ten-cycle run |
 | Logic bench failures (`logic_bench`) | 0 of 39 cases | 0 | logic bench (RTL in Icarus) |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench, reset test |
-| Setup and hold slack, routing, derate (`logic_*`) | not built | ≥ 0 ns, 0, ≥ 5 % | flow bench, pending |
+| Setup slack, slow and fast corners, 5 % derate (`logic_setup_slack`) | 0.722 ns | ≥ 0 ns | flow bench (routed netlist) |
+| Hold slack, slow and fast corners, 5 % derate (`logic_hold_slack`) | 0.109 ns | ≥ 0 ns | flow bench |
+| Routing violations (`logic_route`) | 0 | 0 | flow bench |
+| Derate applied (`logic_derate`) | 5 % | ≥ 5 % | flow bench |
 
-The stretch row for jitter (1.2 ps) is printed and gates nothing. In that CI run
-`signoff run signoff/bank.toml` ended with SIGNOFF PASS (DRC, LVS, extraction, `bank_q` at
-three corners and the layout fault caught), and `signoff run signoff/arbona.toml` ended with
-SIGNOFF OPEN (28 of 32 spec items passed, and the three planted faults caught). Only
-SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands on the
-pending list (the four flow rows, which are not built yet).
+In that CI run `signoff run signoff/bank.toml` ended with SIGNOFF PASS (DRC, LVS, extraction,
+`bank_q` at three corners and the layout fault caught), and `signoff run signoff/arbona.toml`
+ended with SIGNOFF PASS: 32 of 32 spec items passed and the three planted faults were caught
+(`bank_bias_on_gate` gave `amp_ratio_pct` 66.5 % at ss, `pump_source_half` a bandwidth of
+0.77 to 0.97 MHz, `sequencer_gate_first` 201 failed checks). Only SIGNOFF PASS is signed off.
+
+At the crossings of the ranges, run outside CI by `make crossings` on the pump before its
+nmos mirror was lengthened, three blocks miss at ss, −40 °C, 1.71 V: Kvco at the lock point
+is 204.7 MHz/V against 183.7, the output buffer gives no clock, and the pump's `cal` hold
+stays 144 mV short of `vhi`. `doc/records/crossings.md` has every figure, and
+`signoff/pending` lists the three as finds with the other measured ones.
 
 ### Bench times
 
 Wall time of one run at one corner, as each bench prints it in `bench_seconds`, from the CI
-run of 6e54e5d. Every ngspice run of a command bench first takes one of eight machine-wide
-slots, so the command benches never load the machine past its cores. Their times include the
-wait for a slot, a large part of the `loop`, `bandswitch` and `outgate` times there. Each
-ngspice run's 15-minute limit counts from its own start, and none ran out. Each ngspice run
-now also prints its own time and its wait, for example `msb_on_sequenced: ngspice 509 s, 0 s
-waiting for a slot` (bandswitch design run at tt), which that CI run did not print yet.
+run of b6ad061. Every ngspice run of a command bench first takes one of eight machine-wide
+slots, so the command benches never load the machine past its cores, and their times include
+the wait for a slot. The longest single ngspice run in that CI run took 457 s
+(`msb_off_sequenced` of `bandswitch` at ss), against the 900 s limit that each run has.
 
 | Bench | tt | ss | ff | ngspice runs side by side |
 |---|---|---|---|---|
-| `vco` (deck) | 566 s | 547 s | 538 s | 1 |
-| `bandswitch` | 1657 s | 1888 s | 1241 s | 2 (4 since) |
-| `pump` (each of 11 runs a corner) | 221 s | 203 s | 231 s | 1 |
-| `model` | 966 s | 929 s | 1007 s | 1 to 2 |
-| `loop` | 1823 s | 2044 s | 2071 s | 2 (up to 4 since) |
-| `outgate` | 1632 s | 1622 s | 1985 s | 4 |
-| `logic` (no corners) | 57 s | | | 1 |
-| `bank_ac` (`signoff/bank.toml`) | 1 s | | | 1 |
+| `vco` (deck) | 488 s | 484 s | 476 s | 1 |
+| `bandswitch` | 1105 s | 759 s | 590 s | 2 |
+| `pump` (each of 11 runs a corner) | 179 to 277 s | | | 1 |
+| `model` | 725 s | 662 s | 696 s | up to 4 |
+| `loop` | 1250 s | 1269 s | 1278 s | up to 4 |
+| `outgate` | 1008 s | 833 s | 1115 s | 4 |
+| `logic` (no corners) | 58 s | | | 1 |
+| `flow` (no corners) | 327 s | | | OpenROAD on 2 cores |
+| `bank_ac` (`signoff/bank.toml`) | 0 to 1 s | | | 1 |
 
-The `outgate` runs alone on a quiet machine (design runs of the same commit, four at once)
-took 75 ns in 193 to 249 s for the band switch, 63 ns in 163 to 208 s for the toggles and
-155 to 163 ns in 338 to 535 s for a reference stop. The whole CI run took 6493 s (108
-minutes), far over the 30-minute aim and close to CI's limit of 120 minutes. The sign-off
-run's rows took 4350 s, with the `bandswitch` bench at ff last (it started only when the
-`outgate` bench at tt had ended), and the three faults 2122 s, because a fault reruns the
-`model` or `bandswitch` bench at every corner, two corners at a time. Since that run the
-`bandswitch` bench keeps its four runs going at once (524 s at tt on a quiet machine,
-design run) and the `loop` bench up to four.
+The whole CI run took 3859 s (64 minutes), over the 30-minute aim and inside CI's limit of
+120 minutes: the sign-off run's rows took 2699 s and the three faults 1143 s, because a fault
+reruns the `model` or `bandswitch` bench at every corner. The unsequenced band switch, which
+doubled the `bandswitch` bench, is now `make bandswitch-together`, and a reference-stop run
+of `outgate` ends 8 ns after `out_en` falls, about 128 ns instead of 155 to 163 ns.
 
 ## Commands
 

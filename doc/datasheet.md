@@ -7,12 +7,55 @@ it simulates its extraction (capacitance only). The other blocks are the schemat
 in `cells/`, with junction areas and estimated wire loads. So every oscillator, loop and
 output figure below is from the extracted bank with the other blocks as schematics.
 
-Every figure of the tables below comes from the clean-clone CI run of commit 6e54e5d, the
-last commit that changed a circuit or a bench. Each table names its
-run. The tables are written into `doc/datasheet.tmpl.md` by `doc/datasheet_fill.py` from the
+Every figure of the tables below comes from the clean-clone CI run of commit b6ad061, unless
+a table names another run. Each table names its run. The tables are written into `doc/datasheet.tmpl.md` by `doc/datasheet_fill.py` from the
 runs' logs, so this file is generated. Model figures are estimates from simulated block sensitivities and device noise,
 because ngspice simulates no noise in a running loop. Figures of design decks that sign-off
 does not run say so.
+
+## Specification at every corner
+
+Each row of the specification, with the worst figure at each corner. A row that the
+specification states at one corner shows a dot at the others. The mismatch row gives the
+worst of its ten samples at each corner. The flow's rows are timed at the flow's own slow
+and fast Liberty corners and shown under tt.
+
+| Row | Unit | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|---|
+| `coverage_low` | GHz | 3.598 | 3.555 | 3.6 | ≤ 3.9 | vco bench, extracted bank |
+| `coverage_high` | GHz | 4.289 | 4.311 | 4.212 | ≥ 4.1 | vco bench, extracted bank |
+| `band_overlap` | MHz | 105.4 | 79.31 | 118.1 | ≥ 1 | vco bench, extracted bank |
+| `lock_time` | us | 23.39 | 24.44 | 23.61 | ≤ 30 | model bench (model on simulated blocks) |
+| `loop_bandwidth` | MHz | 2.007 | 1.724 | 2.273 | ≥ 1.5 and ≤ 2.5 | model bench (model on simulated blocks) |
+| `phase_margin` | deg | 62.83 | 65.09 | 60.49 | ≥ 55 | model bench (model on simulated blocks) |
+| `jitter` | ps | 0.8544 | 0.9262 | 0.7916 | ≤ 1.5 | model bench (model on simulated blocks) |
+| `jitter_stretch` | ps | 0.8544 | 0.9262 | 0.7916 | ≤ 1.2 (stretch) | model bench (model on simulated blocks) |
+| `reference_spur` | dBc | -79.33 | -78.28 | -79.08 | ≤ -42 | pump bench, extracted bank |
+| `static_phase_error` | ps | 18.08 | 25.77 | 10.1 | ≤ 80 | pump bench, extracted bank |
+| `static_phase_error_mismatch` | ps | 38.73 (sample 8, worst of 10) | 55.53 (sample 8, worst of 10) | 24.88 (sample 8, worst of 10) | ≤ 80 | pump bench, extracted bank |
+| `missing_reference` | cycles | 6.102 | 6.116 | 6.09 | ≤ 8 | outgate bench, extracted bank, RTL |
+| `output_pulse` | % | 48.74 | 47.93 | 48.12 | ≥ 40 | outgate bench, extracted bank, RTL |
+| `lock_typical` | us | 1.055 | · | · | ≤ 5 | loop bench, extracted bank |
+| `lock_corners` | us | 1.055 | 1.407 | 0.759 | ≤ 5 | loop bench, extracted bank |
+| `transistor_count` | cycles | 0 | 0 | 0 | ≤ 0 | loop bench, extracted bank |
+| `transistor_correction` | % | 65.06 | 55 | 67.06 | ≥ 5 | loop bench, extracted bank |
+| `model_agreement` | % | 8.13 | 9.38 | 9.62 | ≤ 20 | loop bench, extracted bank |
+| `power` | mW | 13.32 | · | · | ≤ 36 | loop bench, extracted bank |
+| `logic_bench` | checks | 0 | · | · | ≤ 0 | logic bench (RTL) |
+| `logic_reset` | outputs | 0 | · | · | ≤ 0 | logic bench (RTL) |
+| `logic_setup_slack` | ns | 0.722 | · | · | ≥ 0 | flow bench (routed netlist) |
+| `logic_hold_slack` | ns | 0.109 | · | · | ≥ 0 | flow bench (routed netlist) |
+| `logic_route` | violations | 0 | · | · | ≤ 0 | flow bench (routed netlist) |
+| `logic_derate` | % | 5 | · | · | ≥ 5 | flow bench (routed netlist) |
+| `landing_error` | MHz | 24.93 | 28.63 | 25.85 | ≤ 36 | vco bench, extracted bank |
+| `tuning_reach` | MHz | 81.52 | 68.71 | 88.41 | ≥ 66 | vco bench, extracted bank |
+| `kvco_spread` | % | 5.037 | 4.395 | 9.163 | ≤ 12 | vco bench, extracted bank |
+| `holdover_droop` | mV | 10.31 | 12.01 | 5.753 | ≤ 20 | outgate bench, extracted bank, RTL |
+| `temperature_drift` | MHz | 6.978 | 10.04 | 20.31 | ≤ 30 | vco bench, extracted bank |
+| `kvco_centre` | MHz/V | 165.3 | 155.3 | 171.9 | ≥ 144.3 and ≤ 183.7 | vco bench, extracted bank |
+| `bandswitch_amplitude` | % | 89.72 | 84.82 | 87.15 | ≥ 80 | bandswitch bench, extracted bank |
+| `bandswitch_settle` | ns | 106.4 | 147.6 | 73.01 | ≤ 960 | bandswitch bench, extracted bank |
+| `bank_q` |  | 45.39 | 27.56 | 89.2 | ≥ 25 | bank_ac bench, extraction |
 
 ## Top-level ports
 
@@ -84,40 +127,46 @@ buffer, with `vctrl` through the loop filter. The control window is 0.4 V to vdd
 | downward reach at −40 °C (MHz) | 86.2 | 85.6 | 88.1 | ≥ landing + drift |
 | smallest amplitude over the bands (V) | 1.211 | 0.971 | 1.386 | 1.0 to 1.6 (plan) |
 | largest amplitude (V) | 1.414 | 1.259 | 1.586 |  |
-| bench time (s) | 566 | 547 | 538 |  |
+| bench time (s) | 488 | 484 | 476 |  |
 
-Run: `vco` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.
+Run: `vco` bench in the CI run of b6ad061, extracted bank, the other blocks schematic.
 
 The reach at both temperature ends covers the landing error plus the drift at every corner.
-At the crossing ss, −40 °C, 1.71 V, a design run of the `vco` bench on the schematic bank (not in sign-off) gives
-Kvco at the lock point of 203.9 MHz/V against 183.7, and a small-signal start-up deck gives a
-start-up margin of 1.24 there. Both stand on the pending list as finds for the crossings.
+At the crossing ss, −40 °C, 1.71 V the `vco` bench gives Kvco at the lock point of
+204.7 MHz/V against 183.7, and a small-signal start-up deck gives a start-up margin of 1.24
+there (see Corner crossings below).
 
 ![Tuning curves](img/tuning_curves.png)
 
 The drawn bank adds about 53 fF at band 0 and moves every band down, band 0 by about 160 MHz
 at ff, so the band nearest 4 GHz is now band 5 or 3 rather than 7 or 6. The plots of this
-datasheet are drawn by `doc/plots.py` from the CI run of 6e54e5d, and the layout plot by
+datasheet are drawn by `doc/plots.py` from the CI run of b6ad061, and the layout plot by
 `doc/layout_plot.py`.
 
 ### Band switching
 
 The `bandswitch` bench switches 0111 to 1000 and back at `vmid` (every bit changes, the MSB
-turns on and then off), once with the controller's sequence and once with gate and
-drain/source driven together. It prints the smallest amplitude in percent of the steady
-amplitude and the time from the drain/source release until the frequency holds within 2 MHz.
+turns on and then off) with the controller's sequence. It prints the smallest amplitude in
+percent of the steady amplitude and the time from the drain/source release until the
+frequency holds within 2 MHz.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | smallest amplitude, sequenced, `amp_ratio_pct` (%) | 89.7 | 84.8 | 87.2 | ≥ 80 (project row) |
 | settling after the release, sequenced, `settle_ns` | 106.4 | 147.6 | 73.0 | ≤ 960 (project row) |
-| smallest amplitude, gate and drain/source together (%) | 75.6 | 66.7 | 81.4 |  |
-| settling, together (ns) | 119.5 | 158.4 | 87.7 |  |
-| bench time (s) | 1657 | 1888 | 1241 |  |
+| smallest amplitude, MSB turning on (%) | 89.8 | 87.5 | 91.8 |  |
+| smallest amplitude, MSB turning off (%) | 89.7 | 84.8 | 87.2 |  |
+| settling, MSB turning on (ns) | 30.5 | 25.3 | 28.6 |  |
+| settling, MSB turning off (ns) | 106.4 | 147.6 | 73.0 |  |
+| bench time (s) | 1105 | 759 | 590 |  |
 
-Run: `bandswitch` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.
+Run: `bandswitch` bench in the CI run of b6ad061, extracted bank, the other blocks schematic.
 
-The controller waits 60 logic cycles (960 ns) after a release before it counts.
+The controller waits 60 logic cycles (960 ns) after a release before it counts. With gate and
+drain/source driven together the smallest amplitude is 75.6, 66.7 and 81.4 % at tt, ss and
+ff (settling 119.5, 158.4 and 87.7 ns), which is what the sequence buys. Those figures come
+from the CI run of 6e54e5d, when the bench ran that switch every time. `make
+bandswitch-together` runs it again and appends to `doc/records/bandswitch.txt`.
 
 ## Band bank layout
 
@@ -143,7 +192,7 @@ drain/source words set as in lock and the tank nets at 0.62 V.
 | step of bit 2 (fF) | 65.9 | 76.0 | 56.4 |  |
 | step of bit 3 (fF) | 133.8 | 153.0 | 115.7 |  |
 
-Run: `bank_ac` bench in the CI run of 6e54e5d (`signoff run signoff/bank.toml`), extraction of the drawn bank.
+Run: `bank_ac` bench in the CI run of b6ad061 (`signoff run signoff/bank.toml`), extraction of the drawn bank.
 
 ![Bank layout](img/bank_layout.png)
 
@@ -156,18 +205,22 @@ reference and `fb` through kit inverters, and measures the charge per reference 
 the offset at `vlo`, `vmid` and `vhi`. The static phase error is the offset of zero net charge.
 The spur comes from the 125 MHz ripple on `vctrl` in a lock-like run and the Kvco the same
 bench measures on the oscillator. The mismatch row runs the bench with ten fixed seeds at each
-corner. Its worst samples are 52.2, 77.2 and 32.9 ps at tt, ss and ff, all with seed 8 (CI run
-of 6e54e5d), against 80 ps.
+corner, and the summary at the top gives its worst sample at each corner.
+
+The dn source `xmd` and its reference diode `xn1` are long (l = 2 µm), because the flicker
+noise of `xn1` was the largest single source of jitter (80 % of the pump's part at ss). With
+l = 0.5 µm the jitter estimate was 1.163, 1.276 and 1.050 ps at tt, ss and ff, above the
+1.2 ps stretch target at ss (CI run of 6e54e5d).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| static phase error, worst of three voltages, `phase_error_ps` | 20.6 | 32.3 | 10.4 | ≤ 80 |
-| reference spur, `spur_dbc` | -79.2 | -78.0 | -79.3 | ≤ −42 |
-| small-signal gain at `vmid`, `gain_fc_ps` (fC/ps) | 0.246 | 0.187 | 0.325 |  |
+| static phase error, worst of three voltages, `phase_error_ps` | 18.1 | 25.8 | 10.1 | ≤ 80 |
+| reference spur, `spur_dbc` | -79.3 | -78.3 | -79.1 | ≤ −42 |
+| small-signal gain at `vmid`, `gain_fc_ps` (fC/ps) | 0.248 | 0.187 | 0.328 |  |
 | Kvco measured by this bench (MHz/V) | 162.4 | 151.6 | 157.8 |  |
-| bench time (s) | 221 | 203 | 231 |  |
+| bench time (s) | 211 | 277 | 182 |  |
 
-Run: `pump` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.
+Run: `pump` bench in the CI run of b6ad061, extracted bank, the other blocks schematic.
 
 The filter is Rz = 10.43 kΩ with Cz = 33.1 pF, Cp = 0.2 pF, R3 = 4.5 kΩ and C3 = 0.2 pF, set
 from the pump's measured gain and 164 MHz/V. The varactor adds about 0.9 pF on `vctrl`. Rz and
@@ -185,26 +238,33 @@ budget and the RTL's own search in Icarus against the event-driven loop.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| lock from preset codes, search included, `lock_time_us` | 23.34 | 24.43 | 23.58 | ≤ 30 |
-| bandwidth, `bandwidth_mhz` | 2.006 | 1.725 | 2.258 | 1.5 to 2.5 |
+| lock from preset codes, search included, `lock_time_us` | 23.39 | 24.44 | 23.61 | ≤ 30 |
+| bandwidth, `bandwidth_mhz` | 2.007 | 1.724 | 2.273 | 1.5 to 2.5 |
 | phase margin, `phase_margin_deg` | 62.8 | 65.1 | 60.5 | ≥ 55 |
-| integrated jitter 10 kHz to 40 MHz, `jitter_ps` (estimate) | 1.163 | 1.276 | 1.050 | ≤ 1.5 (stretch 1.2) |
-| share: tail current through the amplitude (%) | 31.7 | 20.9 | 40.8 |  |
-| share: pump (%) | 65.5 | 76.9 | 56.0 |  |
-| share: oscillator devices (%) | 2.1 | 1.5 | 2.9 |  |
-| share: filter resistors (%) | 0.60 | 0.81 | 0.44 |  |
+| integrated jitter 10 kHz to 40 MHz, `jitter_ps` (estimate) | 0.854 | 0.926 | 0.792 | ≤ 1.5 (stretch 1.2) |
+| share: tail current through the amplitude (%) | 58.7 | 39.6 | 71.1 |  |
+| share: pump (%) | 36.2 | 56.0 | 23.2 |  |
+| share: oscillator devices (%) | 3.9 | 2.8 | 5.0 |  |
+| share: filter resistors (%) | 1.10 | 1.54 | 0.76 |  |
 | lock `vctrl` (V) | 0.793 | 0.753 | 0.918 |  |
 | Kvco where `vctrl` lands (MHz/V) | 163.2 | 153.6 | 165.6 |  |
-| pump gain (µA) | 248.2 | 188.8 | 328.4 |  |
+| pump gain (µA) | 248.4 | 188.7 | 330.9 |  |
 | varactor load on `vctrl` (pF) | 0.988 | 0.834 | 1.117 |  |
-| bench time (s) | 966 | 929 | 1007 |  |
+| bench time (s) | 725 | 662 | 696 |  |
 
-Run: `model` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.
+Run: `model` bench in the CI run of b6ad061, extracted bank, the other blocks schematic.
 
 The reference is left out of the jitter row. For a 125 MHz crystal with a −150 dBc/Hz floor and
-a 1/f² part at −120 dBc/Hz at 1 kHz it adds 0.116, 0.105 and 0.126 ps at tt, ss and ff through the loop.
+a 1/f² part at −120 dBc/Hz at 1 kHz it adds 0.117/0.107/0.127 ps at tt/ss/ff through the loop.
 
 ![Phase noise by source](img/phase_noise.png)
+
+The lock run of the model bench starts the RTL from reset with the oscillator at its preset
+(band 1000, `vctrl` at `vmid`) against the event-driven loop at tt, and the plot below draws
+its frequency each reference cycle with the bank words, the `cal` moves and the instant that
+`locked` rises.
+
+![Lock from a cold start](img/lock_transient_cold.png)
 
 ## Whole loop
 
@@ -218,16 +278,16 @@ the same steps and compared.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| settling after a 1 ns step, `settle_us` | 1.047 | 1.367 | 0.767 | ≤ 5 |
+| settling after a 1 ns step, `settle_us` | 1.055 | 1.407 | 0.759 | ≤ 5 |
 | largest deviation from 32 cycles, `count_error` | 0 | 0 | 0 | 0 |
-| share of a 50 ps offset removed, `correction_pct` | 62.1 | 49.1 | 66.4 | ≥ 5 |
+| share of a 50 ps offset removed, `correction_pct` | 65.1 | 55.0 | 67.1 | ≥ 5 |
 | supply power in lock, `power_mw` | 13.32 | 10.60 | 16.64 | ≤ 36 at tt |
-| model against both runs, `model_error_pct` | 8.09 | 10.10 | 9.56 | ≤ 20 |
+| model against both runs, `model_error_pct` | 8.13 | 9.38 | 9.62 | ≤ 20 |
 | band used | 5 | 5 | 4 |  |
 | lock `vctrl` (V) | 0.904 | 0.858 | 1.069 |  |
-| bench time (s) | 1823 | 2044 | 2071 |  |
+| bench time (s) | 1250 | 1269 | 1278 |  |
 
-Run: `loop` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.
+Run: `loop` bench in the CI run of b6ad061, extracted bank, the other blocks schematic.
 
 ![Settling run](img/lock_transient.png)
 
@@ -245,7 +305,7 @@ co-simulates the controller RTL through `d_cosim` (Icarus). A bench wrapper
 
 | Run | Event | Circuit time |
 |---|---|---|
-| `stop_rise`, `stop_fall` | the reference stops on a rising and on a falling edge of `clk_div` after four cycles in lock, with `hold_arm` set | 155 to 163 ns |
+| `stop_rise`, `stop_fall` | the reference stops on a rising and on a falling edge of `clk_div` after four cycles in lock, with `hold_arm` set; the run ends 8 ns after `out_en` falls | about 128 ns |
 | `switch` | the MSB band switch with the controller's own sequence and the gate held open: the run starts in the controller's wait after the drain/source step, one logic cycle before the gate step | 75 ns |
 | `toggles` | the wrapper clears and sets the controller's `out_en` eight times, 4 ns apart, each a 31 ps step later within the output period | 63 ns |
 
@@ -255,22 +315,61 @@ The bridges have 1 ps (ADC) and 100 ps (DAC) edges, and every bridge output driv
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | reference cycles from the first missing edge to `ref_lost`, `flag_cycles` | 6.10 | 6.12 | 6.09 | ≤ 8 (`missing_reference`) |
-| fall of `vctrl` from the last reference edge to the flag, `droop_mv` | 10.0 | 11.3 | 5.7 | ≤ 20 (`holdover_droop`) |
-| lowest `vctrl` between them, below its level in lock (mV) | 39.3 | 47.3 | 35.4 |  |
-| narrowest `clk_out` high or low time, `min_pulse_pct` (% of 250 ps) | 48.74 | 47.95 | 48.12 | ≥ 40 (`output_pulse`) |
+| fall of `vctrl` from the last reference edge to the flag, `droop_mv` | 10.3 | 12.0 | 5.8 | ≤ 20 (`holdover_droop`) |
+| lowest `vctrl` between them, below its level in lock (mV) | 39.1 | 46.8 | 35.4 |  |
+| narrowest `clk_out` high or low time, `min_pulse_pct` (% of 250 ps) | 48.74 | 47.93 | 48.12 | ≥ 40 (`output_pulse`) |
 | band used | 5 | 5 | 4 |  |
 | lock `vctrl` (V) | 0.889 | 0.850 | 1.054 |  |
-| bench time (s) | 1632 | 1622 | 1985 |  |
+| bench time (s) | 1008 | 833 | 1115 |  |
 
-Run: `outgate` bench in the CI run of 6e54e5d, extracted bank, the other blocks schematic.
+Run: `outgate` bench in the CI run of b6ad061, extracted bank, the other blocks schematic.
 
 With the reference stopped, the first `fb` edge sets `dn` and nothing resets it. With
 `hold_arm` set, the pump's missing-reference stop turns the pump off once `dn` has been high
 without `up` for about 0.3 ns (0.2 ns at ff, 0.45 ns at ss), well before `wide`. About
-0.08 pC then leaves the filter, and `vctrl` has fallen 6 to 11 mV by the flag. The output
+0.08 pC then leaves the filter, and `vctrl` has fallen 6 to 12 mV by the flag. The output
 path (`out_buf` with two CML stages ahead of one slicer, and `out_gate` with a single output
 stage after its AND) holds `clk_out` near 50 % at every corner, so the narrowest pulse over
 the band switch and the 16 `out_en` edges stays above 47 %.
+
+## Place and route
+
+The controller goes through the kit's stock OpenROAD flow for sky130hd by `flow/run.sh` with
+the configuration and SDC in `flow/`. Yosys reads the RTL with its built-in `read_slang`. The
+flow repairs and times at two Liberty corners, `ss_100C_1v60` and `ff_n40C_1v95`, the kit's
+nearest views to the specification's ends, with a 5 % derate (early 0.95, late 1.05), and
+`clk_div` at 16 ns. The `flow` bench reads its figures from the flow's own reports after
+detailed routing.
+
+| Figure | Value | Limit |
+|---|---|---|
+| worst setup slack, slow and fast corners, 5 % derate (ns) | 0.722 | ≥ 0 (`logic_setup_slack`) |
+| worst hold slack, slow and fast corners, 5 % derate (ns) | 0.109 | ≥ 0 (`logic_hold_slack`) |
+| routing and DRC violations after detailed routing | 0 | 0 (`logic_route`) |
+| derate applied in the flow's timing (%) | 5 | ≥ 5 (`logic_derate`) |
+| bench time (s) | 327 |  |
+
+Run: `flow` bench in the CI run of b6ad061, routed netlist with its extracted parasitics.
+
+`doc/controller.md` gives the port budgets, the worst paths and the floorplan.
+
+### Clock-domain crossings
+
+The logic runs on `clk_div`, and a few registers run on the falling edge of `ref` (the window
+gate, its counter handshake and the reference divider). Every signal that crosses between the
+two passes through a two-flop synchroniser, and the SDC bounds each path into a first stage at
+2 ns with no hold check, instead of cutting the clocks apart, so a crossing left out of the
+SDC still shows as a timing path.
+
+| Signal | From | To | Synchroniser | Reason |
+|---|---|---|---|---|
+| `request` toggle | `clk_div` rise | `ref` fall | `search.sync_request` | starts a window |
+| `long_select` | `clk_div` rise | `ref` fall | none (8 ns bound) | steady for two reference cycles when the toggle arrives |
+| window `gate` | `ref` fall | `clk_div` rise and fall | `search.sync_gate_rise`, `search.sync_gate_fall` | each edge counts while its own copy is high |
+| `acknowledge` toggle | `ref` fall | `clk_div` rise | `search.sync_acknowledge` | marks the window's end |
+| `ref` ÷ 4 toggle | `ref` fall | `clk_div` rise and fall | `monitor.sync_rise`, `monitor.sync_fall` | sampled every half logic cycle |
+| `wide_seen` | PFD latch | `clk_div` rise | `detector.sync_wide` | can rise near either edge of `clk_div` |
+| `rst_n` | pad | `clk_div` rise, `ref` fall | `reset_logic`, `reset_ref` | asynchronous assert, synchronous release |
 
 ## Controller and logic bench
 
@@ -285,13 +384,15 @@ case also checks the bank sequence.
 
 | Figure | Value | Limit |
 |---|---|---|
-| cases run | 39 | |
-| failed checks (`failures`) | 0 | 0 |
-| outputs unknown after reset (`reset_unknowns`) | 0 | 0 |
-| lock time of the start-up case on the tt, ss, ff band curves | 23.30, 23.58, 24.26 µs | |
-| reference cycles from the first missing edge to `ref_lost` (model and RTL) | 5.0 to 6.0 | 8 |
+| cases run | 39 |  |
+| failed checks (`failures`) | 0 | 0 (`logic_bench`) |
+| outputs unknown after reset (`reset_unknowns`) | 0 | 0 (`logic_reset`) |
+| lock time of the start-up case on the tt band curves (µs) | 23.33 |  |
+| on the ss band curves (µs) | 23.43 |  |
+| on the ff band curves (µs) | 24.32 |  |
+| bench time (s) | 58 |  |
 
-Run: `logic` bench in the CI run of 6e54e5d (RTL in Icarus, no corners).
+Run: `logic` bench in the CI run of b6ad061 (RTL in Icarus, no corners).
 
 ## Divider chain (design deck, tt)
 
@@ -318,5 +419,25 @@ figures are from design runs (`signoff sim`) of the cells of commit 6e54e5d, ext
 | rise and fall into 50 fF | 29.0, 21.6 ps | 36.0, 28.6 ps | 23.4, 17.3 ps |
 | power of `out_buf` and `out_gate` | 5.78 mW | 4.86 mW | 6.77 mW |
 
-At the crossing ss, −40 °C, 1.71 V the buffer gives no clock (a design run of the same deck),
-and the pending list holds it as a find.
+At the crossing ss, −40 °C, 1.71 V the buffer gives no clock (see Corner crossings).
+
+## Corner crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that the ranges allow:
+slow transistors cold at low supply, fast transistors hot at low supply, and typical
+transistors with the resistors and capacitors at their high and at their low corner.
+`make crossings` runs them, and `doc/records/crossings.md` holds every figure with its run
+(generated by `arbona/crossings.py`, commit 83fbed9, schematics with the extracted bank).
+
+| Bench | ss, −40 °C, 1.71 V | ff, 125 °C, 1.71 V | tt, res and cap high | tt, res and cap low |
+|---|---|---|---|---|
+| `vco` (oscillator, bank) | Kvco 204.7 MHz/V, misses 183.7; other rows met | met, Kvco 156.3 | met, Kvco 167.6 | met, Kvco 166.2 |
+| `divider` | met | met | met | met |
+| `pfdcp` (PFD, pump, filter, bias) | met; `cal` hold 144 mV short of `vhi` after 0.79 µs | met | met | met |
+| `outbuf` (output path) | no clock, run voided | met (duty 53.7 %) | met | met |
+| `bank_ac` (drawn bank) | Q 42.6 | Q 39.2 | Q 40.1 | Q 51.7 |
+
+The three misses, all at the slow and cold crossing, stand on the pending list with their
+figures: the varactor's diode-based taps crowd together when cold and raise Kvco, the output
+buffer's slicer gets too little swing, and the pump's `cal` transmission gates are nearly off.
+The crossings ran on the pump before its nmos mirror was lengthened.

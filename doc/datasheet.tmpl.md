@@ -159,7 +159,7 @@ budget and the RTL's own search in Icarus against the event-driven loop.
 MODEL_TABLE
 
 The reference is left out of the jitter row. For a 125 MHz crystal with a −150 dBc/Hz floor and
-a 1/f² part at −120 dBc/Hz at 1 kHz it adds 0.116, 0.105 and 0.126 ps at tt, ss and ff through the loop.
+a 1/f² part at −120 dBc/Hz at 1 kHz it adds REFJ ps at tt/ss/ff through the loop.
 
 ![Phase noise by source](img/phase_noise.png)
 
@@ -210,7 +210,7 @@ OUTGATE_TABLE
 With the reference stopped, the first `fb` edge sets `dn` and nothing resets it. With
 `hold_arm` set, the pump's missing-reference stop turns the pump off once `dn` has been high
 without `up` for about 0.3 ns (0.2 ns at ff, 0.45 ns at ss), well before `wide`. About
-0.08 pC then leaves the filter, and `vctrl` has fallen 6 to 11 mV by the flag. The output
+0.08 pC then leaves the filter, and `vctrl` has fallen 6 to 12 mV by the flag. The output
 path (`out_buf` with two CML stages ahead of one slicer, and `out_gate` with a single output
 stage after its AND) holds `clk_out` near 50 % at every corner, so the narrowest pulse over
 the band switch and the 16 `out_en` edges stays above 47 %.

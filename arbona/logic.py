@@ -160,7 +160,7 @@ def main(argv=None):
     """Every case and the reset test; with case names, those cases alone and no reset test."""
     start = time.time()
     chosen = list(sys.argv[1:] if argv is None else argv)
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     work.mkdir(parents=True, exist_ok=True)
     complete = True
     expected = []

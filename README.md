@@ -125,6 +125,11 @@ reruns the `model` or `bandswitch` bench at every corner. The unsequenced band s
 doubled the `bandswitch` bench, is now `make bandswitch-together`, and a reference-stop run
 of `outgate` ends 8 ns after `out_en` falls, about 128 ns instead of 155 to 163 ns.
 
+A second clean-clone CI run, of commit e2526b0 (documents only after b6ad061), gave the same
+figures for every row and SIGNOFF PASS on both configurations in 4946 s (82 minutes). The
+machine ran slower there: `loop` took 1719 to 1900 s, `outgate` 1404 to 1754 s, and the
+longest single ngspice run 733 s (`msb_on_sequenced` of `bandswitch` at tt, no wait for a slot).
+
 ## Commands
 
 The project needs `signoff`, the sign-off tool of the design machines, ngspice 45, the

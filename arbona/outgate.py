@@ -169,11 +169,11 @@ class Bench:
         ds_band = band | parameters["SWITCH_BAND"] if parameters.get("SWITCH_BAND", -1) >= 0 else band
         deck = self.deck(band, ds_band, vctrl, tank_cm, edges, stop, halt_on_park)
         output = spice.run(deck, folder, name, RUN_TIMEOUT)
+        if "unexpected state at the handover" in output:
+            raise spice.SimulationError(f"{name}: the controller was not in its start state at the handover (see {folder / name}.log)")
         table = spice.read_table(folder / "outgate.txt", ["time", *VECTORS])
         print(f"{name}: {table['time'][-1] * 1e9:.0f} of {stop * 1e9:.0f} ns in {time.monotonic() - began:.0f} s, "
               "slot wait included", file=sys.stderr)
-        if "unexpected state at the handover" in output:
-            raise spice.SimulationError(f"{name}: the controller was not in its start state at the handover (see {folder / name}.log)")
         return output, table
 
 

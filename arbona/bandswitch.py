@@ -18,7 +18,6 @@ AVERAGE_CYCLES = 16
 HOLD = 40e-9
 STEADY_SPAN = 10e-9
 FINAL_SPAN = 30e-9
-RUN_TIMEOUT = 15 * 60
 PARALLEL_RUNS = 4
 
 # The unsequenced switch shows what the sequence buys. It doubles the bench, and the bank fault
@@ -211,7 +210,7 @@ def run_name(msb_on, together):
 def run_switch(corner, times, msb_on, together):
     name = run_name(msb_on, together)
     folder = corner.folder / name
-    spice.run(deck(corner, msb_on, together), folder, name, RUN_TIMEOUT)
+    spice.run(deck(corner, msb_on, together), folder, name)
     return measure_run(folder / "bandswitch.txt", times, together)
 
 
@@ -231,7 +230,7 @@ def main():
                 print(f"bandswitch: {run_name(msb_on, together)}: {switch['unsettled']}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"bench_seconds = {time.monotonic() - began:.0f}")
+    spice.print_times(began)
 
 
 if __name__ == "__main__":

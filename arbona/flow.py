@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from . import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "flow" / "run.sh"
 PLATFORM = "sky130hd"
@@ -156,7 +158,7 @@ def run_flow(work):
 
 def main(argv=None):
     """Run the flow and print its figures; with a folder, read a finished run there instead."""
-    start = time.time()
+    start = time.monotonic()
     arguments = list(sys.argv[1:] if argv is None else argv)
     complete = True
     try:
@@ -174,7 +176,7 @@ def main(argv=None):
         print(f"hold_slack_ns = {values['hold_slack_ns']:.3f}")
         print(f"route_violations = {values['route_violations']}")
         print(f"derate_pct = {values['derate_pct']:g}")
-    print(f"bench_seconds = {time.time() - start:.0f}")
+    spice.print_times(start)
     return 0 if complete else 1
 
 

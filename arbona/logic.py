@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 HARNESS = ROOT / "tests" / "logic"
@@ -158,7 +160,7 @@ def reset_unknowns():
 
 def main(argv=None):
     """Every case and the reset test; with case names, those cases alone and no reset test."""
-    start = time.time()
+    start = time.monotonic()
     chosen = list(sys.argv[1:] if argv is None else argv)
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -203,7 +205,7 @@ def main(argv=None):
                   file=sys.stderr)
             complete = False
 
-    print(f"bench_seconds = {time.time() - start:.0f}")
+    spice.print_times(start)
     return 0 if complete else 1
 
 

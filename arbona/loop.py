@@ -221,7 +221,7 @@ def band_run(corner, band, tank_cm, vctrl=None, name=None):
     name = name or f"band{band}"
     table = corner.folder / f"{name}.txt"
     began = time.monotonic()
-    spice.run(band_deck(corner, band, vctrl, tank_cm, BAND_RUN, table.name), corner.folder, name, timeout=900)
+    spice.run(band_deck(corner, band, vctrl, tank_cm, BAND_RUN, table.name), corner.folder, name)
     print(f"{name}: {time.monotonic() - began:.0f} s", file=sys.stderr)
     data = spice.read_table(table, ["time", "v(tp)", "v(tn)", "v(dp)", "v(dn)"])
     late = data["time"] >= BAND_FROM
@@ -347,7 +347,7 @@ def pre_run(corner, band, vctrl, tank_cm, index):
     edges = reference_edges(T_REF / 2, 0, PRE_RUN, 0.0, 0.0)
     deck = transistor_deck(corner, band, vctrl, tank_cm, edges, None, PRE_RUN, table.name)
     began = time.monotonic()
-    spice.run(deck, corner.folder, name, timeout=900)
+    spice.run(deck, corner.folder, name)
     print(f"{name}: {time.monotonic() - began:.0f} s", file=sys.stderr)
     run = read_transistor_run(corner, table)
     start = run["fb"][run["fb"] > TEN_START]
@@ -431,7 +431,7 @@ def ten_cycle_transient(corner, band, vctrl, tank_cm, placement, index):
     table = corner.folder / f"{name}.txt"
     deck = transistor_deck(corner, band, vctrl, tank_cm, edges, start - T_REF / 2, stop, table.name)
     began = time.monotonic()
-    spice.run(deck, corner.folder, name, timeout=900)
+    spice.run(deck, corner.folder, name)
     print(f"{name}: {time.monotonic() - began:.0f} s", file=sys.stderr)
     run = read_transistor_run(corner, table)
     run["start"] = start
@@ -556,7 +556,7 @@ def settling_run(corner, vctrl, tank_cm, f_lock, kvco):
         table = corner.folder / f"{name}.txt"
         deck = settling_deck(corner, vctrl, tank_cm, f_lock, kvco, length, table.name)
         began = time.monotonic()
-        spice.run(deck, corner.folder, name, timeout=900)
+        spice.run(deck, corner.folder, name)
         print(f"{name}: {time.monotonic() - began:.0f} s", file=sys.stderr)
         data = spice.read_table(table, ["time", "v(ref)", "v(fb)", "v(vctrl)"])
         half = corner.vdd / 2
@@ -712,7 +712,7 @@ class Clock:
     def report(self):
         for name, seconds in self.parts:
             print(f"{name}: {seconds:.0f} s", file=sys.stderr)
-        print(f"bench_seconds = {time.monotonic() - self.began:.0f}")
+        spice.print_times(self.began)
 
 
 def model_job(job):

@@ -17,7 +17,6 @@ from model.params import BOLTZMANN, F_OUT, F_REF, Element, Filter, LoopParameter
 from . import loop, measure, spice
 
 T_OSC = 1 / F_OUT
-RUN_TIMEOUT = 900
 
 # band curve and tuning
 BAND_RUN = 14.5e-9
@@ -114,9 +113,9 @@ class Bench:
 
     def run(self, name, body, parents=("vco",)):
         deck = self.corner.deck(name, body, parents=parents)
-        start = time.time()
-        output = spice.run(deck, self.folder / "model", name, timeout=RUN_TIMEOUT)
-        print(f"{name}: {time.time() - start:.0f} s", file=sys.stderr)
+        start = time.monotonic()
+        output = spice.run(deck, self.folder / "model", name)
+        print(f"{name}: {time.monotonic() - start:.0f} s", file=sys.stderr)
         return output
 
     # filter
@@ -672,7 +671,7 @@ def lock_time(params, folder):
 
 
 def main():
-    start = time.time()
+    start = time.monotonic()
     bench = Bench()
     f = noise.grid()
 
@@ -772,7 +771,7 @@ def main():
         print("no lock_time_us: the controller did not lock in the model", file=sys.stderr)
     else:
         print(f"lock_time_us = {lock * 1e6:.3f}")
-    print(f"bench_seconds = {time.time() - start:.0f}")
+    spice.print_times(start)
     return 0
 
 

@@ -43,7 +43,6 @@ TOGGLE_TAIL = 4e-9
 
 # the four runs of a corner side by side
 PARALLEL_RUNS = 4
-RUN_TIMEOUT = 15 * 60
 
 VECTORS = ("v(clk_out)", "v(xpll.vctrl)", "v(ref)", "v(fb)", "v(clk_tree)", "v(ref_lost)", "v(out_en)",
            "v(xpll.bclk)", "v(xpll.tp)", "v(xpll.tn)")
@@ -168,7 +167,7 @@ class Bench:
         began = time.monotonic()
         ds_band = band | parameters["SWITCH_BAND"] if parameters.get("SWITCH_BAND", -1) >= 0 else band
         deck = self.deck(band, ds_band, vctrl, tank_cm, edges, stop, halt_on_park)
-        output = spice.run(deck, folder, name, RUN_TIMEOUT)
+        output = spice.run(deck, folder, name)
         if "unexpected state at the handover" in output:
             raise spice.SimulationError(f"{name}: the controller was not in its start state at the handover (see {folder / name}.log)")
         table = spice.read_table(folder / "outgate.txt", ["time", *VECTORS])
@@ -320,7 +319,7 @@ def main():
     print(f"droop_mv = {max(figures['droop'] for figures in stops) * 1e3:.3f}")
     print(f"droop_peak_mv = {max(figures['droop_peak'] for figures in stops) * 1e3:.3f}")
     print(f"min_pulse_pct = {min(figures['pulse'][2] for figures in results.values()) / PERIOD * 100:.2f}")
-    print(f"bench_seconds = {time.monotonic() - began:.0f}")
+    spice.print_times(began)
     return 0
 
 

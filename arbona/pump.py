@@ -37,7 +37,6 @@ WINDOW_MARGIN = 0.4
 CENTRE_KVCO = 164e6
 AC_POINTS = "dec 40 10k 300meg"
 SAME_SAMPLE = 0.3e-15
-TIMEOUT = 900
 # A tight truncation-error tolerance with a long maximum step gives the charge per cycle within
 # 1 % of a 2 ps fixed step in a fifth of the time.
 TRAN_OPTIONS = ("method=trap trtol=1 reltol=2e-4", "method=trap trtol=1 reltol=1e-4", "method=trap trtol=1")
@@ -302,7 +301,7 @@ def run_pump(corner, tank_cm, control, folder, name):
     for options in TRAN_OPTIONS:
         deck = corner.deck(f"pump bench, {name}", pump_circuit(corner, tank_cm, options) + control, parents=())
         try:
-            return spice.run(deck, folder, name, TIMEOUT)
+            return spice.run(deck, folder, name)
         except spice.SimulationError as exc:
             if "timestep too small" not in str(exc).lower():
                 raise
@@ -438,7 +437,7 @@ cbufout bufout 0 20f
 
 def vco_points(corner, band, vctrls, name):
     """Frequency and tank common mode at each control voltage in one band."""
-    found = spice.figures(spice.run(vco_deck(corner, band, vctrls), corner.folder / "vco", name, TIMEOUT))
+    found = spice.figures(spice.run(vco_deck(corner, band, vctrls), corner.folder / "vco", name))
     points = []
     for index, vctrl in enumerate(vctrls):
         if f"f_{index}" not in found or f"cm_{index}" not in found:
@@ -502,7 +501,7 @@ def zero_points(corner, tank_cm, folder, levels):
 
 
 def main():
-    began = time.time()
+    began = time.monotonic()
     corner = Corner()
     folder = corner.folder
 
@@ -531,7 +530,7 @@ def main():
 
     deck = corner.deck("pump bench, transimpedance", pump_circuit(corner, vco["tank_cm"], small_signal=True)
                        + transimpedance_control(lock_level), parents=())
-    spice.run(deck, folder, "transimpedance", TIMEOUT)
+    spice.run(deck, folder, "transimpedance")
     table = spice.read_table(folder / "transimpedance.txt", ["frequency", "zr", "zi", "cpump", "cvar"])
     impedance = table["zr"] + 1j * table["zi"]
     crossing, margin = crossover(table["frequency"], open_loop(table["frequency"], impedance, lock_gains["vmid"], vco["kvco"]))
@@ -559,7 +558,7 @@ def main():
     print(f"margin_deg = {margin:.2f}")
     print(f"crossover_centre_mhz = {crossing_centre / 1e6:.3f}")
     print(f"margin_centre_deg = {margin_centre:.2f}")
-    print(f"bench_seconds = {time.time() - began:.0f}")
+    spice.print_times(began)
     for name, _ in LEVELS:
         charges = " ".join(f"{o * 1e12:+.0f}:{q * 1e15:.3f}" for o, q in zip(offsets[name], curves[name]))
         print(f"charge per cycle at {name} (ps:fC): {charges}", file=sys.stderr)

@@ -4,6 +4,7 @@ import contextlib
 import fcntl
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -18,8 +19,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # the settings that signoff gives its own decks, so block benches read the same here
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 # Command benches start ngspice runs of their own beside the sign-off run's, so every run
-# first takes one of a fixed number of machine-wide slots. Each run then has a core to itself,
-# and its time-out counts from its start, not from its wait.
+# first takes one of a fixed number of machine-wide slots, and each run then has a core to itself.
+# No run is stopped on a clock of its own: its deck bounds it by simulated time and steps, and
+# sign-off's bench minutes are the only time limit.
 SLOTS = Path(os.environ.get("ARBONA_SLOTS", "/tmp/arbona-ngspice-slots"))
 SLOT_COUNT = int(os.environ.get("ARBONA_SLOT_COUNT", os.cpu_count() or 1))
 SLOT_POLL = 0.5
@@ -76,7 +78,7 @@ def slot(slots=SLOTS, count=SLOT_COUNT, poll=SLOT_POLL):
         time.sleep(poll)
 
 
-def run(deck, folder, name, timeout):
+def run(deck, folder, name):
     """Run one deck in batch mode; return its output. Raise on any sign of failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -91,13 +93,7 @@ def run(deck, folder, name, timeout):
     queued = time.monotonic()
     with slot():
         began = time.monotonic()
-        try:
-            done = subprocess.run(
-                ["ngspice", "-b", deck_path.name],
-                cwd=folder, capture_output=True, text=True, timeout=timeout,
-            )
-        except subprocess.TimeoutExpired as exc:
-            raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     ended = time.monotonic()
     print(f"{name}: ngspice {ended - began:.0f} s, {began - queued:.0f} s waiting for a slot", file=sys.stderr)
     output = done.stdout + done.stderr
@@ -107,6 +103,19 @@ def run(deck, folder, name, timeout):
         detail = bad[0] if bad else f"exit code {done.returncode}"
         raise SimulationError(f"{name}: {detail} (see {folder / (name + '.log')})")
     return output
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for (ngspice runs, Icarus, cocotb)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_times(began):
+    """The bench's wall and CPU seconds as figures, from a time.monotonic() start."""
+    print(f"bench_seconds = {time.monotonic() - began:.0f}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
 
 
 def figures(output):

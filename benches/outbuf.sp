@@ -257,5 +257,6 @@ if elapsed < 0
   let elapsed = elapsed + 86400
 end
 echo "bench_seconds = $&elapsed"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

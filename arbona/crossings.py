@@ -33,6 +33,8 @@ CROSSINGS = [
     Crossing("ff_hot_low", "ff", 125, 1.71, "low", "ff, 125 C, 1.71 V, res and cap low"),
     Crossing("tt_rc_high", "tt", 27, 1.8, "high", "tt, 27 C, 1.8 V, res and cap high"),
     Crossing("tt_rc_low", "tt", 27, 1.8, "low", "tt, 27 C, 1.8 V, res and cap low"),
+    Crossing("tt_cold_low", "tt", -40, 1.71, "", "tt, -40 C, 1.71 V, typical res and cap"),
+    Crossing("ff_hot_high", "ff", 125, 1.89, "low", "ff, 125 C, 1.89 V, res and cap low"),
 ]
 
 
@@ -219,8 +221,9 @@ def generated_config(config, crossings, patience=1):
         text.append(f"patience = {patience:g}")
     for crossing in crossings:
         text += ["", "[[corner]]", f'name = "{crossing.name}"', f'process = "{crossing.corner}"',
-                 f"vdd = {crossing.vdd}", f"temp = {crossing.temp}",
-                 f'res = "{crossing.passives}"', f'cap = "{crossing.passives}"']
+                 f"vdd = {crossing.vdd}", f"temp = {crossing.temp}"]
+        if crossing.passives:
+            text += [f'res = "{crossing.passives}"', f'cap = "{crossing.passives}"']
     path.write_text("\n".join(text) + "\n")
 
 

@@ -4,9 +4,12 @@ Design review findings
 The plan was reviewed before design work by reviewers who worked concrete cases through it.
 Each finding below held for the plan as reviewed and was fixed in the plan. DR-1 to DR-5 come
 from the first review, R2-1 to R2-5 from a second reading of the plan and the specification,
-and DR-6 to DR-10 from a review of the plan as changed by the first cut's figures. None of the
-reviews simulated anything. The last column names the test or run that now covers each case,
-and a case whose part is not built yet stands on ``signoff/pending``.
+and DR-6 to DR-10 from a review of the plan as changed by the first cut's figures. DR-11 to
+DR-15 come from a third review of the plan for the whole operating range, and R3-1 onward from
+the runs at the crossings of that range and the third review's trial of the project. The DR and
+R2 reviews simulated nothing, and each R3 row names the run that found it. The last column
+names the test or run that now covers each case, and a case whose part is not built yet stands
+on ``signoff/pending``.
 
 Severity is fatal (the product cannot meet its specification), serious (a binding row fails
 at some corner or start-up) or minor.
@@ -150,3 +153,46 @@ at some corner or start-up) or minor.
      - The table of bench times in the README and CI's time in each closing note. Every
        ngspice run of a command bench takes one of eight machine-wide slots, and the
        ``outgate`` runs start at their events (``doc/failures/outgate-ci-run-time.md``).
+   * - DR-11
+     - With 1 % taps, rounding alone costs ±0.5 %, and a comparator offset larger than a tap
+       makes the two chop phases disagree, so one search cannot read within 1 %. A ladder
+       fed from vdd at the decision turns an 18 mV supply dip into 0.5 %.
+     - serious
+     - Taps of 0.5 % from 35 to 65 %, one binary search in each chop phase and the mean of the
+       two flip taps as the reading, the ladder's top through the same two RC stages, and an
+       error budget written as a sum (0.9 %).
+     - ``duty_read_error`` and ``duty_read_error_mismatch``, both on ``signoff/pending`` until
+       the monitor is built.
+   * - DR-12
+     - ``locked`` stays high in holdover, so a monitor reading then reads a parked output and
+       raises ``duty_err`` about 3 µs into an ordinary holdover.
+     - serious
+     - The monitor reads only while ``locked`` and ``out_en`` are high, discards a reading
+       that a park or ``ref_lost`` cuts, and waits 16 logic cycles after the gate reopens.
+     - Logic bench cases for the monitor, on ``signoff/pending`` until the monitor is built.
+   * - DR-13
+     - A transistor run of the whole tap search would take tens of core-hours over five
+       duties, four corners and ten samples.
+     - serious
+     - The ``duty`` bench is split into the RC average from a preset level, the comparator
+       and ladder at the taps beside each flip point, and the search in the logic bench.
+     - The ``duty`` bench, on ``signoff/pending`` until the monitor is built.
+   * - DR-14
+     - A thick-oxide switch needs about 13 times the width, and a lower off-state bias alone
+       leaves a cell that turns on sitting at 0 V terminals for 8 logic cycles, with its
+       junctions forward biased by the tank's swing.
+     - serious
+     - Thick oxide only where the bias is weak, an off-state bias between 0.6 and 1.36 V, the
+       ``bandswitch`` bench printing peak and forward-bias figures across its sequence, and
+       the varactor rated on its gate-to-well voltage.
+     - ``device_voltage``, ``junction_forward`` and ``varactor_voltage`` on the ``stress``
+       deck at tt, ss and ff at −40 and 125 °C; project rows ``bandswitch_peak`` and
+       ``bandswitch_forward`` on the ``bandswitch`` bench.
+   * - DR-15
+     - The 66 MHz reach is exactly the landing error plus the drift, so a 20 mV error in the
+       ``cal`` level of the final count can push ``vctrl`` past the window's end.
+     - serious
+     - ``cal_error`` within 5 mV, with low-threshold ``cal`` gates, and the reach at each
+       temperature end covering landing error, drift and that error together.
+     - ``cal_error`` on the ``pfdcp`` deck at tt, ss and ff at −40 and 125 °C; the reach at
+       the temperature ends in the datasheet.

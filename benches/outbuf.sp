@@ -89,12 +89,12 @@ setplot const
 * Two short passes run to ten0. The first moves from the preset band to the one
 * nearest 4 GHz, about 58 MHz a band. The second measures the period, and the
 * sweep then steps the 16 arrivals of en evenly over one real clock period.
+* Both read the period on the tank, so an output path that gives no clock still
+* gets its band and its measured miss.
 run
-let vsup = v(vdd)[0]
-let vh = vsup/2
 let t1 = v(pen0)[0] - 3n
-meas tran pa when v(bclk)=$&vh rise=1 td=$&t1
-meas tran pb when v(bclk)=$&vh rise=9 td=$&t1
+meas tran pa when v(tp)=v(tn) rise=1 td=$&t1
+meas tran pb when v(tp)=v(tn) rise=9 td=$&t1
 let band = 8 + floor((8/(pb - pa) - 4e9)/58e6 + 0.5)
 if band < 0
   let band = 0
@@ -105,10 +105,9 @@ end
 alterparam band = $&band
 reset
 run
-let vh = v(vdd)[0]/2
 let t1 = v(pen0)[0] - 3n
-meas tran pa when v(bclk)=$&vh rise=1 td=$&t1
-meas tran pb when v(bclk)=$&vh rise=9 td=$&t1
+meas tran pa when v(tp)=v(tn) rise=1 td=$&t1
+meas tran pb when v(tp)=v(tn) rise=9 td=$&t1
 let tclkm = (pb - pa)/8
 alterparam tclk = $&tclkm
 alterparam sweep = 1
@@ -126,8 +125,26 @@ let vlo20 = 0.2*vsup
 let vhi80 = 0.8*vsup
 let nsweep = 16
 
-* clock period, duty, edges and power over the open window
+* edges of bclk and clk_out at vdd/2 over the open window
+* Every measure below needs 21 whole periods of both. A path that gives fewer prints
+* the edges it found and a duty of 0, so the row records a miss instead of a void run.
 let tw0 = topen + 8*tclk
+let npts = length(time)
+let tnow = time[1,npts-1]
+let inwin = (tnow gt tw0) * (tnow lt tclose)
+let above = v(clk_out) gt vh
+let step = above[1,npts-1] - above[0,npts-2]
+let clk_out_edges = mean((abs(step) gt 0.5) * inwin)*(npts - 1)
+let above = v(bclk) gt vh
+let step = above[1,npts-1] - above[0,npts-2]
+let bclk_edges = mean((abs(step) gt 0.5) * inwin)*(npts - 1)
+let clock = (clk_out_edges ge 44) * (bclk_edges ge 44)
+echo "clk_out_edges = $&clk_out_edges"
+echo "bclk_edges = $&bclk_edges"
+
+if clock > 0
+
+* clock period, duty, edges and power over the open window
 meas tran ta when v(bclk)=$&vh rise=1 td=$&tw0
 meas tran tb when v(bclk)=$&vh rise=21 td=$&tw0
 let tper = (tb - ta)/20
@@ -242,6 +259,12 @@ echo "delay_en_cycles = $&delay_en_cycles"
 echo "delay_en_min_cycles = $&delay_en_min_cycles"
 echo "park_max_mv = $&park_max_mv"
 echo "p_out_mw = $&p_out_mw"
+
+else
+echo "no clock on clk_out or bclk in the open window, en sweep skipped"
+echo "min_pulse_pct = 0"
+echo "duty_pct = 0"
+end
 
 * run time, from the clock of two plots
 setplot new

@@ -38,24 +38,28 @@ xr6 vdd op2 vss sky130_fd_pr__res_high_po w=1.41 l=5 ; matches xr5
 * slicers
 * Only the a side drives out. The b side carries the same devices, so both stage outputs
 * see equal loads. Each slicer input is held at its own trip point by its feedback resistor.
+* At ss, -40 C and 1.71 V the standard devices left about 0.3 V of overdrive at the trip
+* point and a gain near 1 at 4 GHz, so the slicer and gain stages use lvt devices of both
+* kinds. The lvt pfet has a minimum length of 0.35 um.
 xc1 op2 ap sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 72 fF against about 10 fF of slicer input
 xc2 on2 an sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; matches xc1
 xr3 ap xa vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.5 ; about 40 kohm, high-pass near 55 MHz with xc1
 xr4 an xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.5 ; matches xr3
-xian xa ap vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; fanout about 2 into the gain stage
-xiap xa ap vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=1.131 as=1.131 pd=8.67 ps=8.67 ; p/n 2.9
-xibn xb an vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; matches xian
-xibp xb an vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=1.131 as=1.131 pd=8.67 ps=8.67 ; matches xiap
+xian xa ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; fanout about 2 into the gain stage
+xiap xa ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 nf=2 ad=1.131 as=1.131 pd=8.67 ps=8.67 ; p/n 2.9, pull-up held equal to the pull-down at ss cold
+xibn xb an vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; matches xian
+xibp xb an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 nf=2 ad=1.131 as=1.131 pd=8.67 ps=8.67 ; matches xiap
 
 * gain stage and its dummy
-xjan ya xa vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; fanout about 2 into the output stage
-xjap ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=9.3 l=0.15 nf=3 ad=1.798 as=1.798 pd=13.56 ps=13.56 ; p/n 3.1
-xjbn yb xb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; load for xb, output left open
-xjbp yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=9.3 l=0.15 nf=3 ad=1.798 as=1.798 pd=13.56 ps=13.56 ; matches xjap
+xjan ya xa vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37 ; fanout about 2 into the output stage
+xjap ya xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.5 l=0.35 nf=4 ad=1.541 as=1.541 pd=12.07 ps=12.07 ; p/n 2.8, trip point near the slicer's
+xjbn yb xb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37 ; load for xb, output left open
+xjbp yb xb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.5 l=0.35 nf=4 ad=1.541 as=1.541 pd=12.07 ps=12.07 ; matches xjap
 
 * output stage
-xoan out ya vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87 ; drives about 40 fF of out_gate clock input
-xoap out ya vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 nf=5 ad=3.306 as=3.306 pd=24.54 ps=24.54 ; p/n 3.2 sets out near 50 % at every corner
+* A standard pfet here: the lvt one at 0.35 um pulled out high and stopped bclk at ss.
+xoan out ya vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; drives about 45 fF of out_gate clock input
+xoap out ya vdd vdd sky130_fd_pr__pfet_01v8 w=17.2 l=0.15 nf=7 ad=2.85 as=2.85 pd=21.98 ps=21.98 ; p/n 2.9 puts clk_out within 48 to 51 % from -40 to 125 C
 
 * wires
 cw_ip ip vss 2f ; wire estimate, 20 um

@@ -32,14 +32,14 @@ xf1skn2 x2 clk f1skt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xf1skn1 f1skt q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf2mtn x3 clk q1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate, overrides the feedback
 xf2mtp x3 clkb q1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xf2min m2 x3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the next pass gate
-xf2mip m2 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; about 2.5x the nmos
+xf2min m2 x3 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; drives the wider slave pass gate
+xf2mip m2 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 ; about 2.5x the nmos
 xf2mkp1 f2mks m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback, minimum
 xf2mkp2 x3 clk f2mks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf2mkn2 x3 clkb f2mkt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf2mkn1 f2mkt m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf2stn x4 clkb m2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate, overrides the feedback
-xf2stp x4 clk m2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf2stn x4 clkb m2 vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 1.6x the other pass gates, moves engate about 15 ps sooner
+xf2stp x4 clk m2 vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=2 ad=0.696 as=0.696 pd=5.67 ps=5.67
 xf2sin q2 x4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the output inverter
 xf2sip q2 x4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; about 2.5x the nmos
 xf2skp1 f2sks q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback, minimum
@@ -50,13 +50,17 @@ xiegn engate q2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xiegp engate q2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=1.131 as=1.131 pd=8.67 ps=8.67 ; about 2.5x the nmos
 
 * delayed clock for the AND
-* The AND sees clk about 65 ps late. engate moves about 125 ps after a falling
-* edge of clk, which puts it 60 ps after clkd falls and 65 ps before it rises (tt).
-* At ss the margin before the rise is down to about 40 ps.
-xidan clkdb clk vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; delay stage, fanout 2.5
-xidap clkdb clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87 ; about 2.5x the nmos
-xidbn clkd clkdb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87 ; drives the AND clock input
-xidbp clkd clkdb vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=4 ad=2.719 as=2.719 pd=20.2 ps=20.2 ; about 2.5x the nmos
+* The AND sees clk about 55 ps late. engate moves about 110 ps after a falling
+* edge of clk, which puts it 55 ps after clkd falls and 70 ps before it rises (tt).
+* At ss it keeps about 50 ps before the rise at both temperature ends, and at ff
+* -40 C about 40 ps after the fall.
+* Both delay stages have a fanout near 1.5. With the old fanout of 2.5 in the first,
+* the weak pfet at -40 C stretched clk_out by 5 points, because the second stage
+* could not cancel the slow edge of the first.
+xidan clkdb clk vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07 ; delay stage, fanout about 1.6
+xidap clkdb clk vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=3 ad=1.353 as=1.353 pd=10.49 ps=10.49 ; about 2.5x the nmos
+xidbn clkd clkdb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.9787 as=0.9787 pd=7.62 ps=7.62 ; drives the AND clock input, fanout about 1.4
+xidbp clkd clkdb vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=5 ad=1.914 as=1.914 pd=14.94 ps=14.94 ; about 2.5x the nmos
 
 * clock AND
 xgn1 gb clkd gs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 ; series stack, fanout about 2 into the driver

@@ -15,37 +15,37 @@ xienp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3
 * clk is low. A metastable sample of the asynchronous en regenerates for a full cycle
 * before the second flip-flop takes it, and engate moves only just after a falling edge.
 xf1mtn x1 clk enb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate, overrides the feedback
-xf1mtp x1 clkb enb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf1mtp x1 clkb enb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x the nmos for equal pass strength
 xf1min m1 x1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the next pass gate
 xf1mip m1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; about 2.5x the nmos
 xf1mkp1 f1mks m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback, minimum
-xf1mkp2 x1 clk f1mks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf1mkn2 x1 clkb f1mkt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf1mkn1 f1mkt m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xf1mkp2 x1 clk f1mks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback stack, minimum
+xf1mkn2 x1 clkb f1mkt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback stack, minimum
+xf1mkn1 f1mkt m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback stack, minimum
 xf1stn x2 clkb m1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate, overrides the feedback
-xf1stp x2 clk m1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf1stp x2 clk m1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x the nmos for equal pass strength
 xf1sin q1 x2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the next pass gate
 xf1sip q1 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; about 2.5x the nmos
 xf1skp1 f1sks q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback, minimum
-xf1skp2 x2 clkb f1sks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf1skn2 x2 clk f1skt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf1skn1 f1skt q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xf1skp2 x2 clkb f1sks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback stack, minimum
+xf1skn2 x2 clk f1skt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback stack, minimum
+xf1skn1 f1skt q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback stack, minimum
 xf2mtn x3 clk q1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate, overrides the feedback
-xf2mtp x3 clkb q1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf2mtp x3 clkb q1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x the nmos for equal pass strength
 xf2min m2 x3 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; drives the wider slave pass gate
 xf2mip m2 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 ; about 2.5x the nmos
 xf2mkp1 f2mks m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback, minimum
-xf2mkp2 x3 clk f2mks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf2mkn2 x3 clkb f2mkt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf2mkn1 f2mkt m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xf2mkp2 x3 clk f2mks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback stack, minimum
+xf2mkn2 x3 clkb f2mkt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback stack, minimum
+xf2mkn1 f2mkt m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback stack, minimum
 xf2stn x4 clkb m2 vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 1.6x the other pass gates, moves engate about 15 ps sooner
-xf2stp x4 clk m2 vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=2 ad=0.696 as=0.696 pd=5.67 ps=5.67
+xf2stp x4 clk m2 vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=2 ad=0.696 as=0.696 pd=5.67 ps=5.67 ; 2x xf2stn for equal pass strength
 xf2sin q2 x4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the output inverter
 xf2sip q2 x4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; about 2.5x the nmos
 xf2skp1 f2sks q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback, minimum
-xf2skp2 x4 clkb f2sks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf2skn2 x4 clk f2skt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf2skn1 f2skt q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xf2skp2 x4 clkb f2sks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback stack, minimum
+xf2skn2 x4 clk f2skt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback stack, minimum
+xf2skn1 f2skt q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback stack, minimum
 xiegn engate q2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the 8 um AND input
 xiegp engate q2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=1.131 as=1.131 pd=8.67 ps=8.67 ; about 2.5x the nmos
 
@@ -64,7 +64,7 @@ xidbp clkd clkdb vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=5 ad=1.914 as=1.
 
 * clock AND
 xgn1 gb clkd gs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 ; series stack, fanout about 2 into the driver
-xgn2 gs engate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xgn2 gs engate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 ; matches xgn1 in the series stack
 xgp1 gb clkd vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.538 as=2.538 pd=18.95 ps=18.95 ; rise matched to the stack
 xgp2 gb engate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; only holds gb high while parked
 

@@ -16,13 +16,20 @@ The slicer and gain stages of `out_buf` (and their dummies) now use `nfet_01v8_l
 
 In `out_gate` both delay inverters now have a fanout near 1.5 (2.8/7 µm and 4.5/11 µm), so each one slows one edge at −40 °C and the two cancel. The gate alone then gives 47.0 to 51.7 % over the same six cases. The smaller first-stage fanout shortened the delay to `clkd` by about 15 ps, which brought `engate` too close to the rising edge of `clkd` at ss (see `outpath-enable-margin.md`), so the master output and slave pass gate of the second flip-flop are 1.6 times wider.
 
-With a sine tank (0.8 to 1.7 V differential peak) the scratch harness gives `clk_out` 48.1 to 50.8 % at tt, ss and ff at both temperature ends and at both supply ends. The `outbuf` deck gives the figures below (schematic cells, extracted bank).
+With a sine tank (0.8 to 1.7 V differential peak) the scratch harness gives `clk_out` 48.1 to 50.8 % at tt, ss and ff at both temperature ends and at both supply ends. The `outbuf` deck gives the figures below (schematic cells, extracted bank, cells of 848dc7b). The ss corner runs at 1.71 V with resistors and capacitors high, so ss at −40 °C is the `cold` corner itself and ss at 125 °C is the second run of `--corner cold`.
 
-| Corner | `duty_pct` | `duty_buf_pct` | `min_pulse_pct` | Rise, fall (ps) | `p_out_mw` |
-|---|---|---|---|---|---|
-| cold (ss, −40 °C, 1.71 V) | 50.99 | 50.77 | 48.72 | 36.4, 23.4 | 4.75 |
-| ss, 125 °C | 50.30 | 52.67 | 47.08 | 36.1, 28.8 | 5.01 |
+| Corner | Temperature | Supply | `duty_pct` | `duty_buf_pct` | `min_pulse_pct` | Rise, fall (ps) | `p_out_mw` |
+|---|---|---|---|---|---|---|---|
+| cold (ss) | −40 °C | 1.71 V | 50.99 | 50.77 | 48.72 | 36.4, 23.4 | 4.75 |
+| ss | 125 °C | 1.71 V | 50.30 | 52.67 | 47.08 | 36.1, 28.8 | 5.01 |
+| tt | −40 °C | 1.71 V | 48.55 | 49.06 | 48.14 | 31.6, 21.3 | 5.22 |
+| tt | −40 °C | 1.8 V | 48.44 | 48.85 | 48.21 | 28.6, 19.8 | 5.95 |
+| tt | 125 °C | 1.8 V | 50.83 | 52.59 | 48.96 | 30.2, 24.4 | 6.31 |
+| ff | −40 °C | 1.89 V | 47.81 | 47.00 | 47.69 | 23.6, 17.3 | 7.32 |
+| ff | 125 °C | 1.89 V | 49.35 | 50.70 | 49.17 | 26.5, 20.9 | 7.90 |
+
+Every run found 64 edges of `clk_out` and of `bclk` in the open window. The same deck with the standard-device cells of 5190a19 found 0 edges of both at `cold`, −40 °C, and printed `duty_pct = 0`, so the lvt stages stay.
 
 ## Runs
 
-`signoff sim signoff/arbona.toml outbuf --corner tt --at temp=-40 --at vdd=1.71` with the cells of 5190a19, unchanged since 7853ec3, for the failure. For the fix, `signoff sim signoff/arbona.toml outbuf` at each corner (its row runs −40 and 125 °C), and the scratch harness `build/work/outpath/sim.py` (`out_buf`, `out_gate` and 50 fF from a sine tank through 200 Ω, with the `bias` cell).
+`signoff sim signoff/arbona.toml outbuf --corner tt --at temp=-40 --at vdd=1.71` with the cells of 5190a19, unchanged since 7853ec3, for the failure. For the fix, `signoff sim signoff/arbona.toml outbuf` with `--corner cold`, `--corner tt` and `--corner ff` (the row runs each at −40 and 125 °C) and with `--corner tt --at temp=-40 --at vdd=1.71`, and the scratch harness `build/work/outpath/sim.py` (`out_buf`, `out_gate` and 50 fF from a sine tank through 200 Ω, with the `bias` cell).

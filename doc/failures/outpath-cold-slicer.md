@@ -23,13 +23,15 @@ With a sine tank (0.8 to 1.7 V differential peak) the scratch harness gives `clk
 | cold (ss) | −40 °C | 1.71 V | 50.99 | 50.77 | 48.72 | 36.4, 23.4 | 4.75 |
 | ss | 125 °C | 1.71 V | 50.30 | 52.67 | 47.08 | 36.1, 28.8 | 5.01 |
 | tt | −40 °C | 1.71 V | 48.55 | 49.06 | 48.14 | 31.6, 21.3 | 5.22 |
+| tt | 27 °C | 1.8 V | 49.63 | 50.60 | 49.31 | 29.0, 21.6 | 6.09 |
 | tt | −40 °C | 1.8 V | 48.44 | 48.85 | 48.21 | 28.6, 19.8 | 5.95 |
 | tt | 125 °C | 1.8 V | 50.83 | 52.59 | 48.96 | 30.2, 24.4 | 6.31 |
 | ff | −40 °C | 1.89 V | 47.81 | 47.00 | 47.69 | 23.6, 17.3 | 7.32 |
 | ff | 125 °C | 1.89 V | 49.35 | 50.70 | 49.17 | 26.5, 20.9 | 7.90 |
+| ff | 125 °C | 1.71 V | 48.99 | 50.93 | 48.75 | 29.4, 23.0 | 6.16 |
 
 Every run found 64 edges of `clk_out` and of `bclk` in the open window. The same deck with the standard-device cells of 5190a19 found 0 edges of both at `cold`, −40 °C, and printed `duty_pct = 0`, so the lvt stages stay.
 
 ## Runs
 
-`signoff sim signoff/arbona.toml outbuf --corner tt --at temp=-40 --at vdd=1.71` with the cells of 5190a19, unchanged since 7853ec3, for the failure. For the fix, `signoff sim signoff/arbona.toml outbuf` with `--corner cold`, `--corner tt` and `--corner ff` (the row runs each at −40 and 125 °C) and with `--corner tt --at temp=-40 --at vdd=1.71`, and the scratch harness `build/work/outpath/sim.py` (`out_buf`, `out_gate` and 50 fF from a sine tank through 200 Ω, with the `bias` cell).
+`signoff sim signoff/arbona.toml outbuf --corner tt --at temp=-40 --at vdd=1.71` with the cells of 5190a19, unchanged since 7853ec3, for the failure. For the fix, `signoff sim signoff/arbona.toml outbuf` with `--corner cold`, `--corner tt` and `--corner ff` (the row runs each at −40 and 125 °C) and with `--corner tt --at temp=-40 --at vdd=1.71`, `--corner tt --at temp=27` and `--corner ff --at temp=125 --at vdd=1.71`, and the scratch harness `build/work/outpath/sim.py` (`out_buf`, `out_gate` and 50 fF from a sine tank through 200 Ω, with the `bias` cell).

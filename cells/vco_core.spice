@@ -3,17 +3,22 @@
 * nf fingers of width Wf: ad = as = 0.29*Wf*(nf+1)/2, pd = ps = (Wf+0.29)*(nf+1) (shared diffusion)
 
 * tail mirror
-* L = 0.5 so the mirror ratio holds with only 0.35 to 0.5 V across the tail
-xmd ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
-xmt top ibp vdd vdd sky130_fd_pr__pfet_01v8 w=424 l=0.5 nf=53 ad=62.64 as=62.64 pd=447.7 ps=447.7 ; 1:26.5, 2.5 mA at tt, about 1.0 V peak in band 15 at ss
+* At rest the tail has only 0.03 V (cold) to 0.27 V (ff) across it and sits in triode,
+* so its width sets the start-up current where headroom is short. Both devices are
+* twice the first cut's width at the same ratio, which lowers the tail's on-resistance
+* and leaves the current in oscillation nearly where it was.
+xmd ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45 ; 100 uA reference from bias, 8 um fingers as in the tail
+xmt top ibp vdd vdd sky130_fd_pr__pfet_01v8 w=848 l=0.5 nf=106 ad=124.12 as=124.12 pd=887.03 ps=887.03 ; 1:26.5, 2.4 mA at rest at tt, 0.8 mA at the cold corner
 
-* PMOS pair, wide to leave the tail its headroom
-xmp1 tp tn top vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=20 ad=22.84 as=22.84 pd=163.6 ps=163.6
+* PMOS pair
+xmp1 tp tn top vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=20 ad=22.84 as=22.84 pd=163.6 ps=163.6 ; 150 um for a low Vsg at rest, so the tail keeps its headroom, and half the pair's gm; wider adds tank capacitance that the bank has no room for
 xmp2 tn tp top vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=20 ad=22.84 as=22.84 pd=163.6 ps=163.6
 
-* NMOS pair, start-up margin 2.6 in band 15 at ss
-xmn1 tp tn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=14.79 as=14.79 pd=106.9 ps=106.9
-xmn2 tn tp vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=14.79 as=14.79 pd=106.9 ps=106.9
+* NMOS pair
+* The pair is lvt because at ss, -40 C, 1.71 V the two pairs' gate drives leave the tail
+* almost no voltage, and the standard NMOS gave a start-up margin of only 1.26 there.
+xmn1 tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=14.79 as=14.79 pd=106.9 ps=106.9 ; lvt frees about 50 mV of the stack at the cold corner, same capacitance as the standard device
+xmn2 tn tp vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=14.79 as=14.79 pd=106.9 ps=106.9
 
 * wire estimates
 cw_tp tp vss 4f ; wire estimate, 40 um

@@ -5,13 +5,12 @@
 * tail mirror
 * At rest the tail has only 0.03 V (cold) to 0.27 V (ff) across it and sits in triode,
 * so its width sets the start-up current where headroom is short. Both devices are
-* twice the first cut's width at the same ratio, which lowers the tail's on-resistance
-* and leaves the current in oscillation nearly where it was.
+* twice the first cut's width at the same ratio, which lowers the tail's on-resistance.
 xmd ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45 ; 100 uA reference from bias, 8 um fingers as in the tail
 xmt top ibp vdd vdd sky130_fd_pr__pfet_01v8 w=848 l=0.5 nf=106 ad=124.12 as=124.12 pd=887.03 ps=887.03 ; 1:26.5, 2.4 mA at rest at tt, 0.8 mA at the cold corner
 
 * PMOS pair
-xmp1 tp tn top vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=20 ad=22.84 as=22.84 pd=163.6 ps=163.6 ; 150 um for a low Vsg at rest, so the tail keeps its headroom, and half the pair's gm; wider adds tank capacitance that the bank has no room for
+xmp1 tp tn top vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=20 ad=22.84 as=22.84 pd=163.6 ps=163.6 ; 150 um keeps Vsg low at rest for the tail's headroom, and wider adds more tank capacitance than the bank can give back
 xmp2 tn tp top vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=20 ad=22.84 as=22.84 pd=163.6 ps=163.6
 
 * NMOS pair

@@ -20,8 +20,16 @@ At rest the two pairs and the tail share 1.71 V. A cold slow NMOS needs 0.73 V o
 
 ## Fix
 
-Not applied. An lvt NMOS pair of the same size frees about 50 mV of common mode and raises the margin at this crossing to 2.03 (2.92 at ss). It changes the core's capacitance and its drift, so it needs the whole `vco` bench at every corner and both crossings before it can replace the present pair.
+The NMOS pair is now `nfet_01v8_lvt` at the same 96 µm, and the tail mirror is twice as wide at the same 1:26.5 ratio (32 µm diode, 848 µm tail). At rest the tail is in triode at every corner (26 mV across it at the cold corner, 0.27 V at ff), so its width sets the start-up current where headroom is short. The lvt pair lowers the tank's common mode by about 45 mV at the cold corner, and the stack at rest carries 0.79 mA there instead of 0.48 mA. The core's differential capacitance moves by less than 3 fF at every corner.
+
+| Core | Rest current at cold (mA) | Core conductance at cold (mS) | Margin at cold, band 15 |
+|---|---|---|---|
+| First cut | 0.48 | −3.61 | 1.26 |
+| lvt NMOS pair | 0.73 | −5.94 | 2.07 (estimated) |
+| lvt NMOS pair, tail twice as wide | 0.79 | −6.38 | 2.22 |
+
+We left the PMOS pair at 150 µm. A pair half as wide again raised the core conductance at the cold corner to only −4.92 mS and added 110 fF across the tank, which the bank cannot take back.
 
 ## Run
 
-Scratch AC deck `margin.sp` in `build/work/osc-design/` (not kept), core and tank simulated apart at the oscillator's operating point, with the cells now in `cells/`.
+Core conductance and rest current from a scratch deck of the core and the bias alone, variants side by side, at tt, ss and ff at both temperature ends and at `cold` (not kept). Margins from the `startup` bench's small-signal part, band 15 at `vmid`, run as a scratch copy at `cold`: 1.257 with the first cut's core, 2.219 with the present one.

@@ -2,7 +2,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/vco.spice
 
-.param tkick = 1n
+.param tkick = 50p
 .param vkick = 0.8
 .param tstop = 41n
 
@@ -38,8 +38,8 @@ xc2c dp dn c2cout ic2c vdd 0 cml2cmos
 xobuf tp tn bufout ibuf vdd 0 out_buf
 cbufout bufout 0 20f
 
-* the divider is symmetric, so its master latch is started on one side
-.ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
+* The divider gets no start state, because a preset latch disturbs the tank at the first
+* step by more than the kick. Its latches resolve once the tank swings.
 
 * noise kick
 * A 0.8 V step through 1 fF on each side moves each tank node by about 0.5 mV, so the
@@ -85,10 +85,12 @@ let tbands[0] = 8
 let starts = vector(2)*0
 let amps = vector(2)*0
 let kicks = vector(2)*0
+let rests = vector(2)*0
 let fosc = vector(2)*0
 let ivcos = vector(2)*0
 let ampmoves = vector(2)*0
 let kick = 0
+let rest = 0
 let amp = 0
 let ampold = 0
 let t90 = 0
@@ -175,12 +177,15 @@ while j < 2
   let tw0 = tend - 12n
   let tw00 = tend - 14n
   meas tran k1max max vd from=$&tk to=$&tk1
+  meas tran r0max max vd from=0 to=$&tk
+  meas tran r0min min vd from=0 to=$&tk
   meas tran a1max max vd from=$&tw1 to=$&tend
   meas tran a1min min vd from=$&tw1 to=$&tend
   meas tran a0max max vd from=$&tw00 to=$&tw0
   meas tran a0min min vd from=$&tw00 to=$&tw0
   meas tran ivco avg i(vvco) from=$&tw1 to=$&tend
   let const.kick = k1max
+  let const.rest = (r0max - r0min)/2
   let const.amp = (a1max - a1min)/2
   let const.ampold = (a0max - a0min)/2
   let const.ivco = -ivco
@@ -202,6 +207,7 @@ while j < 2
   let starts[j] = t90
   let amps[j] = amp
   let kicks[j] = kick
+  let rests[j] = rest
   let fosc[j] = fr
   let ivcos[j] = ivco
   let ampmoves[j] = amp - ampold
@@ -238,6 +244,8 @@ while j < 2
   let pm = ivcos[j]*vddv*1e3
   let amv = ampmoves[j]*1e3
   echo "start_b{$kk}_ns = $&sn"
+  let rm = rests[j]*1e3
+  echo "rest_b{$kk}_mv = $&rm"
   echo "kick_b{$kk}_mv = $&km"
   echo "amp_b{$kk}_v = $&av"
   echo "amp_move_b{$kk}_mv = $&amv"

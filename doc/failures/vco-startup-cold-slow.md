@@ -30,6 +30,17 @@ The NMOS pair is now `nfet_01v8_lvt` at the same 96 µm, and the tail mirror is 
 
 We left the PMOS pair at 150 µm. A pair half as wide again raised the core conductance at the cold corner to only −4.92 mS and added 110 fF across the tank, which the bank cannot take back.
 
+The `startup` bench with the present core, band 15 being the lowest-margin band at every point:
+
+| Corner | Temperature | Margin | start_ns | bench_seconds | cpu_seconds |
+|---|---|---|---|---|---|
+| tt | −40 °C | 4.83 | 1.70 | 313 | 222 |
+| tt | 125 °C | 3.73 | 2.50 | 282 | 206 |
+| ss | −40 °C (`cold`) | 2.22 | 4.24 | 306 | 219 |
+| ss | 125 °C | 3.02 | 2.84 | 306 | 223 |
+| ff | −40 °C | 6.54 | 1.67 | 291 | 238 |
+| ff | 125 °C | 4.42 | 2.18 | 286 | 228 |
+
 ## Run
 
-Core conductance and rest current from a scratch deck of the core and the bias alone, variants side by side, at tt, ss and ff at both temperature ends and at `cold` (not kept). Margins from the `startup` bench's small-signal part, band 15 at `vmid`, run as a scratch copy at `cold`: 1.257 with the first cut's core, 2.219 with the present one.
+Core conductance and rest current from a scratch deck of the core and the bias alone, variants side by side, at tt, ss and ff at both temperature ends and at `cold` (not kept). Margins from the `startup` bench's small-signal part, band 15 at `vmid`, run as a scratch copy at `cold`: 1.257 with the first cut's core, 2.219 with the present one. The table comes from `signoff sim signoff/arbona.toml startup` at each corner and temperature (`--corner cold --at temp=-40` for the cold row), schematics with the bank extracted.

@@ -77,8 +77,12 @@ let fw = vector(5)*0
 let vw = vector(5)*0
 let fk = vector(2)*0
 let vk = vector(2)*0
-let ft = vector(4)*0
-let it = vector(4)*0
+let ft = vector(8)*0
+let vt = vector(8)*0
+let it = vector(8)*0
+let kvco = 165
+let vt4g = 0
+let it4 = 0
 * An off cell's terminals settle about 0.125 V below vdd, where the weak pull-up
 * passes no mean current over the swing.
 let doff = vddv - 0.125
@@ -104,7 +108,8 @@ let redo = 0
 let repeated = 0
 let runs = 0
 
-* schedule: 0 warm-up, 1 vlo sweep, 2 vhi sweep, 3 vmid search, 4 tuning, 5 lock point, 6 temperatures
+* schedule: 0 warm-up, 1 vlo sweep, 2 vhi sweep, 3 vmid search, 4 tuning, 5 lock point,
+* 6 held band at -40 and 125 C (vmid, lock point, window end)
 let stage = 0
 let idx = 0
 let kc = 0
@@ -149,16 +154,32 @@ while stage < 7
     let pk = nb
     let pv = vmidv
     let pt = -40
-
-* The bias and the tank amplitude need longer to settle after a temperature step.
-    let tset = 20e-9
-    if idx = 1
-      let pv = vlov
-    end
-    if idx > 1
+    let it4 = idx - 4*floor(idx/4)
+    if idx > 3
       let pt = 125
     end
+
+* The bias and the tank amplitude need longer to settle after a temperature step.
+    if it4 = 0
+      let tset = 20e-9
+    end
+
+* lock point of the held band at this temperature, from its frequency at vmid
+    if it4 > 0
+      if it4 < 3
+        let pv = vt4g - 0.05 + 0.1*(it4 - 1)
+        if vt4g < vlov + 0.1
+          let pv = vlov + 0.1*(it4 - 1)
+        end
+        if vt4g > vhiv - 0.1
+          let pv = vhiv - 0.1 + 0.1*(it4 - 1)
+        end
+      end
+    end
     if idx = 3
+      let pv = vlov
+    end
+    if idx = 7
       let pv = vhiv
     end
   end
@@ -296,9 +317,13 @@ while stage < 7
   end
   if stage = 6
     let ft[idx] = fr
+    let vt[idx] = pv
     let it[idx] = -ivco*1e3
+    if it4 = 0
+      let vt4g = vmidv + (4000 - fr)/kvco
+    end
     let idx = idx + 1
-    if idx = 4
+    if idx = 8
       let stage = 7
     end
   end
@@ -307,6 +332,7 @@ while stage < 7
     let vk[idx] = pv
     let idx = idx + 1
     if idx = 2
+      let kvco = (fk[1] - fk[0])/(vk[1] - vk[0])
       let stage = 6
       let idx = 0
     end
@@ -452,11 +478,24 @@ let reach = fw[4] - fw[2]
 if fw[2] - fw[0] < reach
   let reach = fw[2] - fw[0]
 end
-let kvco = (fk[1] - fk[0])/(vk[1] - vk[0])
+let kvcocold = (ft[2] - ft[1])/(vt[2] - vt[1])
+let kvcohot = (ft[6] - ft[5])/(vt[6] - vt[5])
+let vcold = (vt[1] + vt[2])/2
+let vhot = (vt[5] + vt[6])/2
+
+* Kvco for the filter: the lock point farthest from the 164 MHz/V centre, own
+* temperature or either end
+let kvcoworst = kvco
+if abs(kvcocold - 164) > abs(kvcoworst - 164)
+  let kvcoworst = kvcocold
+end
+if abs(kvcohot - 164) > abs(kvcoworst - 164)
+  let kvcoworst = kvcohot
+end
 
 * held band from -40 to 125 C, and the reach left at each end
 let fcold = ft[0]
-let fhot = ft[2]
+let fhot = ft[4]
 let drift = abs(fhot - fcold)
 if abs(fw[2] - fcold) > drift
   let drift = abs(fw[2] - fcold)
@@ -464,8 +503,8 @@ end
 if abs(fw[2] - fhot) > drift
   let drift = abs(fw[2] - fhot)
 end
-let reachhot = ft[3] - ft[2]
-let reachcold = ft[0] - ft[1]
+let reachhot = ft[7] - ft[4]
+let reachcold = ft[0] - ft[3]
 
 * band curves
 let k = 0
@@ -490,7 +529,7 @@ let fcoldg = fcold/1000
 let fhotg = fhot/1000
 let ampstepmv = ampstep*1e3
 let icold = it[0]
-let ihot = it[2]
+let ihot = it[4]
 echo "vmid_v = $&vmidv"
 echo "band_nearest = $&nb"
 echo "f_low_ghz = $&flow"
@@ -499,8 +538,13 @@ echo "overlap_mhz = $&overlap"
 echo "landing_mhz = $&landing"
 echo "reach_mhz = $&reach"
 echo "kvco_spread_pct = $&spread"
-echo "kvco_mhz_v = $&kvco"
 echo "vctrl_4g_v = $&v4g"
+echo "kvco_own_mhz_v = $&kvco"
+echo "vctrl_4g_cold_v = $&vcold"
+echo "kvco_cold_mhz_v = $&kvcocold"
+echo "vctrl_4g_hot_v = $&vhot"
+echo "kvco_hot_mhz_v = $&kvcohot"
+echo "kvco_mhz_v = $&kvcoworst"
 echo "drift_mhz = $&drift"
 echo "f_cold_ghz = $&fcoldg"
 echo "f_hot_ghz = $&fhotg"

@@ -103,8 +103,11 @@ The core is an NMOS and PMOS cross-coupled pair with a 1:26.5 PMOS tail mirror (
 on a 2 nH pi-model coil of Q 10. The tail's reference comes through a sink in the `bias` cell
 whose mirror gate is low-pass filtered at about 28 kHz, because tail current noise reaches the
 phase through the amplitude (about −0.44 GHz per volt). The varactor has six sections of
-`cap_var_hvt` a side, AC-coupled through MIM capacitors. Their gate taps stand on a ladder
-over a diode-connected PMOS, so the taps fall as the part warms and the held band drifts less.
+`cap_var_hvt` a side, AC-coupled through MIM capacitors. Their gate taps are fixed fractions
+of vdd from a resistor ladder, the highest at 0.92 vdd, so the slope does not change with
+temperature. A seventh, smaller section does not see `vctrl`: its gates stand on two stacked
+diodes that fall 2.9 mV/K, which takes back the capacitance that the core's PMOS pair gains
+as the part warms, so the held band drifts less.
 The bank has four binary cells (MIM, NMOS switch, MIM, weak off-state bias on the switch
 terminals) and a fixed MIM. Its LSB is about a quarter smaller than the first cut's, so the
 landing error stays within 36 MHz. The bank is the one drawn block (see below).

@@ -18,10 +18,24 @@ Most of it comes with the drift fix. The taps stand on a diode whose voltage fal
 
 These three came from the scratch tuning deck (`tune.sp`, seven points in band 7), which reads a few MHz/V and a few MHz above the `vco` bench, so they compare the attempts with each other only. A weaker foot lowers the cold Kvco by only 7 % and takes the drift close to its 30 MHz limit, and the core change leaves both where they were. Scaling the sections cannot help, because the ss corner at 125 °C (156.5 MHz/V) is already within 9 % of the lower limit.
 
+Attempt 4 separates the two jobs that the diode foot did at once. The six tuning sections stand on taps that are fixed fractions of vdd, from a string of `res_xhigh_po` segments (0.187 vdd for the lowest tap, then a step of 0.147 vdd, 0.92 vdd for the highest), so the spacing of the C-V steps follows neither temperature nor the resistor corner. Because `vmid` and the window's upper end follow vdd as well, the steps keep their place in the window at 1.71 and 1.89 V. The drift fix moves to a seventh section of 14 units a side that `vctrl` does not reach: its wells sit on the middle tap and its gates on two stacked diode-connected lvt PMOS fed from vdd through 180 kΩ, which fall 2.9 mV/K (1.15 V at −40 °C, 0.67 V at 125 °C). Its capacitance falls as the part warms and gives back what the core's PMOS pair gains, without adding slope. The end sections were resized for the new tap positions (32 and 34 units, middle sections 19). No section is tied to vdd any more, so the highest gate bias is 1.74 V at 1.89 V, against 1.89 V before.
+
+The `vco` bench now also finds the lock point of the held band at −40 and 125 °C (from the band's frequency at `vmid` at that temperature and the Kvco at the corner's own temperature), measures Kvco there with two points 0.1 V apart, and prints as `kvco_mhz_v` whichever of the three is farthest from 164 MHz/V. The three are also printed as `kvco_own_mhz_v`, `kvco_cold_mhz_v` and `kvco_hot_mhz_v`.
+
+| Run (attempt 4) | Kvco own / −40 °C / 125 °C (MHz/V) | `drift_mhz` | `reach_mhz` | reach up at 125 °C / down at −40 °C (MHz) | `landing_mhz` | `kvco_spread_pct` | `bench_seconds` / `cpu_seconds` |
+|---|---|---|---|---|---|---|---|
+| cold (ss, −40 °C, 1.71 V) | 171.5 / 172.5 / 172.1 | 20.6 | 73.5 | 71.0 / 77.1 | 29.6 | 7.1 | 2648 / 1964 |
+| ff, 125 °C, 1.89 V | 166.5 / 168.1 / 167.4 | 12.9 | 89.2 | 93.6 / 82.5 | 22.0 | 5.7 | 1661 / 1208 |
+TTCOLD_ROW
+
+Every tap of attempt 4 has the same spacing at −40 and 125 °C, so Kvco moves by about 1 % over temperature at a given corner (it moved 1.30:1 before). Between the corners it still moves with vdd, because the spacing is a fraction of vdd. The cold run also gives the ss corner's own conditions at its 125 °C end (172.1 MHz/V, upward reach 71.0 MHz against the run's landing error plus drift of 50.2 MHz), and the ff run gives the ff corner's at its −40 °C end (168.1 MHz/V).
+
 ## Fix
 
-Not found. A foot that moves the whole ladder by the same amount, with the top tap following it, would keep the spacing, but it needs a reference that does not follow vdd. The case is listed as open at the crossing.
+Attempt 4 is in `cells/varactor.spice`. The taps follow vdd by design. In lock a supply change of 10 mV moves the taps near the lock point by about 5.5 mV, which is worth about 1 MHz at 172 MHz/V, well inside the 30 MHz drift budget.
 
 ## Run
 
-`signoff sim signoff/arbona.toml vco` at the crossing, schematic, in `build/work/osc-design/sim_vco2_xs/`. Forced-sine sweeps from the scratch deck `vsweep.sp` and the attempts from `tune.sp`, both in `build/work/osc-design/` (not kept).
+The first three attempts: `signoff sim signoff/arbona.toml vco` at the crossing, schematic, in `build/work/osc-design/sim_vco2_xs/`. Forced-sine sweeps from the scratch deck `vsweep.sp` and the attempts from `tune.sp`, both in `build/work/osc-design/` (not kept).
+
+Attempt 4: `signoff sim signoff/arbona.toml vco --corner cold` and `--corner ff --at temp=125 --at vdd=1.89` (and TTCOLD_RUN), schematic with the bank on its extraction, through a scratch configuration that includes `signoff/arbona.toml` and sets `patience = 4`, because on the shared machine the bench took 1661 to 2648 s against its 15 minutes.

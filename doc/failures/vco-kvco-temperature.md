@@ -28,7 +28,7 @@ The `vco` bench now also finds the lock point of the held band at −40 and 125 
 | ff, 125 °C, 1.89 V | 166.5 / 168.1 / 167.4 | 12.9 | 89.2 | 93.6 / 82.5 | 22.0 | 5.7 | 1661 / 1208 |
 | tt, −40 °C, 1.71 V | 178.6 / 178.3 / 182.4 | 20.9 | 78.3 | 78.2 / 79.5 | 25.7 | 4.4 | 3124 / 2207 |
 
-Every tap of attempt 4 has the same spacing at −40 and 125 °C, so Kvco moves by at most 2.3 % over temperature at a given corner (it moved 1.30:1 before). Between the corners it still moves with vdd, because the spacing is a fraction of vdd. The cold run also gives the ss corner's own conditions at its 125 °C end (172.1 MHz/V, upward reach 71.0 MHz against the run's landing error plus drift of 50.2 MHz), and the ff run gives the ff corner's at its −40 °C end (168.1 MHz/V). The smallest margin is at tt, 125 °C, 1.71 V (182.4 MHz/V, 0.7 % under the limit), where the hot part locks 0.11 V higher than at −40 °C, on a steeper part of the C-V curve of the typical process.
+Every tap of attempt 4 has the same spacing at −40 and 125 °C, so Kvco moves by at most 2.3 % over temperature at a given corner (it moved 1.30:1 before). Between the corners it still moves with vdd, because the spacing is a fraction of vdd. The cold run also gives the ss corner's own conditions at its 125 °C end (172.1 MHz/V, upward reach 71.0 MHz against the run's landing error plus drift of 50.2 MHz), and the ff run gives the ff corner's at its −40 °C end (168.1 MHz/V). The smallest margin is at tt, 125 °C, 1.71 V (182.4 MHz/V, 0.7 % under the limit), where the hot part locks 0.11 V higher than at −40 °C, on a steeper part of the C-V curve of the typical process. The full bench did not run at tt, ss and ff in this round. A scratch deck with the bench's run loop at tt, 27 °C, 1.8 V (band 4, `vmid` and two lock points at each temperature) gave 167.2, 165.7 and 167.8 MHz/V at 27, −40 and 125 °C, and the band at `vmid` moved from 4013.0 to 3997.2 MHz between −40 and 125 °C.
 
 ## Fix
 
@@ -38,4 +38,4 @@ Attempt 4 is in `cells/varactor.spice`. The taps follow vdd by design. In lock a
 
 The first three attempts: `signoff sim signoff/arbona.toml vco` at the crossing, schematic, in `build/work/osc-design/sim_vco2_xs/`. Forced-sine sweeps from the scratch deck `vsweep.sp` and the attempts from `tune.sp`, both in `build/work/osc-design/` (not kept).
 
-Attempt 4: `signoff sim signoff/arbona.toml vco --corner cold` and `--corner ff --at temp=125 --at vdd=1.89` and `--corner tt --at temp=-40 --at vdd=1.71`, schematic with the bank on its extraction, through a scratch configuration that includes `signoff/arbona.toml` and sets `patience = 4`, because on the shared machine the bench took 1661 to 2648 s against its 15 minutes.
+Attempt 4: `signoff sim signoff/arbona.toml vco --corner cold` and `--corner ff --at temp=125 --at vdd=1.89` and `--corner tt --at temp=-40 --at vdd=1.71`, schematic with the bank on its extraction, through a scratch configuration that includes `signoff/arbona.toml` and sets `patience = 4`, because on the shared machine the bench took 1661 to 3124 s against its 15 minutes. The tt figures come from the scratch deck `tt_a1.sp` in `/work/scratch/varactor/tune/` (not kept).

@@ -32,7 +32,7 @@ Every tap of attempt 4 has the same spacing at −40 and 125 °C, so Kvco moves 
 
 ## Fix
 
-Attempt 4 is in `cells/varactor.spice`. The taps follow vdd by design. In lock a supply change of 10 mV moves the taps near the lock point by about 5.5 mV, which is worth about 1 MHz at 172 MHz/V, well inside the 30 MHz drift budget.
+Attempt 4 is in `cells/varactor.spice`. With it the `model` bench at cold (`signoff sim signoff/arbona.toml model --corner cold`, through the same scratch configuration) found Kvco 174.6 MHz/V at 0.764 V in band 5 and printed a bandwidth of 2.072 MHz, a phase margin of 65.1°, 0.744 ps of jitter and a lock time of 24.5 µs (3010 s, 2243 CPU seconds). A scratch transient at ff, −40 °C, 1.89 V (30 ns, steady swing) put the highest gate-to-well voltage at 1.85 V, on the top section in band 0 with `vctrl` at 0.4 V, and the lowest at −1.75 V, on the bottom section in band 15 with `vctrl` at 1.49 V, against the kit's 2.0 V. The taps follow vdd by design. In lock a supply change of 10 mV moves the taps near the lock point by about 5.5 mV, which is worth about 1 MHz at 172 MHz/V, well inside the 30 MHz drift budget.
 
 ## Run
 

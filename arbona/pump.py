@@ -2,8 +2,10 @@
 
 Run by signoff as a command bench at every corner and mismatch sample. PFD, pump, bias, filter and
 varactor are transistors from $SIGNOFF_NETLIST, with reference and feedback edges through kit cells.
+A mismatch sample runs the charge curves alone, since its row reads only the static phase error.
 """
 
+import os
 import sys
 import time
 
@@ -12,7 +14,7 @@ import numpy as np
 from . import measure, spice
 from .loop import F_OUT, F_REF, N_DIV, T_REF, Corner, band_word
 
-LEVELS = (("vlo", -0.2), ("vmid", 0.0), ("vhi", 0.2))
+LEVEL_NAMES = ("low", "vmid", "high")
 OFFSETS = (-40e-12, -20e-12, 0.0, 20e-12, 40e-12)
 FAR_OFFSETS = (-1280e-12, -640e-12, -320e-12, -160e-12, -80e-12, 80e-12, 160e-12, 320e-12, 640e-12, 1280e-12)
 GAIN_SPAN = 20e-12
@@ -33,6 +35,10 @@ VCO_STOP = 16e-9
 VCO_FROM = 8e-9
 VCO_RISES = 29
 WINDOW_MARGIN = 0.4
+
+# A sample run measures no oscillator, so the varactor's wells sit on this tank common mode
+# (the tt run's, 0.0 V). The pump output is held in the charge deck, so it barely matters there.
+SAMPLE_TANK_CM = 0.0
 
 CENTRE_KVCO = 164e6
 AC_POINTS = "dec 40 10k 300meg"
@@ -269,7 +275,13 @@ vhold outm 0 {{level}}
 
 
 def level_values(corner):
-    return [(name, corner.vdd / 2 + shift) for name, shift in LEVELS]
+    """The ends of the control window and its centre, where the loop can lock."""
+    return [("low", WINDOW_MARGIN), ("vmid", corner.vdd / 2), ("high", corner.vdd - WINDOW_MARGIN)]
+
+
+def is_sample():
+    """True in a mismatch sample, where signoff sets SIGNOFF_SEED (it is empty in a nominal run)."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
 def charge_control(corner, levels, offsets):
@@ -500,10 +512,32 @@ def zero_points(corner, tank_cm, folder, levels):
     return curves, offsets, zeros
 
 
+def print_charge_curves(offsets, curves):
+    for name in LEVEL_NAMES:
+        charges = " ".join(f"{o * 1e12:+.0f}:{q * 1e15:.3f}" for o, q in zip(offsets[name], curves[name]))
+        print(f"charge per cycle at {name} (ps:fC): {charges}", file=sys.stderr)
+
+
+def sample_main(corner, began):
+    """A mismatch sample: the charge curves at the three levels and the static phase error, no spur."""
+    curves, offsets, zeros = zero_points(corner, SAMPLE_TANK_CM, corner.folder, level_values(corner))
+    gains = {name: charge_slope(offsets[name], curves[name]) for name in LEVEL_NAMES}
+    print(f"phase_error_ps = {worst_phase_error(zeros) * 1e12:.2f}")
+    print(f"gain_fc_ps = {gains['vmid'] * 1e3:.4f}")
+    for name in LEVEL_NAMES:
+        print(f"phase_error_ps_{name} = {zeros[name] * 1e12:.2f}")
+        print(f"gain_fc_ps_{name} = {gains[name] * 1e3:.4f}")
+    spice.print_times(began)
+    print_charge_curves(offsets, curves)
+    return 0
+
+
 def main():
     began = time.monotonic()
     corner = Corner()
     folder = corner.folder
+    if is_sample():
+        return sample_main(corner, began)
 
     # oscillator gain at the lock point
     vco = oscillator_gain(corner)
@@ -511,8 +545,8 @@ def main():
 
     # charge per cycle against offset, untrimmed
     curves, offsets, zeros = zero_points(corner, vco["tank_cm"], folder, level_values(corner))
-    gains = {name: charge_slope(offsets[name], curves[name]) for name, _ in LEVELS}
-    lock_gains = {name: lock_slope(offsets[name], curves[name]) for name, _ in LEVELS}
+    gains = {name: charge_slope(offsets[name], curves[name]) for name in LEVEL_NAMES}
+    lock_gains = {name: lock_slope(offsets[name], curves[name]) for name in LEVEL_NAMES}
 
     # lock-like ripple, same sample, filter transimpedance
     vmid = dict(level_values(corner))["vmid"]
@@ -525,8 +559,8 @@ def main():
         raise measure.MeasureError("the ripple deck does not reproduce the charge deck's point at vmid "
                                    f"({found['q_repeat'] * 1e15:.3f} against {curves['vmid'][repeat_index] * 1e15:.3f} fC), "
                                    "so the two decks did not draw the same mismatch sample")
-    ripple = {name: read_ripple(folder, name) for name, _ in LEVELS}
-    spurs = {name: spur_dbc(vco["kvco"], ripple[name][0]) for name, _ in LEVELS}
+    ripple = {name: read_ripple(folder, name) for name in LEVEL_NAMES}
+    spurs = {name: spur_dbc(vco["kvco"], ripple[name][0]) for name in LEVEL_NAMES}
 
     deck = corner.deck("pump bench, transimpedance", pump_circuit(corner, vco["tank_cm"], small_signal=True)
                        + transimpedance_control(lock_level), parents=())
@@ -542,7 +576,7 @@ def main():
     print(f"spur_dbc = {worst_spur(spurs):.2f}")
     print(f"gain_fc_ps = {gains['vmid'] * 1e3:.4f}")
     print(f"kvco_mhz_v = {vco['kvco'] / 1e6:.2f}")
-    for name, _ in LEVELS:
+    for name in LEVEL_NAMES:
         print(f"phase_error_ps_{name} = {zeros[name] * 1e12:.2f}")
         print(f"spur_dbc_{name} = {spurs[name]:.2f}")
         print(f"ripple_mv_{name} = {ripple[name][0] * 1e3:.4f}")
@@ -559,9 +593,7 @@ def main():
     print(f"crossover_centre_mhz = {crossing_centre / 1e6:.3f}")
     print(f"margin_centre_deg = {margin_centre:.2f}")
     spice.print_times(began)
-    for name, _ in LEVELS:
-        charges = " ".join(f"{o * 1e12:+.0f}:{q * 1e15:.3f}" for o, q in zip(offsets[name], curves[name]))
-        print(f"charge per cycle at {name} (ps:fC): {charges}", file=sys.stderr)
+    print_charge_curves(offsets, curves)
     return 0
 
 

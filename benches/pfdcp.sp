@@ -1,32 +1,31 @@
-Arbona pfdcp: PFD, charge pump, bias and loop filter with the pump output held at vlo, vmid, vhi
-* The pump output is held by vhold through rhold (1 mohm), so the filter sits at
-* a fixed voltage and vhold's current is the pump current; its integral over one
-* reference cycle is the net charge per cycle. For the cal check rhold opens.
+Arbona pfdcp: cal levels reached through the pump's transmission gates within the controller's wait
+* Each cal move is read 0.5 us later, the controller's 32 logic cycles to the next window
+* request, against the ladder's own tap. vlo and vhi are each reached from the other end
+* and vmid from both, so every level is read after the longest move the controller makes.
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* toff_ps: fb edge after the ref edge, plus 1000
-.param toff_ps=1000 vsel=0 hold=0 rh=1m calrun=0 clrrun=0
 .param tref=4n tper=8n
 
 * supplies: vpump feeds pfd, cp and bias only
 vpump vddp 0 {vdd}
 vlogic vddl 0 {vdd}
 
-* reference and feedback, 125 MHz through kit inverters
+* reference and feedback, 125 MHz through kit inverters, fb 1 ns late as in a search
 vrefs refs 0 pulse({vdd} 0 {tref} 50p 50p {tper/2-50p} {tper})
-vfbs fbs 0 pulse({vdd} 0 {tref+(toff_ps-1000)*1p} 50p 50p {tper/2-50p} {tper})
+vfbs fbs 0 pulse({vdd} 0 {tref+1n} 50p 50p {tper/2-50p} {tper})
 xiref refs 0 0 vddl vddl ref sky130_fd_sc_hd__inv_2
 xifb fbs 0 0 vddl vddl fb sky130_fd_sc_hd__inv_2
 
 * controller pins through kit inverters (source high gives pin low)
+* cal: 11 until 20 ns, then 10, 11, 01, 10, 01 every 0.5 us; pump enabled, hold_arm low, trim 01
 ven ens 0 0
-vhold_arm holds 0 {vdd*(1-hold)}
+vhold_arm holds 0 {vdd}
 vtrim1 t1s 0 {vdd}
 vtrim0 t0s 0 0
-vclr clrs 0 pwl(0 {vdd*(1-clrrun)} 20n {vdd*(1-clrrun)} 20.1n {vdd})
-vcal1 c1s 0 pwl(0 {vdd*(1-calrun)} 0.8u {vdd*(1-calrun)} 0.801u {vdd} 1.6u {vdd} 1.601u {vdd*(1-calrun)})
-vcal0 c0s 0 pwl(0 {vdd} 0.8u {vdd} 0.801u {vdd*(1-calrun)})
+vclr clrs 0 0
+vcal1 c1s 0 pwl(0 0 1020n 0 1020.1n {vdd} 1520n {vdd} 1520.1n 0 2020n 0 2020.1n {vdd})
+vcal0 c0s 0 pwl(0 0 20n 0 20.1n {vdd} 520n {vdd} 520.1n 0 1520n 0 1520.1n {vdd} 2020n {vdd} 2020.1n 0)
 xien ens 0 0 vddl vddl en sky130_fd_sc_hd__inv_2
 xihold holds 0 0 vddl vddl hold_arm sky130_fd_sc_hd__inv_2
 xit1 t1s 0 0 vddl vddl trim1 sky130_fd_sc_hd__inv_2
@@ -54,119 +53,68 @@ xlseen wide_seen 0 0 vddl vddl seen_l sky130_fd_sc_hd__inv_2
 * varactor wells on vctrl at the lock point (pump bench, tt)
 cvar vctrl 0 0.92p
 
-* output hold and ammeter
-rhold out outm {rh}
-vhold outm 0 {vdd/2+0.2*vsel}
-
 .options method=trap
-.csparam vddc={vdd}
 
 .control
 set num_threads=1
-let sel = -1
-foreach lev vlo vmid vhi
-  alterparam vsel = $&sel
+setplot new
+set startdate = "$curplotdate"
+setplot const
 
-  * net charge per cycle against offset; toff_ps carries a 1000 ps bias so the
-  * offsets can name control variables
-  foreach t 600 800 980 1000 1020 1200 1400
-    alterparam toff_ps = $t
-    reset
-    tran 2p 33n 0 10p
-    meas tran qcycle integ i(vhold) from=24n to=32n
-    meas tran wup trig v(up) val=0.9 rise=4 targ v(up) val=0.9 fall=4
-    meas tran wdn trig v(dn) val=0.9 rise=4 targ v(dn) val=0.9 fall=4
-    set q_$t = "$&qcycle"
-    set wu_$t = "$&wup"
-    set wd_$t = "$&wdn"
-    meas tran rst_w trig v(xpfd.rst) val=0.9 rise=4 targ v(xpfd.rst) val=0.9 fall=4
-    meas tran isup avg i(vpump) from=24n to=32n
-    set rs_$t = "$&rst_w"
-    set is_$t = "$&isup"
-  end
+* The operating point starts at vhi (cal 11), so Cz and Cp begin settled there.
+tran 10p 2520n 0 200p
 
-  * up and down currents: extra charge over the extra pulse width, between
-  * offsets of 200 and 400 ps where one pulse grows and the other stays at the reset width
-  let iupv = 1e6*( $q_1400 - $q_1200 )/( $wu_1400 - $wu_1200 )
-  let idnv = -1e6*( $q_600 - $q_800 )/( $wd_600 - $wd_800 )
-  let mism = 200*(iupv-idnv)/(iupv+idnv)
-  echo "iup_ua_$lev = $&iupv"
-  echo "idn_ua_$lev = $&idnv"
-  echo "mismatch_pct_$lev = $&mism"
+meas tran vc_lo_far find v(vctrl) at=519n
+meas tran vr_lo_far find v(vlo) at=519n
+meas tran vc_hi_far find v(vctrl) at=1019n
+meas tran vr_hi_far find v(vhi) at=1019n
+meas tran vc_mid_hi find v(vctrl) at=1519n
+meas tran vr_mid_hi find v(vmid) at=1519n
+meas tran vc_lo_mid find v(vctrl) at=2019n
+meas tran vr_lo_mid find v(vlo) at=2019n
+meas tran vc_mid_lo find v(vctrl) at=2519n
+meas tran vr_mid_lo find v(vmid) at=2519n
+let e_vlo = 1e3*(vc_lo_far - vr_lo_far)
+let e_vhi = 1e3*(vc_hi_far - vr_hi_far)
+let e_vmid_from_vhi = 1e3*(vc_mid_hi - vr_mid_hi)
+let e_vlo_from_vmid = 1e3*(vc_lo_mid - vr_lo_mid)
+let e_vmid_from_vlo = 1e3*(vc_mid_lo - vr_mid_lo)
+echo "cal_vctrl_err_mv_vlo = $&e_vlo"
+echo "cal_vctrl_err_mv_vhi = $&e_vhi"
+echo "cal_vctrl_err_mv_vmid_from_vhi = $&e_vmid_from_vhi"
+echo "cal_vctrl_err_mv_vlo_from_vmid = $&e_vlo_from_vmid"
+echo "cal_vctrl_err_mv_vmid_from_vlo = $&e_vmid_from_vlo"
 
-  * least-squares line through -20, 0 and 20 ps; its zero is the static phase error
-  let qmean = ( $q_980 + $q_1000 + $q_1020 )/3
-  let slope = ( 20*$q_1020 - 20*$q_980 )/800
-  let perr = -qmean/slope
-  let qm20 = 1e15*$q_980
-  let qzero = 1e15*$q_1000
-  let qp20 = 1e15*$q_1020
-  echo "phase_error_ps_$lev = $&perr"
-  echo "q_fc_m20_$lev = $&qm20"
-  echo "q_fc_0_$lev = $&qzero"
-  echo "q_fc_p20_$lev = $&qp20"
-  if sel = 0
-    let resetps = 1e12*$rs_1000
-    let ppump = -1e3*vddc*$is_1000
-    echo "reset_ps = $&resetps"
-    echo "p_pump_mw = $&ppump"
-  end
-  let sel = sel + 1
+* worst distance
+let worst = abs(e_vlo)
+if abs(e_vhi) > worst
+  let worst = abs(e_vhi)
 end
+if abs(e_vmid_from_vhi) > worst
+  let worst = abs(e_vmid_from_vhi)
+end
+if abs(e_vlo_from_vmid) > worst
+  let worst = abs(e_vlo_from_vmid)
+end
+if abs(e_vmid_from_vlo) > worst
+  let worst = abs(e_vmid_from_vlo)
+end
+echo "cal_err_mv = $&worst"
 
-* wide threshold from a 3 ns up pulse at vmid; wide_clr is held high until
-* 20 ns, so wide_seen must stay low until then and be set again by a later pulse
-alterparam vsel = 0
-alterparam toff_ps = 4000
-alterparam clrrun = 1
-reset
-tran 2p 33n 0 10p
-meas tran tup_r when v(up)=0.9 rise=4
-meas tran twide_r when v(wide)=0.9 rise=4
-meas tran seen_cleared find v(wide_seen) at=19.9n
-meas tran seen_set find v(wide_seen) at=32.9n
-let widens = 1e9*(twide_r-tup_r)
-echo "wide_ns = $&widens"
-echo "wide_seen_v_cleared = $&seen_cleared"
-echo "wide_seen_v_set = $&seen_set"
-alterparam clrrun = 0
-
-* hold_arm with the same pulse: the pump must stop within about 2 ns
-alterparam hold = 1
-reset
-tran 2p 33n 0 10p
-meas tran th_up when v(up)=0.9 rise=4
-meas tran th_off when i(vhold)=100u fall=4
-let holdns = 1e9*(th_off-th_up)
-echo "hold_stop_ns = $&holdns"
-
-* cal codes 10, 01, 11 in turn with the output free and the pump enabled
-alterparam hold = 0
-alterparam toff_ps = 2000
-alterparam rh = 1g
-alterparam calrun = 1
-reset
-tran 10p 2.4u 0 150p
-meas tran vo_lo find v(out) at=0.79u
-meas tran vr_lo find v(vlo) at=0.79u
-meas tran vo_mid find v(out) at=1.59u
-meas tran vr_mid find v(vmid) at=1.59u
-meas tran vo_hi find v(out) at=2.39u
-meas tran vr_hi find v(vhi) at=2.39u
-meas tran vc_lo find v(vctrl) at=0.79u
-meas tran vc_mid find v(vctrl) at=1.59u
-meas tran vc_hi find v(vctrl) at=2.39u
-let elo = 1e3*(vo_lo-vr_lo)
-let emid = 1e3*(vo_mid-vr_mid)
-let ehi = 1e3*(vo_hi-vr_hi)
-let eclo = 1e3*(vc_lo-vr_lo)
-let ecmid = 1e3*(vc_mid-vr_mid)
-let echi = 1e3*(vc_hi-vr_hi)
-echo "cal_err_mv_vlo = $&elo"
-echo "cal_err_mv_vmid = $&emid"
-echo "cal_err_mv_vhi = $&ehi"
-echo "cal_vctrl_err_mv_vlo = $&eclo"
-echo "cal_vctrl_err_mv_vmid = $&ecmid"
-echo "cal_vctrl_err_mv_vhi = $&echi"
+* a new plot carries the time now; the tran plot carries its start
+setplot new
+set enddate = "$curplotdate"
+strslice hour0 $startdate 11 2
+strslice minute0 $startdate 14 2
+strslice second0 $startdate 17 2
+strslice hour1 $enddate 11 2
+strslice minute1 $enddate 14 2
+strslice second1 $enddate 17 2
+let elapsed = ($hour1 - $hour0)*3600 + ($minute1 - $minute0)*60 + $second1 - $second0
+if elapsed < 0
+  let elapsed = elapsed + 86400
+end
+echo "bench_seconds = $&elapsed"
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

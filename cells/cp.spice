@@ -33,19 +33,19 @@ xtcin tr_c tr_cn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.18
 xtcip tr_c tr_cn vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * pmos reference, low-voltage cascode, 1/10 of the up source
-xp1 p1c pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp1k pref pcas p1c vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp1 p1c pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 ; 16 um fingers, as the up source's
+xp1k pref pcas p1c vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 * copy into the nmos reference
-xp2 p2c pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp2k nbias pcas p2c vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp2 p2c pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xp2k nbias pcas p2c vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 xn1k nbias ncas n1c vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xn1 n1c nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; long for low flicker, the pump's largest noise source
 
 * cascode gate biases
 xpcs pcas ibn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA
-xpcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak diode, pcas about 0.33 V below pref
-xncs ncs1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xncsk ncas pcas ncs1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; pcas about 0.25 V below pref, both up devices saturated at vdd - 0.4 V
+xncs ncs1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xncsk ncas pcas ncs1 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 xncd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak diode, ncas about 0.18 V above nbias
 * bias decoupling
 xcpref pref vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -54,8 +54,8 @@ xcnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcncas ncas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * up and down sources, cascoded for match over the control window
-xmu upc pref vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28 ; 200 uA at trim 01
-xmuk nup pcas upc vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+xmu upc pref vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=20 ad=92.8 as=92.8 pd=651.6 ps=651.6 ; 200 uA at trim 01, low overdrive for headroom at vdd - 0.4 V
+xmuk nup pcas upc vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=20 ad=92.8 as=92.8 pd=651.6 ps=651.6
 xmdk ndn ncas dnc vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 xmd dnc nbias vss vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; 200 uA at trim 01, 10:1 on xn1 at its length
 
@@ -131,17 +131,18 @@ xgddpb gdn_dump pe vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd
 
 * replica amplifier, unity gain: dump follows out
 * nmos and pmos pairs in parallel so the input covers 0.4 V to vdd - 0.4 V
-* 40 uA tails, so the output can move 80 uA at mid range
-xant ant nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; 40 uA tail, at xn1's length
-xana ana out ant vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xanb dump dump ant vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xapa ana ana vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xapb dump ana vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xapt apt pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; 40 uA tail
-xapc apc out apt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xapd dump dump apt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xanc apc apc vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xand dump apc vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 80 uA tails. Mirrors and pairs are long and the mirrors low threshold, so each half alone
+* holds dump within about 10 mV of out at its end of the window.
+xant ant nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 ; 80 uA tail, at xn1's length
+xana ana out ant vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=3 ad=13.92 as=13.92 pd=97.74 ps=97.74
+xanb dump dump ant vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=3 ad=13.92 as=13.92 pd=97.74 ps=97.74
+xapa ana ana vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=6 ad=27.84 as=27.84 pd=195.5 ps=195.5 ; leaves xana its drain headroom at vdd - 0.4 V, cold
+xapb dump ana vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=6 ad=27.84 as=27.84 pd=195.5 ps=195.5
+xapt apt pref vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=265.3 ps=265.3 ; 80 uA tail
+xapc apc out apt vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=6 ad=27.84 as=27.84 pd=195.5 ps=195.5
+xapd dump dump apt vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=6 ad=27.84 as=27.84 pd=195.5 ps=195.5
+xanc apc apc vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=3 ad=13.92 as=13.92 pd=97.74 ps=97.74
+xand dump apc vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=3 ad=13.92 as=13.92 pd=97.74 ps=97.74
 * dump reservoir, takes the pump current while the amplifier catches up
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
@@ -168,12 +169,15 @@ xshipa s_hi_b cal1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.37
 xshipb s_hi_b cal0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xshiin s_hi s_hi_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xshiip s_hi s_hi_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xtmidn out s_mid vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtmidp out s_mid_b vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtlon out s_lo vlo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtlop out s_lo_b vlo vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xthin out s_hi vhi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xthip out s_hi_b vhi vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Low-threshold gates of about 0.25 kohm. While Cz charges through Rz the gate drops
+* Rgate/(Rgate + Rz) of the step at out, so vctrl is within a few mV of the tap only when
+* the gate is far below Rz at the end of the controller's 0.5 us wait (ss, -40 C, 1.71 V).
+xtmidn out s_mid vmid vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xtmidp out s_mid_b vmid vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=3 ad=13.92 as=13.92 pd=97.74 ps=97.74
+xtlon out s_lo vlo vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xtlop out s_lo_b vlo vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=3 ad=13.92 as=13.92 pd=97.74 ps=97.74
+xthin out s_hi vhi vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xthip out s_hi_b vhi vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=3 ad=13.92 as=13.92 pd=97.74 ps=97.74
 
 * wire loads
 cw_out out vss 10f ; wire estimate, 100 um

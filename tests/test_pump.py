@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from arbona import measure
-from arbona.pump import (charge_slope, crossover, lock_slope, open_loop, spur_dbc, tone_amplitude,
-                         worst_phase_error, worst_spur, zero_crossing)
+from arbona.pump import (LEVEL_NAMES, charge_slope, crossover, is_sample, level_values, lock_slope, open_loop,
+                         spur_dbc, tone_amplitude, worst_phase_error, worst_spur, zero_crossing)
 
 F_REF = 125e6
 PS = 1e-12
@@ -149,14 +149,14 @@ def test_spur_refuses_a_missing_ripple_or_gain(kvco, amplitude):
 # worst of the three levels
 
 def test_worst_phase_error_is_the_largest_magnitude_in_either_order():
-    assert worst_phase_error({"vlo": -30 * PS, "vmid": 10 * PS, "vhi": 20 * PS}) == pytest.approx(30 * PS)
-    assert worst_phase_error({"vlo": 20 * PS, "vmid": 10 * PS, "vhi": -30 * PS}) == pytest.approx(30 * PS)
-    assert worst_phase_error({"vlo": 10 * PS, "vmid": 40 * PS, "vhi": -30 * PS}) == pytest.approx(40 * PS)
+    assert worst_phase_error({"low": -30 * PS, "vmid": 10 * PS, "high": 20 * PS}) == pytest.approx(30 * PS)
+    assert worst_phase_error({"low": 20 * PS, "vmid": 10 * PS, "high": -30 * PS}) == pytest.approx(30 * PS)
+    assert worst_phase_error({"low": 10 * PS, "vmid": 40 * PS, "high": -30 * PS}) == pytest.approx(40 * PS)
 
 
 def test_worst_spur_is_the_highest_in_either_order():
-    assert worst_spur({"vlo": -70.0, "vmid": -55.0, "vhi": -62.0}) == -55.0
-    assert worst_spur({"vlo": -55.0, "vmid": -70.0, "vhi": -62.0}) == -55.0
+    assert worst_spur({"low": -70.0, "vmid": -55.0, "high": -62.0}) == -55.0
+    assert worst_spur({"low": -55.0, "vmid": -70.0, "high": -62.0}) == -55.0
 
 
 @pytest.mark.parametrize("picker", [worst_phase_error, worst_spur])
@@ -164,7 +164,7 @@ def test_worst_refuses_an_empty_or_broken_set(picker):
     with pytest.raises(measure.MeasureError):
         picker({})
     with pytest.raises(measure.MeasureError):
-        picker({"vlo": float("nan"), "vmid": 1.0})
+        picker({"low": float("nan"), "vmid": 1.0})
 
 
 # open loop
@@ -204,3 +204,28 @@ def test_open_loop_of_a_resistor():
     loop = open_loop(np.array([2e6]), np.array([10e3]), 260e-6, 164e6, n=32)
     assert abs(loop[0]) == pytest.approx(260e-6 * 10e3 * 164e6 / (2 * np.pi * 2e6 * 32), rel=1e-9)
     assert np.degrees(np.angle(loop[0])) == pytest.approx(-90.0)
+
+
+# levels and run kind
+
+class FakeCorner:
+    def __init__(self, vdd):
+        self.vdd = vdd
+
+
+@pytest.mark.parametrize("vdd, low, mid, high", [(1.71, 0.4, 0.855, 1.31), (1.89, 0.4, 0.945, 1.49)])
+def test_levels_are_the_window_ends_and_its_centre(vdd, low, mid, high):
+    levels = level_values(FakeCorner(vdd))
+    assert [name for name, _ in levels] == list(LEVEL_NAMES)
+    assert [value for _, value in levels] == pytest.approx([low, mid, high])
+
+
+@pytest.mark.parametrize("seed, sample", [("", False), ("  ", False), ("1", True), ("10", True)])
+def test_a_sample_is_a_run_with_a_seed(monkeypatch, seed, sample):
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    assert is_sample() is sample
+
+
+def test_a_run_without_the_seed_variable_is_nominal(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert is_sample() is False

@@ -36,9 +36,10 @@ VCO_FROM = 8e-9
 VCO_RISES = 29
 WINDOW_MARGIN = 0.4
 
-# A sample run measures no oscillator, so the varactor's wells sit on this tank common mode
-# (the tt run's, 0.0 V). The pump output is held in the charge deck, so it barely matters there.
-SAMPLE_TANK_CM = 0.0
+# A sample run measures no oscillator, so the varactor's wells sit on this stated tank common
+# mode, the tt run's 0.62 V (0.58 V at ss). The charge deck holds the pump output at each level,
+# so the varactor only loads vctrl there.
+SAMPLE_TANK_CM = 0.62
 
 CENTRE_KVCO = 164e6
 AC_POINTS = "dec 40 10k 300meg"

@@ -16,7 +16,9 @@ from .loop import F_OUT, F_REF, N_DIV, T_REF, Corner, band_word
 
 LEVEL_NAMES = ("low", "vmid", "high")
 OFFSETS = (-40e-12, -20e-12, 0.0, 20e-12, 40e-12)
-FAR_OFFSETS = (-1280e-12, -640e-12, -320e-12, -160e-12, -80e-12, 80e-12, 160e-12, 320e-12, 640e-12, 1280e-12)
+# A zero beyond 320 ps is four times the limit, so the wider points of the first cut are left out
+# to keep the second run of a sample short.
+FAR_OFFSETS = (-320e-12, -160e-12, -80e-12, 80e-12, 160e-12, 320e-12)
 GAIN_SPAN = 20e-12
 
 FIRST_EDGE = 2e-9

@@ -115,6 +115,7 @@ set x_weak 8.9
 set x_sg 4.5
 set x_vss -12.5
 set x_vdd 12.5
+set x_voff 7.0
 set x_dp -14.0
 set x_mim 16.0
 set x_tank 20.0
@@ -133,6 +134,7 @@ foreach {k fingers copies pdev side} $bits {
     set t_gb [expr {$yg + 2.8}]
     set t_g [expr {$yg + 3.7}]
     set t_ds [expr {$yg + 4.6}]
+    set t_voff [expr {$yp + 2.6}]
     set y_jog [expr {$yg + 0.3}]
 
     # switch
@@ -202,8 +204,8 @@ foreach {k fingers copies pdev side} $bits {
         vwire m2 $xsn [expr {$cn + 0.005}] [expr {$yn + 0.15}] 0.3
         via1 $xsn $yn
         via1 $xsp [expr {$cp - 0.18}]
-        vwire m2 $xsp [expr {$cp - 0.03}] [expr {$yp - 0.15}] 0.3
-        via1 $xsp $yp
+        vwire m2 $xsp [expr {$cp - 0.33}] [expr {$t_voff + 0.15}] 0.3
+        via2 $xsp $t_voff
         vwire m1 $xc [expr {$cn - 0.33}] [expr {$cp + 0.35}] 0.4
         stack12 $xc $t_ds
     }
@@ -261,6 +263,11 @@ foreach {k fingers copies pdev side} $bits {
     vwire m4 $x_ds 0 [expr {$t_ds + 0.25}] 0.45
     vwire m4 $x_g 0 [expr {$t_g + 0.25}] 0.45
 
+    # off-state bias line of the weak pull-ups
+    hwire m3 [expr {-$x_weak + 1.145 - 0.25}] [expr {$x_weak - 1.145 + 0.25}] $t_voff 0.5
+    via3 $x_voff $t_voff
+    square m4 $x_voff $t_voff 0.25
+
     # one nwell over the pfet row
     rect nwell [expr {-$x_weak - 1.98}] [expr {$yp - 0.265}] [expr {$x_weak + 1.98}] [expr {$yp + 2 * 1.405 + 0.265}]
 
@@ -273,9 +280,32 @@ foreach {k fingers copies pdev side} $bits {
     set top_y [expr {$ysw + $side / 2.0 + 0.2}]
 }
 
+# off-state bias divider below the cells, two equal resistors rotated along x
+# Their guard rings reach vss through the substrate, as the other devices' rings do.
+set pl_r {w 0.35 l 20 nx 1 guard 1}
+set r_end 11.0
+set y_rtop -2.5
+set y_rbot -5.0
+set y_voff -3.75
+device xrvt sky130_fd_pr__res_xhigh_po_0p35 0 $y_rtop $pl_r 90
+device xrvb sky130_fd_pr__res_xhigh_po_0p35 0 $y_rbot $pl_r 90
+stack13 [expr {$r_end + 0.7}] $y_rtop
+rect m4 [expr {$r_end + 0.45}] [expr {$y_rtop - 0.25}] [expr {$x_vdd + 0.6}] [expr {$y_rtop + 0.25}]
+stack13 [expr {-$r_end - 0.7}] $y_rbot
+rect m4 [expr {$x_vss - 0.6}] [expr {$y_rbot - 0.25}] [expr {-$r_end - 0.45}] [expr {$y_rbot + 0.25}]
+via1 [expr {-$r_end - 0.3}] $y_rtop
+vwire m2 [expr {-$r_end - 0.3}] [expr {$y_voff - 0.15}] [expr {$y_rtop + 0.16}] 0.3
+hwire m2 [expr {-$r_end - 0.45}] [expr {$r_end + 0.45}] $y_voff 0.3
+vwire m2 [expr {$r_end + 0.3}] [expr {$y_rbot - 0.16}] [expr {$y_voff + 0.15}] 0.3
+via1 [expr {$r_end + 0.3}] $y_rbot
+via2 $x_voff $y_voff
+square m3 $x_voff $y_voff 0.25
+via3 $x_voff $y_voff
+vwire m4 $x_voff [expr {$y_voff - 0.25}] [expr {$y_base + 3 * $pitch + 2.85}] 0.5
+
 # supply lines
-vwire m4 $x_vss 0 [expr {$y_base + 3 * $pitch + 12.5}] 1.2
-vwire m4 $x_vdd 0 [expr {$y_base + 3 * $pitch + 2.5}] 1.2
+vwire m4 $x_vss [expr {$y_rbot - 0.25}] [expr {$y_base + 3 * $pitch + 12.5}] 1.2
+vwire m4 $x_vdd [expr {$y_rtop - 0.25}] [expr {$y_base + 3 * $pitch + 2.5}] 1.2
 
 # fixed capacitor on the centre line, top plate to tp
 set side 7.94

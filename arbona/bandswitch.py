@@ -100,6 +100,18 @@ def final_frequency(times, frequency, stop, span=FINAL_SPAN):
     return window_mean(times, frequency, stop - span, stop)
 
 
+def worst_after(t, values, start):
+    """Largest value from start to the end of the run."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    after = t >= start
+    if not np.any(after):
+        raise MeasureError(f"no sample after {start * 1e9:.1f} ns")
+    if np.any(np.isnan(values[after])):
+        raise MeasureError("a device voltage is not a number")
+    return float(np.max(values[after]))
+
+
 def switch_figures(t, vd, switch, release, stop):
     """Amplitude ratio and settle time of one band switch.
 
@@ -150,13 +162,18 @@ def deck_times(text):
 
 def measure_run(table, times, together):
     """Figures of the one switch in a run."""
-    data = spice.read_table(table, ["time", "v(tp)", "v(tn)"])
+    data = spice.read_table(table, ["time", "v(tp)", "v(tn)", "stress", "forward"])
     t = data["time"]
     vd = data["v(tp)"] - data["v(tn)"]
     gate = times["t_on"] + times["t_lead"]
     first = gate if together else times["t_on"]
     release = gate if together else gate + times["t_cycle"]
-    return switch_figures(t, vd, first, release, times["t_stop"])
+    figures = switch_figures(t, vd, first, release, times["t_stop"])
+
+    # device voltages from the steady span before the first edge to the end of the run
+    figures["peak"] = worst_after(t, data["stress"], first - STEADY_SPAN)
+    figures["forward"] = worst_after(t, data["forward"], first - STEADY_SPAN)
+    return figures
 
 
 def bench_figures(sequenced, together=None):
@@ -170,6 +187,13 @@ def bench_figures(sequenced, together=None):
         "f_0111_ghz": sequenced[0]["before"] / 1e9,
         "f_1000_ghz": sequenced[0]["final"] / 1e9,
     }
+    if all("peak" in switch for switch in sequenced):
+        figures["peak_v"] = max(switch["peak"] for switch in sequenced)
+        figures["forward_v"] = max(switch["forward"] for switch in sequenced)
+        figures["peak_msb_on_v"] = sequenced[0]["peak"]
+        figures["peak_msb_off_v"] = sequenced[1]["peak"]
+        figures["forward_msb_on_v"] = sequenced[0]["forward"]
+        figures["forward_msb_off_v"] = sequenced[1]["forward"]
     kinds = [("settle_ns", sequenced)]
     if together is not None:
         figures["amp_ratio_together_pct"] = min(switch["ratio"] for switch in together)

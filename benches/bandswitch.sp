@@ -47,9 +47,9 @@ cbufout bufout 0 20f
 
 * start near the steady swing of the first band
 * The small differential preset sets the coil current and so the starting amplitude. The
-* terminals of the cells that start off are preset where they sit once the swing has
-* shifted them.
-.param dp_off={vdd-0.08} dn_off={vdd-0.16}
+* terminals of the cells that start off are preset at the bank's off-state bias, within
+* about 15 mV of where the swing leaves them.
+.param dp_off={vdd/2} dn_off={vdd/2}
 .ic v(tp)=0.675 v(tn)=0.565 v(vctrl)={vdd/2}
 .ic v(xvco.xbank.dp3)={msb_on*dp_off} v(xvco.xbank.dn3)={msb_on*dn_off}
 .ic v(xvco.xbank.dp2)={(1-msb_on)*dp_off} v(xvco.xbank.dn2)={(1-msb_on)*dn_off}
@@ -62,7 +62,42 @@ cbufout bufout 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+define mx(a, b) (a + b + abs(a - b))/2
 tran 5p 459n 0 5p
-wrdata bandswitch.txt v(tp) v(tn)
+
+* device voltages on the tank and the bank at every step: the largest terminal-pair
+* voltage of a 1.8 V FET, and the largest junction forward bias
+let vddn = v(vddvco)
+let voff = v(xvco.xbank.voff)
+let stress = abs(v(tp) - v(tn))
+let stress = mx(stress, abs(v(tp)))
+let stress = mx(stress, abs(v(tn)))
+let stress = mx(stress, abs(v(tp) - v(xvco.xcore.top)))
+let stress = mx(stress, abs(v(tn) - v(xvco.xcore.top)))
+let forward = mx(-v(tp), -v(tn))
+let forward = mx(forward, v(tp) - vddn)
+let forward = mx(forward, v(tn) - vddn)
+foreach bit 3 2 1 0
+  let vdp = v(xvco.xbank.dp$bit)
+  let vdn = v(xvco.xbank.dn$bit)
+  let vsg = v(xvco.xbank.sg$bit)
+  let vds = v(ds$bit)
+  let stress = mx(stress, abs(vsg - vdp))
+  let stress = mx(stress, abs(vsg - vdn))
+  let stress = mx(stress, abs(vdp - vdn))
+  let stress = mx(stress, abs(vds - vdp))
+  let stress = mx(stress, abs(vds - vdn))
+  let stress = mx(stress, abs(vds - voff))
+  let stress = mx(stress, abs(vdp - voff))
+  let stress = mx(stress, abs(vdn - voff))
+  let stress = mx(stress, abs(vds))
+  let stress = mx(stress, abs(vdp))
+  let stress = mx(stress, abs(vdn))
+  let forward = mx(forward, -vdp)
+  let forward = mx(forward, -vdn)
+  let forward = mx(forward, vdp - vddn)
+  let forward = mx(forward, vdn - vddn)
+end
+wrdata bandswitch.txt v(tp) v(tn) stress forward
 .endc
 .end

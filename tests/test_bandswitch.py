@@ -173,8 +173,63 @@ def test_measure_run_counts_the_settle_from_the_right_edge(tmp_path):
     times = {"t_on": 15e-9, "t_lead": 128e-9, "t_cycle": 16e-9, "t_stop": 459e-9}
     t, vd = tank(459e-9, settling(3.96e9, 4.0e9, 159e-9, 20e-9), lambda t: np.full_like(t, 1.3))
     table = tmp_path / "bandswitch.txt"
-    np.savetxt(table, np.column_stack([t, vd / 2 + 0.6, -vd / 2 + 0.6]), header="time v(tp) v(tn)", comments="")
+    stress = np.full_like(t, 1.2)
+    forward = np.full_like(t, -0.5)
+    np.savetxt(table, np.column_stack([t, vd / 2 + 0.6, -vd / 2 + 0.6, stress, forward]),
+               header="time v(tp) v(tn) stress forward", comments="")
     sequenced = bandswitch.measure_run(table, times, False)
     together = bandswitch.measure_run(table, times, True)
     assert sequenced["settle"] == pytest.approx(59.9e-9, abs=3e-9)
     assert together["settle"] == pytest.approx(59.9e-9 + 16e-9, abs=3e-9)
+    assert sequenced["peak"] == pytest.approx(1.2)
+    assert sequenced["forward"] == pytest.approx(-0.5)
+
+
+def test_measure_run_refuses_a_table_without_device_voltages(tmp_path):
+    times = {"t_on": 15e-9, "t_lead": 128e-9, "t_cycle": 16e-9, "t_stop": 459e-9}
+    t, vd = tank(459e-9, lambda t: np.full_like(t, 4.0e9), lambda t: np.full_like(t, 1.3))
+    table = tmp_path / "bandswitch.txt"
+    np.savetxt(table, np.column_stack([t, vd / 2 + 0.6, -vd / 2 + 0.6]), header="time v(tp) v(tn)", comments="")
+    with pytest.raises(MeasureError):
+        bandswitch.measure_run(table, times, False)
+
+
+# device voltages
+
+def test_worst_after_takes_the_largest_value_after_the_start_wherever_it_lies():
+    t = np.arange(0, 100e-9, 1e-9)
+    for high_at, other_at in ((30e-9, 70e-9), (70e-9, 30e-9)):
+        values = np.full_like(t, 1.0)
+        values[np.isclose(t, high_at)] = 2.4
+        values[np.isclose(t, other_at)] = 1.7
+        assert bandswitch.worst_after(t, values, 20e-9) == pytest.approx(2.4)
+
+
+def test_worst_after_ignores_the_preset_before_the_start():
+    t = np.arange(0, 100e-9, 1e-9)
+    values = np.full_like(t, 0.9)
+    values[t < 5e-9] = 3.0
+    assert bandswitch.worst_after(t, values, 5e-9) == pytest.approx(0.9)
+
+
+def test_worst_after_refuses_an_empty_span_or_a_nan():
+    t = np.arange(0, 100e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        bandswitch.worst_after(t, np.ones_like(t), 200e-9)
+    values = np.ones_like(t)
+    values[50] = np.nan
+    with pytest.raises(MeasureError):
+        bandswitch.worst_after(t, values, 0)
+
+
+def test_bench_figures_take_the_worse_device_voltage_in_either_order():
+    mild = {"ratio": 95.0, "settle": 40e-9, "unsettled": None, "before": 4.01e9, "final": 3.95e9,
+            "peak": 1.6, "forward": 0.45}
+    harsh = {"ratio": 70.0, "settle": 120e-9, "unsettled": None, "before": 3.95e9, "final": 4.01e9,
+             "peak": 2.3, "forward": 0.1}
+    for first, second in ((mild, harsh), (harsh, mild)):
+        figures = bandswitch.bench_figures((first, second))
+        assert figures["peak_v"] == pytest.approx(2.3)
+        assert figures["forward_v"] == pytest.approx(0.45)
+        assert figures["peak_msb_on_v"] == first["peak"]
+        assert figures["forward_msb_off_v"] == second["forward"]

@@ -30,8 +30,8 @@ xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94
 * switch never sits half on across the tank.
 xcp3 tp dp3 sky130_fd_pr__cap_mim_m3_1 w=12.82 l=12.82 ; 8 LSB
 xcn3 tn dn3 sky130_fd_pr__cap_mim_m3_1 w=12.82 l=12.82
-xsw3 dp3 sg3 dn3 vss sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=24 ad=16.31 as=16.31 pd=119.8 ps=119.8 ; bank Q with word 1000 is 55 at tt and 36 at ss
-xwup3 dp3 ds3 voff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, bank Q 130 with every cell off (tt)
+xsw3 dp3 sg3 dn3 vss sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=24 ad=16.31 as=16.31 pd=119.8 ps=119.8 ; bank Q with word 1000 is 66 at tt and 40 at ss (extracted)
+xwup3 dp3 ds3 voff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, and at vdd/2 from voff it leaves the bank's Q with every cell off near 2000 (tt, extracted)
 xwdp3 dp3 ds3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; terminals at 0.1 V 128 ns after ds3 rises
 xwun3 dn3 ds3 voff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwdn3 dn3 ds3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -41,45 +41,45 @@ xi2p3 sg3 gb3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=4 ad=1.088 as=1.088 
 xi2n3 sg3 gb3 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=4 ad=0.4713 as=0.4713 pd=4.7 ps=4.7
 
 * bit 2, 4 LSB
-xcp2 tp dp2 sky130_fd_pr__cap_mim_m3_1 w=9.06 l=9.06
+xcp2 tp dp2 sky130_fd_pr__cap_mim_m3_1 w=9.06 l=9.06 ; 4 LSB, half the MSB's area
 xcn2 tn dn2 sky130_fd_pr__cap_mim_m3_1 w=9.06 l=9.06
 
-xsw2 dp2 sg2 dn2 vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=12 ad=8.48 as=8.48 pd=62.27 ps=62.27
-xwup2 dp2 ds2 voff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw2 dp2 sg2 dn2 vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=12 ad=8.48 as=8.48 pd=62.27 ps=62.27 ; half the MSB switch for half its MIM, so the cell keeps the MSB's Q
+xwup2 dp2 ds2 voff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pair as in bit 3, and the smaller terminal settles sooner
 xwdp2 dp2 ds2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwun2 dn2 ds2 voff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwdn2 dn2 ds2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi1p2 gb2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1p2 gb2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first inverter as in bit 3, a light load on the band word
 xi1n2 gb2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xi2p2 sg2 gb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.87 ps=3.87
-xi2n2 sg2 gb2 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.2828 as=0.2828 pd=2.82 ps=2.82
+xi2p2 sg2 gb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.87 ps=3.87 ; half the MSB driver's 4 um design width for half its gate load
+xi2n2 sg2 gb2 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.2828 as=0.2828 pd=2.82 ps=2.82 ; half the MSB driver's
 
 * bit 1, 2 LSB
 xcp1 tp dp1 sky130_fd_pr__cap_mim_m3_1 w=6.46 l=6.46 ; 2 LSB and 3 %
 xcn1 tn dn1 sky130_fd_pr__cap_mim_m3_1 w=6.46 l=6.46
 
-xsw1 dp1 sg1 dn1 vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=6 ad=4.57 as=4.57 pd=33.53 ps=33.53
-xwup1 dp1 ds1 voff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw1 dp1 sg1 dn1 vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=6 ad=4.57 as=4.57 pd=33.53 ps=33.53 ; a quarter of the MSB switch, same Q
+xwup1 dp1 ds1 voff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pair as in bit 3
 xwdp1 dp1 ds1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwun1 dn1 ds1 voff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwdn1 dn1 ds1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi1p1 gb1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1p1 gb1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first inverter as in bit 3, a light load on the band word
 xi1n1 gb1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xi2p1 sg1 gb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi2n1 sg1 gb1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xi2p1 sg1 gb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a quarter of the MSB driver for a quarter of its gate load
+xi2n1 sg1 gb1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; a quarter of the MSB driver's
 
 * bit 0, 1 LSB
 xcp0 tp dp0 sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59 ; 1 LSB and 6 %
 xcn0 tn dn0 sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59
 
-xsw0 dp0 sg0 dn0 vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 nf=3 ad=2.61 as=2.61 pd=19.16 ps=19.16
-xwup0 dp0 ds0 voff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw0 dp0 sg0 dn0 vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 nf=3 ad=2.61 as=2.61 pd=19.16 ps=19.16 ; an eighth of the MSB switch, same Q
+xwup0 dp0 ds0 voff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pair as in bit 3
 xwdp0 dp0 ds0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwun0 dn0 ds0 voff vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwdn0 dn0 ds0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi1p0 gb0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1p0 gb0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; first inverter as in bit 3, a light load on the band word
 xi1n0 gb0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xi2p0 sg0 gb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi2n0 sg0 gb0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xi2p0 sg0 gb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as bit 1, the smallest single-finger driver, already faster than the gate needs
+xi2n0 sg0 gb0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; as bit 1
 
 .ends bank

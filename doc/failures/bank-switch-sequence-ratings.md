@@ -11,6 +11,8 @@ The `bandswitch` bench now prints the largest device voltage (`peak_v`) and junc
 | `amp_ratio_pct` | 90.2 | 90.0 | ≥ 80 |
 | `settle_ns` | 3.5 | 7.2 | ≤ 960 |
 
+At `cold` the same bench gave 2.365 V and 0.689 V (amplitude ratio 84.8 %, settle 13.2 ns).
+
 ## Cause
 
 The worst figures come in three phases (largest value in each span, MSB on):
@@ -45,4 +47,4 @@ Not finished. The cells turning on need their gate raised while their terminals 
 
 ## Run
 
-`signoff sim signoff/arbona.toml bandswitch --corner tt` on the branch `bank` at 83d62c6 (bench_seconds 1659, cpu_seconds 2399 on a shared machine), and the scratch decks `seq1.sp` (the bench's `msb_on_sequenced` deck at tt with `t_lead=16n`, 260 ns) and `seq2_on.sp` (the same with `t_cycle=0n`, 200 ns), run with plain ngspice on the bench's tt header and cells.
+`signoff sim signoff/arbona.toml bandswitch --corner tt` and `--corner cold` on the branch `bank` at 83d62c6 (bench_seconds 1659 and 1614, cpu_seconds 2399 and 2348 on a shared machine), and the scratch decks `seq1.sp` (the bench's `msb_on_sequenced` deck at tt with `t_lead=16n`, 260 ns) and `seq2_on.sp` (the same with `t_cycle=0n`, 200 ns), run with plain ngspice on the bench's tt header and cells.

@@ -24,7 +24,7 @@ The lower reverse bias adds junction capacitance to an off cell. The extracted b
 
 ## Results
 
-`stress` deck on the extracted bank, worst of band 0 and band 15 at both window ends. Each column is one run of `signoff sim signoff/arbona.toml stress` at the corner and temperature named (ss at −40 °C is the `cold` corner's process, supply and temperature).
+`stress` deck on the extracted bank, worst of band 0 and band 15 at both window ends. Each column is one run of `signoff sim signoff/arbona.toml stress` at the corner and temperature named (ss at −40 °C is the `cold` corner's process, supply and temperature, and `--corner cold` gave the same figures to the last digit).
 
 | Figure (V) | tt −40 °C | tt 125 °C | ss −40 °C | ss 125 °C | ff −40 °C | ff 27 °C | ff 125 °C | Limit |
 |---|---|---|---|---|---|---|---|---|

@@ -34,6 +34,8 @@ The lower reverse bias adds junction capacitance to an off cell. The extracted b
 
 The largest device voltage is in band 15, on a cell that is on: its switch gate stands at vdd while the terminals dip below ground with the tank's common mode. The off cells' worst is 1.63 V (ff, −40 °C, band 0 at vdd − 0.4 V). The varactor's worst is in band 0 at 0.4 V, and at ff −40 °C it keeps only 2 mV to its rating, on the varactor of this branch.
 
+The `vco` bench at tt on the extracted bank gave a landing error of 25.2 MHz (within 36 MHz), band 15 at 0.4 V at 3.598 GHz and band 0 at vdd − 0.4 V at 4.289 GHz.
+
 These figures hold only once an off terminal has settled near `voff`. A cell that the controller's sequence turns off leaves its terminals near 0 V, and the weak pull-up takes far longer than the settle wait to lift them (see `bank-switch-sequence-ratings.md`).
 
 ## Run

@@ -26,7 +26,10 @@ SETTLE_BAND = 10e-12
 SETTLE_HOLD = 1e-6
 SETTLE_FIRST_FB = 1.5e-9
 SETTLE_STEP_INDEX = 3
-SETTLE_RUNS = (3.0e-6, 6.1e-6)
+# The settling run goes on to SETTLE_STOP, which leaves the row's 5 us and the hold, but pauses
+# every SETTLE_CHECK once the hold could have been shown and ends at the first pause where it has.
+SETTLE_STOP = 6.1e-6
+SETTLE_CHECK = 0.1e-6
 SETTLE_MAX_STEP = T_REF / 50
 
 # The tank is preset with a small differential voltage. The .ic holds it through the DC
@@ -242,7 +245,8 @@ def next_bands(frequencies):
     """Bands still to simulate in the search for the band nearest 4.000 GHz at vmid; none once it is known.
 
     Band 0 is the highest. Between the nearest simulated bands on either side of 4.000 GHz the
-    next two are placed where 1/f^2, linear in the bank capacitance, crosses 4.000 GHz.
+    next two are placed where 1/f^2, linear in the bank capacitance, crosses 4.000 GHz. Where one
+    of that pair is already simulated only the other runs, which is most often the last round.
     """
     above = [band for band, f in frequencies.items() if f >= F_OUT]
     below = [band for band, f in frequencies.items() if f < F_OUT]
@@ -255,8 +259,8 @@ def next_bands(frequencies):
         return []
     x_high, x_low = frequencies[high] ** -2, frequencies[low] ** -2
     crossing = high + (F_OUT ** -2 - x_high) / (x_low - x_high) * (low - high)
-    first = int(np.clip(np.floor(crossing), high + 1, low - 1))
-    return sorted({first, int(np.clip(first + 1, high + 1, low - 1))})
+    below_crossing = int(np.floor(crossing))
+    return sorted({below_crossing, below_crossing + 1} - {high, low})
 
 
 def nearest_band(frequencies):
@@ -506,8 +510,10 @@ def lock_rounds(corner, band, vctrl_guess, kvco_guess, tank_cm, beside, after_fi
     return beside_result, pre, ten_cycle_figures(corner, tens[index], pre), points, after
 
 
-def settling_deck(corner, vctrl, tank_cm, f_lock, kvco, stop, table):
-    """PFD, pump, filter and bias on transistors; a behavioural oscillator and divider fitted at this corner."""
+def settling_deck(corner, vctrl, tank_cm, f_lock, kvco, stop):
+    """PFD, pump, filter and bias on transistors; a behavioural oscillator and divider fitted at this corner.
+
+    The deck holds no analysis, which the run gives in pipe mode."""
     presets = [f"v(vctrl)={vctrl:.6f}", f"v(cpo)={vctrl:.6f}", "v(advance)=0"]
     presets += [f"v(xlf.{node})={vctrl:.6f}" for node in filter_nodes(corner.netlist_text)]
     edges = reference_edges(SETTLE_FIRST_FB, SETTLE_STEP_INDEX, stop, 0.0, -SETTLE_STEP)
@@ -544,30 +550,44 @@ xfb1 fbraw 0 0 vddb vddb fbb sky130_fd_sc_hd__inv_2
 xfb2 fbb 0 0 vddb vddb fb sky130_fd_sc_hd__inv_4
 xseen wide_seen 0 0 vddb vddb seen_logic sky130_fd_sc_hd__buf_2
 
-{transient(presets, stop, SETTLE_MAX_STEP, table, "v(ref) v(fb) v(vctrl)", "trtol=1")}"""
+.ic {' '.join(presets)}
+.options method=trap trtol=1"""
     return corner.deck("settling run", body, parents=())
 
 
+def settle_figures(corner, path, step_time):
+    """Phase errors after the step in a settling table, and the settle time (None if not yet held)."""
+    data = spice.read_table(path, ["time", "v(ref)", "v(fb)", "v(vctrl)"])
+    half = corner.vdd / 2
+    ref = measure.crossings(data["time"], data["v(ref)"], half, "rise")
+    fb = measure.crossings(data["time"], data["v(fb)"], half, "rise")
+    times, errors = measure.phase_errors(ref[ref > step_time - T_REF / 2], fb, T_REF)
+    return times, errors, measure.settle_time(times, errors, SETTLE_BAND, SETTLE_HOLD)
+
+
 def settling_run(corner, vctrl, tank_cm, f_lock, kvco):
-    """Settle from the phase step; a longer run follows only if the short one has not held."""
+    """Settle from the phase step, the run ending at the first pause where the error has held."""
     step_time = SETTLE_FIRST_FB + SETTLE_STEP_INDEX * T_REF
-    for index, length in enumerate(SETTLE_RUNS):
-        name = f"settle{index}"
-        table = corner.folder / f"{name}.txt"
-        deck = settling_deck(corner, vctrl, tank_cm, f_lock, kvco, length, table.name)
-        began = time.monotonic()
-        spice.run(deck, corner.folder, name)
-        print(f"{name}: {time.monotonic() - began:.0f} s", file=sys.stderr)
-        data = spice.read_table(table, ["time", "v(ref)", "v(fb)", "v(vctrl)"])
-        half = corner.vdd / 2
-        ref = measure.crossings(data["time"], data["v(ref)"], half, "rise")
-        fb = measure.crossings(data["time"], data["v(fb)"], half, "rise")
-        times, errors = measure.phase_errors(ref[ref > step_time - T_REF / 2], fb, T_REF)
-        settle = measure.settle_time(times, errors, SETTLE_BAND, SETTLE_HOLD)
-        np.savetxt(corner.folder / f"{name}_errors.txt", np.column_stack([times - step_time, errors]),
-                   header="time from the step (s), phase error fb - ref (s)")
-        if settle is not None:
-            break
+    name = "settle0"
+    table = corner.folder / f"{name}.txt"
+    deck = settling_deck(corner, vctrl, tank_cm, f_lock, kvco, SETTLE_STOP)
+    first = step_time + SETTLE_HOLD + 2 * T_REF
+    checkpoints = np.arange(first, SETTLE_STOP, SETTLE_CHECK)
+
+    def held(path):
+        try:
+            return settle_figures(corner, path, step_time)[2] is not None
+        except measure.MeasureError:
+            return False
+
+    began = time.monotonic()
+    spice.run_until(deck, corner.folder, name, f"tran 1p {SETTLE_STOP:.6e} 0 {SETTLE_MAX_STEP:.3e}", SETTLE_STOP,
+                    table.name, "v(ref) v(fb) v(vctrl)", checkpoints, held)
+    print(f"{name}: {time.monotonic() - began:.0f} s", file=sys.stderr)
+    times, errors, settle = settle_figures(corner, table, step_time)
+    np.savetxt(corner.folder / f"{name}_errors.txt", np.column_stack([times - step_time, errors]),
+               header="time from the step (s), phase error fb - ref (s)")
+    length = spice.last_time(table)
     return {
         "settle": None if settle is None else settle - step_time,
         "length": length - step_time,
@@ -610,15 +630,16 @@ def loop_gap(model, errors, free, step):
 
 
 def model_inputs(corner, vctrl, tank_cm):
-    """The blocks' figures that the loop model takes at this corner, from the model bench's runs and the pump's gain."""
-    from model import noise
+    """The blocks' figures that the loop model takes at this corner, from the model bench's runs.
 
-    from . import model as model_bench, pump
+    The pump enters through its charge tables, so neither its noise nor its small-signal gain is run here.
+    """
+    from . import model as model_bench
 
     bench = model_bench.Bench()
     network = bench.filter_values()
     varactor = bench.varactor_load(vctrl, tank_cm)
-    _, pump_load, calibration, levels = bench.pump_small_signal(vctrl, noise.grid())
+    pump_load, calibration, levels = bench.pump_loads(vctrl)
     pfd = bench.pfd_run()
     return {
         "vdd": corner.vdd,
@@ -626,7 +647,6 @@ def model_inputs(corner, vctrl, tank_cm):
         "calibration": calibration,
         "levels": levels,
         "reset_pulse": 0.5 * (pfd["up_width"] + pfd["dn_width"]),
-        "icp": pump.pump_gain(corner),
     }
 
 
@@ -658,6 +678,14 @@ def charge_at(tables, vctrl):
     weight = (vctrl - low) / (high - low)
     charges = low_charges + weight * (high_charges - low_charges)
     return [(x, float(q)) for x, q in zip(CHARGE_OFFSETS, charges)]
+
+
+def lock_slope(table):
+    """Small-signal pump gain from a charge table, across the offsets that bracket zero charge (A)."""
+    from . import pump
+
+    offsets, charges = np.array(table).T
+    return pump.lock_slope(offsets, charges)
 
 
 def large_signal_current(table):
@@ -763,11 +791,17 @@ def main():
     # event-driven loop against both runs, each with the pump's charge table at its own vctrl
     comparison = inputs if isinstance(inputs, Exception) else tables
     if not isinstance(comparison, Exception):
-        inputs = dict(inputs, settle_charge=charge_at(tables, vctrl_fit), ten_charge=charge_at(tables, pre["preset"]))
+        settle_charge = charge_at(tables, vctrl_fit)
+        inputs = dict(inputs, settle_charge=settle_charge, ten_charge=charge_at(tables, pre["preset"]))
         bands = fill_bands({b: run["frequency"] for b, run in band_runs.items()})
         lock_points = [(pre["preset"] + dv, pre["frequency"] + kvco * dv) for dv in (-LOCK_SPAN / 2, LOCK_SPAN / 2)]
-        comparison = model_job(lambda: model_errors(corner.folder, inputs, band, bands, band_point["frequency"],
-                                                    fit_points, settle, lock_points, ten))()
+
+        def compare():
+            inputs["icp"] = lock_slope(settle_charge)
+            return model_errors(corner.folder, inputs, band, bands, band_point["frequency"], fit_points, settle,
+                                lock_points, ten)
+
+        comparison = model_job(compare)()
 
     print(f"band = {band}")
     print(f"band_ghz = {band_point['frequency'] / 1e9:.4f}")

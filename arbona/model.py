@@ -466,10 +466,9 @@ wrdata tail_noise.txt onoise_spectrum
             lines.append(f"xb_{name} s_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
         return "\n".join(lines)
 
-    def pump_small_signal(self, vctrl, f):
-        """Output noise with both sources on, output capacitance with both off, and the cal path resistance."""
-        def deck(up, dn, cal):
-            return f"""
+    def pump_deck(self, vctrl, up, dn, cal):
+        """Pump with its output held at vctrl through a source that small-signal runs read."""
+        return f"""
 vsup vdd 0 {self.vdd}
 xbias ivco icp idiv ic2c ibuf vmid vlo vhi vdd 0 bias
 xlvco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -482,7 +481,10 @@ vho out 0 dc {vctrl:.6f} ac 1
 hso so 0 vho 1
 .options itl1=1000
 """
-        on = deck(1, 1, 0) + f""".control
+
+    def pump_small_signal(self, vctrl, f):
+        """Output noise with both sources on, output capacitance with both off, and the cal path resistance."""
+        on = self.pump_deck(vctrl, 1, 1, 0) + f""".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -494,8 +496,12 @@ wrdata pump_noise.txt onoise_spectrum
         self.run("pump_noise", on, parents=())
         freq, density = self.spectrum("pump_noise.txt")
         current = np.exp(np.interp(np.log(f), np.log(freq), np.log(density**2)))
+        cout, rcal, levels = self.pump_loads(vctrl)
+        return current, cout, rcal, levels
 
-        off = deck(0, 0, 0) + """.control
+    def pump_loads(self, vctrl):
+        """Output capacitance with both sources off, the cal path resistance and the pump's vlo, vmid and vhi."""
+        off = self.pump_deck(vctrl, 0, 0, 0) + """.control
 set num_threads=1
 op
 let level_lo = v(vlo)
@@ -512,7 +518,7 @@ echo "pump_cout = $&cout"
         found = spice.figures(self.run("pump_cout", off, parents=()))
         cout = found["pump_cout"]
         levels = (found["level_lo"], found["level_mid"], found["level_hi"])
-        cal = deck(0, 0, 1) + """.control
+        cal = self.pump_deck(vctrl, 0, 0, 1) + """.control
 set num_threads=1
 ac lin 1 1e3 1e3
 let rcal = 1/real(-i(vho))
@@ -520,7 +526,7 @@ echo "cal_ohm = $&rcal"
 .endc
 """
         rcal = spice.figures(self.run("pump_cal", cal, parents=()))["cal_ohm"]
-        return current, cout, rcal, levels
+        return cout, rcal, levels
 
     def varactor_load(self, vctrl, common):
         body = f"""

@@ -105,6 +105,82 @@ def run(deck, folder, name):
     return output
 
 
+def last_time(path):
+    """Time of the last row of a wrdata table, or None while it holds none."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        return None
+    return float(lines[-1].split()[0])
+
+
+def run_until(deck, folder, name, tran, stop, table, vectors, checkpoints, finished):
+    """Run one transient in ngspice's pipe mode, pausing at each checkpoint (simulated seconds) to write the table.
+
+    `finished(path)` reads the table at each pause; the run ends at the first pause where it is true,
+    or at `stop`. The deck holds no .control block; `tran` is the analysis line. Returns the output,
+    and raises on any sign of failure as run() does.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    init = folder / ".spiceinit"
+    if not init.is_file() or init.read_text() != SPICEINIT:
+        staged = folder / f".spiceinit.{name}"
+        staged.write_text(SPICEINIT)
+        os.replace(staged, init)
+    table_path = folder / table
+    table_path.unlink(missing_ok=True)
+    mark = "@@pause"
+    output = []
+    queued = time.monotonic()
+    with slot():
+        began = time.monotonic()
+        process = subprocess.Popen(["ngspice", "-p", deck_path.name], cwd=folder, stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+        def send(commands):
+            process.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
+            process.stdin.flush()
+            for line in process.stdout:
+                if line.strip() == mark:
+                    return True
+                output.append(line)
+            return False
+
+        write = f"wrdata {table} {vectors}"
+        pending = sorted(point for point in checkpoints if point < stop)
+        pause = [f"stop when time > {pending.pop(0):.6e}"] if pending else []
+        alive = send(["set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames", *pause, tran, write])
+        while alive:
+            reached = last_time(table_path)
+            if reached is None or reached >= stop * (1 - 1e-9) or finished(table_path):
+                break
+            while pending and pending[0] <= reached:
+                pending.pop(0)
+            pause = [f"stop when time > {pending.pop(0):.6e}"] if pending else []
+            alive = send(["delete all", *pause, "resume", write])
+        if alive:
+            process.stdin.write("quit\n")
+            process.stdin.flush()
+        process.stdin.close()
+        output.append(process.stdout.read())
+        returncode = process.wait()
+    ended = time.monotonic()
+    print(f"{name}: ngspice {ended - began:.0f} s, {began - queued:.0f} s waiting for a slot, "
+          f"ended at {(last_time(table_path) or 0) * 1e6:.3f} us of {stop * 1e6:.3f} us", file=sys.stderr)
+    text = "".join(output)
+    (folder / f"{name}.log").write_text(text)
+    bad = [line for line in text.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
+    if returncode != 0 or bad or not alive:
+        detail = bad[0] if bad else (f"exit code {returncode}" if returncode else "ngspice ended before the run did")
+        raise SimulationError(f"{name}: {detail} (see {folder / (name + '.log')})")
+    return text
+
+
 def cpu_seconds():
     """CPU time of this process and of every child it has waited for (ngspice runs, Icarus, cocotb)."""
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -312,6 +312,12 @@ def test_next_bands_straddle_the_crossing():
     assert loop.next_bands({7: curve(7), 8: curve(8), 0: curve(0)}) == []
 
 
+def test_next_bands_skip_a_band_already_run():
+    curve = band_curve(5.02)
+    assert loop.next_bands({0: curve(0), 5: curve(5), 15: curve(15)}) == [6]
+    assert loop.next_bands({0: curve(0), 6: curve(6), 15: curve(15)}) == [5]
+
+
 def test_next_bands_refuse_a_bank_that_tunes_upward():
     with pytest.raises(measure.MeasureError):
         loop.next_bands({3: 3.9e9, 5: 4.1e9})

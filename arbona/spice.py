@@ -155,10 +155,13 @@ def run_until(deck, folder, name, tran, stop, table, vectors, checkpoints, finis
         pending = sorted(point for point in checkpoints if point < stop)
         pause = [f"stop when time > {pending.pop(0):.6e}"] if pending else []
         alive = send(["set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames", *pause, tran, write])
+        previous = None
         while alive:
+            # a transient that stopped on an error goes no further, and its output tells why
             reached = last_time(table_path)
-            if reached is None or reached >= stop * (1 - 1e-9) or finished(table_path):
+            if reached is None or reached == previous or reached >= stop * (1 - 1e-9) or finished(table_path):
                 break
+            previous = reached
             while pending and pending[0] <= reached:
                 pending.pop(0)
             pause = [f"stop when time > {pending.pop(0):.6e}"] if pending else []

@@ -1,5 +1,6 @@
 """Machine-wide slots for ngspice runs."""
 
+import shutil
 import threading
 import time
 
@@ -40,3 +41,33 @@ def test_no_slots_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         with spice.slot(tmp_path, 0, 0.01):
             pass
+
+
+RC_DECK = """* rc
+v1 a 0 pulse(0 1 0 10p 10p 0.5n 1n)
+r1 a b 1k
+c1 b 0 1p
+.options method=trap
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_run_until_ends_at_the_first_pause_that_is_finished(tmp_path):
+    pauses = []
+
+    def finished(path):
+        pauses.append(spice.last_time(path))
+        return pauses[-1] > 7e-9
+
+    spice.run_until(RC_DECK, tmp_path, "rc", "tran 1p 20n 0 10p", 20e-9, "rc.txt", "v(b)", [3e-9, 6e-9, 9e-9, 12e-9],
+                    finished)
+    assert len(pauses) == 3
+    assert 9e-9 <= spice.last_time(tmp_path / "rc.txt") < 9.1e-9
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_run_until_goes_to_the_stop_when_never_finished(tmp_path):
+    spice.run_until(RC_DECK, tmp_path, "rc", "tran 1p 20n 0 10p", 20e-9, "rc.txt", "v(b)", [3e-9, 6e-9],
+                    lambda path: False)
+    assert spice.last_time(tmp_path / "rc.txt") == pytest.approx(20e-9)

@@ -130,6 +130,15 @@ figures for every row and SIGNOFF PASS on both configurations in 4946 s (82 minu
 machine ran slower there: `loop` took 1719 to 1900 s, `outgate` 1404 to 1754 s, and the
 longest single ngspice run 733 s (`msb_on_sequenced` of `bandswitch` at tt, no wait for a slot).
 
+The settling run of `loop` now runs in ngspice's pipe mode. It pauses every 0.1 µs once the
+1 µs hold could first be shown, and ends at the first pause where the phase error has held,
+with 6.1 µs as its bound. It used to run 3.0 µs, and 6.1 µs again from the start when that was
+too short. At tt this ended the run at 2.14 µs and gave the same `settle_us` (1.055 µs). In
+two `signoff sim ... loop --corner tt` runs on a machine shared with other work, the bench
+took 3500 CPU seconds before this change and 3201 after, with every row's figure unchanged.
+The bench also no longer runs the pump's noise and small-signal gain, which no loop figure
+reads, and a band search round no longer runs a band next to one that is already known.
+
 ## Commands
 
 The project needs `signoff`, the sign-off tool of the design machines, ngspice 45, the

@@ -196,3 +196,77 @@ at some corner or start-up) or minor.
        temperature end covering landing error, drift and that error together.
      - ``cal_error`` on the ``pfdcp`` deck at tt, ss and ff at −40 and 125 °C; the reach at
        the temperature ends in the datasheet.
+   * - R3-1
+     - At ss, −40 °C, 1.71 V ``out_buf`` gave no clock: the second CML stage gave ±0.59 V and
+       the self-biased inverters gained about 1, so ``bclk`` stayed at or below 0.53 V
+       (``signoff sim`` with ``--at``, commit 7853ec3).
+     - serious
+     - Low-threshold slicer and gain stages, with the output stage's p/n ratio set for 50 %
+       (``doc/failures/outpath-cold-slicer.md``).
+     - ``output_duty`` on the ``outbuf`` deck at tt, ss and ff at −40 and 125 °C (ss at
+       −40 °C is ``cold``). The deck prints the edges it found, so a run with no clock is a
+       failing figure.
+   * - R3-2
+     - At tt, −40 °C, 1.71 V ``clk_out`` ran at 61.1 % duty with a 38.3 % narrowest pulse,
+       because the weak PMOS of ``out_gate``'s first delay stage stretched it by 7.7 points
+       (same runs).
+     - serious
+     - ``out_gate``'s delay stages at equal fanout and a faster enable slave.
+     - ``output_duty`` on the ``outbuf`` deck, and ``output_pulse`` on the ``outgate`` bench at
+       every corner.
+   * - R3-3
+     - At ss, −40 °C, 1.71 V the ``cal`` transmission gates left ``vctrl`` 144 mV below
+       ``vhi`` and 23 mV below ``vmid`` at the end of the wait (``pfdcp`` deck).
+     - serious
+     - Low-threshold ``cal`` gates of about 1 kΩ at all three levels
+       (``doc/failures/cp-cal-gates.md``).
+     - ``cal_error`` on the ``pfdcp`` deck at tt, ss and ff at −40 and 125 °C.
+   * - R3-4
+     - The core's small-signal start-up margin was 1.24 at ss, −40 °C, 1.71 V, and no bench
+       started the oscillator from rest.
+     - serious
+     - Low-threshold NMOS pair and a tail mirror twice as wide at the same ratio
+       (``doc/failures/vco-startup-cold-slow.md``).
+     - ``startup_margin`` and ``startup_time`` on the ``startup`` deck (from rest, 1 mV kick,
+       reset codes and the lowest-margin band) at tt, ss and ff at −40 and 125 °C.
+   * - R3-5
+     - Kvco at the lock point was 193 to 205 MHz/V at ss, −40 °C, 1.71 V and 137.7 MHz/V at ff,
+       125 °C, 1.89 V, outside 144.3 to 183.7.
+     - serious
+     - Varactor taps as fractions of vdd, no section on vdd, and the drift taken back by a
+       separate section on a diode-stack bias (``doc/failures/vco-kvco-temperature.md``).
+     - ``kvco_centre`` on the ``vco`` bench, now the worst of Kvco at the corner's own
+       temperature and at −40 and 125 °C, at every corner.
+   * - R3-6
+     - With the pump bench's levels moved to ``vmid`` ± 0.45 V, ``phase_error_ps`` at ss was
+       113.8 ps at the top of the window, where the bench did not look.
+     - serious
+     - The up source stays in saturation at vdd − 0.4 V, and a replica amplifier holds the
+       dump node at both window ends (``doc/failures/cp-up-source-window-top.md``).
+     - ``static_phase_error``, ``reference_spur`` and ``static_phase_error_mismatch`` on the
+       ``pump`` bench, each the worst over 0.4 V, ``vmid`` and vdd − 0.4 V.
+   * - R3-7
+     - At ff, 1.89 V, 27 °C, band 0, a bank switch terminal held at vdd in the off state rode
+       to 2.48 V, forward biased the weak PMOS's drain junction by 0.59 V, and the varactor
+       section tied to vdd reached 1.99 V gate to well.
+     - serious
+     - Off-state terminals held near vdd/2 from a resistor divider, and every varactor section
+       on a tap below vdd (``doc/failures/bank-off-state-bias.md``).
+     - ``device_voltage``, ``junction_forward`` and ``varactor_voltage`` on the ``stress`` deck
+       at tt, ss and ff at −40 and 125 °C. Across the switch sequence the project rows
+       ``bandswitch_peak`` and ``bandswitch_forward`` still fail and stand on
+       ``signoff/pending`` (``doc/failures/bank-switch-sequence-ratings.md``).
+   * - R3-8
+     - Every command bench stopped an ngspice run at 900 s of wall time, so a loaded machine
+       failed correct circuits (``make loop`` and the ``model`` bench).
+     - serious
+     - No bench or script has a wall-clock time-out. Runs are bounded by simulated time and
+       steps, and sign-off's bench ``minutes`` are the only clock.
+     - Every bench prints ``bench_seconds`` and ``cpu_seconds``, and the README's bench table
+       gives both at each corner.
+   * - R3-9
+     - Each of the pump bench's 10 mismatch samples re-measured the oscillator's gain, more
+       than half of each run.
+     - minor
+     - A sample runs only the pump's charge curves.
+     - ``static_phase_error_mismatch`` on the ``pump`` bench.

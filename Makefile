@@ -56,7 +56,7 @@ layout: deps
 	@test -s build/layout/bank.gds || { echo "layout/bank.tcl wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
 
 # outgate bench one corner after another, figures appended to doc/records/outgate.txt
-RECORD_CORNERS ?= tt ss ff
+RECORD_CORNERS ?= tt ss ff cold
 outgate: deps layout
 	@mkdir -p doc/records
 	@test -s doc/records/outgate.txt || echo "# outgate bench figures, appended by 'make outgate' (one block a corner)" > doc/records/outgate.txt

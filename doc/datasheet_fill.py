@@ -8,7 +8,8 @@ import csv, re, sys, tomllib
 from pathlib import Path
 RUN = Path(sys.argv[1])
 out = Path(sys.argv[2])
-CORNERS = ("tt", "ss", "ff")
+CORNERS = ("tt", "ss", "ff", "cold")
+ENDS = tuple((corner, temp) for corner in ("tt", "ss", "ff") for temp in (-40, 125))
 
 def figs(run, bench, corner):
     d = run / bench / corner
@@ -23,6 +24,7 @@ COMMIT = sys.argv[5]
 F = {(b, c): figs(RUN, b, c) for b in ("vco", "bandswitch", "pump", "model", "loop", "outgate") for c in CORNERS}
 F.update({(b, "tt"): figs(RUN, b, "tt") for b in ("logic", "flow")})
 F.update({("bank_ac", c): figs(BANKRUN, "bank_ac", c) for c in CORNERS})
+F.update({(b, f"{c}_temp_{t}"): figs(RUN, b, f"{c}_temp_{t}") for b in ("startup", "stress", "outbuf", "pfdcp") for c, t in ENDS})
 
 def v(b, c, k, fmt):
     x = F[(b, c)].get(k)
@@ -37,10 +39,11 @@ RUNS = {
     "loop": "`loop` bench in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
     "bank_ac": "`bank_ac` bench in the CI run of {COMMIT} (`signoff run signoff/bank.toml`), extraction of the drawn bank.",
     "outgate": "`outgate` bench in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
+    "ends": "`startup`, `stress`, `outbuf` and `pfdcp` decks in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
 }
 
 def table(rows, bench, title):
-    lines = [f"| {title} | tt | ss | ff | Limit |", "|---|---|---|---|---|"]
+    lines = [f"| {title} | " + " | ".join(CORNERS) + " | Limit |", "|---" * (len(CORNERS) + 2) + "|"]
     for label, key, fmt, limit in rows:
         lines.append(f"| {label} | " + " | ".join(v(bench, c, key, fmt) for c in CORNERS) + f" | {limit} |")
     return "\n".join(lines) + "\n\nRun: " + RUNS[bench].format(COMMIT=COMMIT)
@@ -53,13 +56,17 @@ vco = table([
     ("landing error, `landing_mhz`", "landing_mhz", ".1f", "≤ 36"),
     ("reach about `vmid`, `reach_mhz`", "reach_mhz", ".1f", "≥ 66"),
     ("Kvco spread over the window, `kvco_spread_pct`", "kvco_spread_pct", ".1f", "≤ 12"),
-    ("Kvco at the lock point, `kvco_mhz_v`", "kvco_mhz_v", ".1f", "144.3 to 183.7 (project row)"),
+    ("Kvco at the lock point, worst of the three below, `kvco_mhz_v`", "kvco_mhz_v", ".1f", "144.3 to 183.7 (project row)"),
+    ("Kvco at the lock point at the corner's temperature (MHz/V)", "kvco_own_mhz_v", ".1f", ""),
+    ("Kvco at the lock point of the held band at −40 °C (MHz/V)", "kvco_cold_mhz_v", ".1f", ""),
+    ("Kvco at the lock point of the held band at 125 °C (MHz/V)", "kvco_hot_mhz_v", ".1f", ""),
     ("drift of that band, −40 to 125 °C, `drift_mhz`", "drift_mhz", ".1f", "≤ 30 (project row)"),
     ("upward reach at 125 °C (MHz)", "reach_up_hot_mhz", ".1f", "≥ landing + drift"),
     ("downward reach at −40 °C (MHz)", "reach_down_cold_mhz", ".1f", "≥ landing + drift"),
     ("smallest amplitude over the bands (V)", "amp_min_v", ".3f", "1.0 to 1.6 (plan)"),
     ("largest amplitude (V)", "amp_max_v", ".3f", ""),
     ("bench time (s)", "bench_seconds", ".0f", ""),
+    ("CPU time (s)", "cpu_seconds", ".0f", ""),
 ], "vco", "Figure")
 bsw = table([
     ("smallest amplitude, sequenced, `amp_ratio_pct` (%)", "amp_ratio_pct", ".1f", "≥ 80 (project row)"),
@@ -69,6 +76,7 @@ bsw = table([
     ("settling, MSB turning on (ns)", "settle_msb_on_ns", ".1f", ""),
     ("settling, MSB turning off (ns)", "settle_msb_off_ns", ".1f", ""),
     ("bench time (s)", "bench_seconds", ".0f", ""),
+    ("CPU time (s)", "cpu_seconds", ".0f", ""),
 ], "bandswitch", "Figure")
 pump = table([
     ("static phase error, worst of three voltages, `phase_error_ps`", "phase_error_ps", ".1f", "≤ 80"),
@@ -76,6 +84,7 @@ pump = table([
     ("small-signal gain at `vmid`, `gain_fc_ps` (fC/ps)", "gain_fc_ps", ".3f", ""),
     ("Kvco measured by this bench (MHz/V)", "kvco_mhz_v", ".1f", ""),
     ("bench time (s)", "bench_seconds", ".0f", ""),
+    ("CPU time (s)", "cpu_seconds", ".0f", ""),
 ], "pump", "Figure")
 model = table([
     ("lock from preset codes, search included, `lock_time_us`", "lock_time_us", ".2f", "≤ 30"),
@@ -91,6 +100,7 @@ model = table([
     ("pump gain (µA)", "icp_ua", ".1f", ""),
     ("varactor load on `vctrl` (pF)", "varactor_load_pf", ".3f", ""),
     ("bench time (s)", "bench_seconds", ".0f", ""),
+    ("CPU time (s)", "cpu_seconds", ".0f", ""),
 ], "model", "Figure")
 loop = table([
     ("settling after a 1 ns step, `settle_us`", "settle_us", ".3f", "≤ 5"),
@@ -101,6 +111,7 @@ loop = table([
     ("band used", "band", ".0f", ""),
     ("lock `vctrl` (V)", "vctrl_lock_v", ".3f", ""),
     ("bench time (s)", "bench_seconds", ".0f", ""),
+    ("CPU time (s)", "cpu_seconds", ".0f", ""),
 ], "loop", "Figure")
 bank = table([
     ("smallest Q over the 16 codes, `q_min`", "q_min", ".1f", "≥ 25 (`bank_q`)"),
@@ -119,6 +130,7 @@ outgate = table([
     ("band used", "band", ".0f", ""),
     ("lock `vctrl` (V)", "vctrl_lock_v", ".3f", ""),
     ("bench time (s)", "bench_seconds", ".0f", ""),
+    ("CPU time (s)", "cpu_seconds", ".0f", ""),
 ], "outgate", "Figure")
 def rows(config):
     """The [[spec]] rows of a configuration and of the files it includes, in order."""
@@ -158,16 +170,21 @@ def worst(row, figures):
     text = f"{value:.4g}"
     return f"{text} (sample {sample}, worst of {len(figures)})" if sample else text
 
+def at_corner(found, name, corner):
+    """Figures of a row at a corner, from the corner's own run or from its temperature-end runs."""
+    return found.get((name, corner)) or [item for (row, where), items in found.items()
+                                         if row == name and where.startswith(corner + " temp=") for item in items]
+
 def summary(configs):
-    lines = ["| Row | Unit | tt | ss | ff | Limit | Run |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Unit | " + " | ".join(CORNERS) + " | Limit | Run |", "|---" * (len(CORNERS) + 4) + "|"]
     for config, folder in configs:
         found = values(folder)
         for row in rows(config):
             cells = []
             for corner in CORNERS:
-                figures = found.get((row["name"], corner))
+                figures = at_corner(found, row["name"], corner)
                 if figures:
-                    cells.append(worst(row, figures))
+                    cells.append(worst(row, figures) + (" (−40 and 125 °C)" if "at" in row else ""))
                 elif corner in row.get("corners", CORNERS):
                     cells.append("not measured")
                 else:
@@ -177,15 +194,34 @@ def summary(configs):
                          + f" | {limit_text(row)} | {SUMMARY_RUNS.get(bench, bench + ' bench')} |")
     return "\n".join(lines)
 
+def ends_table(config, folder):
+    """Rows that run at both temperature ends of tt, ss and ff, one column for each end."""
+    found = values(folder)
+    heads = [f"{corner} {temp:+d} °C".replace("-", "−") for corner, temp in ENDS]
+    lines = ["| Row | Unit | " + " | ".join(heads) + " | Limit |", "|---" * (len(ENDS) + 3) + "|"]
+    for row in rows(config):
+        if "at" not in row:
+            continue
+        cells = []
+        for corner, temp in ENDS:
+            figures = found.get((row["name"], f"{corner} temp={temp}"))
+            cells.append(worst(row, figures) if figures else "not measured")
+        lines.append(f"| `{row['name']}` | {row.get('unit', '')} | " + " | ".join(cells) + f" | {limit_text(row)} |")
+    return "\n".join(lines) + "\n\nRun: " + RUNS["ends"].format(COMMIT=COMMIT)
+
 SUMMARY_RUNS = {
     "flow": "`flow` bench in the CI run of {COMMIT}, routed netlist with its extracted parasitics.",
     "vco": "vco bench, extracted bank", "bandswitch": "bandswitch bench, extracted bank",
     "pump": "pump bench, extracted bank", "model": "model bench (model on simulated blocks)",
     "loop": "loop bench, extracted bank", "outgate": "outgate bench, extracted bank, RTL",
     "logic": "logic bench (RTL)", "flow": "flow bench (routed netlist)", "bank_ac": "bank_ac bench, extraction",
+    "startup": "startup deck, extracted bank", "stress": "stress deck, extracted bank",
+    "outbuf": "outbuf deck, extracted bank", "pfdcp": "pfdcp deck, extracted bank",
+    "duty": "duty bench (not built)",
 }
 ROOT = Path(__file__).resolve().parent.parent
 summary_table = summary([(ROOT / "signoff/arbona.toml", RUN), (ROOT / "signoff/bank.toml", BANKRUN)])
+ends = ends_table(ROOT / "signoff/arbona.toml", RUN)
 
 def single(bench, rows, run):
     """A table of a bench that runs at one corner."""
@@ -199,6 +235,7 @@ flow = single("flow", [
     ("routing and DRC violations after detailed routing", "route_violations", ".0f", "0 (`logic_route`)"),
     ("derate applied in the flow's timing (%)", "derate_pct", ".0f", "≥ 5 (`logic_derate`)"),
     ("bench time (s)", "bench_seconds", ".0f", ""),
+    ("CPU time (s)", "cpu_seconds", ".0f", ""),
 ], RUNS["flow"].format(COMMIT=COMMIT))
 logic = single("logic", [
     ("cases run", "cases", ".0f", ""),
@@ -208,10 +245,11 @@ logic = single("logic", [
     ("on the ss band curves (µs)", "startup_ss_lock_us", ".2f", ""),
     ("on the ff band curves (µs)", "startup_ff_lock_us", ".2f", ""),
     ("bench time (s)", "bench_seconds", ".0f", ""),
+    ("CPU time (s)", "cpu_seconds", ".0f", ""),
 ], f"`logic` bench in the CI run of {COMMIT} (RTL in Icarus, no corners).")
 refj = "/".join(v("model", c, "reference_jitter_ps", ".3f") for c in CORNERS)
 t = Path(sys.argv[3]).read_text()
-for key, val in (("VCO_TABLE", vco), ("BANDSWITCH_TABLE", bsw), ("PUMP_TABLE", pump), ("MODEL_TABLE", model), ("LOOP_TABLE", loop), ("BANK_TABLE", bank), ("OUTGATE_TABLE", outgate), ("SUMMARY_TABLE", summary_table), ("FLOW_TABLE", flow), ("LOGIC_TABLE", logic), ("CIRUN", COMMIT), ("REFJ", refj)):
+for key, val in (("VCO_TABLE", vco), ("BANDSWITCH_TABLE", bsw), ("PUMP_TABLE", pump), ("MODEL_TABLE", model), ("LOOP_TABLE", loop), ("BANK_TABLE", bank), ("OUTGATE_TABLE", outgate), ("SUMMARY_TABLE", summary_table), ("ENDS_TABLE", ends), ("FLOW_TABLE", flow), ("LOGIC_TABLE", logic), ("CIRUN", COMMIT), ("REFJ", refj)):
     t = t.replace(key, val)
 out.write_text(t)
 for k, d in F.items():

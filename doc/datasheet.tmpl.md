@@ -1,8 +1,10 @@
 # Arbona datasheet
 
-Arbona multiplies a 125 MHz reference by 32 to 4.000 GHz. The figures below are at the three
-corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff
-(1.89 V, −40 °C, low). The band bank is drawn (`layout/bank.tcl`), and every bench that holds
+Arbona multiplies a 125 MHz reference by 32 to 4.000 GHz. The figures below are at the four
+corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high), ff
+(1.89 V, −40 °C, low) and cold (ss transistors, 1.71 V, −40 °C, resistors and capacitors
+high). The short block rows (start-up, device ratings, `clk_out` duty, `cal` error) run at
+−40 and 125 °C at tt, ss and ff instead, and ss at −40 °C is the cold corner. The band bank is drawn (`layout/bank.tcl`), and every bench that holds
 it simulates its extraction (capacitance only). The other blocks are the schematic netlists
 in `cells/`, with junction areas and estimated wire loads. So every oscillator, loop and
 output figure below is from the extracted bank with the other blocks as schematics.
@@ -21,6 +23,19 @@ worst of its ten samples at each corner. The flow's rows are timed at the flow's
 and fast Liberty corners and shown under tt.
 
 SUMMARY_TABLE
+
+## Whole operating range
+
+The block rows below run at both temperature ends of tt, ss and ff, at each corner's supply
+and passives. The `startup` deck starts the oscillator from rest with a 1 mV differential
+kick at the reset codes and in band 15, the band with the least margin. The `stress` deck
+holds band 0 and band 15 at both window ends in steady oscillation and reports the largest
+terminal-pair voltage of a 1.8 V FET, the largest junction forward bias and the largest
+varactor gate-to-well voltage. The `outbuf` deck runs the output path from the tank to
+`clk_out` into 50 fF, and the `pfdcp` deck checks the `cal` levels at the end of the
+controller's wait.
+
+ENDS_TABLE
 
 ## Top-level ports
 
@@ -64,7 +79,10 @@ operation, its clock-domain crossings and its timing.
 
 ## Oscillator
 
-The core is an NMOS and PMOS cross-coupled pair with a 1:26.5 PMOS tail mirror (2.5 mA at tt)
+The core is an NMOS and PMOS cross-coupled pair with a 1:26.5 PMOS tail mirror (2.4 mA at rest
+at tt). The NMOS pair is low-threshold and the tail mirror is twice the first cut's width,
+because at ss, −40 °C, 1.71 V the standard pair left the tail almost no headroom and the
+start-up margin was 1.26 in band 15. The core sits
 on a 2 nH pi-model coil of Q 10. The tail's reference comes through a sink in the `bias` cell
 whose mirror gate is low-pass filtered at about 28 kHz, because tail current noise reaches the
 phase through the amplitude (about −0.44 GHz per volt). The varactor has six sections of
@@ -83,9 +101,8 @@ buffer, with `vctrl` through the loop filter. The control window is 0.4 V to vdd
 VCO_TABLE
 
 The reach at both temperature ends covers the landing error plus the drift at every corner.
-At the crossing ss, −40 °C, 1.71 V the `vco` bench gives Kvco at the lock point of
-204.7 MHz/V against 183.7, and a small-signal start-up deck gives a start-up margin of 1.24
-there (see Corner crossings below).
+Kvco at the lock point is measured at the corner's temperature and, in the held band, at −40
+and 125 °C, and `kvco_mhz_v` is the one farthest from the filter's centre of 164 MHz/V.
 
 ![Tuning curves](img/tuning_curves.png)
 
@@ -274,28 +291,23 @@ condition. The deck was not run again.
 | duty cycle after `cml2cmos` at 2 GHz | 49.5 % | divider deck, tt (first cut) |
 | highest toggle frequency of one `tspc_div2` | 6.25 GHz | divider deck, tt (first cut) |
 
-## Output path (design deck)
+## Output path
 
-The `outbuf` deck runs `out_buf` and `out_gate` on the oscillator at `vmid` in band 8 and
-sweeps the arrival of `out_en` over one period in 16 steps. Sign-off does not run it. The
-figures are from design runs (`signoff sim`) of the cells of commit 6e54e5d, extracted bank.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| `clk_out` duty cycle | 51.0 % | 50.5 % | 51.7 % |
-| narrowest `clk_out` pulse over the 16 arrivals of `out_en` | 48.7 % | 47.6 % | 48.2 % |
-| rise and fall into 50 fF | 29.0, 21.6 ps | 36.0, 28.6 ps | 23.4, 17.3 ps |
-| power of `out_buf` and `out_gate` | 5.78 mW | 4.86 mW | 6.77 mW |
-
-At the crossing ss, −40 °C, 1.71 V the buffer gives no clock (see Corner crossings).
+The output buffer takes the tank through two CML stages and AC-couples them into a
+self-biased slicer and a gain stage of low-threshold devices, because at ss, −40 °C, 1.71 V
+standard devices left about 0.3 V of overdrive at the trip point and gave no clock. The
+`outbuf` deck runs `out_buf` and `out_gate` on the oscillator at `vmid` and sweeps the
+arrival of `out_en` over one period. Its `duty_pct` is the `output_duty` row, whose figures
+at both temperature ends are in the table under Whole operating range. A run that finds no
+`clk_out` edges prints them and a duty of 0, so it fails the row rather than being voided.
 
 ## Corner crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings that the ranges allow:
-slow transistors cold at low supply, fast transistors hot at low supply, and typical
-transistors with the resistors and capacitors at their high and at their low corner.
+Each block's shortest bench was run once, outside CI, at the crossings that the ranges allow.
 `make crossings` runs them, and `doc/records/crossings.md` holds every figure with its run
-(generated by `arbona/crossings.py`, commit 83fbed9, schematics with the extracted bank).
+(generated by `arbona/crossings.py`, commit 83fbed9, schematics with the extracted bank). That
+record predates the mends below and was not run again for this datasheet; `make crossings`
+now also runs tt at −40 °C and 1.71 V and ff at 125 °C and 1.89 V.
 
 | Bench | ss, −40 °C, 1.71 V | ff, 125 °C, 1.71 V | tt, res and cap high | tt, res and cap low |
 |---|---|---|---|---|
@@ -305,7 +317,6 @@ transistors with the resistors and capacitors at their high and at their low cor
 | `outbuf` (output path) | no clock, run voided | met (duty 53.7 %) | met | met |
 | `bank_ac` (drawn bank) | Q 42.6 | Q 39.2 | Q 40.1 | Q 51.7 |
 
-The three misses, all at the slow and cold crossing, stand on the pending list with their
-figures: the varactor's diode-based taps crowd together when cold and raise Kvco, the output
-buffer's slicer gets too little swing, and the pump's `cal` transmission gates are nearly off.
-The crossings ran on the pump before its nmos mirror was lengthened.
+The three misses at the slow and cold crossing are now covered by rows at the cold corner:
+the varactor's taps are fractions of vdd (`kvco_centre` on the `vco` bench), the slicer is
+low-threshold (`output_duty`), and the `cal` gates are low-threshold (`cal_error`).

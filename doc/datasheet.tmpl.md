@@ -93,7 +93,10 @@ diodes that fall 2.9 mV/K, which takes back the capacitance that the core's PMOS
 as the part warms, so the held band drifts less.
 The bank has four binary cells (MIM, NMOS switch, MIM, weak off-state bias on the switch
 terminals) and a fixed MIM. Its LSB is about a quarter smaller than the first cut's, so the
-landing error stays within 36 MHz. The bank is the one drawn block (see below).
+landing error stays within 36 MHz. An off cell's terminals are held near vdd/2 from a
+resistor divider rather than at vdd, because a terminal at vdd rode the tank's swing through
+its MIM to 2.48 V at ff and forward biased the weak PMOS's drain junction. The bank is the
+one drawn block (see below).
 
 The `vco` bench measures the oscillator on transistors, loaded by the divider and the output
 buffer, with `vctrl` through the loop filter. The control window is 0.4 V to vdd − 0.4 V.
@@ -125,6 +128,12 @@ drain/source driven together the smallest amplitude is 75.6, 66.7 and 81.4 % at 
 ff (settling 119.5, 158.4 and 87.7 ns), which is what the sequence buys. Those figures come
 from the CI run of 6e54e5d, when the bench ran that switch every time. `make
 bandswitch-together` runs it again and appends to `doc/records/bandswitch.txt`.
+
+The bench also prints the largest device voltage (`peak_v`) and junction forward bias
+(`forward_v`) across the sequence. Both still miss their project rows (1.95 and 0.3 V): a
+cell turning on waits 8 logic cycles with its terminals at 0 V and its gate low, and a
+released terminal climbs back to the off-state level slowly through the weak pull-up. The
+rows stand on the pending list (`doc/failures/bank-switch-sequence-ratings.md`).
 
 ## Band bank layout
 

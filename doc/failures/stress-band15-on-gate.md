@@ -2,7 +2,7 @@
 
 ## What failed
 
-After the core, varactor and bank mends were merged, the `stress` deck at ff gave `peak_v` of 1.955 V at −40 °C and 1.957 V at 125 °C against the 1.95 V of `device_voltage` (`signoff sim signoff/arbona.toml stress --corner ff`, schematics with the bank extracted, merge commit before 7faa633). The bank branch alone had given 1.938 and 1.927 V there. Every other figure of the deck was met: `forward_v` 0.080 V and `varactor_v` 1.826 V.
+After the core, varactor and bank mends were merged, the `stress` deck at ff gave `peak_v` of 1.955 V at −40 °C and 1.957 V at 125 °C against the 1.95 V of `device_voltage` (`signoff sim signoff/arbona.toml stress --corner ff`, schematics with the bank extracted, commit a8d093c). The bank branch alone had given 1.938 and 1.927 V there. Every other figure of the deck was met: `forward_v` 0.080 V and `varactor_v` 1.826 V.
 
 ## Cause
 

@@ -153,8 +153,8 @@ the Python packages of `requirements.txt`), and every command below runs it firs
 | `make loop` | runs the loop bench at tt (band fit, settling run, ten-cycle transistor run, model comparison) and prints its table |
 | `make check` | runs the unit tests and the controller's lint, prints `signoff/pending`, draws the bank, then `signoff run signoff/bank.toml` and `signoff run signoff/arbona.toml` at every corner |
 | `make layout` | draws the bank with `layout/bank.tcl` into `build/layout/bank.gds` |
-| `make outgate` | runs the `outgate` bench at tt, ss and ff, one after another (10 to 16 minutes each on four cores), and appends its figures to `doc/records/outgate.txt` |
-| `make bandswitch-together` | runs the `bandswitch` bench at tt, ss and ff with the unsequenced switch too (gate and drain/source together), and appends its figures to `doc/records/bandswitch.txt` |
+| `make outgate` | runs the `outgate` bench at tt, ss, ff and cold, one after another, and appends its figures to `doc/records/outgate.txt` |
+| `make bandswitch-together` | runs the `bandswitch` bench at tt, ss, ff and cold with the unsequenced switch too (gate and drain/source together), and appends its figures to `doc/records/bandswitch.txt` |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI, and writes `doc/records/crossings.md` |
 | `make flow` | runs the controller through the stock OpenROAD flow (the `flow` bench, about 5 minutes on two cores) |
 | `make bench BENCH=vco CORNER=ss` | runs one bench at one corner |
@@ -173,7 +173,7 @@ the Python packages of `requirements.txt`), and every command below runs it firs
 | `model/` | loop model: open loop, noise, event-driven loop |
 | `layout/` | the bank's Magic script |
 | `flow/` | the controller's configuration, SDC and script for the stock OpenROAD flow |
-| `benches/` | plain ngspice decks (`vco`, `bank_ac`, the `outgate` template and its controller wrapper, and the design decks) |
+| `benches/` | plain ngspice decks (`vco`, `startup`, `stress`, `outbuf`, `pfdcp`, `bank_ac`, the `outgate` template and its controller wrapper, and the design decks) |
 | `arbona/` | command benches (`loop`, `pump`, `bandswitch`, `model`, `logic`, `outgate`, `flow`), their measurements and the crossings' runner |
 | `tests/` | unit tests; `tests/logic/` the cocotb cases and reset test, `tests/faults/` the planted faults, `tests/cases/` inputs |
 | `signoff/` | sign-off configurations (`arbona.toml`, `bank.toml`), the locked limits and the pending list |

@@ -8,7 +8,7 @@ At cold the ten-cycle run takes a 50 ps offset to 30.2 ps in ten reference cycle
 
 ## Cause
 
-The mended pump (saturated up source, replica amplifier) holds its match over the whole window, but its charge table puts zero net charge at about +37 ps at cold (−7.6 fC at 0 ps, +2.7 fC at +50 ps, table at 0.785 V). The pump bench gives a static phase error of 40 ps at `vmid` there, within its 80 ps row. The model therefore sees only about 13 ps of the 50 ps step and corrects slowly. The transistor loop settles towards a smaller offset, so its charge balance point in the closed loop lies about 10 ps away from the charge table's, and 10 ps is 20 % of the step.
+The mended pump (saturated up source, replica amplifier) holds its match over the whole window, but its charge table puts zero net charge at about +37 ps at cold (−7.6 fC at 0 ps, +2.7 fC at +50 ps, table at 0.785 V). The pump bench gives a static phase error of 40 ps at `vmid` there, within its 80 ps row. The model therefore sees only about 13 ps of the 50 ps step and corrects slowly. The transistor loop passes below 37 ps within ten cycles, so in the closed loop its balance point lies lower than the charge table's. The gap reaches 10.6 ps after ten cycles, 21 % of the step.
 
 ## Fix
 

@@ -44,100 +44,96 @@ devices. `cells/vco.spice` and `cells/pll.spice` are the parent netlists that be
 
 ## Results
 
-The figures below are the worst over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and
-capacitors high) and ff (1.89 V, −40 °C, low). Every oscillator, pump, model, loop, band-switch
-and output figure is simulated on the extracted bank, with the other blocks as schematics.
-All of them come from the clean-clone CI run of commit b6ad061, the last commit that changed a
-circuit, a bench or the RTL. Model figures are estimates from simulated blocks.
-`doc/datasheet.md` gives every corner.
+The figures below are the worst over the four corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
+resistors and capacitors high), ff (1.89 V, −40 °C, low) and cold (ss transistors, 1.71 V,
+−40 °C, high). The short block rows (start-up, device ratings, `clk_out` duty, `cal` error)
+run at −40 and 125 °C at tt, ss and ff instead, and ss at −40 °C is the cold corner. Every
+oscillator, pump, model, loop, band-switch and output figure is simulated on the extracted
+bank, with the other blocks as schematics. Model figures are estimates from simulated blocks.
+All figures come from one clean-clone CI run of commit 7faa633, read from each bench's log.
+The session ended while that run was still in its last benches, so it has no verdict: the `bandswitch` bench and its faults had not finished, and rows whose runs had not finished say so. `signoff run signoff/bank.toml` in the same run ended SIGNOFF PASS.
+`doc/datasheet.md` gives the earlier three-corner run in full, and `signoff/pending` lists
+every row not met with its figure. Only SIGNOFF PASS is signed off.
 
-| Row | Worst figure | Limit | Run |
-|---|---|---|---|
-| Coverage, band 15 at 0.4 V (`coverage_low`) | 3.600 GHz (ff) | ≤ 3.90 GHz | vco bench |
-| Coverage, band 0 at vdd − 0.4 V (`coverage_high`) | 4.212 GHz (ff) | ≥ 4.10 GHz | vco bench |
-| Overlap of adjacent bands (`band_overlap`) | 79.3 MHz (ss) | ≥ 1 MHz | vco bench |
-| Landing error (`landing_error`) | 28.6 MHz (ss) | ≤ 36 MHz | vco bench |
-| Reach about `vmid` (`tuning_reach`) | 68.7 MHz (ss) | ≥ 66 MHz | vco bench |
-| Kvco spread over the window (`kvco_spread`) | 9.2 % (ff) | ≤ 12 % | vco bench |
-| Kvco at the lock point (project row `kvco_centre`) | 155.3 to 171.9 MHz/V | 144.3 to 183.7 MHz/V | vco bench |
-| Drift of a held band, −40 to 125 °C (project row `temperature_drift`) | 20.3 MHz (ff) | ≤ 30 MHz | vco bench |
-| Bank Q at 4 GHz over the 16 codes (`bank_q`, `signoff/bank.toml`) | 27.6 (ss) | ≥ 25 | bank_ac bench |
-| Amplitude across an MSB switch, sequenced (project row `bandswitch_amplitude`) | 84.8 % (ss) | ≥ 80 % | bandswitch bench |
-| Settling after a drain/source release (project row `bandswitch_settle`) | 147.6 ns (ss) | ≤ 960 ns | bandswitch bench |
-| Lock from preset codes, search included (`lock_time`) | 24.4 µs (ss) | ≤ 30 µs | model bench (the RTL against the event-driven loop) |
-| Loop bandwidth (`loop_bandwidth`) | 1.72 to 2.27 MHz | 1.5 to 2.5 MHz | model bench |
-| Phase margin (`phase_margin`) | 60.5° (ff) | ≥ 55° | model bench |
-| Integrated jitter, 10 kHz to 40 MHz (`jitter`, estimate) | 0.93 ps (ss) | ≤ 1.5 ps | model bench |
-| Integrated jitter, stretch (`jitter_stretch`, estimate) | 0.93 ps (ss) | ≤ 1.2 ps | model bench |
-| Reference spur (`reference_spur`) | −78.3 dBc (ss) | ≤ −42 dBc | pump bench |
-| Static phase error, untrimmed (`static_phase_error`) | 25.8 ps (ss) | ≤ 80 ps | pump bench |
-| Static phase error with mismatch, 10 seeds a corner (`static_phase_error_mismatch`) | 55.5 ps (ss, sample 8) | ≤ 80 ps | pump bench |
-| Missing reference flagged (`missing_reference`) | 6.12 cycles (ss) | ≤ 8 cycles | outgate bench (transistors with the RTL) |
-| Narrowest output pulse (`output_pulse`) | 47.93 % (ss) | ≥ 40 % | outgate bench |
-| Holdover droop of `vctrl` (`holdover_droop`) | 12.0 mV (ss) | ≤ 20 mV | outgate bench |
-| Settling after a 1 ns step (`lock_typical`, `lock_corners`) | 1.41 µs (ss) | ≤ 5 µs | loop bench, settling run (fitted oscillator and divider, the rest on transistors) |
-| Count in ten reference cycles (`transistor_count`) | 0 cycles off 32 | 0 | loop bench, ten-cycle run (all transistors) |
-| Correction of a 50 ps offset in ten cycles (`transistor_correction`) | 55.0 % (ss) | ≥ 5 % | loop bench, ten-cycle run |
-| Model against both runs (`model_agreement`) | 9.6 % (ff) | ≤ 20 % | loop bench and model |
-| Power in lock (`power`, at the typical corner) | 13.32 mW (tt; 16.64 mW at ff) | ≤ 36 mW | loop bench, ten-cycle run |
-| Logic bench failures (`logic_bench`) | 0 of 39 cases | 0 | logic bench (RTL in Icarus) |
-| Outputs unknown after reset (`logic_reset`) | 0 | 0 | logic bench, reset test |
-| Setup slack, slow and fast corners, 5 % derate (`logic_setup_slack`) | 0.722 ns | ≥ 0 ns | flow bench (routed netlist) |
-| Hold slack, slow and fast corners, 5 % derate (`logic_hold_slack`) | 0.109 ns | ≥ 0 ns | flow bench |
-| Routing violations (`logic_route`) | 0 | 0 | flow bench |
-| Derate applied (`logic_derate`) | 5 % | ≥ 5 % | flow bench |
+| Row | Worst figure | Limit | Met | Run |
+|---|---|---|---|---|
+| Coverage, band 15 at 0.4 V (`coverage_low`) | 3.562 GHz (tt) | ≤ 3.9 GHz | yes | vco bench |
+| Coverage, band 0 at vdd − 0.4 V (`coverage_high`) | 4.161 GHz (ff) | ≥ 4.1 GHz | yes | vco bench |
+| Overlap of adjacent bands (`band_overlap`) | 83.1 MHz (cold) | ≥ 1 MHz | yes | vco bench |
+| Lock from preset codes, search included (`lock_time`) | 24.3 µs (cold) | ≤ 30 µs | yes | model bench (the RTL against the event-driven loop) |
+| Loop bandwidth (open-loop unity-gain crossover) (`loop_bandwidth`) | 1.85 to 2.30 MHz | ≥ 1.5 and ≤ 2.5 MHz | yes | model bench |
+| Phase margin (`phase_margin`) | 59.3 ° (ff) | ≥ 55 ° | yes | model bench |
+| Integrated jitter, 10 kHz to 40 MHz (estimate) (`jitter`) | 0.91 ps (ss) | ≤ 1.5 ps | yes | model bench |
+| Integrated jitter, stretch (estimate) (`jitter_stretch`) | 0.91 ps (ss) | ≤ 1.2 ps | yes | model bench |
+| Reference spur, worst of 0.4 V, `vmid`, vdd − 0.4 V (`reference_spur`) | −80.5 dBc (ff) | ≤ -42 dBc | yes | pump bench |
+| Static phase error, untrimmed, worst of the three levels (`static_phase_error`) | 55.8 ps (cold) | ≤ 80 ps | yes | pump bench |
+| Static phase error with mismatch, 10 seeds at tt, ss and ff (`static_phase_error_mismatch`) | 79.4 ps (ss sample 8) | ≤ 80 ps | yes | pump bench, charge curves only |
+| Missing reference flagged (`missing_reference`) | 6.12 cycles (cold) | ≤ 8 cycles | yes | outgate bench (transistors with the RTL) |
+| Narrowest output pulse (`output_pulse`) | 43.40 % (cold) | ≥ 40 % | yes | outgate bench |
+| Settling after a 1 ns step, tt (`lock_typical`) | 1.04 µs (tt) | ≤ 5 µs | yes | loop bench, settling run |
+| Settling after a 1 ns step (`lock_corners`) | 1.31 µs (ss) | ≤ 5 µs | yes | loop bench, settling run (fitted oscillator and divider, the rest on transistors) |
+| Count in ten reference cycles, cycles off 32 (`transistor_count`) | 0 (tt) | ≤ 0 | yes | loop bench, ten-cycle run (all transistors) |
+| Correction of a 50 ps offset in ten cycles (`transistor_correction`) | 38.1 % (cold) | ≥ 5 % | yes | loop bench, ten-cycle run |
+| Model against both runs (`model_agreement`) | 21.2 % (cold) | ≤ 20 % | **no** | loop bench and model |
+| Power in lock, tt (`power`) | 13.84 mW (tt) | ≤ 36 mW | yes | loop bench, ten-cycle run |
+| Logic bench failures (`logic_bench`) | 0 (tt) | ≤ 0 | yes | logic bench (RTL in Icarus) |
+| Outputs unknown after reset (`logic_reset`) | 0 (tt) | ≤ 0 | yes | logic bench, reset test |
+| Setup slack, slow and fast corners, 5 % derate (`logic_setup_slack`) | 0.722 ns (tt) | ≥ 0 ns | yes | flow bench (routed netlist) |
+| Hold slack, slow and fast corners, 5 % derate (`logic_hold_slack`) | 0.109 ns (tt) | ≥ 0 ns | yes | flow bench |
+| Routing violations (`logic_route`) | 0 (tt) | ≤ 0 | yes | flow bench |
+| Derate applied (`logic_derate`) | 5 % (tt) | ≥ 5 % | yes | flow bench |
+| Landing error (`landing_error`) | 29.3 MHz (cold) | ≤ 36 MHz | yes | vco bench |
+| Reach about `vmid` (`tuning_reach`) | 73.7 MHz (cold) | ≥ 66 MHz | yes | vco bench |
+| Kvco spread over the window (`kvco_spread`) | 7.6 % (cold) | ≤ 12 % | yes | vco bench |
+| Holdover droop of `vctrl` (`holdover_droop`) | 12.3 mV (ss) | ≤ 20 mV | yes | outgate bench |
+| Start-up margin from rest, lowest-Q band (`startup_margin`) | 2.19 (ss, −40 °C) | ≥ 2 | yes | startup deck |
+| Start-up time from rest to 90 % amplitude (`startup_time`) | 4.3 ns (ss, −40 °C) | ≤ 200 ns | yes | startup deck |
+| Largest terminal-pair voltage of a 1.8 V FET in steady oscillation (`device_voltage`) | 1.957 V (ff, 125 °C) | ≤ 1.95 V | **no** | stress deck |
+| Largest junction forward bias in steady oscillation (`junction_forward`) | 0.083 V (ss, 125 °C) | ≤ 0.3 V | yes | stress deck |
+| Largest varactor gate-to-well voltage (`varactor_voltage`) | 1.826 V (ff, −40 °C) | ≤ 2 V | yes | stress deck |
+| `clk_out` duty cycle into 50 fF (`output_duty`) | 47.8 to 51.1 % | ≥ 45 and ≤ 55 % | yes | outbuf deck |
+| `cal` level error at the end of the wait (`cal_error`) | 2.45 mV (ss, 125 °C) | ≤ 5 mV | yes | pfdcp deck |
+| Duty monitor reading error (`duty_read_error`) | not measured in this run | ≤ 1 % | no | duty bench |
+| Duty monitor reading error with mismatch (`duty_read_error_mismatch`) | not measured in this run | ≤ 1 % | no | duty bench |
+| Drift of a held band, −40 to 125 °C (project row) (`temperature_drift`) | 13.5 MHz (cold) | ≤ 30 MHz | yes | vco bench |
+| Kvco at the lock point, own temperature and both ends (project row) (`kvco_centre`) | 159.9 to 172.4 MHz/V | ≥ 144.3 and ≤ 183.7 MHz/V | yes | vco bench |
+| Amplitude across an MSB switch, sequenced (project row) (`bandswitch_amplitude`) | not measured in this run | ≥ 80 % | no | bandswitch bench |
+| Settling after a drain/source release (project row) (`bandswitch_settle`) | not measured in this run | ≤ 960 ns | no | bandswitch bench |
+| Largest device voltage across the switch sequence (project row) (`bandswitch_peak`) | not measured in this run | ≤ 1.95 V | no | bandswitch bench |
+| Largest junction forward bias across the switch sequence (project row) (`bandswitch_forward`) | not measured in this run | ≤ 0.3 V | no | bandswitch bench |
 
-In that CI run `signoff run signoff/bank.toml` ended with SIGNOFF PASS (DRC, LVS, extraction,
-`bank_q` at three corners and the layout fault caught), and `signoff run signoff/arbona.toml`
-ended with SIGNOFF PASS: 32 of 32 spec items passed and the three planted faults were caught
-(`bank_bias_on_gate` gave `amp_ratio_pct` 66.5 % at ss, `pump_source_half` a bandwidth of
-0.77 to 0.97 MHz, `sequencer_gate_first` 201 failed checks). Only SIGNOFF PASS is signed off.
-
-At the crossings of the ranges, run outside CI by `make crossings` on the pump before its
-nmos mirror was lengthened, three blocks miss at ss, −40 °C, 1.71 V: Kvco at the lock point
-is 204.7 MHz/V against 183.7, the output buffer gives no clock, and the pump's `cal` hold
-stays 144 mV short of `vhi`. `doc/records/crossings.md` has every figure, and
-`signoff/pending` lists the three as finds with the other measured ones.
+The loop bandwidth row is the open-loop unity-gain crossover, as its row defines.
 
 ### Bench times
 
-Wall time of one run at one corner, as each bench prints it in `bench_seconds`, from the CI
-run of b6ad061. Every ngspice run of a command bench first takes one of eight machine-wide
-slots, so the command benches never load the machine past its cores, and their times include
-the wait for a slot. The longest single ngspice run in that CI run took 457 s
-(`msb_off_sequenced` of `bandswitch` at ss), against the 900 s limit that each run has.
+Wall and CPU seconds of each run in the same CI run, as each bench prints them in
+`bench_seconds` and `cpu_seconds` (wall / CPU). Sign-off ran four corners side by side on 8
+cores, and the command benches take their ngspice runs from eight machine-wide slots, so wall
+times include the wait for a core. Rows with temperature ends give both runs.
 
-| Bench | tt | ss | ff | ngspice runs side by side |
-|---|---|---|---|---|
-| `vco` (deck) | 488 s | 484 s | 476 s | 1 |
-| `bandswitch` | 1105 s | 759 s | 590 s | 2 |
-| `pump` (each of 11 runs a corner) | 179 to 277 s | | | 1 |
-| `model` | 725 s | 662 s | 696 s | up to 4 |
-| `loop` | 1250 s | 1269 s | 1278 s | up to 4 |
-| `outgate` | 1008 s | 833 s | 1115 s | 4 |
-| `logic` (no corners) | 58 s | | | 1 |
-| `flow` (no corners) | 327 s | | | OpenROAD on 2 cores |
-| `bank_ac` (`signoff/bank.toml`) | 0 to 1 s | | | 1 |
+| Bench | tt | ss | ff | cold | CPU, all runs |
+|---|---|---|---|---|---|
+| `vco` | 2244 / 2013 | 2154 / 1917 | 1466 / 1293 | 2321 / 2088 | 7311 s (4 runs) |
+| `model` | 1927 / 2056 | 1926 / 2176 | 1974 / 2254 | 2046 / 2286 | 8772 s (4 runs) |
+| `pump` | 556 / 493; samples 110 to 240 CPU each | 582 / 576 | 484 / 479 | 616 / 614 | 6927 s (34 runs) |
+| `loop` | 4038 / 2953 | 3242 / 2327 | 3424 / 2947 | 2686 / 2905 | 11132 s (4 runs) |
+| `outgate` | 2481 / 3483 | 1997 / 2880 | 3670 / 4605 | 3432 / 3497 | 14465 s (4 runs) |
+| `bandswitch` | not finished in this run | | | | |
+| `startup` | −40 °C: 276 / 230, 125 °C: 242 / 204 | −40 °C: 276 / 228, 125 °C: 279 / 219 | −40 °C: 297 / 247, 125 °C: 265 / 218 | · | 1346 s (6 runs) |
+| `stress` | −40 °C: 201 / 165, 125 °C: 175 / 156 | −40 °C: 182 / 164, 125 °C: 183 / 162 | −40 °C: 196 / 170, 125 °C: 191 / 172 | · | 989 s (6 runs) |
+| `outbuf` | −40 °C: 389 / 349, 125 °C: 368 / 332 | −40 °C: 358 / 321, 125 °C: 351 / 314 | −40 °C: 402 / 354, 125 °C: 369 / 329 | · | 1999 s (6 runs) |
+| `pfdcp` | −40 °C: 394 / 349, 125 °C: 458 / 364 | −40 °C: 437 / 345, 125 °C: 401 / 327 | −40 °C: 499 / 395 | · | 1780 s (5 runs) |
+| `logic` | 105 / 91 | · | · | · | 91 s (1 runs) |
+| `flow` | 581 / 677 | · | · | · | 677 s (1 runs) |
 
-The whole CI run took 3859 s (64 minutes), over the 30-minute aim and inside CI's limit of
-120 minutes: the sign-off run's rows took 2699 s and the three faults 1143 s, because a fault
-reruns the `model` or `bandswitch` bench at every corner. The unsequenced band switch, which
-doubled the `bandswitch` bench, is now `make bandswitch-together`, and a reference-stop run
-of `outgate` ends 8 ns after `out_en` falls, about 128 ns instead of 155 to 163 ns.
-
-A second clean-clone CI run, of commit e2526b0 (documents only after b6ad061), gave the same
-figures for every row and SIGNOFF PASS on both configurations in 4946 s (82 minutes). The
-machine ran slower there: `loop` took 1719 to 1900 s, `outgate` 1404 to 1754 s, and the
-longest single ngspice run 733 s (`msb_on_sequenced` of `bandswitch` at tt, no wait for a slot).
-
-The settling run of `loop` now runs in ngspice's pipe mode. It pauses every 0.1 µs once the
-1 µs hold could first be shown, and ends at the first pause where the phase error has held,
-with 6.1 µs as its bound. It used to run 3.0 µs, and 6.1 µs again from the start when that was
-too short. At tt this ended the run at 2.14 µs and gave the same `settle_us` (1.055 µs). In
-two `signoff sim ... loop --corner tt` runs on a machine shared with other work, the bench
-took 3500 CPU seconds before this change and 3201 after, with every row's figure unchanged.
-The bench also no longer runs the pump's noise and small-signal gain, which no loop figure
-reads, and a band search round no longer runs a band next to one that is already known.
+The CPU column adds up every run of a bench. The runs listed add up to 55489 CPU
+seconds, 116 minutes of 8 cores at perfect packing, with the `bandswitch` runs still going, before
+the faults, each of which reruns its row at every corner. That is far over the 60 minutes on 8
+cores that CI must stay within, so cutting CPU is the next work on this issue: the `vco`
+bench reruns most of its points because the amplitude still moves over the count, the
+`model` bench takes about 2100 CPU seconds a corner against 644 in a run at tt before the core
+and varactor mends (its band and impulse-sensitivity runs grew most), the `loop` and `outgate` benches run the whole PLL on
+transistors, and the `bank_bias_on_gate` fault reruns the `bandswitch` bench at every corner.
 
 ## Commands
 

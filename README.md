@@ -51,7 +51,7 @@ run at −40 and 125 °C at tt, ss and ff instead, and ss at −40 °C is the co
 oscillator, pump, model, loop, band-switch and output figure is simulated on the extracted
 bank, with the other blocks as schematics. Model figures are estimates from simulated blocks.
 All figures come from one clean-clone CI run of commit 7faa633, read from each bench's log.
-The session ended while that run was still in its last benches, so it has no verdict: the `bandswitch` bench and its faults had not finished, and rows whose runs had not finished say so. `signoff run signoff/bank.toml` in the same run ended SIGNOFF PASS.
+The session ended while that run was in its fault phase, after every row's bench had run, so it has no verdict and the three planted faults were not seen caught in it. `signoff run signoff/bank.toml` in the same run ended SIGNOFF PASS.
 `doc/datasheet.md` gives the earlier three-corner run in full, and `signoff/pending` lists
 every row not met with its figure. Only SIGNOFF PASS is signed off.
 
@@ -97,10 +97,10 @@ every row not met with its figure. Only SIGNOFF PASS is signed off.
 | Duty monitor reading error with mismatch (`duty_read_error_mismatch`) | not measured in this run | ≤ 1 % | no | duty bench |
 | Drift of a held band, −40 to 125 °C (project row) (`temperature_drift`) | 13.5 MHz (cold) | ≤ 30 MHz | yes | vco bench |
 | Kvco at the lock point, own temperature and both ends (project row) (`kvco_centre`) | 159.9 to 172.4 MHz/V | ≥ 144.3 and ≤ 183.7 MHz/V | yes | vco bench |
-| Amplitude across an MSB switch, sequenced (project row) (`bandswitch_amplitude`) | not measured in this run | ≥ 80 % | no | bandswitch bench |
-| Settling after a drain/source release (project row) (`bandswitch_settle`) | not measured in this run | ≤ 960 ns | no | bandswitch bench |
-| Largest device voltage across the switch sequence (project row) (`bandswitch_peak`) | not measured in this run | ≤ 1.95 V | no | bandswitch bench |
-| Largest junction forward bias across the switch sequence (project row) (`bandswitch_forward`) | not measured in this run | ≤ 0.3 V | no | bandswitch bench |
+| Amplitude across an MSB switch, sequenced (project row) (`bandswitch_amplitude`) | 85.0 % (ss) | ≥ 80 % | yes | bandswitch bench |
+| Settling after a drain/source release (project row) (`bandswitch_settle`) | 16.5 ns (cold) | ≤ 960 ns | yes | bandswitch bench |
+| Largest device voltage across the switch sequence (project row) (`bandswitch_peak`) | 2.631 V (ff) | ≤ 1.95 V | **no** | bandswitch bench |
+| Largest junction forward bias across the switch sequence (project row) (`bandswitch_forward`) | 0.773 V (ff) | ≤ 0.3 V | **no** | bandswitch bench |
 
 The loop bandwidth row is the open-loop unity-gain crossover, as its row defines.
 
@@ -118,16 +118,16 @@ times include the wait for a core. Rows with temperature ends give both runs.
 | `pump` | 556 / 493; samples 110 to 240 CPU each | 582 / 576 | 484 / 479 | 616 / 614 | 6927 s (34 runs) |
 | `loop` | 4038 / 2953 | 3242 / 2327 | 3424 / 2947 | 2686 / 2905 | 11132 s (4 runs) |
 | `outgate` | 2481 / 3483 | 1997 / 2880 | 3670 / 4605 | 3432 / 3497 | 14465 s (4 runs) |
-| `bandswitch` | not finished in this run | | | | |
+| `bandswitch` | 1353 / 2472 | 1264 / 2343 | 1362 / 2542 | 1181 / 2284 | 9641 s (4 runs) |
 | `startup` | −40 °C: 276 / 230, 125 °C: 242 / 204 | −40 °C: 276 / 228, 125 °C: 279 / 219 | −40 °C: 297 / 247, 125 °C: 265 / 218 | · | 1346 s (6 runs) |
 | `stress` | −40 °C: 201 / 165, 125 °C: 175 / 156 | −40 °C: 182 / 164, 125 °C: 183 / 162 | −40 °C: 196 / 170, 125 °C: 191 / 172 | · | 989 s (6 runs) |
 | `outbuf` | −40 °C: 389 / 349, 125 °C: 368 / 332 | −40 °C: 358 / 321, 125 °C: 351 / 314 | −40 °C: 402 / 354, 125 °C: 369 / 329 | · | 1999 s (6 runs) |
-| `pfdcp` | −40 °C: 394 / 349, 125 °C: 458 / 364 | −40 °C: 437 / 345, 125 °C: 401 / 327 | −40 °C: 499 / 395 | · | 1780 s (5 runs) |
+| `pfdcp` | −40 °C: 394 / 349, 125 °C: 458 / 364 | −40 °C: 437 / 345, 125 °C: 401 / 327 | −40 °C: 499 / 395, 125 °C: 470 / 376 | · | 2156 s (6 runs) |
 | `logic` | 105 / 91 | · | · | · | 91 s (1 runs) |
 | `flow` | 581 / 677 | · | · | · | 677 s (1 runs) |
 
-The CPU column adds up every run of a bench. The runs listed add up to 55489 CPU
-seconds, 116 minutes of 8 cores at perfect packing, with the `bandswitch` runs still going, before
+The CPU column adds up every run of a bench. The runs listed add up to 65506 CPU
+seconds, 136 minutes of 8 cores at perfect packing, before
 the faults, each of which reruns its row at every corner. That is far over the 60 minutes on 8
 cores that CI must stay within, so cutting CPU is the next work on this issue: the `vco`
 bench reruns most of its points because the amplitude still moves over the count, the

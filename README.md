@@ -51,7 +51,7 @@ run at −40 and 125 °C at tt, ss and ff instead, and ss at −40 °C is the co
 oscillator, pump, model, loop, band-switch and output figure is simulated on the extracted
 bank, with the other blocks as schematics. Model figures are estimates from simulated blocks.
 All figures come from one clean-clone CI run of commit 7faa633, read from each bench's log.
-The session ended while that run was in its fault phase, after every row's bench had run, so it has no verdict and the three planted faults were not seen caught in it. `signoff run signoff/bank.toml` in the same run ended SIGNOFF PASS.
+Its spec check failed with 37 of 43 items met: the six misses (device voltage at ff, model agreement at cold and ss, the two band-switch rating rows and the two duty-monitor rows, which have no bench yet) stand on `signoff/pending`, where model agreement went after this run found it. The session ended while the run was in its fault phase, so it has no verdict and the three planted faults were not seen caught in it. `signoff run signoff/bank.toml` in the same run ended SIGNOFF PASS.
 `doc/datasheet.md` gives the earlier three-corner run in full, and `signoff/pending` lists
 every row not met with its figure. Only SIGNOFF PASS is signed off.
 

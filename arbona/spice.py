@@ -78,8 +78,8 @@ def slot(slots=SLOTS, count=SLOT_COUNT, poll=SLOT_POLL):
         time.sleep(poll)
 
 
-def run(deck, folder, name):
-    """Run one deck in batch mode; return its output. Raise on any sign of failure."""
+def stage(deck, folder, name):
+    """Write the deck and the folder's settings file; return the folder and the deck's path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
@@ -90,6 +90,17 @@ def run(deck, folder, name):
         staged = folder / f".spiceinit.{name}"
         staged.write_text(SPICEINIT)
         os.replace(staged, init)
+    return folder, deck_path
+
+
+def failures(output):
+    """Lines of an ngspice output that signal a failure."""
+    return [line for line in output.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode; return its output. Raise on any sign of failure."""
+    folder, deck_path = stage(deck, folder, name)
     queued = time.monotonic()
     with slot():
         began = time.monotonic()
@@ -98,7 +109,7 @@ def run(deck, folder, name):
     print(f"{name}: ngspice {ended - began:.0f} s, {began - queued:.0f} s waiting for a slot", file=sys.stderr)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
-    bad = [line for line in output.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
+    bad = failures(output)
     if done.returncode != 0 or bad:
         detail = bad[0] if bad else f"exit code {done.returncode}"
         raise SimulationError(f"{name}: {detail} (see {folder / (name + '.log')})")
@@ -123,15 +134,7 @@ def run_until(deck, folder, name, tran, stop, table, vectors, checkpoints, finis
     or at `stop`. The deck holds no .control block; `tran` is the analysis line. Returns the output,
     and raises on any sign of failure as run() does.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(deck)
-    init = folder / ".spiceinit"
-    if not init.is_file() or init.read_text() != SPICEINIT:
-        staged = folder / f".spiceinit.{name}"
-        staged.write_text(SPICEINIT)
-        os.replace(staged, init)
+    folder, deck_path = stage(deck, folder, name)
     table_path = folder / table
     table_path.unlink(missing_ok=True)
     mark = "@@pause"
@@ -177,7 +180,7 @@ def run_until(deck, folder, name, tran, stop, table, vectors, checkpoints, finis
           f"ended at {(last_time(table_path) or 0) * 1e6:.3f} us of {stop * 1e6:.3f} us", file=sys.stderr)
     text = "".join(output)
     (folder / f"{name}.log").write_text(text)
-    bad = [line for line in text.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
+    bad = failures(text)
     if returncode != 0 or bad or not alive:
         detail = bad[0] if bad else (f"exit code {returncode}" if returncode else "ngspice ended before the run did")
         raise SimulationError(f"{name}: {detail} (see {folder / (name + '.log')})")

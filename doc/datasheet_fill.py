@@ -42,10 +42,10 @@ RUNS = {
     "ends": "`startup`, `stress`, `outbuf` and `pfdcp` decks in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
 }
 
-def table(rows, bench, title):
-    lines = [f"| {title} | " + " | ".join(CORNERS) + " | Limit |", "|---" * (len(CORNERS) + 2) + "|"]
+def table(rows, bench, title, corners=CORNERS):
+    lines = [f"| {title} | " + " | ".join(corners) + " | Limit |", "|---" * (len(corners) + 2) + "|"]
     for label, key, fmt, limit in rows:
-        lines.append(f"| {label} | " + " | ".join(v(bench, c, key, fmt) for c in CORNERS) + f" | {limit} |")
+        lines.append(f"| {label} | " + " | ".join(v(bench, c, key, fmt) for c in corners) + f" | {limit} |")
     return "\n".join(lines) + "\n\nRun: " + RUNS[bench].format(COMMIT=COMMIT)
 
 vco = table([
@@ -121,7 +121,7 @@ bank = table([
     ("step of bit 1 (fF)", "cstep_b1_ff", ".1f", ""),
     ("step of bit 2 (fF)", "cstep_b2_ff", ".1f", ""),
     ("step of bit 3 (fF)", "cstep_b3_ff", ".1f", ""),
-], "bank_ac", "Figure")
+], "bank_ac", "Figure", corners=("tt", "ss", "ff"))
 outgate = table([
     ("reference cycles from the first missing edge to `ref_lost`, `flag_cycles`", "flag_cycles", ".2f", "≤ 8 (`missing_reference`)"),
     ("fall of `vctrl` from the last reference edge to the flag, `droop_mv`", "droop_mv", ".1f", "≤ 20 (`holdover_droop`)"),
@@ -252,5 +252,6 @@ t = Path(sys.argv[3]).read_text()
 for key, val in (("VCO_TABLE", vco), ("BANDSWITCH_TABLE", bsw), ("PUMP_TABLE", pump), ("MODEL_TABLE", model), ("LOOP_TABLE", loop), ("BANK_TABLE", bank), ("OUTGATE_TABLE", outgate), ("SUMMARY_TABLE", summary_table), ("ENDS_TABLE", ends), ("FLOW_TABLE", flow), ("LOGIC_TABLE", logic), ("CIRUN", COMMIT), ("REFJ", refj)):
     t = t.replace(key, val)
 out.write_text(t)
-for k, d in F.items():
-    print(k, len(d))
+for (bench, corner), found in F.items():
+    if not found:
+        print(f"no figures read for {bench} at {corner}", file=sys.stderr)

@@ -23,7 +23,7 @@ BANKRUN = Path(sys.argv[4])
 COMMIT = sys.argv[5]
 F = {(b, c): figs(RUN, b, c) for b in ("vco", "bandswitch", "pump", "model", "loop", "outgate") for c in CORNERS}
 F.update({(b, "tt"): figs(RUN, b, "tt") for b in ("logic", "flow")})
-F.update({("bank_ac", c): figs(BANKRUN, "bank_ac", c) for c in CORNERS})
+F.update({("bank_ac", c): figs(BANKRUN, "bank_ac", c) for c in ("tt", "ss", "ff")})
 F.update({(b, f"{c}_temp_{t}"): figs(RUN, b, f"{c}_temp_{t}") for b in ("startup", "stress", "outbuf", "pfdcp") for c, t in ENDS})
 
 def v(b, c, k, fmt):

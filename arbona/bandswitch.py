@@ -16,9 +16,10 @@ from .measure import MeasureError, crossings
 TOLERANCE = 2e6
 AVERAGE_CYCLES = 16
 HOLD = 40e-9
-STEADY_SPAN = 10e-9
-FINAL_SPAN = 30e-9
+STEADY_SPAN = 5e-9
+END_SPAN = 10e-9
 PARALLEL_RUNS = 4
+FET = re.compile(r"_[np]fet_")
 
 # The unsequenced switch shows what the sequence buys. It doubles the bench, and the bank fault
 # reruns the bench at every corner, so sign-off leaves it to a make target whose figures are recorded.
@@ -90,14 +91,11 @@ def settle_time(times, frequency, release, final, tolerance=TOLERANCE, hold=HOLD
         return 0.0
     last = times[np.nonzero(off)[0][-1]]
     if times[-1] - last < hold:
-        raise MeasureError(f"the frequency is still {tolerance / 1e6:.0f} MHz or more off "
-                           f"{(last - release) * 1e9:.0f} ns after the release, at the end of the run")
+        shown = max(times[-1] - release - hold, 0.0)
+        raise MeasureError(f"the frequency is still {tolerance / 1e6:.0f} MHz or more off its final value "
+                           f"{(last - release) * 1e9:.0f} ns after the release, and the run can show "
+                           f"a settle of at most {shown * 1e9:.0f} ns")
     return float(last - release)
-
-
-def final_frequency(times, frequency, stop, span=FINAL_SPAN):
-    """Mean frequency over the last span before stop."""
-    return window_mean(times, frequency, stop - span, stop)
 
 
 def worst_after(t, values, start):
@@ -113,7 +111,7 @@ def worst_after(t, values, start):
 
 
 def switch_figures(t, vd, switch, release, stop):
-    """Amplitude ratio and settle time of one band switch.
+    """Amplitude ratio, steady frequency and frequency track of one band switch.
 
     switch is the first edge of the switch, release the drain/source release that the settle time
     counts from, and stop the end of the span that belongs to this switch."""
@@ -122,14 +120,28 @@ def switch_figures(t, vd, switch, release, stop):
     amp_times, amplitude = amplitude_track(t, vd, edges)
     ratio = amplitude_ratio(amp_times, amplitude, switch - STEADY_SPAN, switch, stop)
     freq_times, frequency = frequency_track(edges)
-    before = final_frequency(freq_times, frequency, switch)
-    final = final_frequency(freq_times, frequency, stop)
-    figures = {"ratio": ratio, "settle": None, "unsettled": None, "before": before, "final": final}
+    return {
+        "ratio": ratio,
+        "steady": window_mean(freq_times, frequency, switch - STEADY_SPAN, switch),
+        "end": window_mean(freq_times, frequency, stop - END_SPAN, stop),
+        "release": release,
+        "track": (freq_times, frequency),
+        "settle": None,
+        "unsettled": None,
+    }
+
+
+def settle_against(switch, final):
+    """Settle time of a switch against the steady frequency of the band it switches into.
+
+    The other switch of the bench starts steady in that band, and its steady span gives final.
+    A settle that the run cannot show is left as None with the reason."""
+    switch["final"] = final
     try:
-        figures["settle"] = settle_time(freq_times, frequency, release, final)
+        switch["settle"] = settle_time(*switch["track"], switch["release"], final)
     except MeasureError as exc:
-        figures["unsettled"] = str(exc)
-    return figures
+        switch["unsettled"] = str(exc)
+    return switch
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -176,6 +188,13 @@ def measure_run(table, times, together):
     return figures
 
 
+def settle_pair(msb_on, msb_off):
+    """Settle times of the two switches, each against the steady frequency that the other starts from."""
+    settle_against(msb_on, msb_off["steady"])
+    settle_against(msb_off, msb_on["steady"])
+    return msb_on, msb_off
+
+
 def bench_figures(sequenced, together=None):
     """The bench's figures from the MSB turning on and off: the smaller amplitude ratio, the longer settle.
 
@@ -184,8 +203,10 @@ def bench_figures(sequenced, together=None):
         "amp_ratio_pct": min(switch["ratio"] for switch in sequenced),
         "amp_ratio_msb_on_pct": sequenced[0]["ratio"],
         "amp_ratio_msb_off_pct": sequenced[1]["ratio"],
-        "f_0111_ghz": sequenced[0]["before"] / 1e9,
-        "f_1000_ghz": sequenced[0]["final"] / 1e9,
+        "f_0111_ghz": sequenced[0]["steady"] / 1e9,
+        "f_1000_ghz": sequenced[1]["steady"] / 1e9,
+        "end_offset_msb_on_mhz": (sequenced[0]["end"] - sequenced[0]["final"]) / 1e6,
+        "end_offset_msb_off_mhz": (sequenced[1]["end"] - sequenced[1]["final"]) / 1e6,
     }
     if all("peak" in switch for switch in sequenced):
         figures["peak_v"] = max(switch["peak"] for switch in sequenced)
@@ -207,11 +228,49 @@ def bench_figures(sequenced, together=None):
     return figures
 
 
+def merged_netlist(text):
+    """The cell netlist with identical parallel FETs of each subcircuit as one instance with m.
+
+    Extraction gives one instance a finger. Instances with the same nodes, model and sizes carry the
+    same current, so one instance with m gives the same solution for fewer device evaluations."""
+    lines = text.splitlines()
+    out = []
+    groups = None
+    for index, line in enumerate(lines):
+        lowered = line.strip().lower()
+        if lowered.startswith(".subckt"):
+            groups = {}
+        elif lowered.startswith(".ends") and groups is not None:
+            out.extend(f"{name} {key}" + (f" m={count}" if count > 1 else "") for key, (name, count) in groups.items())
+            groups = None
+        words = line.split(";")[0].split()
+        continued = index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+")
+        if (groups is not None and len(words) > 5 and words[0][0] in "xX" and FET.search(words[5])
+                and not continued and "$" not in line
+                and not any(word.lower().startswith(("m=", "mult=")) for word in words)):
+            key = " ".join(words[1:])
+            name, count = groups.get(key, (words[0], 0))
+            groups[key] = (name, count + 1)
+            continue
+        out.append(line)
+    if groups:
+        raise spice.SimulationError("the cell netlist ends inside a subcircuit")
+    return "\n".join(out) + "\n"
+
+
 class Corner:
     def __init__(self):
         self.header, self.netlist = spice.corner_files()
         self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+
+        # Merged fingers would share one mismatch draw, so a mismatch sample keeps the netlist as it is.
+        if re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", self.header.read_text(), re.M | re.I):
+            self.cells = self.folder / "cells_merged.spice"
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.cells.write_text(merged_netlist(self.netlist.read_text()))
+        else:
+            self.cells = self.netlist
 
 
 def deck(corner, msb_on, together):
@@ -224,7 +283,7 @@ def deck(corner, msb_on, together):
     body = re.sub(r"^\.param msb_on=1$", f".param msb_on={int(msb_on)}", body, flags=re.M)
     body = re.sub(r"^\.param together=0$", f".param together={int(together)}", body, flags=re.M)
     return "\n".join([f"* bandswitch, {run_name(msb_on, together)}", f".include {corner.header}",
-                      f".include {corner.netlist}", f".param vdd={corner.vdd}", body, ""])
+                      f".include {corner.cells}", f".param vdd={corner.vdd}", body, ""])
 
 
 def run_name(msb_on, together):
@@ -247,6 +306,8 @@ def main():
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         jobs = {case: pool.submit(run_switch, corner, times, case[1], case[0]) for case in cases}
         results = {together: tuple(jobs[(together, msb_on)].result() for msb_on in (True, False)) for together in kinds}
+    for switches in results.values():
+        settle_pair(*switches)
     figures = bench_figures(results[False], results.get(True))
     for together, switches in results.items():
         for msb_on, switch in zip((True, False), switches):

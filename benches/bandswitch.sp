@@ -1,12 +1,11 @@
 * bandswitch: MSB switched between bands 0111 and 1000 at vmid, with the controller's sequence or every edge together
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/vco.spice
 
 * msb_on=1 switches 0111 to 1000, msb_on=0 switches 1000 to 0111
 * together=0 gives the controller's sequence, together=1 moves every gate and drain/source at once
 .param msb_on=1
 .param together=0
-.param t_on=15n t_lead=128n t_cycle=16n t_edge=0.2n
+.param t_on=20n t_lead=128n t_cycle=16n t_edge=0.2n
 
 * ds of the cells turning on, every gate 8 logic cycles later, then ds of the cells turning off released
 .param t_ds_on={t_on+together*t_lead} t_gate={t_on+t_lead} t_ds_off={t_on+t_lead+t_cycle-together*t_cycle}
@@ -23,19 +22,18 @@ ricp icp 0 10k
 vc vcs 0 {vdd/2}
 xlf vcs vctrl 0 loop_filter
 
-* band words through kit buffers, bits 2 to 0 on one word
-vg3 pg3 0 pwl(0 {v3_from} {t_gate} {v3_from} {t_gate+t_edge} {v3_to})
-vds3 pds3 0 pwl(0 {v3_from} {t_ds3} {v3_from} {t_ds3+t_edge} {v3_to})
-vgl pgl 0 pwl(0 {v3_to} {t_gate} {v3_to} {t_gate+t_edge} {v3_from})
-vdsl pdsl 0 pwl(0 {v3_to} {t_dsl} {v3_to} {t_dsl+t_edge} {v3_from})
-xbg3 pg3 0 0 vdd vdd g3 sky130_fd_sc_hd__buf_2
-xbds3 pds3 0 0 vdd vdd ds3 sky130_fd_sc_hd__buf_2
-xbg2 pgl 0 0 vdd vdd g2 sky130_fd_sc_hd__buf_2
-xbg1 pgl 0 0 vdd vdd g1 sky130_fd_sc_hd__buf_2
-xbg0 pgl 0 0 vdd vdd g0 sky130_fd_sc_hd__buf_2
-xbds2 pdsl 0 0 vdd vdd ds2 sky130_fd_sc_hd__buf_2
-xbds1 pdsl 0 0 vdd vdd ds1 sky130_fd_sc_hd__buf_2
-xbds0 pdsl 0 0 vdd vdd ds0 sky130_fd_sc_hd__buf_2
+* band words, bits 2 to 0 on one word
+* The words come straight from sources. Their 0.2 ns ramps take 160 ps from 10 to 90 %, between the
+* 121 ps (gate word) and 135 to 312 ps (drain/source word) that a kit buf_2 gives into the bank's
+* inputs at tt (scratch run), and eight buffers would cost about a seventh of the run's CPU time.
+vg3 g3 0 pwl(0 {v3_from} {t_gate} {v3_from} {t_gate+t_edge} {v3_to})
+vds3 ds3 0 pwl(0 {v3_from} {t_ds3} {v3_from} {t_ds3+t_edge} {v3_to})
+vg2 g2 0 pwl(0 {v3_to} {t_gate} {v3_to} {t_gate+t_edge} {v3_from})
+vg1 g1 0 pwl(0 {v3_to} {t_gate} {v3_to} {t_gate+t_edge} {v3_from})
+vg0 g0 0 pwl(0 {v3_to} {t_gate} {v3_to} {t_gate+t_edge} {v3_from})
+vds2 ds2 0 pwl(0 {v3_to} {t_dsl} {v3_to} {t_dsl+t_edge} {v3_from})
+vds1 ds1 0 pwl(0 {v3_to} {t_dsl} {v3_to} {t_dsl+t_edge} {v3_from})
+vds0 ds0 0 pwl(0 {v3_to} {t_dsl} {v3_to} {t_dsl+t_edge} {v3_from})
 
 xvco tp tn vctrl g3 g2 g1 g0 ds3 ds2 ds1 ds0 ibp vddvco 0 vco
 
@@ -63,7 +61,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 define mx(a, b) (a + b + abs(a - b))/2
-tran 5p 459n 0 5p
+
+* The run ends 64 ns after the release, so it shows a settle of up to about 22 ns with its 40 ns hold.
+* A longer settle leaves the settle figure out and its row unmet.
+tran 5p 228n 0 5p
 
 * device voltages on the tank and the bank at every step: the largest terminal-pair
 * voltage of a 1.8 V FET, and the largest junction forward bias

@@ -63,30 +63,68 @@ def test_amplitude_ratio_ignores_a_dip_before_the_switch():
 
 # settling
 
+def switch(stop, frequency, final=4.0e9):
+    """Figures of a switch at 60 ns with its release at 100 ns, settled against final."""
+    t, vd = tank(stop, frequency, lambda t: np.full_like(t, 1.3))
+    return bandswitch.settle_against(bandswitch.switch_figures(t, vd, 60e-9, 100e-9, stop), final)
+
+
 def test_settle_time_of_an_exponential_approach():
     # 40 MHz low at the release, tau 20 ns: within 2 MHz after 20 ns * ln(20) = 59.9 ns
-    t, vd = tank(400e-9, settling(3.96e9, 4.0e9, 100e-9, 20e-9), lambda t: np.full_like(t, 1.3))
-    figures = bandswitch.switch_figures(t, vd, 60e-9, 100e-9, 400e-9)
+    figures = switch(400e-9, settling(3.96e9, 4.0e9, 100e-9, 20e-9))
     assert figures["settle"] == pytest.approx(59.9e-9, abs=3e-9)
-    assert figures["final"] == pytest.approx(4.0e9, abs=0.2e6)
-    assert figures["before"] == pytest.approx(4.05e9, abs=0.2e6)
+    assert figures["end"] == pytest.approx(4.0e9, abs=0.2e6)
+    assert figures["steady"] == pytest.approx(4.05e9, abs=0.2e6)
     assert figures["ratio"] == pytest.approx(100.0, abs=0.5)
 
 
 def test_settle_time_is_the_same_from_above_and_below():
-    low = bandswitch.switch_figures(*tank(400e-9, settling(3.96e9, 4.0e9, 100e-9, 20e-9),
-                                          lambda t: np.full_like(t, 1.3)), 60e-9, 100e-9, 400e-9)
-    high = bandswitch.switch_figures(*tank(400e-9, settling(4.04e9, 4.0e9, 100e-9, 20e-9),
-                                           lambda t: np.full_like(t, 1.3)), 60e-9, 100e-9, 400e-9)
+    low = switch(400e-9, settling(3.96e9, 4.0e9, 100e-9, 20e-9))
+    high = switch(400e-9, settling(4.04e9, 4.0e9, 100e-9, 20e-9))
     assert high["settle"] == pytest.approx(low["settle"], abs=3e-9)
 
 
 def test_settle_time_doubles_with_tau():
-    short = bandswitch.switch_figures(*tank(500e-9, settling(3.96e9, 4.0e9, 100e-9, 20e-9),
-                                            lambda t: np.full_like(t, 1.3)), 60e-9, 100e-9, 500e-9)
-    long = bandswitch.switch_figures(*tank(500e-9, settling(3.96e9, 4.0e9, 100e-9, 40e-9),
-                                           lambda t: np.full_like(t, 1.3)), 60e-9, 100e-9, 500e-9)
+    short = switch(500e-9, settling(3.96e9, 4.0e9, 100e-9, 20e-9))
+    long = switch(500e-9, settling(3.96e9, 4.0e9, 100e-9, 40e-9))
     assert long["settle"] == pytest.approx(2 * short["settle"], rel=0.05)
+
+
+def test_a_slow_tail_short_of_the_final_frequency_gives_no_settle_time():
+    # the run ends with the tank steady to the eye but 5 MHz short of the band's steady frequency
+    tail = settling(3.99e9, 3.995e9, 100e-9, 20e-9)
+    figures = switch(300e-9, tail, final=4.0e9)
+    assert figures["settle"] is None
+    assert "at most" in figures["unsettled"]
+    assert figures["end"] - figures["final"] == pytest.approx(-5e6, abs=0.3e6)
+
+
+def test_a_settle_longer_than_the_run_can_show_is_refused():
+    # within 2 MHz only 59.9 ns after the release; the run ends 80 ns after it, and its last
+    # 16-cycle span is centred 2 ns before the end
+    figures = switch(180e-9, settling(3.96e9, 4.0e9, 100e-9, 20e-9))
+    assert figures["settle"] is None
+    assert "at most 38 ns" in figures["unsettled"]
+
+
+def test_each_switch_settles_against_the_steady_start_of_the_other():
+    # MSB on goes from 4.05 to 4.00 GHz, MSB off back from 4.00 to 4.05 GHz
+    t, vd = tank(400e-9, settling(3.96e9, 4.0e9, 100e-9, 20e-9), lambda t: np.full_like(t, 1.3))
+    msb_on = bandswitch.switch_figures(t, vd, 60e-9, 100e-9, 400e-9)
+    back = lambda t: np.where(t < 100e-9, 4.0e9, 4.05e9 + (4.01e9 - 4.05e9) * np.exp(-np.clip(t - 100e-9, 0, None) / 20e-9))
+    t, vd = tank(400e-9, back, lambda t: np.full_like(t, 1.3))
+    msb_off = bandswitch.switch_figures(t, vd, 60e-9, 100e-9, 400e-9)
+    bandswitch.settle_pair(msb_on, msb_off)
+    assert msb_on["final"] == pytest.approx(4.0e9, abs=0.2e6)
+    assert msb_off["final"] == pytest.approx(4.05e9, abs=0.2e6)
+    assert msb_on["settle"] == pytest.approx(59.9e-9, abs=3e-9)
+    assert msb_off["settle"] == pytest.approx(59.9e-9, abs=3e-9)
+
+
+def figures_of(ratio, settle, steady=4.0e9, final=3.95e9, unsettled=None):
+    """A switch's figures as the bench holds them after settling."""
+    return {"ratio": ratio, "settle": settle, "unsettled": unsettled, "steady": steady, "end": final,
+            "final": final}
 
 
 def test_a_frequency_that_never_settles_gives_no_settle_time():
@@ -95,10 +133,10 @@ def test_a_frequency_that_never_settles_gives_no_settle_time():
     with pytest.raises(MeasureError):
         times, frequency = bandswitch.frequency_track(bandswitch.cycle_edges(t, vd))
         bandswitch.settle_time(times, frequency, 100e-9, frequency[-1])
-    figures = bandswitch.switch_figures(t, vd, 60e-9, 100e-9, 300e-9)
+    figures = switch(300e-9, drift, final=4.09e9)
     assert figures["settle"] is None
     assert "still" in figures["unsettled"]
-    settled = {"ratio": 95.0, "settle": 40e-9, "unsettled": None, "before": 4.01e9, "final": 3.95e9}
+    settled = figures_of(95.0, 40e-9)
     result = bandswitch.bench_figures((settled, figures), (settled, settled))
     assert "settle_ns" not in result
     assert result["settle_together_ns"] == pytest.approx(40.0)
@@ -144,8 +182,8 @@ def test_deck_times_read_scaled_numbers_and_refuse_a_missing_one():
 
 
 def test_bench_figures_take_the_worse_switch_in_either_order():
-    mild = {"ratio": 95.0, "settle": 40e-9, "unsettled": None, "before": 4.01e9, "final": 3.95e9}
-    harsh = {"ratio": 70.0, "settle": 120e-9, "unsettled": None, "before": 3.95e9, "final": 4.01e9}
+    mild = figures_of(95.0, 40e-9, 4.01e9, 3.95e9)
+    harsh = figures_of(70.0, 120e-9, 3.95e9, 4.01e9)
     for first, second in ((mild, harsh), (harsh, mild)):
         figures = bandswitch.bench_figures((first, second), (second, first))
         assert figures["amp_ratio_pct"] == 70.0
@@ -155,8 +193,8 @@ def test_bench_figures_take_the_worse_switch_in_either_order():
 
 
 def test_bench_figures_leave_out_the_unsequenced_switch_when_not_run():
-    switch = {"ratio": 88.0, "settle": 90e-9, "unsettled": None, "before": 3.95e9, "final": 4.01e9}
-    figures = bandswitch.bench_figures((switch, switch))
+    single = figures_of(88.0, 90e-9, 3.95e9, 4.01e9)
+    figures = bandswitch.bench_figures((single, single))
     assert figures["amp_ratio_pct"] == 88.0
     assert "amp_ratio_together_pct" not in figures and "settle_together_ns" not in figures
 
@@ -177,8 +215,8 @@ def test_measure_run_counts_the_settle_from_the_right_edge(tmp_path):
     forward = np.full_like(t, -0.5)
     np.savetxt(table, np.column_stack([t, vd / 2 + 0.6, -vd / 2 + 0.6, stress, forward]),
                header="time v(tp) v(tn) stress forward", comments="")
-    sequenced = bandswitch.measure_run(table, times, False)
-    together = bandswitch.measure_run(table, times, True)
+    sequenced = bandswitch.settle_against(bandswitch.measure_run(table, times, False), 4.0e9)
+    together = bandswitch.settle_against(bandswitch.measure_run(table, times, True), 4.0e9)
     assert sequenced["settle"] == pytest.approx(59.9e-9, abs=3e-9)
     assert together["settle"] == pytest.approx(59.9e-9 + 16e-9, abs=3e-9)
     assert sequenced["peak"] == pytest.approx(1.2)
@@ -223,13 +261,40 @@ def test_worst_after_refuses_an_empty_span_or_a_nan():
 
 
 def test_bench_figures_take_the_worse_device_voltage_in_either_order():
-    mild = {"ratio": 95.0, "settle": 40e-9, "unsettled": None, "before": 4.01e9, "final": 3.95e9,
-            "peak": 1.6, "forward": 0.45}
-    harsh = {"ratio": 70.0, "settle": 120e-9, "unsettled": None, "before": 3.95e9, "final": 4.01e9,
-             "peak": 2.3, "forward": 0.1}
+    mild = dict(figures_of(95.0, 40e-9, 4.01e9, 3.95e9), peak=1.6, forward=0.45)
+    harsh = dict(figures_of(70.0, 120e-9, 3.95e9, 4.01e9), peak=2.3, forward=0.1)
     for first, second in ((mild, harsh), (harsh, mild)):
         figures = bandswitch.bench_figures((first, second))
         assert figures["peak_v"] == pytest.approx(2.3)
         assert figures["forward_v"] == pytest.approx(0.45)
         assert figures["peak_msb_on_v"] == first["peak"]
         assert figures["forward_msb_off_v"] == second["forward"]
+
+
+# netlist
+
+def test_merged_netlist_joins_identical_fingers_only():
+    text = """* cells
+.subckt bank tp tn vss
+X0 dn3 sg3 dp3 vss sky130_fd_pr__nfet_01v8 ad=0.74 pd=4.83 as=0.74 ps=4.83 w=4.5 l=0.15
+X1 dn3 sg3 dp3 vss sky130_fd_pr__nfet_01v8 ad=0.74 pd=4.83 as=0.74 ps=4.83 w=4.5 l=0.15
+X2 dp3 sg3 dn3 vss sky130_fd_pr__nfet_01v8 ad=0.74 pd=4.83 as=0.74 ps=4.83 w=4.5 l=0.15
+X3 dn3 sg3 dp3 vss sky130_fd_pr__nfet_01v8 ad=0.74 pd=4.83 as=1.39 ps=9.62 w=4.5 l=0.15
+X4 tp dp3 sky130_fd_pr__cap_mim_m3_1 l=12.82 w=12.82
+X5 dn3 sg3 dp3 vss sky130_fd_pr__nfet_01v8 ad=0.74 pd=4.83 as=0.74 ps=4.83 w=4.5 l=0.15
+X6 dn3 sg3 dp3 vss sky130_fd_pr__nfet_01v8 w=4.5
++ l=0.15
+.ends bank
+.subckt other a b vss
+X0 dn3 sg3 dp3 vss sky130_fd_pr__nfet_01v8 ad=0.74 pd=4.83 as=0.74 ps=4.83 w=4.5 l=0.15
+.ends other
+"""
+    merged = bandswitch.merged_netlist(text).splitlines()
+    bank = merged[merged.index(".subckt bank tp tn vss"):merged.index(".ends bank")]
+    assert "X0 dn3 sg3 dp3 vss sky130_fd_pr__nfet_01v8 ad=0.74 pd=4.83 as=0.74 ps=4.83 w=4.5 l=0.15 m=3" in bank
+    assert "X2 dp3 sg3 dn3 vss sky130_fd_pr__nfet_01v8 ad=0.74 pd=4.83 as=0.74 ps=4.83 w=4.5 l=0.15" in bank
+    assert "X3 dn3 sg3 dp3 vss sky130_fd_pr__nfet_01v8 ad=0.74 pd=4.83 as=1.39 ps=9.62 w=4.5 l=0.15" in bank
+    assert "X4 tp dp3 sky130_fd_pr__cap_mim_m3_1 l=12.82 w=12.82" in bank
+    assert "X6 dn3 sg3 dp3 vss sky130_fd_pr__nfet_01v8 w=4.5" in bank and "+ l=0.15" in bank
+    assert not any(line.startswith(("X1 ", "X5 ")) for line in merged)
+    assert merged.count("X0 dn3 sg3 dp3 vss sky130_fd_pr__nfet_01v8 ad=0.74 pd=4.83 as=0.74 ps=4.83 w=4.5 l=0.15") == 1

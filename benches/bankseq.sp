@@ -8,7 +8,7 @@
 * tank drive
 * Each tank net carries the largest swing of the four corners (0.74 V a side at ff, bandswitch
 * bench of the CI run of 7faa633), because a larger swing leaves the terminals of a cell turning
-* on higher at the end of the lead (36 mV at 0.55 V against 66 mV at 0.74 V, MSB, tt).
+* on higher at the end of the lead (36 mV at 0.55 V against 66 mV at 0.74 V, MSB at tt, scratch runs).
 .param ftank=3.85e9 swing=0.74 vcm=0.62
 
 vsup vdd 0 {vdd}
@@ -44,7 +44,7 @@ let msb_level = 0
 let lsb_level = 0
 
 * The level is the mean over the 8 tank cycles before the gate edge at t_on + t_lead. A 10 ps
-* step (26 a cycle) moved it by 0.3 mV from 5 ps (MSB, tt), and no frequency is read here.
+* step (26 a cycle) moved it by 0.3 mV from 5 ps (MSB at tt, scratch runs), and no frequency is read here.
 let tgate = 130e-9
 let tfrom = tgate - 8/3.85e9
 

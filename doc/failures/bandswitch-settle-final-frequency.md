@@ -21,4 +21,12 @@ The bench now settles each switch against the steady frequency of the band it sw
 
 ## Results
 
-`signoff sim signoff/arbona.toml bandswitch --corner tt` with the shortened bench (the run ends 64 ns after the release) gave no `settle_ns`, with the end of each run 10.8 MHz (MSB on) and 11.9 MHz (MSB off) below the steady frequency of its new band. The other figures of that run: `amp_ratio_pct` 89.6 %, `peak_v` 2.522 V, `forward_v` 0.722 V.
+`signoff sim signoff/arbona.toml bandswitch` with the shortened bench (the run ends 64 ns after the release) gave no `settle_ns` at tt or cold. The end of each run stays below the steady frequency of its new band:
+
+| Figure | tt | cold |
+|---|---|---|
+| end of run against band 1000 steady, MSB on (MHz) | −10.8 | −12.4 |
+| end of run against band 0111 steady, MSB off (MHz) | −11.9 | −16.0 |
+| `amp_ratio_pct` (%) | 89.6 | 86.8 |
+| `peak_v` (V) | 2.522 | 2.365 |
+| `forward_v` (V) | 0.722 | 0.655 |

@@ -5,15 +5,17 @@ Arbona pfdcp: cal levels reached through the pump's transmission gates within th
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param tref=4n tper=8n
-
 * supplies: vpump feeds pfd, cp and bias only
 vpump vddp 0 {vdd}
 vlogic vddl 0 {vdd}
 
 * reference and feedback, 125 MHz through kit inverters, fb 1 ns late as in a search
-vrefs refs 0 pulse({vdd} 0 {tref} 50p 50p {tper/2-50p} {tper})
-vfbs fbs 0 pulse({vdd} 0 {tref+1n} 50p 50p {tper/2-50p} {tper})
+* They run for the last three cycles of each 0.5 us wait, so a pump pulse that leaks through
+* cal shows at the read. Edges earlier in the wait move the read by under 1 uV (scratch run, tt, -40 C).
+vrefs refs 0 pwl(0 {vdd} 480n {vdd} 480.05n 0 484n 0 484.05n {vdd} 488n {vdd} 488.05n 0 492n 0
++ 492.05n {vdd} 496n {vdd} 496.05n 0 499.95n 0 500n {vdd}) r=0 td=20n
+vfbs fbs 0 pwl(0 {vdd} 481n {vdd} 481.05n 0 485n 0 485.05n {vdd} 489n {vdd} 489.05n 0 493n 0
++ 493.05n {vdd} 497n {vdd} 497.05n 0 499.95n 0 500n {vdd}) r=0 td=20n
 xiref refs 0 0 vddl vddl ref sky130_fd_sc_hd__inv_2
 xifb fbs 0 0 vddl vddl fb sky130_fd_sc_hd__inv_2
 
@@ -62,7 +64,7 @@ set startdate = "$curplotdate"
 setplot const
 
 * The operating point starts at vhi (cal 11), so Cz and Cp begin settled there.
-tran 10p 2520n 0 200p
+tran 10p 2520n 0 1n
 
 meas tran vc_lo_far find v(vctrl) at=519n
 meas tran vr_lo_far find v(vlo) at=519n

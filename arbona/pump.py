@@ -15,33 +15,34 @@ from . import measure, spice
 from .loop import F_OUT, F_REF, N_DIV, T_REF, Corner, band_word
 
 LEVEL_NAMES = ("low", "vmid", "high")
-OFFSETS = (-40e-12, -20e-12, 0.0, 20e-12, 40e-12)
-# A zero beyond 320 ps is four times the limit, so the wider points of the first cut are left out
-# to keep the second run of a sample short.
-FAR_OFFSETS = (-320e-12, -160e-12, -80e-12, 80e-12, 160e-12, 320e-12)
+# A zero beyond 320 ps is four times the limit, so the curve's points stop there.
+OFFSETS = (-320e-12, -160e-12, -80e-12, -40e-12, -20e-12, 0.0, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12)
 GAIN_SPAN = 20e-12
+# Each curve starts at +-GAIN_SPAN and adds the points of OFFSETS that bracket its zero, and the
+# next one out where the estimate lies closer than this to a point, so the pair is found in one step.
+BRACKET_MARGIN = 4e-12
 
 FIRST_EDGE = 2e-9
-CHARGE_CYCLE = 1
-RELEASE_CYCLES = 2
-RIPPLE_CYCLES = 9
-RIPPLE_WINDOW = 6
+# The charge is read over one period that holds the second reference edge and the falling edges
+# of the first, so a run stops before the falling edges of the second (within 0.04 fC of the
+# period from 8 to 16 ns, scratch run of a tt sample).
+CHARGE_FROM = FIRST_EDGE + T_REF / 2 - 0.5e-9
+RELEASE_CYCLES = 1
+RIPPLE_CYCLES = 4
+RIPPLE_WINDOW = 3
 RIPPLE_HARMONICS = 6
 MAX_STEP = 100e-12
 
-START_BAND = 8
-BAND_RUNS = 4
+# First band of the search at each process: the lower of the two that straddle 4 GHz at vmid in
+# this deck in the CI run of 7faa633. The walk finds the nearest band from any start.
+START_BANDS = {"ff": 3}
+START_BAND = 4
 KVCO_GUESS = 164e6
-KVCO_STEP = 0.1
+KVCO_SPAN = 0.2
 VCO_STOP = 16e-9
 VCO_FROM = 8e-9
 VCO_RISES = 29
 WINDOW_MARGIN = 0.4
-
-# A sample run measures no oscillator, so the varactor's wells sit on this stated tank common
-# mode, the tt run's 0.62 V (0.58 V at ss). The charge deck holds the pump output at each level,
-# so the varactor only loads vctrl there.
-SAMPLE_TANK_CM = 0.62
 
 CENTRE_KVCO = 164e6
 AC_POINTS = "dec 40 10k 300meg"
@@ -97,6 +98,49 @@ def lock_slope(offsets, charges):
     if not slope > 0:
         raise measure.MeasureError(f"the charge falls as the feedback edge comes later ({slope * 1e6:.1f} uA); up and dn are swapped")
     return float(slope)
+
+
+def offsets_wanted(offsets, charges, grid=OFFSETS, margin=BRACKET_MARGIN):
+    """Points of `grid` still to run so that two neighbours on it bracket zero charge; none once they do.
+
+    The zero is estimated between the pair that changes sign, or by a straight line through the two
+    points nearest it. The grid pair about the estimate is asked for, with the next point out where
+    the estimate lies within `margin` of one end."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    grid = np.sort(np.asarray(grid, dtype=float))
+    if offsets.size < 2 or offsets.shape != charges.shape or not np.all(np.isfinite(charges)):
+        raise measure.MeasureError("a charge curve needs two or more offsets with one finite charge each")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    done = np.isclose(grid[:, None], offsets[None, :], rtol=0, atol=1e-15).any(axis=1)
+
+    change = np.nonzero(np.sign(charges[:-1]) * np.sign(charges[1:]) <= 0)[0]
+    if change.size:
+        k = change[0]
+    elif charges[-1] < 0:
+        k = offsets.size - 2
+    else:
+        k = 0
+    (x0, x1), (q0, q1) = offsets[k:k + 2], charges[k:k + 2]
+    if not (q1 - q0) / (x1 - x0) > 0:
+        raise measure.MeasureError("the charge falls as the feedback edge comes later; up and dn are swapped")
+    estimate = x0 - q0 * (x1 - x0) / (q1 - q0)
+
+    if change.size and not np.any(~done & (grid > x0) & (grid < x1)):
+        return []
+    above = int(np.searchsorted(grid, estimate))
+    if above == 0 or above == grid.size:
+        if change.size == 0 and done[min(above, grid.size - 1)]:
+            raise measure.MeasureError(f"the charge curve does not cross zero within +-{grid[-1] * 1e12:g} ps "
+                                       f"(estimate {estimate * 1e12:.0f} ps)")
+        above = min(max(above, 1), grid.size - 1)
+    wanted = {above - 1, above}
+    if estimate - grid[above - 1] < margin and above >= 2:
+        wanted.add(above - 2)
+    if grid[above] - estimate < margin and above + 1 < grid.size:
+        wanted.add(above + 1)
+    return [float(grid[index]) for index in sorted(wanted) if not done[index]]
 
 
 def charge_slope(offsets, charges, span=GAIN_SPAN):
@@ -227,12 +271,18 @@ def pump_circuit(corner, tank_cm, options=TRAN_OPTIONS[0], small_signal=False):
 
     The transient decks of one run use this same text, so a mismatch sample draws the same devices
     in each. The small-signal deck adds a choke that holds the pump output's operating point and a
-    test current into it.
+    test current into it. With `tank_cm` None the varactor is left out, for the charge decks: the
+    held output makes it a mere load on vctrl there, and it comes after the pump's devices, so
+    their mismatch draws stay the same.
     """
     if small_signal:
         fixture = "lac out acm 1e4\nvac acm 0 {level}\niinj 0 out dc 0 ac 1\n"
     else:
         fixture = ""
+    if tank_cm is None:
+        varactor = ""
+    else:
+        varactor = f"xvar tank tank varin vdd 0 varactor\nvtank tank 0 {tank_cm:.4f}\n"
     vdd = corner.vdd
     return f"""
 .param offset=0 level={vdd / 2:.4f} release=1 hold=1
@@ -250,9 +300,7 @@ xcp up upb dn dnb hi lo wide lo hi lo lo vmid vlo vhi icp out vdd 0 cp
 vsense out lfin 0
 xlf lfin vctrl 0 loop_filter
 vsvar vctrl varin 0
-xvar tank tank varin vdd 0 varactor
-vtank tank 0 {tank_cm:.4f}
-cw_vco vctrl 0 5f
+{varactor}cw_vco vctrl 0 5f
 
 * next stages: bias diodes of the consuming blocks, controller inputs
 xlvco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -287,21 +335,20 @@ def is_sample():
     return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
-def charge_control(corner, levels, offsets):
-    """Net charge into the held output over one reference cycle, for each level and offset."""
-    start = CHARGE_CYCLE * T_REF
+def charge_control(points):
+    """Net charge into the held output over one reference cycle at each (key, level, offset)."""
+    start = CHARGE_FROM
     stop = start + T_REF
     lines = [".control", "set num_threads=1"]
-    for name, value in levels:
-        lines.append(f"alterparam level = {value:.5f}")
-        for index, offset in enumerate(offsets):
-            lines += [
-                f"alterparam offset = {offset:.4e}",
-                "reset",
-                f"tran 2p {stop:.4e} 0 {MAX_STEP:.1e}",
-                f"meas tran q integ i(vhold) from={start:.4e} to={stop:.4e}",
-                f'echo "q_{name}_{index} = $&q"',
-            ]
+    for key, level, offset in points:
+        lines += [
+            f"alterparam level = {level:.5f}",
+            f"alterparam offset = {offset:.4e}",
+            "reset",
+            f"tran 2p {stop:.4e} 0 {MAX_STEP:.1e}",
+            f"meas tran q integ i(vhold) from={start:.4e} to={stop:.4e}",
+            f'echo "q_{key} = $&q"',
+        ]
     lines += ["quit", ".endc"]
     return "\n".join(lines)
 
@@ -325,17 +372,21 @@ def run_pump(corner, tank_cm, control, folder, name):
     raise failure
 
 
+def charge_points(corner, points, folder, name):
+    """Charge per cycle (C) at each (key, level, offset), from one ngspice run: {key: charge}."""
+    found = spice.figures(run_pump(corner, None, charge_control(points), folder, name))
+    missing = [key for key, _, _ in points if f"q_{key}" not in found]
+    if missing:
+        raise spice.SimulationError(f"{name}: no figure q_{missing[0]}")
+    return {key: found[f"q_{key}"] for key, _, _ in points}
+
+
 def charge_curves(corner, tank_cm, levels, offsets, folder, name):
-    """Charge per cycle (C) at each offset, for each level, from one ngspice run."""
-    found = spice.figures(run_pump(corner, tank_cm, charge_control(corner, levels, offsets), folder, name))
-    curves = {}
-    for level, _ in levels:
-        keys = [f"q_{level}_{index}" for index in range(len(offsets))]
-        missing = [key for key in keys if key not in found]
-        if missing:
-            raise spice.SimulationError(f"{name}: no figure {missing[0]}")
-        curves[level] = np.array([found[key] for key in keys])
-    return curves
+    """Charge per cycle (C) at each offset, for each level, from one ngspice run.
+    `tank_cm` is not used: the charge decks hold the pump output and leave the varactor out."""
+    points = [(f"{level}_{index}", value, offset) for level, value in levels for index, offset in enumerate(offsets)]
+    found = charge_points(corner, points, folder, name)
+    return {level: np.array([found[f"{level}_{index}"] for index in range(len(offsets))]) for level, _ in levels}
 
 
 def pump_gain(corner):
@@ -343,13 +394,13 @@ def pump_gain(corner):
     zero-charge point, at vmid with icp_trim 01 (an effective pump current, A).
     `corner` is arbona.loop.Corner(); the runs go to its folder under pump_gain/."""
     levels = [level for level in level_values(corner) if level[0] == "vmid"]
-    curves, offsets, _ = zero_points(corner, corner.vdd / 3, corner.folder / "pump_gain", levels)
+    curves, offsets, _ = zero_points(corner, corner.folder / "pump_gain", levels)
     return lock_slope(offsets["vmid"], curves["vmid"])
 
 
 def ripple_control(corner, offsets, repeat):
-    """Lock-like runs: the pump held at each level for two cycles, then released into the filter.
-    Then one charge point of the first deck again, to show that both decks drew the same sample."""
+    """Lock-like runs: the pump held at each level for one cycle, then released into the filter.
+    Then one charge point of the charge decks again, to show that both drew the same sample."""
     release = FIRST_EDGE + RELEASE_CYCLES * T_REF - T_REF / 4
     stop = release + RIPPLE_CYCLES * T_REF
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -364,7 +415,7 @@ def ripple_control(corner, offsets, repeat):
         ]
 
     level, offset = repeat
-    start = CHARGE_CYCLE * T_REF
+    start = CHARGE_FROM
     lines += [
         "alterparam release = 1",
         f"alterparam level = {level:.5f}",
@@ -462,15 +513,14 @@ def vco_points(corner, band, vctrls, name):
 
 
 def nearest_band(corner):
-    """The band nearest 4.000 GHz at vmid, walking from band 8 towards 4 GHz until two bands straddle it."""
+    """The band nearest 4.000 GHz at vmid, walking from the process's start band towards 4 GHz until
+    two bands straddle it: the band, and its frequency and tank common mode at vmid."""
     vmid = corner.vdd / 2
-    band = START_BAND
+    band = START_BANDS.get(os.environ.get("SIGNOFF_PROCESS", "tt"), START_BAND)
     found = {band: vco_points(corner, band, [vmid], f"band{band}")[0]}
     step = 1 if found[band][0] > F_OUT else -1
-    for _ in range(BAND_RUNS - 1):
+    while 0 <= band + step <= 15:
         following = band + step
-        if not 0 <= following <= 15:
-            break
         found[following] = vco_points(corner, following, [vmid], f"band{following}")[0]
         if (found[following][0] - F_OUT) * (found[band][0] - F_OUT) <= 0:
             break
@@ -480,50 +530,57 @@ def nearest_band(corner):
 
 
 def oscillator_gain(corner):
-    """Kvco (Hz/V) at 4.000 GHz in the band nearest it, the lock point and the tank common mode."""
-    band, (f_mid, _) = nearest_band(corner)
+    """Kvco (Hz/V) at 4.000 GHz in the band nearest it, the lock point and the tank common mode.
+
+    The gain is the slope from vmid, already run in the band search, to a point KVCO_SPAN towards
+    4 GHz. The nearest band lands within half a band step of vmid, so the lock point lies between."""
+    band, (f_mid, cm_mid) = nearest_band(corner)
     vmid = corner.vdd / 2
-    low, high = WINDOW_MARGIN + KVCO_STEP, corner.vdd - WINDOW_MARGIN - KVCO_STEP
-    centre = float(np.clip(vmid + (F_OUT - f_mid) / KVCO_GUESS, low, high))
-    vctrls = [centre - KVCO_STEP, centre + KVCO_STEP]
-    (f_low, cm_low), (f_high, cm_high) = vco_points(corner, band, vctrls, f"kvco{band}")
-    kvco = (f_high - f_low) / (vctrls[1] - vctrls[0])
+    other = vmid + (KVCO_SPAN if f_mid < F_OUT else -KVCO_SPAN)
+    ((f_other, cm_other),) = vco_points(corner, band, [other], f"kvco{band}")
+    kvco = (f_other - f_mid) / (other - vmid)
     if not kvco > 0:
         raise measure.MeasureError(f"the oscillator slows as vctrl rises in band {band} ({kvco / 1e6:.1f} MHz/V)")
-    lock = vctrls[0] + (F_OUT - f_low) / kvco
-    return {"band": band, "kvco": kvco, "lock": lock, "tank_cm": (cm_low + cm_high) / 2,
-            "f_low": f_low, "f_high": f_high, "vctrls": vctrls}
+    lock = vmid + (F_OUT - f_mid) / kvco
+    return {"band": band, "kvco": kvco, "lock": lock, "tank_cm": (cm_mid + cm_other) / 2}
 
 
-def zero_points(corner, tank_cm, folder, levels):
-    """Charge curves at the levels, widened where the zero-charge point lies outside the first offsets."""
-    curves = charge_curves(corner, tank_cm, levels, OFFSETS, folder, "charge")
-    offsets = {name: np.array(OFFSETS) for name, _ in levels}
-    zeros = {}
-    wide = []
-    for name, _ in levels:
-        try:
-            zeros[name] = zero_crossing(offsets[name], curves[name])
-        except measure.MeasureError:
-            wide.append((name, dict(levels)[name]))
-    if wide:
-        more = charge_curves(corner, tank_cm, wide, FAR_OFFSETS, folder, "charge_wide")
-        for name, _ in wide:
-            offsets[name] = np.concatenate([offsets[name], FAR_OFFSETS])
-            curves[name] = np.concatenate([curves[name], more[name]])
-            zeros[name] = zero_crossing(offsets[name], curves[name])
+def zero_points(corner, folder, levels):
+    """Charge curves at the levels, run at +-GAIN_SPAN and then at the points that bracket each zero."""
+    offsets = {name: [-GAIN_SPAN, GAIN_SPAN] for name, _ in levels}
+    values = dict(levels)
+    found = charge_points(corner, [(f"{name}_{index}", values[name], offset) for name, _ in levels
+                                   for index, offset in enumerate(offsets[name])], folder, "charge")
+    curves = {name: [found[f"{name}_{index}"] for index in range(2)] for name, _ in levels}
+
+    for step in range(2, len(OFFSETS) + 1):
+        wanted = {name: offsets_wanted(offsets[name], curves[name]) for name, _ in levels}
+        points = [(f"{name}_{len(offsets[name]) + index}", values[name], offset)
+                  for name, _ in levels for index, offset in enumerate(wanted[name])]
+        if not points:
+            break
+        found = charge_points(corner, points, folder, f"charge{step}")
+        for name, _ in levels:
+            for index, offset in enumerate(wanted[name]):
+                curves[name].append(found[f"{name}_{len(offsets[name]) + index}"])
+            offsets[name] += wanted[name]
+
+    offsets = {name: np.array(offsets[name]) for name, _ in levels}
+    curves = {name: np.array(curves[name]) for name, _ in levels}
+    zeros = {name: zero_crossing(offsets[name], curves[name]) for name, _ in levels}
     return curves, offsets, zeros
 
 
 def print_charge_curves(offsets, curves):
     for name in LEVEL_NAMES:
-        charges = " ".join(f"{o * 1e12:+.0f}:{q * 1e15:.3f}" for o, q in zip(offsets[name], curves[name]))
+        order = np.argsort(offsets[name])
+        charges = " ".join(f"{o * 1e12:+.0f}:{q * 1e15:.3f}" for o, q in zip(offsets[name][order], curves[name][order]))
         print(f"charge per cycle at {name} (ps:fC): {charges}", file=sys.stderr)
 
 
 def sample_main(corner, began):
     """A mismatch sample: the charge curves at the three levels and the static phase error, no spur."""
-    curves, offsets, zeros = zero_points(corner, SAMPLE_TANK_CM, corner.folder, level_values(corner))
+    curves, offsets, zeros = zero_points(corner, corner.folder, level_values(corner))
     gains = {name: charge_slope(offsets[name], curves[name]) for name in LEVEL_NAMES}
     print(f"phase_error_ps = {worst_phase_error(zeros) * 1e12:.2f}")
     print(f"gain_fc_ps = {gains['vmid'] * 1e3:.4f}")
@@ -547,14 +604,14 @@ def main():
     lock_level = float(np.clip(vco["lock"], WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN))
 
     # charge per cycle against offset, untrimmed
-    curves, offsets, zeros = zero_points(corner, vco["tank_cm"], folder, level_values(corner))
+    curves, offsets, zeros = zero_points(corner, folder, level_values(corner))
     gains = {name: charge_slope(offsets[name], curves[name]) for name in LEVEL_NAMES}
     lock_gains = {name: lock_slope(offsets[name], curves[name]) for name in LEVEL_NAMES}
 
     # lock-like ripple, same sample, filter transimpedance
     vmid = dict(level_values(corner))["vmid"]
-    repeat_index = list(OFFSETS).index(0.0)
-    control = ripple_control(corner, zeros, (vmid, 0.0))
+    repeat_index = int(np.argmin(np.abs(offsets["vmid"] + GAIN_SPAN)))
+    control = ripple_control(corner, zeros, (vmid, -GAIN_SPAN))
     found = spice.figures(run_pump(corner, vco["tank_cm"], control, folder, "ripple"))
     if "q_repeat" not in found:
         raise spice.SimulationError("ripple: no figure q_repeat")

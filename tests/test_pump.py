@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from arbona import measure
-from arbona.pump import (LEVEL_NAMES, charge_slope, crossover, is_sample, level_values, lock_slope, open_loop,
-                         spur_dbc, tone_amplitude, worst_phase_error, worst_spur, zero_crossing)
+from arbona.pump import (LEVEL_NAMES, OFFSETS, charge_slope, crossover, is_sample, level_values, lock_slope,
+                         offsets_wanted, open_loop, spur_dbc, tone_amplitude, worst_phase_error, worst_spur,
+                         zero_crossing)
 
 F_REF = 125e6
 PS = 1e-12
@@ -53,6 +54,51 @@ def test_zero_crossing_on_a_sample():
 def test_zero_crossing_refuses_a_curve_with_no_single_crossing(offsets, charges):
     with pytest.raises(measure.MeasureError):
         zero_crossing(np.array(offsets) * PS, np.array(charges) * 1e-15)
+
+
+# bracketing the zero
+
+def bracketed(zero, bow=0.0, start=(-20, 20)):
+    """Offsets run, step by step from `start`, until offsets_wanted asks for no more."""
+    offsets = list(np.array(start) * PS)
+    for _ in range(len(OFFSETS)):
+        wanted = offsets_wanted(offsets, charge_line(offsets, zero, bow=bow))
+        if not wanted:
+            return offsets
+        offsets += wanted
+    raise AssertionError("no bracket")
+
+
+@pytest.mark.parametrize("zero, bow, added", [
+    (15.25, 0.2, [0]), (-9.35, 0.2, [0]), (33.45, 0.2, [40]), (-27, 0.2, [-40]), (55.8, 0.2, [40, 80]),
+    (150, 0.0, [80, 160]), (18, 0.0, [0, 40]), (37, 0.0, [40, 80]), (-300, 0.0, [-320, -160]),
+])
+def test_the_zero_is_bracketed_by_neighbours_on_the_grid(zero, bow, added):
+    offsets = bracketed(zero * PS, bow=bow)
+    assert sorted(np.round(np.array(offsets[2:]) / PS)) == sorted(added)
+    charges = charge_line(offsets, zero * PS, bow=bow)
+    assert zero_crossing(offsets, charges) == pytest.approx(
+        zero_crossing(np.array(OFFSETS), charge_line(OFFSETS, zero * PS, bow=bow)), abs=1e-6 * PS)
+
+
+def test_the_bracket_gives_the_zero_of_the_full_grid():
+    charges = charge_line(np.array(OFFSETS), 41 * PS, bow=0.3)
+    offsets = bracketed(41 * PS, bow=0.3)
+    assert zero_crossing(offsets, charge_line(offsets, 41 * PS, bow=0.3)) == pytest.approx(
+        zero_crossing(np.array(OFFSETS), charges), abs=1e-6 * PS)
+    assert lock_slope(offsets, charge_line(offsets, 41 * PS, bow=0.3)) == pytest.approx(
+        lock_slope(np.array(OFFSETS), charges), rel=1e-9)
+
+
+def test_no_zero_within_the_grid_is_refused():
+    with pytest.raises(measure.MeasureError):
+        bracketed(900 * PS)
+
+
+def test_the_bracket_refuses_swapped_up_and_dn():
+    offsets = np.array([-20, 20]) * PS
+    with pytest.raises(measure.MeasureError):
+        offsets_wanted(offsets, -charge_line(offsets, 50 * PS))
 
 
 # small-signal gain

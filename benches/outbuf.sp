@@ -2,19 +2,19 @@ outbuf: output path from the tank to clk_out into 50 fF
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/vco.spice
 
-* The duty settles by about 20 ns, to within 0.01 % of its value at 64 ns (scratch run,
-* tt, -40 C), so en opens at ten0 and the duty is read from tw0.
+* The duty settles slowest at ss, -40 C: within 0.02 % of its value at 58 ns by 34 ns
+* (scratch run), so en opens at ten0 and the duty is read from tw0. The tank runs in band 5,
+* where it ran at all six corner and temperature ends in the CI run of 7faa633 (3.91 to
+* 3.98 GHz); a tank more than 100 MHz from 4 GHz moves band and runs again.
 .param tclk = 250p
 .param ten0 = 12n
-.param tw0 = 22n
-.param band = 8
-.param full = 0
-.param tstop = {ten0 + full*(tw0 + 26*tclk - ten0)}
+.param tw0 = 34n
+.param band = 5
+.param tstop = {tw0 + 26*tclk}
 .options method=trap
 .tran 1p {tstop} 0 5p
 
 * timing parameters, read back by the control block
-vpen0 pen0 0 {ten0}
 vpw0 pw0 0 {tw0}
 vpband pband 0 {band}
 
@@ -64,24 +64,23 @@ setplot new
 set startdate = "$curplotdate"
 setplot const
 
-* A short pass to ten0 moves from the preset band to the one nearest 4 GHz, about
-* 58 MHz a band. It reads the period on the tank, so an output path that gives no
-* clock still gets its band.
 run
-let t1 = v(pen0)[0] - 3n
-meas tran pa when v(tp)=v(tn) rise=1 td=$&t1
-meas tran pb when v(tp)=v(tn) rise=9 td=$&t1
-let band = 8 + floor((8/(pb - pa) - 4e9)/58e6 + 0.5)
-if band < 0
-  let band = 0
+let tw0 = v(pw0)[0]
+meas tran pa when v(tp)=v(tn) rise=1 td=$&tw0
+meas tran pb when v(tp)=v(tn) rise=9 td=$&tw0
+let ftank = 8/(pb - pa)
+if abs(ftank - 4e9) > 100e6
+  let band = v(pband)[0] + floor((ftank - 4e9)/58e6 + 0.5)
+  if band < 0
+    let band = 0
+  end
+  if band > 15
+    let band = 15
+  end
+  alterparam band = $&band
+  reset
+  run
 end
-if band > 15
-  let band = 15
-end
-alterparam band = $&band
-alterparam full = 1
-reset
-run
 
 let vsup = v(vdd)[0]
 let tw0 = v(pw0)[0]

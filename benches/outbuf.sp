@@ -2,13 +2,13 @@ outbuf: output path from the tank to clk_out into 50 fF
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/vco.spice
 
-* The duty settles slowest at ss, -40 C: within 0.02 % of its value at 58 ns by 34 ns
+* The duty settles slowest at ss, 125 C: within 0.02 % of its value at 58 ns by 44 ns
 * (scratch run), so en opens at ten0 and the duty is read from tw0. The tank runs in band 5,
 * where it ran at all six corner and temperature ends in the CI run of 7faa633 (3.91 to
 * 3.98 GHz); a tank more than 100 MHz from 4 GHz moves band and runs again.
 .param tclk = 250p
 .param ten0 = 12n
-.param tw0 = 34n
+.param tw0 = 44n
 .param band = 5
 .param tstop = {tw0 + 26*tclk}
 .options method=trap

@@ -10,4 +10,13 @@ The band walk started at band 8 and stopped after four runs (bands 8, 7, 6 and 5
 
 ## Fix
 
-The walk starts beside the crossing (band 4, band 3 at ff) and goes on until two bands straddle 4 GHz (two runs at tt). Kvco is the slope from `vmid` in the nearest band, already run by the walk, to a point 0.2 V towards 4 GHz, so the lock point lies between the two. At tt the bench now gives band 4, Kvco 173.7 MHz/V and the lock point at 0.872 V (`signoff sim signoff/arbona.toml pump --corner tt`, schematics), against 172.4 MHz/V from the `vco` bench in the CI run.
+The walk starts beside the crossing (band 4, band 3 at ff) and goes on until two bands straddle 4 GHz. Kvco is the slope from `vmid` in the nearest band, already run by the walk, to a point 0.2 V towards 4 GHz, so the lock point lies between the two. Each corner then takes two band runs and one Kvco run (`signoff sim signoff/arbona.toml pump --corner X --samples 0`, schematics):
+
+| Corner | Band | Kvco (MHz/V) | Lock point (V) | Kvco before (band 5) |
+|---|---|---|---|---|
+| tt | 4 | 173.7 | 0.872 | 166.3 |
+| ss | 4 | 176.3 | 0.735 | 157.4 |
+| ff | 3 | 177.1 | 1.019 | 143.5 |
+| cold | 5 | 159.6 | 0.933 | 162.0 |
+
+The `vco` bench of the CI run gave 172.4 MHz/V at tt. Its deck loads the tank differently (band 4 reads about 18 MHz lower there than here at tt), so the nearest band of the two benches need not agree, as at cold and ff. At cold the band is unchanged, and the 1.5 % step in Kvco comes from the span, which now starts at `vmid` rather than being centred on the lock point.

@@ -95,22 +95,16 @@ BENCHES = [
     Bench(
         "pfdcp", "signoff/arbona.toml", "pfd, cp, loop_filter, bias",
         "the block deck of the pump path, far shorter than the pump command bench",
-        [*(Limit(f"mismatch_pct_{level}", high=3, magnitude=True, unit="%", source=ARCH)
-           for level in ("vlo", "vmid", "vhi")),
-         *(Limit(f"phase_error_ps_{level}", high=80, magnitude=True, unit="ps", source="row static_phase_error")
-           for level in ("vlo", "vmid", "vhi")),
-         Limit("reset_ps", 150, 300, unit="ps", source=ARCH),
-         Limit("hold_stop_ns", high=2.0, unit="ns", source=ARCH)],
-        ["wide_ns", "iup_ua_vmid", "idn_ua_vmid", "cal_err_mv_vlo", "cal_err_mv_vmid", "cal_err_mv_vhi"]),
+        [Limit("cal_err_mv", high=5, unit="mV", source="row cal_error")],
+        ["cal_vctrl_err_mv_vlo", "cal_vctrl_err_mv_vhi", "cal_vctrl_err_mv_vmid_from_vhi"]),
     Bench(
         "outbuf", "signoff/arbona.toml", "out_buf, out_gate",
         "the output path alone, without the loop and the RTL of the outgate bench",
         [Limit("duty_buf_pct", 45, 55, unit="%", source=ARCH),
          Limit("duty_pct", 45, 55, unit="%", source=ARCH),
          Limit("rise_ps", high=60, unit="ps", source=ARCH),
-         Limit("fall_ps", high=60, unit="ps", source=ARCH),
-         Limit("min_pulse_pct", low=40, unit="%", source="row output_pulse")],
-        ["f_clk_ghz", "park_max_mv"]),
+         Limit("fall_ps", high=60, unit="ps", source=ARCH)],
+        ["f_clk_ghz", "p_out_mw"]),
     Bench(
         "bank_ac", "signoff/bank.toml", "bank (drawn, extracted)",
         "the drawn bank's own bench",

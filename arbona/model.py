@@ -18,25 +18,35 @@ from . import loop, measure, spice
 
 T_OSC = 1 / F_OUT
 
-# band curve and tuning
-BAND_RUN = 14.5e-9
-BAND_START = 7e-9
-BAND_CYCLES = 22
-BAND_GROUPS = 4
+# oscillator runs, 50 steps a cycle
+# Each run starts at the tank's own common mode, because a start away from it leaves the varactor
+# gates off their charge, and the frequency then drifts by some 18 MHz over more than 100 ns.
+OSC_STEP = T_OSC / 50
+PERIOD_MAX = 0.3e-9
+TANK_CM_GUESS = 1 / 3
+BAND_SETTLE = 1e-9
+BAND_CYCLES = 4
+BAND_GROUPS = 2
+KVCO_SETTLE = 2e-9
+KVCO_CYCLES = 8
 WINDOW_MARGIN = 0.4
 SECANT_STEPS = 4
 KVCO_STEP = 0.025
 
-# impulse sensitivity run
+# impulse sensitivity run, 200 steps a cycle
 KICKS_PER_NODE = 10
 KICK_CHARGE = 20e-15
 KICK_WIDTH = 10e-12
-KICK_SPACING = 12
-KICK_START = 20e-9
-STEADY = (6e-9, 20e-9)
+KICK_SPACING = 9
+KICK_START = 2.5e-9
+KICK_FIT = {"before": 2, "settle": 6, "after": 3}
 PHASES = 16
+
+# steady run: bias points, tail step and divider chain
+STEADY = (2e-9, 5e-9)
 TAIL_STEP = 100e-6
 TAIL_DWELL = 8e-9
+FB_EDGES = 2
 
 # noise bands of the held-node runs
 FLICKER_LOW = 1e5
@@ -51,6 +61,15 @@ CRYSTAL_SLOPE_DBC = -120.0
 CRYSTAL_SLOPE_AT = 1e3
 
 TSPC_STAGES = 5
+
+# pump gain: ngspice runs at most in its search
+GAIN_RUNS = 4
+
+# PFD run: reference cycles in all and before the readings
+# The step follows the pump's 100 ps edges, not the reference cycle: at 20 ps the slew of up reads 17 % low.
+PFD_CYCLES = 4
+PFD_SETTLE = 2
+PFD_STEP = 10e-12
 
 UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -158,7 +177,13 @@ class Bench:
             lines.append(f"xbuf{bit} b{bit} 0 0 vdd vdd w{bit} sky130_fd_sc_hd__buf_2")
         return "\n".join(lines)
 
-    def oscillator_body(self, band, vctrl, extra="", c2c_supply="vdd"):
+    def oscillator_body(self, band, vctrl, tank_cm, extra="", c2c_supply="vdd"):
+        """The VCO with its loads, started as loop.tank_start does.
+
+        The tank is held through the DC solution by switches that open at 2 ps, in place of an
+        .ic, so a run of several cases can move the start to each case's own common mode.
+        """
+        start_p, start_n = tank_cm + loop.TANK_PRESET / 2, tank_cm - loop.TANK_PRESET / 2
         return f"""
 vsup vdd 0 {self.vdd}
 vvco vddvco 0 {self.vdd}
@@ -173,75 +198,108 @@ xc2c dp dn c2g ic2c {c2c_supply} 0 cml2cmos
 xobuf tp tn bufout ibuf vdd 0 out_buf
 cbufout bufout 0 20f
 {extra}
-.ic v(tp)={self.vdd * 0.6:.3f} v(tn)={self.vdd * 0.4:.3f} v(xdiv.mp)={self.vdd} v(xdiv.mn)={self.vdd - 0.6:.3f}
-.options method=trap
+vstartp startp 0 {start_p:.6f}
+vstartn startn 0 {start_n:.6f}
+vrelease release 0 pwl(0 1 1p 1 2p 0)
+sstartp tp startp release 0 swstart
+sstartn tn startn release 0 swstart
+.model swstart sw vt=0.5 vh=0.1 ron=1m roff=1e12
+.ic {' '.join(loop.divider_start("xdiv", self.vdd))}
+.options method=trap noopiter
 """
 
-    def sweep(self, name, cases):
-        """Frequency and amplitude for (band, vctrl) cases, one short transient each."""
-        control = ["set num_threads=1"]
-        band0 = cases[0][0]
+    def sweep(self, name, cases, tank_cm, settle, cycles, period=PERIOD_MAX, learn=False):
+        """Frequency, amplitude and tank common mode for (band, vctrl) cases, one short transient each.
+
+        Each case starts at the common mode the case before it ended at. With `learn`, the first
+        case is run twice and its first result dropped, because `tank_cm` is only a guess.
+        """
+        if learn:
+            cases = [cases[0]] + list(cases)
+        stop = settle + (cycles + 1.5) * period
+        half = loop.TANK_PRESET / 2
+        control = ["set num_threads=1", "setplot const",
+                   f"let startp = {tank_cm + half:.6f}", f"let startn = {tank_cm - half:.6f}"]
         for k, (band, vctrl) in enumerate(cases):
             for bit, level in zip((3, 2, 1, 0), loop.band_word(band)):
                 control.append(f"alter vb{bit} dc = {level * self.vdd}")
             control += [
                 f"alter vc dc = {vctrl:.6f}",
-                f"tran 5p {BAND_RUN:.3e} 0 5p",
+                "alter vstartp dc = $&const.startp",
+                "alter vstartn dc = $&const.startn",
+                f"tran {OSC_STEP:.4e} {stop:.4e} 0 {OSC_STEP:.4e}",
                 "let vd = v(tp) - v(tn)",
-                f"meas tran tfirst when vd=0 rise=1 td={BAND_START:.3e}",
-                f"meas tran tlast when vd=0 rise={BAND_CYCLES + 1} td={BAND_START:.3e}",
-                f"meas tran vdmax max vd from={BAND_START:.3e} to={BAND_RUN:.3e}",
-                f"meas tran vdmin min vd from={BAND_START:.3e} to={BAND_RUN:.3e}",
-                f"let f{k} = {BAND_CYCLES}/(tlast - tfirst)",
+                "let vcm = (v(tp) + v(tn))/2",
+                f"meas tran tfirst when vd=0 rise=1 td={settle:.4e}",
+                f"meas tran tlast when vd=0 rise={cycles + 1} td={settle:.4e}",
+                f"meas tran vdmax max vd from={settle:.4e} to={stop:.4e}",
+                f"meas tran vdmin min vd from={settle:.4e} to={stop:.4e}",
+                f"meas tran cmv avg vcm from={settle:.4e} to={stop:.4e}",
+                f"let f{k} = {cycles}/(tlast - tfirst)",
                 f"let a{k} = (vdmax - vdmin)/2",
+                f"let cm{k} = cmv",
                 f'echo "f{k} = $&f{k}"',
                 f'echo "a{k} = $&a{k}"',
+                f'echo "cm{k} = $&cm{k}"',
+                f"let const.startp = cmv + {half:.6f}",
+                f"let const.startn = cmv - {half:.6f}",
                 "destroy all",
             ]
-        body = self.oscillator_body(band0, cases[0][1]) + ".control\n" + "\n".join(control) + "\n.endc"
+        body = self.oscillator_body(cases[0][0], cases[0][1], tank_cm) + ".control\n" + "\n".join(control) + "\n.endc"
         found = spice.figures(self.run(name, body))
         result = []
         for k in range(len(cases)):
-            if f"f{k}" not in found or f"a{k}" not in found:
+            if any(f"{key}{k}" not in found for key in ("f", "a", "cm")):
                 raise ModelError(f"{name}: case {k} gave no frequency")
-            result.append((found[f"f{k}"], found[f"a{k}"]))
-        return result
+            result.append((found[f"f{k}"], found[f"a{k}"], found[f"cm{k}"]))
+        return result[1:] if learn else result
 
     def band_curve(self):
-        """Frequency of the 16 bands at vmid, BAND_GROUPS runs side by side."""
-        groups = [list(range(first, 16, BAND_GROUPS)) for first in range(BAND_GROUPS)]
-        with ThreadPoolExecutor(max_workers=BAND_GROUPS) as pool:
-            swept = list(pool.map(lambda group: self.sweep(f"bands{group[0]}", [(band, self.vmid) for band in group]), groups))
-        frequency = {}
-        for group, results in zip(groups, swept):
-            frequency.update({band: f for band, (f, _) in zip(group, results)})
-        return [frequency[band] for band in range(16)]
+        """Frequency and tank common mode of the 16 bands at vmid, BAND_GROUPS runs of neighbouring bands side by side."""
+        size = 16 // BAND_GROUPS
+        groups = [list(range(first, first + size)) for first in range(0, 16, size)]
 
-    def tuning(self, band, f_vmid):
-        """The band's tuning over the window, its control voltage for 4.000 GHz and the slope there.
+        def group_run(group):
+            return self.sweep(f"bands{group[0]}", [(band, self.vmid) for band in group], TANK_CM_GUESS * self.vdd,
+                              BAND_SETTLE, BAND_CYCLES, learn=True)
+
+        with ThreadPoolExecutor(max_workers=BAND_GROUPS) as pool:
+            swept = list(pool.map(group_run, groups))
+        frequency, common = {}, {}
+        for group, results in zip(groups, swept):
+            for band, (f, _, cm) in zip(group, results):
+                frequency[band], common[band] = f, cm
+        return [frequency[band] for band in range(16)], [common[band] for band in range(16)]
+
+    def tuning(self, band, f_vmid, tank_cm):
+        """The band's tuning over the window, its control voltage for 4.000 GHz, the slope there and the tank's common mode.
 
         A pair of runs 50 mV apart about the secant's guess gives both the slope and, by
         interpolation, the lock voltage; the pair moves by secant steps until it straddles 4.000 GHz.
         """
         low, high = WINDOW_MARGIN, self.vdd - WINDOW_MARGIN
         volts = [low, self.vmid - 0.2, self.vmid + 0.2, high]
-        points = [(v, f) for v, (f, _) in zip(volts, self.sweep("tuning", [(band, v) for v in volts]))]
-        points = sorted(points + [(self.vmid, f_vmid)])
+        period = 1.15 / f_vmid
+        swept = self.sweep("tuning", [(band, v) for v in volts], tank_cm, BAND_SETTLE, BAND_CYCLES, period)
+        points = sorted([(v, f) for v, (f, _, _) in zip(volts, swept)] + [(self.vmid, f_vmid)])
+        tank_cm = swept[1][2]
         slope_guess = oscillator.local_slope(points, self.vmid)
         tried = list(points)
         guess = oscillator.secant_step(tried, F_OUT, slope_guess, 0.1, self.vdd - 0.1)
         for step in range(SECANT_STEPS):
-            pair = self.sweep(f"kvco{step}", [(band, guess - KVCO_STEP), (band, guess + KVCO_STEP)])
+            pair = self.sweep(f"kvco{step}", [(band, guess - KVCO_STEP), (band, guess + KVCO_STEP)], tank_cm,
+                              KVCO_SETTLE, KVCO_CYCLES, period)
             (v0, f0), (v1, f1) = (guess - KVCO_STEP, pair[0][0]), (guess + KVCO_STEP, pair[1][0])
             tried += [(v0, f0), (v1, f1)]
+            tank_cm = pair[1][2]
             kvco = (f1 - f0) / (v1 - v0)
             if f0 <= F_OUT <= f1 and kvco > 0:
                 vctrl = v0 + (F_OUT - f0) / kvco
-                return sorted(points), vctrl, kvco, sorted(tried)
+                return points, vctrl, kvco, sorted(tried), tank_cm
             guess = oscillator.secant_step(tried, F_OUT, slope_guess, 0.1, self.vdd - 0.1)
         raise ModelError(f"no control voltage pair in band {band} straddles 4.000 GHz after {SECANT_STEPS} steps")
 
-    # impulse sensitivity, bias points and tail sensitivity
+    # impulse sensitivity
 
     def kick_times(self):
         times, nodes = [], []
@@ -250,7 +308,8 @@ cbufout bufout 0 20f
             nodes.append("tp" if k % 2 == 0 else "tn")
         return np.array(times), nodes
 
-    def isf_run(self, band, vctrl):
+    def isf_run(self, band, vctrl, tank_cm):
+        """Charge kicks on tp and tn at 20 phases of the cycle: the crossings of the tank in a table."""
         times, nodes = self.kick_times()
         peak = 2 * KICK_CHARGE / KICK_WIDTH
         sources = []
@@ -260,11 +319,43 @@ cbufout bufout 0 20f
                 if where == node:
                     points += [f"{t:.6e} 0", f"{t + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{t + KICK_WIDTH:.6e} 0"]
             sources.append(f"ikick{node} 0 {node} pwl({' '.join(points)})")
-        tail_start = times[-1] + (KICK_SPACING + 2) * T_OSC
+        stop = times[-1] + (KICK_FIT["settle"] + KICK_FIT["after"] + 2) * T_OSC
+        table = "isf.txt"
+        body = self.oscillator_body(band, vctrl, tank_cm, "\n".join(sources)) + f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.6e} 0 {T_OSC / 200:.4e}
+wrdata {table} v(tp) v(tn)
+.endc"""
+        self.run("isf", body)
+        data = spice.read_table(self.folder / "model" / table, ["time", "v(tp)", "v(tn)"])
+        return data, times, nodes
+
+    @staticmethod
+    def analyse_kicks(data, times, nodes):
+        rising = measure.crossings(data["time"], data["v(tp)"] - data["v(tn)"], 0.0, "rise")
+        result = {}
+        for node in ("tp", "tn"):
+            chosen = np.array([where == node for where in nodes])
+            phases, shifts = oscillator.kick_response(rising, times[chosen], np.full(chosen.sum(), KICK_CHARGE),
+                                                      **KICK_FIT)
+            result[node] = oscillator.resample(phases, shifts, PHASES)
+            result[node + "_raw"] = (phases, shifts)
+        return result
+
+    # bias points, tail sensitivity and divider edges
+
+    def steady_run(self, band, vctrl, tank_cm):
+        """A steady cycle for the bias points, then a tail current step up and down, with the divider chain on the tank.
+
+        The run goes on until fb has given FB_EDGES rising edges after the steady window starts.
+        """
+        tail_start = STEADY[1]
+        stop = max(tail_start + 2 * TAIL_DWELL, STEADY[0] + (FB_EDGES + 0.2) * 32 * T_OSC)
         tail_points = ["0 0", f"{tail_start:.6e} 0", f"{tail_start + 50e-12:.6e} {TAIL_STEP:.3e}",
                        f"{tail_start + TAIL_DWELL:.6e} {TAIL_STEP:.3e}",
                        f"{tail_start + TAIL_DWELL + 50e-12:.6e} {-TAIL_STEP:.3e}"]
-        stop = tail_start + 2 * TAIL_DWELL
         # the divider chain runs off its own supplies so each stage's charge can be read
         chain = [f"vt0 vt0 0 {self.vdd}"]
         clock = "c2g"
@@ -275,37 +366,31 @@ cbufout bufout 0 20f
             clock = out
         chain.append("xclk clk_div 0 0 vdd vdd clk_tree sky130_fd_sc_hd__buf_4")
         chain.append("xfbload fb 0 0 vdd vdd fb_pfd sky130_fd_sc_hd__inv_2")
-        extra = "\n".join(sources + [f"itail vddvco xvco.xcore.top pwl({' '.join(tail_points)})"] + chain)
-        table = "isf.txt"
-        vectors = "v(tp) v(tn) v(xvco.xcore.top) v(c2g) v(q1) v(q2) v(q3) v(fb) v(clk_div) " + \
-            " ".join(f"i(vt{s})" for s in range(TSPC_STAGES + 1))
-        body = self.oscillator_body(band, vctrl, extra, c2c_supply="vt0") + f""".control
+        extra = "\n".join([f"itail vddvco xvco.xcore.top pwl({' '.join(tail_points)})"] + chain)
+        table = "steady.txt"
+        vectors = "v(tp) v(tn) v(xvco.xcore.top) v(c2g) v(q1) v(q2) v(q3) v(fb) " + \
+            " ".join(f"i(vt{s})" for s in range(TSPC_STAGES))
+        body = self.oscillator_body(band, vctrl, tank_cm, extra, c2c_supply="vt0") + f""".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.6e} 0 {T_OSC / 200:.4e}
+tran {OSC_STEP:.4e} {stop:.6e} 0 {OSC_STEP:.4e}
 wrdata {table} {vectors}
 .endc"""
-        self.run("isf", body)
-        names = ["time"] + vectors.split()
-        data = spice.read_table(self.folder / "model" / table, names)
-        return data, times, nodes, tail_start
+        self.run("steady", body)
+        data = spice.read_table(self.folder / "model" / table, ["time"] + vectors.split())
+        return data, tail_start
 
-    def analyse_isf(self, data, times, nodes, tail_start):
+    def analyse_steady(self, data, tail_start):
         t = data["time"]
         vd = data["v(tp)"] - data["v(tn)"]
         rising = measure.crossings(t, vd, 0.0, "rise")
         result = {}
-        for node in ("tp", "tn"):
-            chosen = np.array([where == node for where in nodes])
-            phases, shifts = oscillator.kick_response(rising, times[chosen], np.full(chosen.sum(), KICK_CHARGE))
-            result[node] = oscillator.resample(phases, shifts, PHASES)
-            result[node + "_raw"] = (phases, shifts)
 
-        # bias points over the last steady cycle before the kicks
+        # bias points over the last steady cycle before the tail step
         steady = rising[(rising > STEADY[0]) & (rising < STEADY[1])]
         if steady.size < 10:
-            raise ModelError("the oscillator has too few steady cycles before the kicks")
+            raise ModelError("the oscillator has too few steady cycles before the tail step")
         period = float(np.mean(np.diff(steady[-9:])))
         start = steady[-2]
         samples = start + period * np.arange(PHASES) / PHASES
@@ -328,17 +413,17 @@ wrdata {table} {vectors}
         result["hz_per_ampere"] = (f_up - f_dn) / (2 * TAIL_STEP)
         result["volt_per_ampere"] = (a_up - a_dn) / (2 * TAIL_STEP)
 
-        # divider edges, cml2cmos first: each stage's charge per output cycle and its output slew at mid-rail
+        # Divider edges, cml2cmos first, up to fb: each stage's charge per output cycle and its
+        # output slew at mid-rail. The last stage (clk_div) lies outside the loop and only loads fb.
         half = self.vdd / 2
-        outputs = ["v(c2g)", "v(q1)", "v(q2)", "v(q3)", "v(fb)", "v(clk_div)"]
+        outputs = ["v(c2g)", "v(q1)", "v(q2)", "v(q3)", "v(fb)"]
         jitter = 0.0
         stages = []
-        lo, hi = STEADY[0], t[-1]
-        keep = (t > lo) & (t < hi)
-        for stage in range(TSPC_STAGES + 1):
-            out = data[outputs[stage]]
+        keep = t > STEADY[0]
+        for stage, name in enumerate(outputs):
+            out = data[name]
             edges = measure.crossings(t[keep], out[keep], half, "rise")
-            if edges.size < 3:
+            if edges.size < FB_EDGES:
                 raise ModelError(f"divider stage {stage} gives too few edges")
             cycle = float(np.mean(np.diff(edges)))
             span = (t > edges[0]) & (t < edges[-1])
@@ -351,9 +436,7 @@ wrdata {table} {vectors}
                 raise ModelError(f"divider stage {stage} draws no charge")
             sigma2 = (1 + GAMMA_EDGE) * BOLTZMANN * self.temperature / capacitance / slew**2
             stages.append((stage, cycle, capacitance, slew, np.sqrt(sigma2)))
-            # only the stages up to fb lie in the loop
-            if stage < TSPC_STAGES:
-                jitter += sigma2
+            jitter += sigma2
         result["divider_jitter"] = np.sqrt(jitter)
         result["divider_stages"] = stages
         return result
@@ -393,8 +476,10 @@ hcp halfc 0 vhp 0.5
 hcn noisec halfc vhn 0.5
 vht toph 0 dc {bias_top[0]:.6f}
 rht xvco.xcore.top toph {TAIL_OPEN:.1e} noisy=0
-.options itl1=1000
+.options itl1=1000 noopiter
 """
+        # Each analysis solves its DC point afresh, and a direct Newton solve of the held tank
+        # runs out its iterations before gmin stepping finds it, so gmin stepping goes first.
         # The coil's noise reaches tp and tn with opposite signs, so we read the
         # differential and common-mode halves of the two currents, not each node alone.
         # For the low-frequency part the tail drain is held too, because the tail's own
@@ -440,7 +525,7 @@ vhp tp 0 {self.vdd}
 vhn tn 0 {self.vdd}
 vht xvco.xcore.top 0 dc {top:.6f} ac 1
 hst st 0 vht 1
-.options itl1=1000
+.options itl1=1000 noopiter
 .control
 set num_threads=1
 set wr_singlescale
@@ -467,7 +552,10 @@ wrdata tail_noise.txt onoise_spectrum
         return "\n".join(lines)
 
     def pump_deck(self, vctrl, up, dn, cal):
-        """Pump with its output held at vctrl through a source that small-signal runs read."""
+        """Pump with its output held at vctrl through a source that small-signal runs read.
+
+        Its DC solution, like the held tank's, goes straight to gmin stepping.
+        """
         return f"""
 vsup vdd 0 {self.vdd}
 xbias ivco icp idiv ic2c ibuf vmid vlo vhi vdd 0 bias
@@ -479,7 +567,7 @@ xlbuf ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps
 xcp up upb dn dnb en hold_arm wide trim1 trim0 cal1 cal0 vmid vlo vhi icp out vdd 0 cp
 vho out 0 dc {vctrl:.6f} ac 1
 hso so 0 vho 1
-.options itl1=1000
+.options itl1=1000 noopiter
 """
 
     def pump_small_signal(self, vctrl, f):
@@ -546,7 +634,7 @@ echo "varactor_c = $&cvar"
 
     def pfd_run(self):
         """PFD with reference and feedback edges together, driving the pump: reset width and edge jitter."""
-        stop = 6 / F_REF
+        stop = PFD_CYCLES / F_REF
         body = f"""
 vsup vdd 0 {self.vdd}
 vlogic vddl 0 {self.vdd}
@@ -573,7 +661,7 @@ vho out 0 {self.vmid}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.4e} 0 5p
+tran 1p {stop:.4e} 0 {PFD_STEP:.3e}
 wrdata pfd.txt v(ref) v(fb) v(up) v(dn) i(vpfd)
 .endc
 """
@@ -585,13 +673,13 @@ wrdata pfd.txt v(ref) v(fb) v(up) v(dn) i(vpfd)
         for name in ("v(up)", "v(dn)"):
             rise = measure.crossings(t, data[name], half, "rise")
             fall = measure.crossings(t, data[name], half, "fall")
-            rise = rise[rise > 2 / F_REF]
+            rise = rise[rise > PFD_SETTLE / F_REF]
             if rise.size < 2:
                 raise ModelError(f"the PFD gives no {name} pulse")
             fall = np.array([fall[fall > r][0] for r in rise if np.any(fall > r)])
             widths.append(float(np.mean(fall - rise[: fall.size])))
         up_edges = measure.crossings(t, data["v(up)"], half, "rise")
-        up_edges = up_edges[up_edges > 2 / F_REF]
+        up_edges = up_edges[up_edges > PFD_SETTLE / F_REF]
         span = (t > up_edges[0]) & (t < up_edges[-1])
         charge = -np.trapezoid(data["i(vpfd)"][span], t[span]) / (up_edges.size - 1)
         capacitance = charge / self.vdd
@@ -605,8 +693,42 @@ wrdata pfd.txt v(ref) v(fb) v(up) v(dn) i(vpfd)
 
 
 def pump_gain(corner):
+    """pump.pump_gain's reading, the slope across the pair of its offsets that brackets zero charge at vmid,
+    from only the offsets that the search needs.
+
+    The first run takes 0 and +20 ps, where the zero lies at tt and ff. Each later run takes the pair
+    about the zero that the charges so far point to.
+    """
     from . import pump
-    return pump.pump_gain(corner)
+
+    grid = sorted(set(pump.OFFSETS) | set(pump.FAR_OFFSETS))
+    found = {}
+    batch = [0.0, pump.GAIN_SPAN]
+    for run in range(GAIN_RUNS):
+        curves = pump.charge_curves(corner, corner.vdd / 3, [("vmid", corner.vdd / 2)], batch,
+                                    corner.folder / "pump_gain", f"charge{run}")
+        found.update(zip(batch, curves["vmid"]))
+        for low, high in zip(grid, grid[1:]):
+            if low in found and high in found and found[low] * found[high] <= 0:
+                return pump.lock_slope([low, high], [found[low], found[high]])
+
+        # the zero, straight through the pair that brackets it or the two run nearest it
+        offsets = sorted(found)
+        charges = [found[x] for x in offsets]
+        change = [k for k in range(len(offsets) - 1) if charges[k] * charges[k + 1] <= 0]
+        if change:
+            k = change[0]
+        else:
+            k = 0 if abs(charges[0]) < abs(charges[-1]) else len(offsets) - 2
+        (x0, x1), (q0, q1) = offsets[k:k + 2], charges[k:k + 2]
+        if q1 == q0:
+            break
+        zero = min(max(x0 - q0 * (x1 - x0) / (q1 - q0), grid[0]), grid[-1])
+        index = min(int(np.searchsorted(grid, zero)), len(grid) - 1)
+        batch = [x for x in (grid[max(index - 1, 0)], grid[index]) if x not in found]
+        if not batch:
+            break
+    raise ModelError("no pair of the pump bench's offsets brackets zero charge at vmid")
 
 
 def pump_charge(corner, tank_cm, vctrl):
@@ -685,22 +807,25 @@ def main():
     network = bench.filter_values()
 
     # Runs that need no result of another start together: the band curve beside the pump's
-    # gain and the PFD, then the impulse sensitivity beside the pump's small-signal run.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # gain and the PFD, then the impulse sensitivity beside the steady run and the pump's small-signal run.
+    with ThreadPoolExecutor(max_workers=3) as pool:
         pump_job = pool.submit(pump_gain, bench.corner)
         pfd_job = pool.submit(bench.pfd_run)
 
         # band curve, the band nearest 4 GHz and its tuning
-        bands = bench.band_curve()
+        bands, commons = bench.band_curve()
         nearest = oscillator.nearest_band(bands, F_OUT)
-        points, vctrl, kvco, tuning_points = bench.tuning(nearest, bands[nearest])
+        points, vctrl, kvco, tuning_points, tank_cm = bench.tuning(nearest, bands[nearest], commons[nearest])
 
         # pump gain, loads on the filter
         small_signal_job = pool.submit(bench.pump_small_signal, vctrl, f)
-        isf_data = bench.isf_run(nearest, vctrl)
+        steady_job = pool.submit(bench.steady_run, nearest, vctrl, tank_cm)
+        isf_data = bench.isf_run(nearest, vctrl, tank_cm)
+        steady_data = steady_job.result()
         icp, pfd = pump_job.result(), pfd_job.result()
         pump_current, c_pump, r_cal, levels = small_signal_job.result()
-    osc = bench.analyse_isf(*isf_data)
+    osc = bench.analyse_kicks(*isf_data)
+    osc.update(bench.analyse_steady(*steady_data))
     c_var = bench.varactor_load(vctrl, osc["common"])
     loaded = network.with_loads({"vctrl": c_var + 5e-15, "in": c_pump})
     params = LoopParameters(icp=icp, kvco=kvco, filter=loaded, temperature=bench.temperature)
@@ -739,7 +864,7 @@ def main():
     # figures, every one an estimate of the model from simulated blocks
     print(f"band = {nearest}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
-    print(f"isf_run_offset_mhz = {(osc['frequency'] - F_OUT) / 1e6:.3f}")
+    print(f"steady_run_offset_mhz = {(osc['frequency'] - F_OUT) / 1e6:.3f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"icp_ua = {icp * 1e6:.1f}")
     print(f"pump_large_signal_ua = {loop.large_signal_current(charge) * 1e6:.1f}")

@@ -108,6 +108,18 @@ def test_kick_response_ignores_a_slow_drift():
     assert np.max(np.abs(shifts)) < 5e9 * 0.01
 
 
+def test_kick_response_recovers_a_known_sensitivity_at_the_bench_spacing():
+    from arbona.model import KICK_FIT, KICK_SPACING
+    period, charge = 250e-12, 20e-15
+    kicks = np.array([10 * period + k * KICK_SPACING * period + (k / 20) * period + 3e-12 for k in range(20)])
+    crossings = synthetic_crossings(5e9, charge, kicks, period, count=260)
+    phases, shifts = oscillator.kick_response(crossings, kicks, np.full(kicks.size, charge), **KICK_FIT)
+    np.testing.assert_allclose(shifts, 5e9 * np.cos(phases), atol=5e9 * 2e-3)
+    drifting = synthetic_crossings(0.0, charge, kicks, period, count=260, drift=1e-7)
+    _, shifts = oscillator.kick_response(drifting, kicks, np.full(kicks.size, charge), **KICK_FIT)
+    assert np.max(np.abs(shifts)) < 5e9 * 0.01
+
+
 def test_kick_response_refuses_a_kick_at_the_end():
     period = 250e-12
     crossings = synthetic_crossings(0.0, 1e-15, [], period, count=100)
@@ -149,3 +161,24 @@ def test_loop_params_refuse_a_filter_of_another_shape():
         event_params(filter_network((Element("xr4", "R", "vctrl", "out", 1e3), Element("xc4", "C", "out", "vss", 1e-12))))
     with pytest.raises(ModelError):
         event_params(filter_network((Element("xrx", "R", "nz", "vss", 1e6),)))
+
+
+@pytest.mark.parametrize("zero, runs", [(15e-12, 1), (25e-12, 2), (41e-12, 2), (-70e-12, 2), (200e-12, 2)])
+def test_pump_gain_runs_only_the_pair_about_zero(monkeypatch, zero, runs):
+    from arbona import model, pump
+
+    def charge(x):
+        return 250e-6 * (x - zero) - (5e-15 if x > 100e-12 else 0.0)
+
+    calls = []
+
+    def curves(corner, tank_cm, levels, offsets, folder, name):
+        calls.append(list(offsets))
+        return {"vmid": np.array([charge(x) for x in offsets])}
+
+    monkeypatch.setattr(pump, "charge_curves", curves)
+    corner = type("Corner", (), {"vdd": 1.8, "folder": CASES})()
+    grid = sorted(set(pump.OFFSETS) | set(pump.FAR_OFFSETS))
+    whole = pump.lock_slope(grid, [charge(x) for x in grid])
+    assert model.pump_gain(corner) == pytest.approx(whole)
+    assert len(calls) == runs

@@ -19,14 +19,18 @@ from . import loop, measure, spice
 T_OSC = 1 / F_OUT
 
 # oscillator runs, 50 steps a cycle
-# Each run starts at the tank's own common mode, because a start away from it leaves the varactor
-# gates off their charge, and the frequency then drifts by some 18 MHz over more than 100 ns.
+# Each run starts at the tank's own common mode and amplitude. A start away from the common mode
+# leaves the varactor gates off their charge, and the frequency then drifts by some 18 MHz over
+# more than 100 ns. A start away from the amplitude settles in about 3 ns at the cold corner,
+# where the frequency moves by about 400 MHz per volt of amplitude.
 OSC_STEP = T_OSC / 50
 PERIOD_MAX = 0.3e-9
 TANK_CM_GUESS = 1 / 3
+TAIL_HEADROOM_GUESS = 0.4
+START_SPAN = 0.5e-9
+LEARN_SETTLE = 10e-9
 BAND_SETTLE = 1e-9
 BAND_CYCLES = 4
-BAND_GROUPS = 2
 KVCO_SETTLE = 2e-9
 KVCO_CYCLES = 8
 WINDOW_MARGIN = 0.4
@@ -177,13 +181,15 @@ class Bench:
             lines.append(f"xbuf{bit} b{bit} 0 0 vdd vdd w{bit} sky130_fd_sc_hd__buf_2")
         return "\n".join(lines)
 
-    def oscillator_body(self, band, vctrl, tank_cm, extra="", c2c_supply="vdd"):
-        """The VCO with its loads, started as loop.tank_start does.
+    def oscillator_body(self, band, vctrl, start, extra="", c2c_supply="vdd"):
+        """The VCO with its loads, started as loop.tank_start does from `start`, a (common mode, preset, tail node) triple.
 
-        The tank is held through the DC solution by switches that open at 2 ps, in place of an
-        .ic, so a run of several cases can move the start to each case's own common mode.
+        The tank and the tail node are held through the DC solution by switches that open at 2 ps,
+        in place of an .ic, so a run of several cases can move the start to each case's own state.
+        The preset across the coil sets the current it carries at the release, and so the amplitude.
         """
-        start_p, start_n = tank_cm + loop.TANK_PRESET / 2, tank_cm - loop.TANK_PRESET / 2
+        tank_cm, preset, top = start
+        start_p, start_n = tank_cm + preset / 2, tank_cm - preset / 2
         return f"""
 vsup vdd 0 {self.vdd}
 vvco vddvco 0 {self.vdd}
@@ -203,30 +209,36 @@ vstartn startn 0 {start_n:.6f}
 vrelease release 0 pwl(0 1 1p 1 2p 0)
 sstartp tp startp release 0 swstart
 sstartn tn startn release 0 swstart
+vstartt startt 0 {top:.6f}
+sstartt xvco.xcore.top startt release 0 swstart
 .model swstart sw vt=0.5 vh=0.1 ron=1m roff=1e12
 .ic {' '.join(loop.divider_start("xdiv", self.vdd))}
 .options method=trap noopiter
 """
 
-    def sweep(self, name, cases, tank_cm, settle, cycles, period=PERIOD_MAX, learn=False):
-        """Frequency, amplitude and tank common mode for (band, vctrl) cases, one short transient each.
+    def sweep(self, name, cases, start, settle, cycles, period=PERIOD_MAX, learn=False):
+        """Frequency, amplitude and the start for the next case, for (band, vctrl) cases, one short transient each.
 
-        Each case starts at the common mode the case before it ended at. With `learn`, the first
-        case is run twice and its first result dropped, because `tank_cm` is only a guess.
+        Each case starts at the common mode the case before it ended at, with the preset scaled by
+        the ratio of its amplitude at the end to that at the start. With `learn`, the first case is
+        run once more ahead, for LEARN_SETTLE, and its result dropped, because `start` is only a guess.
         """
+        windows = [(settle, settle + (cycles + 1.5) * period)] * len(cases)
         if learn:
             cases = [cases[0]] + list(cases)
-        stop = settle + (cycles + 1.5) * period
-        half = loop.TANK_PRESET / 2
-        control = ["set num_threads=1", "setplot const",
-                   f"let startp = {tank_cm + half:.6f}", f"let startn = {tank_cm - half:.6f}"]
-        for k, (band, vctrl) in enumerate(cases):
+            windows = [(LEARN_SETTLE, LEARN_SETTLE + (cycles + 1.5) * period)] + windows
+        tank_cm, preset, top = start
+        control = ["set num_threads=1", "setplot const", f"let preset = {preset:.6f}",
+                   f"let startp = {tank_cm + preset / 2:.6f}", f"let startn = {tank_cm - preset / 2:.6f}",
+                   f"let startt = {top:.6f}"]
+        for k, ((band, vctrl), (settle, stop)) in enumerate(zip(cases, windows)):
             for bit, level in zip((3, 2, 1, 0), loop.band_word(band)):
                 control.append(f"alter vb{bit} dc = {level * self.vdd}")
             control += [
                 f"alter vc dc = {vctrl:.6f}",
                 "alter vstartp dc = $&const.startp",
                 "alter vstartn dc = $&const.startn",
+                "alter vstartt dc = $&const.startt",
                 f"tran {OSC_STEP:.4e} {stop:.4e} 0 {OSC_STEP:.4e}",
                 "let vd = v(tp) - v(tn)",
                 "let vcm = (v(tp) + v(tn))/2",
@@ -235,44 +247,45 @@ sstartn tn startn release 0 swstart
                 f"meas tran vdmax max vd from={settle:.4e} to={stop:.4e}",
                 f"meas tran vdmin min vd from={settle:.4e} to={stop:.4e}",
                 f"meas tran cmv avg vcm from={settle:.4e} to={stop:.4e}",
+                f"meas tran topv avg v(xvco.xcore.top) from={settle:.4e} to={stop:.4e}",
+                f"meas tran vdfirst max vd from=0 to={START_SPAN:.4e}",
+                f"meas tran vdlow min vd from=0 to={START_SPAN:.4e}",
                 f"let f{k} = {cycles}/(tlast - tfirst)",
                 f"let a{k} = (vdmax - vdmin)/2",
                 f"let cm{k} = cmv",
+                "let const.preset = const.preset*(vdmax - vdmin)/(vdfirst - vdlow)",
+                f"let p{k} = const.preset",
+                f"let t{k} = topv",
                 f'echo "f{k} = $&f{k}"',
                 f'echo "a{k} = $&a{k}"',
                 f'echo "cm{k} = $&cm{k}"',
-                f"let const.startp = cmv + {half:.6f}",
-                f"let const.startn = cmv - {half:.6f}",
+                f'echo "p{k} = $&p{k}"',
+                f'echo "t{k} = $&t{k}"',
+                "let const.startp = cmv + const.preset/2",
+                "let const.startn = cmv - const.preset/2",
+                "let const.startt = topv",
                 "destroy all",
             ]
-        body = self.oscillator_body(cases[0][0], cases[0][1], tank_cm) + ".control\n" + "\n".join(control) + "\n.endc"
+        body = self.oscillator_body(cases[0][0], cases[0][1], start) + ".control\n" + "\n".join(control) + "\n.endc"
         found = spice.figures(self.run(name, body))
         result = []
         for k in range(len(cases)):
-            if any(f"{key}{k}" not in found for key in ("f", "a", "cm")):
+            if any(f"{key}{k}" not in found for key in ("f", "a", "cm", "p", "t")):
                 raise ModelError(f"{name}: case {k} gave no frequency")
-            result.append((found[f"f{k}"], found[f"a{k}"], found[f"cm{k}"]))
+            result.append((found[f"f{k}"], found[f"a{k}"], (found[f"cm{k}"], found[f"p{k}"], found[f"t{k}"])))
         return result[1:] if learn else result
 
+    def start_guess(self):
+        return TANK_CM_GUESS * self.vdd, loop.TANK_PRESET, self.vdd - TAIL_HEADROOM_GUESS
+
     def band_curve(self):
-        """Frequency and tank common mode of the 16 bands at vmid, BAND_GROUPS runs of neighbouring bands side by side."""
-        size = 16 // BAND_GROUPS
-        groups = [list(range(first, first + size)) for first in range(0, 16, size)]
+        """Frequency of the 16 bands at vmid, and the start each leaves for a run in that band, from one run of neighbouring bands."""
+        swept = self.sweep("bands", [(band, self.vmid) for band in range(16)], self.start_guess(),
+                           BAND_SETTLE, BAND_CYCLES, learn=True)
+        return [f for f, _, _ in swept], [start for _, _, start in swept]
 
-        def group_run(group):
-            return self.sweep(f"bands{group[0]}", [(band, self.vmid) for band in group], TANK_CM_GUESS * self.vdd,
-                              BAND_SETTLE, BAND_CYCLES, learn=True)
-
-        with ThreadPoolExecutor(max_workers=BAND_GROUPS) as pool:
-            swept = list(pool.map(group_run, groups))
-        frequency, common = {}, {}
-        for group, results in zip(groups, swept):
-            for band, (f, _, cm) in zip(group, results):
-                frequency[band], common[band] = f, cm
-        return [frequency[band] for band in range(16)], [common[band] for band in range(16)]
-
-    def tuning(self, band, f_vmid, tank_cm):
-        """The band's tuning over the window, its control voltage for 4.000 GHz, the slope there and the tank's common mode.
+    def tuning(self, band, f_vmid, start):
+        """The band's tuning over the window, its control voltage for 4.000 GHz, the slope there and the start it leaves.
 
         A pair of runs 50 mV apart about the secant's guess gives both the slope and, by
         interpolation, the lock voltage; the pair moves by secant steps until it straddles 4.000 GHz.
@@ -280,22 +293,23 @@ sstartn tn startn release 0 swstart
         low, high = WINDOW_MARGIN, self.vdd - WINDOW_MARGIN
         volts = [low, self.vmid - 0.2, self.vmid + 0.2, high]
         period = 1.15 / f_vmid
-        swept = self.sweep("tuning", [(band, v) for v in volts], tank_cm, BAND_SETTLE, BAND_CYCLES, period)
+        swept = self.sweep("tuning", [(band, v) for v in volts], start, BAND_SETTLE, BAND_CYCLES, period)
         points = sorted([(v, f) for v, (f, _, _) in zip(volts, swept)] + [(self.vmid, f_vmid)])
-        tank_cm = swept[1][2]
         slope_guess = oscillator.local_slope(points, self.vmid)
         tried = list(points)
         guess = oscillator.secant_step(tried, F_OUT, slope_guess, 0.1, self.vdd - 0.1)
         for step in range(SECANT_STEPS):
-            pair = self.sweep(f"kvco{step}", [(band, guess - KVCO_STEP), (band, guess + KVCO_STEP)], tank_cm,
+            # the start left by the tuning run nearest the guess
+            start = swept[int(np.argmin([abs(v - guess) for v in volts]))][2]
+            pair = self.sweep(f"kvco{step}", [(band, guess - KVCO_STEP), (band, guess + KVCO_STEP)], start,
                               KVCO_SETTLE, KVCO_CYCLES, period)
             (v0, f0), (v1, f1) = (guess - KVCO_STEP, pair[0][0]), (guess + KVCO_STEP, pair[1][0])
             tried += [(v0, f0), (v1, f1)]
-            tank_cm = pair[1][2]
+            start = pair[1][2]
             kvco = (f1 - f0) / (v1 - v0)
             if f0 <= F_OUT <= f1 and kvco > 0:
                 vctrl = v0 + (F_OUT - f0) / kvco
-                return points, vctrl, kvco, sorted(tried), tank_cm
+                return points, vctrl, kvco, sorted(tried), start
             guess = oscillator.secant_step(tried, F_OUT, slope_guess, 0.1, self.vdd - 0.1)
         raise ModelError(f"no control voltage pair in band {band} straddles 4.000 GHz after {SECANT_STEPS} steps")
 
@@ -308,7 +322,7 @@ sstartn tn startn release 0 swstart
             nodes.append("tp" if k % 2 == 0 else "tn")
         return np.array(times), nodes
 
-    def isf_run(self, band, vctrl, tank_cm):
+    def isf_run(self, band, vctrl, start):
         """Charge kicks on tp and tn at 20 phases of the cycle: the crossings of the tank in a table."""
         times, nodes = self.kick_times()
         peak = 2 * KICK_CHARGE / KICK_WIDTH
@@ -321,7 +335,7 @@ sstartn tn startn release 0 swstart
             sources.append(f"ikick{node} 0 {node} pwl({' '.join(points)})")
         stop = times[-1] + (KICK_FIT["settle"] + KICK_FIT["after"] + 2) * T_OSC
         table = "isf.txt"
-        body = self.oscillator_body(band, vctrl, tank_cm, "\n".join(sources)) + f""".control
+        body = self.oscillator_body(band, vctrl, start, "\n".join(sources)) + f""".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -346,7 +360,7 @@ wrdata {table} v(tp) v(tn)
 
     # bias points, tail sensitivity and divider edges
 
-    def steady_run(self, band, vctrl, tank_cm):
+    def steady_run(self, band, vctrl, start):
         """A steady cycle for the bias points, then a tail current step up and down, with the divider chain on the tank.
 
         The run goes on until fb has given FB_EDGES rising edges after the steady window starts.
@@ -370,7 +384,7 @@ wrdata {table} v(tp) v(tn)
         table = "steady.txt"
         vectors = "v(tp) v(tn) v(xvco.xcore.top) v(c2g) v(q1) v(q2) v(q3) v(fb) " + \
             " ".join(f"i(vt{s})" for s in range(TSPC_STAGES))
-        body = self.oscillator_body(band, vctrl, tank_cm, extra, c2c_supply="vt0") + f""".control
+        body = self.oscillator_body(band, vctrl, start, extra, c2c_supply="vt0") + f""".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -813,14 +827,14 @@ def main():
         pfd_job = pool.submit(bench.pfd_run)
 
         # band curve, the band nearest 4 GHz and its tuning
-        bands, commons = bench.band_curve()
+        bands, starts = bench.band_curve()
         nearest = oscillator.nearest_band(bands, F_OUT)
-        points, vctrl, kvco, tuning_points, tank_cm = bench.tuning(nearest, bands[nearest], commons[nearest])
+        points, vctrl, kvco, tuning_points, start = bench.tuning(nearest, bands[nearest], starts[nearest])
 
         # pump gain, loads on the filter
         small_signal_job = pool.submit(bench.pump_small_signal, vctrl, f)
-        steady_job = pool.submit(bench.steady_run, nearest, vctrl, tank_cm)
-        isf_data = bench.isf_run(nearest, vctrl, tank_cm)
+        steady_job = pool.submit(bench.steady_run, nearest, vctrl, start)
+        isf_data = bench.isf_run(nearest, vctrl, start)
         steady_data = steady_job.result()
         icp, pfd = pump_job.result(), pfd_job.result()
         pump_current, c_pump, r_cal, levels = small_signal_job.result()

@@ -829,12 +829,12 @@ def main():
         # band curve, the band nearest 4 GHz and its tuning
         bands, starts = bench.band_curve()
         nearest = oscillator.nearest_band(bands, F_OUT)
-        points, vctrl, kvco, tuning_points, start = bench.tuning(nearest, bands[nearest], starts[nearest])
+        points, vctrl, kvco, tuning_points, lock_start = bench.tuning(nearest, bands[nearest], starts[nearest])
 
         # pump gain, loads on the filter
         small_signal_job = pool.submit(bench.pump_small_signal, vctrl, f)
-        steady_job = pool.submit(bench.steady_run, nearest, vctrl, start)
-        isf_data = bench.isf_run(nearest, vctrl, start)
+        steady_job = pool.submit(bench.steady_run, nearest, vctrl, lock_start)
+        isf_data = bench.isf_run(nearest, vctrl, lock_start)
         steady_data = steady_job.result()
         icp, pfd = pump_job.result(), pfd_job.result()
         pump_current, c_pump, r_cal, levels = small_signal_job.result()

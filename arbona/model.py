@@ -219,8 +219,8 @@ sstartt xvco.xcore.top startt release 0 swstart
     def sweep(self, name, cases, start, settle, cycles, period=PERIOD_MAX, learn=False):
         """Frequency, amplitude and the start for the next case, for (band, vctrl) cases, one short transient each.
 
-        Each case starts at the common mode the case before it ended at, with the preset scaled by
-        the ratio of its amplitude at the end to that at the start. With `learn`, the first case is
+        Each case starts at the common mode and tail node level the case before it ended at, with the
+        preset scaled by the ratio of its amplitude at the end to that at the start. With `learn`, the first case is
         run once more ahead, for LEARN_SETTLE, and its result dropped, because `start` is only a guess.
         """
         windows = [(settle, settle + (cycles + 1.5) * period)] * len(cases)

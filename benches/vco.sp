@@ -7,6 +7,10 @@
 .param vcm_ic=0.62 vdiff_ic=0.11 vctrl_ic={vdd/2}
 .param dp3_ic={vdd-0.1} dn3_ic={vdd-0.15} dp2_ic={vdd-0.1} dn2_ic={vdd-0.15}
 .param dp1_ic={vdd-0.1} dn1_ic={vdd-0.15} dp0_ic={vdd-0.1} dn0_ic={vdd-0.15}
+.param top_ic=0 ibp_ic=0 bufgp_ic=0 bufgn_ic=0 bufvb_ic=0
+.param gp1_ic=0 gp2_ic=0 gp3_ic=0 gp4_ic=0 gp5_ic=0 gp6_ic=0 gpt_ic=0
+.param gn1_ic=0 gn2_ic=0 gn3_ic=0 gn4_ic=0 gn5_ic=0 gn6_ic=0 gnt_ic=0
+.param lad1_ic=0 lad2_ic=0 lad3_ic=0 lad4_ic=0 lad5_ic=0 lad6_ic=0 tdrift_ic=0 tdiode_ic=0
 
 * supplies, VCO apart so its current can be read
 vsup vdd 0 {vdd}
@@ -38,19 +42,32 @@ xc2c dp dn c2cout ic2c vdd 0 cml2cmos
 xobuf tp tn bufout ibuf vdd 0 out_buf
 cbufout bufout 0 20f
 
-* start near the steady swing
-* The coil is a DC short, so the small differential preset sets the coil current and
-* with it the starting amplitude. The swing that starts at once shifts the mean of every
-* capacitively coupled node, and the weak bank bias devices and the varactor bias take
-* hundreds of nanoseconds to pull them back. Each run therefore starts vctrl and the
-* off-cell terminals offset by the shift that the previous runs showed.
+* start in the steady swing
+* The coil is a DC short, so the small differential preset sets the coil current, and the
+* start state is the instant of the coil current's peak. Each run starts the tank, the tail
+* and its bias at the values that the run before had at that instant. vctrl, the varactor
+* gates and taps and the buffer's input start at their DC level plus their swing at that
+* instant, because their resistors hold the mean there once settled, which takes tens of
+* nanoseconds. The off-cell terminals start offset by the shift that the previous runs
+* showed, so their means land on the settled value.
 .ic v(tp)={vcm_ic+vdiff_ic/2} v(tn)={vcm_ic-vdiff_ic/2} v(vctrl)={vctrl_ic}
+.ic v(xvco.xcore.top)={top_ic} v(ibp)={ibp_ic}
+.ic v(xobuf.gp)={bufgp_ic} v(xobuf.gn)={bufgn_ic} v(xobuf.vb)={bufvb_ic}
+.ic v(xvco.xvar.gp1)={gp1_ic} v(xvco.xvar.gp2)={gp2_ic} v(xvco.xvar.gp3)={gp3_ic}
+.ic v(xvco.xvar.gp4)={gp4_ic} v(xvco.xvar.gp5)={gp5_ic} v(xvco.xvar.gp6)={gp6_ic}
+.ic v(xvco.xvar.gn1)={gn1_ic} v(xvco.xvar.gn2)={gn2_ic} v(xvco.xvar.gn3)={gn3_ic}
+.ic v(xvco.xvar.gn4)={gn4_ic} v(xvco.xvar.gn5)={gn5_ic} v(xvco.xvar.gn6)={gn6_ic}
+.ic v(xvco.xvar.gpt)={gpt_ic} v(xvco.xvar.gnt)={gnt_ic}
+.ic v(xvco.xvar.lad1)={lad1_ic} v(xvco.xvar.lad2)={lad2_ic} v(xvco.xvar.lad3)={lad3_ic}
+.ic v(xvco.xvar.lad4)={lad4_ic} v(xvco.xvar.lad5)={lad5_ic} v(xvco.xvar.lad6)={lad6_ic}
+.ic v(xvco.xvar.tdrift)={tdrift_ic} v(xvco.xvar.tdiode)={tdiode_ic}
 .ic v(xvco.xbank.dp3)={(1-bit3)*dp3_ic} v(xvco.xbank.dn3)={(1-bit3)*dn3_ic}
 .ic v(xvco.xbank.dp2)={(1-bit2)*dp2_ic} v(xvco.xbank.dn2)={(1-bit2)*dn2_ic}
 .ic v(xvco.xbank.dp1)={(1-bit1)*dp1_ic} v(xvco.xbank.dn1)={(1-bit1)*dn1_ic}
 .ic v(xvco.xbank.dp0)={(1-bit0)*dp0_ic} v(xvco.xbank.dn0)={(1-bit0)*dn0_ic}
 .ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
 .options method=trap
+.options klu
 
 .control
 set num_threads=1
@@ -60,13 +77,34 @@ op
 setplot const
 let vddv = op1.v(vdd)
 let vmidv = op1.v(vmid)
+
+* slow nodes: tail, tail bias, buffer input, varactor gates and taps
+* They are kept as offsets from their DC values, so that a temperature step moves them
+* with their bias.
+let nslow = 27
+let slowdc = vector(nslow)
+let slowoff = vector(nslow)*0
+let slowcap = vector(nslow)
+let slowavg = vector(nslow)
+let slowdc[0] = op1.v(xvco.xcore.top)
+let slowdc[1] = op1.v(ibp)
+let ks = 2
+foreach node gp gn vb
+  let slowdc[ks] = op1.v(xobuf.$node)
+  let ks = ks + 1
+end
+foreach node gp1 gp2 gp3 gp4 gp5 gp6 gpt gn1 gn2 gn3 gn4 gn5 gn6 gnt lad1 lad2 lad3 lad4 lad5 lad6 tdrift tdiode
+  let slowdc[ks] = op1.v(xvco.xvar.$node)
+  let ks = ks + 1
+end
 destroy all
 
 * window and run lengths
 let vlov = 0.4
 let vhiv = vddv - 0.4
-let tsettle = 6e-9
-let tmeas = 6.5e-9
+let tsettle = 0.75e-9
+let tstep = 3e-9
+let tmeas = 2.75e-9
 let tcount = 7.8125
 
 * results, MHz unless named otherwise
@@ -97,10 +135,17 @@ let ampmin = 10
 let ampmax = 0
 let ampstep = 0
 let fr = 0
-let a0 = 0
 let a1 = 0
 let a2 = 0
 let cm = 0
+let vdcap = 0
+let ilo = vector(16)*0
+let ihi = vector(16)*0
+let ilast = 1
+let iprev = 1
+let lastpk = 0
+let lastpv = 0
+let vcripple = 0
 let ivco = 0
 let vcavg = 0
 let vcmiss = 0
@@ -123,7 +168,7 @@ while stage < 7
   let pt = -999
   let tset = tsettle
   if stage = 0
-    let tset = 30e-9
+    let tset = 15e-9
   end
   if stage = 1
     let pk = idx
@@ -159,9 +204,9 @@ while stage < 7
       let pt = 125
     end
 
-* The bias and the tank amplitude need longer to settle after a temperature step.
+* The tank amplitude needs longer to settle after a temperature step.
     if it4 = 0
-      let tset = 20e-9
+      let tset = 10e-9
     end
 
 * lock point of the held band at this temperature, from its frequency at vmid
@@ -184,12 +229,43 @@ while stage < 7
     end
   end
 
+* A new vctrl setting moves the varactor wells, and the vctrl mean takes a few
+* nanoseconds to come back to the setting.
+  if abs(pv - lastpv) > 1e-3
+    if tset < tstep
+      let tset = tstep
+    end
+  end
+
 * run it
   let l3 = floor(pk/8)
   let l2 = floor(pk/4) - 2*floor(pk/8)
   let l1 = floor(pk/2) - 2*floor(pk/4)
   let l0 = pk - 2*floor(pk/2)
   let vic = pv + voff
+
+* The start swing is set by the coil current, so it is scaled by the coil current (amplitude
+* over frequency) that the band curves so far give for this point against the last one.
+  let iratio = 1
+  if stage = 1
+    if idx > 1
+      let iratio = ilast/iprev
+    end
+  end
+  if stage = 2
+    if idx > 0
+      let iratio = ilo[pk]/ilo[pk+1]
+    end
+  end
+  if stage > 2
+    let inext = ilo[pk] + (ihi[pk] - ilo[pk])*(pv - vlov)/(vhiv - vlov)
+    let ithen = ilo[lastpk] + (ihi[lastpk] - ilo[lastpk])*(lastpv - vlov)/(vhiv - vlov)
+    let iratio = inext/ithen
+  end
+  if repeated = 1
+    let iratio = 1
+  end
+  let dvnow = dvic*iratio
   alterparam vset = $&pv
   alterparam vctrl_ic = $&vic
   alterparam bit3 = $&l3
@@ -197,7 +273,7 @@ while stage < 7
   alterparam bit1 = $&l1
   alterparam bit0 = $&l0
   alterparam vcm_ic = $&cmic
-  alterparam vdiff_ic = $&dvic
+  alterparam vdiff_ic = $&dvnow
   let j = 0
   while j < 4
     let dpic = icp[j]
@@ -207,6 +283,45 @@ while stage < 7
     alterparam dn{$jj}_ic = $&dnic
     let j = j + 1
   end
+
+* DC values of the slow nodes at a new temperature
+  if stage = 6
+    if it4 = 0
+      reset
+      option temp = $&pt
+      op
+      let const.slowdc[0] = v(xvco.xcore.top)
+      let const.slowdc[1] = v(ibp)
+      let const.ks = 2
+      foreach node gp gn vb
+        let const.slowdc[$&const.ks] = v(xobuf.$node)
+        let const.ks = const.ks + 1
+      end
+      foreach node gp1 gp2 gp3 gp4 gp5 gp6 gpt gn1 gn2 gn3 gn4 gn5 gn6 gnt lad1 lad2 lad3 lad4 lad5 lad6 tdrift tdiode
+        let const.slowdc[$&const.ks] = v(xvco.xvar.$node)
+        let const.ks = const.ks + 1
+      end
+      setplot const
+      destroy all
+    end
+  end
+
+  let slowic = slowdc + slowoff
+  let value = slowic[0]
+  alterparam top_ic = $&value
+  let value = slowic[1]
+  alterparam ibp_ic = $&value
+  let ks = 2
+  foreach node gp gn vb
+    let value = slowic[ks]
+    alterparam buf{$node}_ic = $&value
+    let ks = ks + 1
+  end
+  foreach node gp1 gp2 gp3 gp4 gp5 gp6 gpt gn1 gn2 gn3 gn4 gn5 gn6 gnt lad1 lad2 lad3 lad4 lad5 lad6 tdrift tdiode
+    let value = slowic[ks]
+    alterparam {$node}_ic = $&value
+    let ks = ks + 1
+  end
   reset
   if pt > -100
     option temp = $&pt
@@ -215,32 +330,57 @@ while stage < 7
   tran 5p $&tstop 0 5p
 
   let vd = v(tp) - v(tn)
-  let vcm = (v(tp) + v(tn))/2
   meas tran t1 when vd=0 rise=1 td=$&const.tset
-  meas tran t11 when vd=0 rise=11 td=$&const.tset
-  meas tran t21 when vd=0 rise=21 td=$&const.tset
-  meas tran a0max max vd from=0 to=0.3n
-  meas tran a0min min vd from=0 to=0.3n
-  meas tran a1max max vd from=$&t1 to=$&t11
-  meas tran a1min min vd from=$&t1 to=$&t11
-  meas tran a2max max vd from=$&t11 to=$&t21
-  meas tran a2min min vd from=$&t11 to=$&t21
-  meas tran cm avg vcm from=$&t1 to=$&t21
-  meas tran ivco avg i(vvco) from=$&t1 to=$&t21
-  meas tran vcavg avg v(vctrl) from=$&t1 to=$&t21
-  meas tran mp3 avg v(xvco.xbank.dp3) from=$&t1 to=$&t21
-  meas tran mp2 avg v(xvco.xbank.dp2) from=$&t1 to=$&t21
-  meas tran mp1 avg v(xvco.xbank.dp1) from=$&t1 to=$&t21
-  meas tran mp0 avg v(xvco.xbank.dp0) from=$&t1 to=$&t21
-  meas tran mn3 avg v(xvco.xbank.dn3) from=$&t1 to=$&t21
-  meas tran mn2 avg v(xvco.xbank.dn2) from=$&t1 to=$&t21
-  meas tran mn1 avg v(xvco.xbank.dn1) from=$&t1 to=$&t21
-  meas tran mn0 avg v(xvco.xbank.dn0) from=$&t1 to=$&t21
-  let const.fr = 20/(t21 - t1)/1e6
-  let const.a0 = (a0max - a0min)/2
+  meas tran t5 when vd=0 rise=5 td=$&const.tset
+  meas tran t9 when vd=0 rise=9 td=$&const.tset
+  meas tran a1max max vd from=$&t1 to=$&t5
+  meas tran a1min min vd from=$&t1 to=$&t5
+  meas tran a2max max vd from=$&t5 to=$&t9
+  meas tran a2min min vd from=$&t5 to=$&t9
+  meas tran ivco avg i(vvco) from=$&t1 to=$&t9
+  meas tran vcavg avg v(vctrl) from=$&t1 to=$&t9
+  meas tran mp3 avg v(xvco.xbank.dp3) from=$&t1 to=$&t9
+  meas tran mp2 avg v(xvco.xbank.dp2) from=$&t1 to=$&t9
+  meas tran mp1 avg v(xvco.xbank.dp1) from=$&t1 to=$&t9
+  meas tran mp0 avg v(xvco.xbank.dp0) from=$&t1 to=$&t9
+  meas tran mn3 avg v(xvco.xbank.dn3) from=$&t1 to=$&t9
+  meas tran mn2 avg v(xvco.xbank.dn2) from=$&t1 to=$&t9
+  meas tran mn1 avg v(xvco.xbank.dn1) from=$&t1 to=$&t9
+  meas tran mn0 avg v(xvco.xbank.dn0) from=$&t1 to=$&t9
+
+* state at the coil current's peak in the last cycle of the count
+  let vcoil = v(xvco.xcoil.np) - v(xvco.xcoil.nn)
+  let tlast = t9 - (t9 - t1)/8
+  meas tran tcap when vcoil=0 fall=1 td=$&tlast
+  meas tran tpcap find v(tp) at=$&tcap
+  meas tran tncap find v(tn) at=$&tcap
+  meas tran vccap find v(vctrl) at=$&tcap
+  meas tran cap find v(xvco.xcore.top) at=$&tcap
+  let const.slowcap[0] = cap
+  meas tran cap find v(ibp) at=$&tcap
+  let const.slowcap[1] = cap
+  let const.ks = 2
+  foreach node gp gn vb
+    meas tran cap find v(xobuf.$node) at=$&tcap
+    meas tran nodemean avg v(xobuf.$node) from=$&t1 to=$&t9
+    let const.slowcap[$&const.ks] = cap
+    let const.slowavg[$&const.ks] = nodemean
+    let const.ks = const.ks + 1
+  end
+  foreach node gp1 gp2 gp3 gp4 gp5 gp6 gpt gn1 gn2 gn3 gn4 gn5 gn6 gnt lad1 lad2 lad3 lad4 lad5 lad6 tdrift tdiode
+    meas tran cap find v(xvco.xvar.$node) at=$&tcap
+    meas tran nodemean avg v(xvco.xvar.$node) from=$&t1 to=$&t9
+    let const.slowcap[$&const.ks] = cap
+    let const.slowavg[$&const.ks] = nodemean
+    let const.ks = const.ks + 1
+  end
+
+  let const.fr = 8/(t9 - t1)/1e6
   let const.a1 = (a1max - a1min)/2
   let const.a2 = (a2max - a2min)/2
-  let const.cm = cm
+  let const.cm = (tpcap + tncap)/2
+  let const.vdcap = tpcap - tncap
+  let const.vcripple = vccap - vcavg
   let const.ivco = ivco
   let const.vcavg = vcavg
   let const.mp[3] = mp3
@@ -268,8 +408,19 @@ while stage < 7
 
 * start state of the next run from this one
   let cmic = cm
-  let dvic = dvic*a2/a0
-  let voff = voff + pv - vcavg
+  let dvic = vdcap
+  let iprev = ilast
+  let ilast = a2/fr
+  let lastpk = pk
+  let lastpv = pv
+
+* A node biased through a resistor settles with its mean at its DC value, so it starts
+* there plus the swing it had at the capture. The tail and its bias have no such path and
+* keep their offset from DC.
+  let slowoff = slowcap - slowavg
+  let slowoff[0] = slowcap[0] - slowdc[0]
+  let slowoff[1] = slowcap[1] - slowdc[1]
+  let voff = vcripple
   let bits = vector(4)
   let bits[3] = l3
   let bits[2] = l2
@@ -409,6 +560,7 @@ while stage < 7
   end
   if stage = 2
     let fhi[pk] = fr
+    let ihi[pk] = ilast
     let idx = idx + 1
     if idx = 16
       let stage = 3
@@ -426,6 +578,7 @@ while stage < 7
   end
   if stage = 1
     let flo[pk] = fr
+    let ilo[pk] = ilast
     let idx = idx + 1
     if idx = 16
       let stage = 2

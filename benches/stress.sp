@@ -40,6 +40,7 @@ cbufout bufout 0 20f
 .ic v(xvco.xbank.dp0)={(1-band)*off_ic} v(xvco.xbank.dn0)={(1-band)*off_ic}
 .ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
 .options method=trap
+.options klu
 
 .control
 set num_threads=1
@@ -78,11 +79,13 @@ while case < 4
   let pv = vpoint[case]
 
 * The first run settles the tank and the off terminals from the preset, the others start near their steady state.
-  let tstop = 16e-9
+* The start leaves the off terminals and vctrl a little off their means, so the largest
+* excursion falls early in the judged part and 4 ns (16 cycles) take it.
+  let tstop = 12e-9
   if case = 0
-    let tstop = 30e-9
+    let tstop = 26e-9
   end
-  let tfrom = tstop - 8e-9
+  let tfrom = tstop - 4e-9
   alterparam band = $&bnow
   alterparam vset = $&pv
   alterparam vctrl_ic = $&pv
@@ -96,7 +99,7 @@ while case < 4
   meas tran a0min min vd from=0 to=0.3n
   meas tran a2max max vd from=$&tfrom to=$&tstop
   meas tran a2min min vd from=$&tfrom to=$&tstop
-  let tmid = tfrom + 4e-9
+  let tmid = tfrom + 2e-9
   meas tran mfirst avg v(xvco.xbank.dp3) from=$&tfrom to=$&tmid
   meas tran mlast avg v(xvco.xbank.dp3) from=$&tmid to=$&tstop
   let const.a0 = (a0max - a0min)/2

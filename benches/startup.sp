@@ -59,6 +59,7 @@ vcb cb 0 dc 1.0
 xcorecopy cp cn cb vdd 0 vco_core
 
 .options method=trap
+.options klu
 
 * run lengths, read back by the control block
 vptk ptk 0 {tkick}
@@ -122,7 +123,7 @@ while k < 16
   alter @vcp[dc] = $&vcm
   alter @vcn[dc] = $&vcm
   alter @vcb[dc] = $&vbias
-  ac lin 201 3g 5g
+  ac lin 101 3g 5g
 
 * The probe drives 1 A into tp and out of tn, and the copy is driven with 1 V
 * differential, so both admittances are differential.

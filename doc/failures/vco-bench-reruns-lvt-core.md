@@ -39,9 +39,13 @@ A run then settles for 0.75 ns and counts 8 cycles. After a `vctrl` step it sett
 | Corner | Runs before / after | CPU s before / after |
 |---|---|---|
 | tt | 82 / 47 | 2013 / 560 |
+| ff | 57 / 47 | 1293 / 510 |
+| cold | 91 / 48 | 2088 / 518 |
 
-At tt every band end moved by +0.4 to +1.4 MHz and the vmid points by +0.9 and +1.6 MHz, inside the −0.5 to +1.2 MHz that the earlier start scheme showed against 300 ns runs (`vco-bench-start-state.md`). Kvco moved by +0.05 MHz/V at 27 °C, −3.7 at −40 °C and +2.0 at 125 °C, which is the spread of a two-point slope over 0.1 V when each point moves by a few tenths of a megahertz.
+At tt every band end moved by +0.4 to +1.4 MHz and the vmid points by +0.9 and +1.6 MHz, inside the −0.5 to +1.2 MHz that the earlier start scheme showed against 300 ns runs (`vco-bench-start-state.md`). At ff the band ends moved by −0.7 to +0.7 MHz. Kvco moved by −4.0 to +3.4 MHz/V at the three temperatures of the three corners, which is the spread of a two-point slope over 0.1 V when each point moves by a few tenths of a megahertz. At ff that was enough to change which of the three is farthest from 164 MHz/V, so `kvco_mhz_v` went from 159.9 (−40 °C) to 168.7 MHz/V (27 °C).
+
+At `cold` the band ends moved up by 1.3 MHz (band 15) to 6.4 MHz (band 0). There the old deck's amplitude still fell by about 11 mV over every count, rerun or not, and a tank above its steady amplitude runs slow. The old deck's own 30 ns warm-up at band 0 and 0.4 V, which had settled (0.03 mV over its count), read 4126.9 MHz against 4121.2 MHz from its two short runs at the same point, and the new deck reads 4126.1 MHz there. Every row at `cold` keeps its verdict: landing error 29.8 MHz (29.3 before), reach 74.1 MHz (73.7), overlap 82.8 MHz (83.1), Kvco 169.2 MHz/V (171.0), drift 15.0 MHz (13.5).
 
 ## Runs
 
-Before: the CI run of 7faa633, `build/signoff/arbona/spec/vco/tt/run.log`. After: `signoff sim signoff/arbona.toml vco --corner tt` on the `vco2` branch, schematics with the bank extracted, with about 15 other ngspice runs on the eight cores, so the CPU figures after are high against the CI run's.
+Before: the CI run of 7faa633, `build/signoff/arbona/spec/vco/CORNER/run.log`. After: `signoff sim signoff/arbona.toml vco --corner tt` on the `vco2` branch, schematics with the bank extracted; `ff` and `cold` are the same deck run by ngspice on the CI run's headers of those corners (`run.sp` and `cells.spice`, with signoff's settings). About 15 other ngspice runs shared the eight cores, so the CPU figures after are high against the CI run's.

@@ -80,7 +80,7 @@ while case < 4
 
 * The first run settles the tank and the off terminals from the preset, the others start near their steady state.
 * The start leaves the off terminals and vctrl a little off their means, so the largest
-* excursion falls early in the judged part and 4 ns (16 cycles) take it.
+* excursion falls early in the judged part and 4 ns (about 16 cycles) take it.
   let tstop = 12e-9
   if case = 0
     let tstop = 26e-9

@@ -79,13 +79,14 @@ while case < 4
   let pv = vpoint[case]
 
 * The first run settles the tank and the off terminals from the preset, the others start near their steady state.
-* The start leaves the off terminals and vctrl a little off their means, so the largest
+* The others leave the off terminals and vctrl a little off their means, so their largest
 * excursion falls early in the judged part and 4 ns (about 16 cycles) take it.
   let tstop = 12e-9
-  if case = 0
-    let tstop = 26e-9
-  end
   let tfrom = tstop - 4e-9
+  if case = 0
+    let tstop = 30e-9
+    let tfrom = tstop - 8e-9
+  end
   alterparam band = $&bnow
   alterparam vset = $&pv
   alterparam vctrl_ic = $&pv
@@ -99,8 +100,11 @@ while case < 4
   meas tran a0min min vd from=0 to=0.3n
   meas tran a2max max vd from=$&tfrom to=$&tstop
   meas tran a2min min vd from=$&tfrom to=$&tstop
-  let tmid = tfrom + 2e-9
-  meas tran mfirst avg v(xvco.xbank.dp3) from=$&tfrom to=$&tmid
+
+* off-terminal drift over the last 8 ns, and the next run's start
+  let tearly = tstop - 8e-9
+  let tmid = tstop - 4e-9
+  meas tran mfirst avg v(xvco.xbank.dp3) from=$&tearly to=$&tmid
   meas tran mlast avg v(xvco.xbank.dp3) from=$&tmid to=$&tstop
   let const.a0 = (a0max - a0min)/2
   let const.a2 = (a2max - a2min)/2

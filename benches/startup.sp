@@ -59,7 +59,6 @@ vcb cb 0 dc 1.0
 xcorecopy cp cn cb vdd 0 vco_core
 
 .options method=trap
-.options klu
 
 * run lengths, read back by the control block
 vptk ptk 0 {tkick}

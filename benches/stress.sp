@@ -40,7 +40,6 @@ cbufout bufout 0 20f
 .ic v(xvco.xbank.dp0)={(1-band)*off_ic} v(xvco.xbank.dn0)={(1-band)*off_ic}
 .ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
 .options method=trap
-.options klu
 
 .control
 set num_threads=1

@@ -67,7 +67,6 @@ cbufout bufout 0 20f
 .ic v(xvco.xbank.dp0)={(1-bit0)*dp0_ic} v(xvco.xbank.dn0)={(1-bit0)*dn0_ic}
 .ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
 .options method=trap
-.options klu
 
 .control
 set num_threads=1

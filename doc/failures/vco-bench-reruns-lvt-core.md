@@ -34,7 +34,7 @@ A rerun started again from the same kind of state, so it drifted the same way.
 
 Each run now starts at the instant of the coil current's peak, found in the last cycle of the run before (the coil's own voltage crossing zero). The tank, `top` and `ibp` start at the values they had there. `vctrl`, the varactor gates and taps and the output buffer's input are biased through resistors, so their mean settles at the DC level, and they start there plus the swing they had at that instant. The off-cell terminals keep their earlier offset correction. The start swing is scaled by the coil current (amplitude over frequency) that the band curves measured so far give for the next point.
 
-A run then settles for 0.75 ns and counts 8 cycles. After a `vctrl` step it settles for 3 ns, after a temperature step for 10 ns, and the warm-up is 15 ns. The deck uses KLU, which gives the same figures as Sparse 1.3 to seven digits and takes about 16 % less CPU.
+A run then settles for 0.75 ns and counts 8 cycles. After a `vctrl` step it settles for 3 ns, after a temperature step for 10 ns, and the warm-up is 15 ns.
 
 | Corner | Runs before / after | CPU s before / after |
 |---|---|---|

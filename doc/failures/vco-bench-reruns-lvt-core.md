@@ -38,7 +38,7 @@ A run then settles for 0.75 ns and counts 8 cycles. After a `vctrl` step it sett
 
 | Corner | Runs before / after | CPU s before / after |
 |---|---|---|
-| tt | 82 / 47 | 2013 / 560 |
+| tt | 82 / 47 | 2013 / 480 |
 | ff | 57 / 47 | 1293 / 510 |
 | cold | 91 / 48 | 2088 / 518 |
 
@@ -48,4 +48,4 @@ At `cold` the band ends moved up by 1.3 MHz (band 15) to 6.4 MHz (band 0). There
 
 ## Runs
 
-Before: the CI run of 7faa633, `build/signoff/arbona/spec/vco/CORNER/run.log`. After: `signoff sim signoff/arbona.toml vco --corner tt` on the `vco2` branch, schematics with the bank extracted; `ff` and `cold` are the same deck run by ngspice on the CI run's headers of those corners (`run.sp` and `cells.spice`, with signoff's settings). About 15 other ngspice runs shared the eight cores, so the CPU figures after are high against the CI run's.
+Before: the CI run of 7faa633, `build/signoff/arbona/spec/vco/CORNER/run.log`. After: `signoff sim signoff/arbona.toml vco --corner tt` on the `vco2` branch, schematics with the bank extracted; `ff` and `cold` are the same deck run by ngspice on the CI run's headers of those corners (`run.sp` and `cells.spice`, with signoff's settings). The tt figure is from a rerun of the deck with Sparse on the CI run's tt header (560 s with KLU); ff and cold ran with KLU, which gave the same figures. About 10 to 15 other ngspice runs shared the eight cores, so the CPU figures after are high against the CI run's.

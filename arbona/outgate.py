@@ -29,20 +29,32 @@ RIPPLE_SPAN = 4 * PERIOD
 LOCK_CYCLES = 4
 FLAG_REACH = 9
 PARK_TIME = T_CLK + 4e-9
-# A stop run ends PARK_HOLD after out_en has fallen, which is long enough for the gate to park and
-# hold clk_out low; the flag comes about six cycles after the stop, so most runs end well before their stop time.
-PARK_HOLD = 8e-9
+# The falling-edge stop ends PARK_HOLD after out_en has fallen. The gate parks within 0.75 ns
+# at every corner, so 2 ns shows clk_out held low for eight periods.
+PARK_HOLD = 2e-9
+# Both stops raise the flag at the same instant and park on the same clock edge, because the
+# monitor's ref/4 toggle makes its last transition at the same reference edge in both. The
+# rising-edge stop therefore ends at its flag, and the park is judged in the falling-edge stop.
 # The band switch run hands over one logic cycle before the gate step, and the drain/source
-# release comes one cycle after it. The out_en toggles come in one run, a toggle every
-# TOGGLE_SPACING from TOGGLE_START after the first clock edge.
+# release comes one cycle after it. The run ends SWITCH_TAIL after the release, where the tank
+# has taken its new frequency.
 SWITCH_CYCLES = 2
-SWITCH_TAIL = 20e-9
+SWITCH_TAIL = 6e-9
+# out_en toggles
+# They come in the falling-edge stop, a toggle every TOGGLE_SPACING from TOGGLE_START after the
+# first clock edge, and all of them end before its last reference edge. In the CI run of 7faa633
+# they moved vctrl by at most 0.18 mV at that edge, against the droop's 5 to 12 mV.
 TOGGLE_START = 4e-9
 TOGGLE_SPACING = 4e-9
-TOGGLE_TAIL = 4e-9
 
-# the four runs of a corner side by side
-PARALLEL_RUNS = 4
+# Bands run first in the search: the pair about 4 GHz at vmid at tt, which is one band off at the other corners
+FIRST_BANDS = (3, 4)
+
+# KLU gives the same waveforms as Sparse here and a faster operating point
+SOLVER = "klu"
+
+# the three runs of a corner side by side
+PARALLEL_RUNS = 3
 
 VECTORS = ("v(clk_out)", "v(xpll.vctrl)", "v(ref)", "v(fb)", "v(clk_tree)", "v(ref_lost)", "v(out_en)",
            "v(xpll.bclk)", "v(xpll.tp)", "v(xpll.tn)")
@@ -57,6 +69,7 @@ class Run:
     edges: np.ndarray
     wrapper: dict = field(default_factory=dict)
     missing: float | None = None
+    halt: str | None = None
 
 
 def pulse_widths(t, v, level, start, stop):
@@ -145,7 +158,7 @@ class Bench:
         if done.returncode != 0:
             raise spice.SimulationError(f"iverilog failed: {done.stderr.strip()}")
 
-    def deck(self, band, ds_band, vctrl, tank_cm, edges, stop, halt_on_park=False):
+    def deck(self, band, ds_band, vctrl, tank_cm, edges, stop, halt=None):
         presets = [f"v(xpll.vctrl)={vctrl:.6f}", f"v(xpll.cpo)={vctrl:.6f}"]
         presets += [f"v(xpll.xlf.{node})={vctrl:.6f}" for node in loop.filter_nodes(self.corner.netlist_text)]
         presets += loop.tank_start("xpll.tp", "xpll.tn", tank_cm)
@@ -153,20 +166,22 @@ class Bench:
         body = re.sub(r"^\.param band=7$", f".param band={band}", self.template, flags=re.M)
         body = re.sub(r"^\.param ds_band=7$", f".param ds_band={ds_band}", body, flags=re.M)
         body += "\n* reference through kit inverters\n" + loop.reference_source(edges, stop, self.vdd)
-        halt = None
-        if halt_on_park:
+        condition = None
+        if halt == "park":
             body += "\n\n" + park_timer(self.vdd)
             presets.append("v(done)=0")
-            halt = f"v(done) > {self.vdd / 2:.4f}"
-        body += "\n\n" + loop.transient(presets, stop, MAX_STEP, "outgate.txt", " ".join(VECTORS), halt=halt)
+            condition = f"v(done) > {self.vdd / 2:.4f}"
+        elif halt == "flag":
+            condition = f"v(ref_lost) > {self.vdd / 2:.4f}"
+        body += "\n\n" + loop.transient(presets, stop, MAX_STEP, "outgate.txt", " ".join(VECTORS), SOLVER, condition)
         return self.corner.deck(f"outgate in band {band} at vctrl {vctrl:.4f} V", body)
 
-    def simulate(self, name, band, vctrl, tank_cm, edges, stop, parameters, halt_on_park=False):
+    def simulate(self, name, band, vctrl, tank_cm, edges, stop, parameters, halt=None):
         folder = self.corner.folder / name
         self.compile(folder, dict(parameters, BAND=band))
         began = time.monotonic()
         ds_band = band | parameters["SWITCH_BAND"] if parameters.get("SWITCH_BAND", -1) >= 0 else band
-        deck = self.deck(band, ds_band, vctrl, tank_cm, edges, stop, halt_on_park)
+        deck = self.deck(band, ds_band, vctrl, tank_cm, edges, stop, halt)
         output = spice.run(deck, folder, name)
         if "unexpected state at the handover" in output:
             raise spice.SimulationError(f"{name}: the controller was not in its start state at the handover (see {folder / name}.log)")
@@ -226,22 +241,24 @@ def reference_train(place, cycles):
 
 
 def event_runs(place, band):
-    """The runs of one corner: two reference stops, the band switch and the out_en toggles."""
+    """The runs of one corner: two reference stops, the second with the out_en toggles, and the band switch."""
     clock = place["clock"]
     common = {"HANDOVER_PS": int(round(place["handover"] * 1e12))}
+    toggles = {"TOGGLES": PHASES, "TOGGLE_START_PS": int(TOGGLE_START * 1e12),
+               "TOGGLE_SPACING_PS": int(TOGGLE_SPACING * 1e12)}
     runs = []
-    for name, last in (("stop_rise", LOCK_CYCLES), ("stop_fall", LOCK_CYCLES + 1)):
+    for name, last, extra, halt in (("stop_rise", LOCK_CYCLES, {}, "flag"),
+                                    ("stop_fall", LOCK_CYCLES + 1, toggles, "park")):
         edges = reference_train(place, last)
         missing = edges[-1] + place["ref_delay"] + T_REF
-        runs.append(Run(name, missing + FLAG_REACH * T_REF + PARK_TIME, edges, dict(common), missing))
+        runs.append(Run(name, missing + FLAG_REACH * T_REF + PARK_TIME, edges, dict(common, **extra), missing, halt))
+    toggles_end = clock + TOGGLE_START + PHASES * TOGGLE_SPACING
+    if toggles_end > runs[-1].missing - T_REF:
+        raise measure.MeasureError(f"the out_en toggles end at {toggles_end * 1e9:.3f} ns, after the last reference edge")
     switch_stop = clock + SWITCH_CYCLES * T_CLK + SWITCH_TAIL
     other = 8 if band < 8 else 7
     runs.append(Run("switch", switch_stop, reference_train(place, int(switch_stop / T_REF) + 1),
                     dict(common, SWITCH_BAND=other, GATE_HELD_OPEN=1)))
-    toggle_stop = clock + TOGGLE_START + PHASES * TOGGLE_SPACING + TOGGLE_TAIL
-    runs.append(Run("toggles", toggle_stop, reference_train(place, int(toggle_stop / T_REF) + 1),
-                    dict(common, TOGGLES=PHASES, TOGGLE_START_PS=int(TOGGLE_START * 1e12),
-                         TOGGLE_SPACING_PS=int(TOGGLE_SPACING * 1e12))))
     return runs
 
 
@@ -261,6 +278,8 @@ def run_figures(run, data, vdd, start):
         figures["flag_time"] = flag
         park = measure.crossings(t, data["v(out_en)"], half, "fall")
         figures["park"] = float(park[park > flag][0]) if np.any(park > flag) else None
+        if run.halt == "park" and figures["park"] is None:
+            raise measure.MeasureError(f"{run.name}: out_en never fell after the flag")
     elif first_rise_after(t, data["v(ref_lost)"], half, start) is not None:
         raise measure.MeasureError(f"{run.name}: ref_lost rose with the reference running")
     enable = np.concatenate([measure.crossings(t, data["v(out_en)"], half, edge) for edge in ("rise", "fall")])
@@ -269,10 +288,56 @@ def run_figures(run, data, vdd, start):
     return figures
 
 
+def outward_bands(frequencies):
+    """Next bands to run when every band run so far lies on one side of 4.000 GHz: the two about
+    the crossing that 1/f^2, linear in the bank capacitance, gives past the outermost two runs.
+    None once the search has reached the end of the bank on that side."""
+    ordered = sorted(frequencies)
+    if all(f >= loop.F_OUT for f in frequencies.values()):
+        outer, inner, limit = ordered[-1], ordered[-2], 15
+    else:
+        outer, inner, limit = ordered[0], ordered[1], 0
+    if outer == limit:
+        return []
+    x_outer, x_inner = frequencies[outer] ** -2, frequencies[inner] ** -2
+    step = (x_outer - x_inner) / (outer - inner)
+    if not step > 0:
+        raise measure.MeasureError(f"band {max(outer, inner)} runs faster than band {min(outer, inner)}; the bank does not tune downward")
+    crossing = int(np.clip(np.floor(outer + (loop.F_OUT ** -2 - x_outer) / step), 0, 15))
+    candidates = {crossing, min(crossing + 1, 15)}
+    if limit == 15:
+        return sorted({band for band in candidates if band > outer} or {outer + 1})
+    return sorted({band for band in candidates if band < outer} or {outer - 1})
+
+
+def search_bands(frequencies):
+    """Bands still to run in the search; none once two neighbouring runs lie either side of 4.000 GHz or the bank ends."""
+    if len({f >= loop.F_OUT for f in frequencies.values()}) == 1:
+        return outward_bands(frequencies)
+    return loop.next_bands(frequencies)
+
+
+def band_search(corner):
+    """The band nearest 4.000 GHz at vmid, from short runs two at a time: FIRST_BANDS, then outward
+    while they lie on one side of 4.000 GHz, then between the nearest runs on either side."""
+    tank_cm = corner.vdd / 3
+    runs = {}
+    bands = list(FIRST_BANDS)
+    while bands:
+        for band, run in zip(bands, loop.side_by_side(*(lambda b=b: loop.band_run(corner, b, tank_cm) for b in bands))):
+            runs[band] = run
+            print(f"band {band}: {run['frequency'] / 1e9:.4f} GHz at vmid", file=sys.stderr)
+        bands = search_bands({band: run["frequency"] for band, run in runs.items()})
+    band = loop.nearest_band({band: run["frequency"] for band, run in runs.items()})
+    if not runs[band]["divides"]:
+        raise measure.MeasureError(f"div2_cml does not divide the tank by 2 in band {band}")
+    return band, runs
+
+
 def lock_point(bench):
     """Band nearest 4 GHz, vctrl for 4.000 GHz and the pre-run kept, with at most one secant step on the whole deck."""
     corner = bench.corner
-    band, band_runs = loop.band_search(corner)
+    band, band_runs = band_search(corner)
     tank_cm = band_runs[band]["tank_cm"]
     vctrl, kvco, _ = loop.band_fit(corner, band, band_runs[band])
     pre = pre_run(bench, band, vctrl, tank_cm, 0)
@@ -291,8 +356,7 @@ def main():
     runs.sort(key=lambda run: -run.stop)
 
     def job(run):
-        _, data = bench.simulate(run.name, band, pre["vctrl"], tank_cm, run.edges, run.stop, run.wrapper,
-                                 halt_on_park=run.missing is not None)
+        _, data = bench.simulate(run.name, band, pre["vctrl"], tank_cm, run.edges, run.stop, run.wrapper, run.halt)
         return run_figures(run, data, bench.vdd, place["handover"])
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
@@ -305,8 +369,8 @@ def main():
             park = figures["park"]
             print(f"{name}: last reference edge {figures['last'] * 1e9:.3f} ns, ref_lost {figures['flag_time'] * 1e9:.3f} ns, "
                   f"{figures['flag']:.2f} cycles, droop {figures['droop'] * 1e3:.2f} mV "
-                  f"(largest {figures['droop_peak'] * 1e3:.2f} mV), out_en falls "
-                  + (f"{park * 1e9:.3f} ns" if park else "never"), file=sys.stderr)
+                  f"(largest {figures['droop_peak'] * 1e3:.2f} mV)"
+                  + (f", out_en falls {park * 1e9:.3f} ns" if park else ", run ends at the flag"), file=sys.stderr)
         if len(figures["phases"]):
             print(f"{name}: out_en edges at " + " ".join(f"{p:.3f}" for p in figures["phases"]) + " of the period after clk",
                   file=sys.stderr)

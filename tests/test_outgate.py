@@ -181,3 +181,31 @@ def test_transient_halts_only_when_asked():
     halted = loop.transient(["v(a)=0"], 100e-9, 5e-12, "t.txt", "v(a)", halt="v(done) > 0.9")
     assert "stop when" not in plain
     assert halted.index("stop when v(done) > 0.9") < halted.index("tran 1p")
+
+
+def band_curve(first=4.15e9, last=3.62e9):
+    """Frequencies of bands 0 to 15, linear in 1/f^2 as the bank's capacitance is."""
+    return {band: x ** -0.5 for band, x in enumerate(np.linspace(first ** -2, last ** -2, 16))}
+
+
+@pytest.mark.parametrize("first, last", [(4.15e9, 3.62e9), (4.35e9, 3.8e9), (4.02e9, 3.5e9), (3.99e9, 3.5e9)])
+def test_band_search_from_the_first_pair_ends_at_the_nearest_band(first, last):
+    curve = band_curve(first, last)
+    runs, bands = {}, list(outgate.FIRST_BANDS)
+    while bands:
+        runs.update({band: curve[band] for band in bands})
+        bands = outgate.search_bands(runs)
+    assert loop.nearest_band(runs) == loop.nearest_band(curve)
+    assert len(runs) <= 5
+
+
+def test_outward_bands_move_away_from_the_runs():
+    curve = band_curve(4.35e9, 3.8e9)
+    runs = {band: curve[band] for band in outgate.FIRST_BANDS}
+    assert all(f > loop.F_OUT for f in runs.values())
+    assert min(outgate.outward_bands(runs)) > max(outgate.FIRST_BANDS)
+
+
+def test_outward_bands_stop_at_the_end_of_the_bank():
+    assert outgate.outward_bands({14: 4.1e9, 15: 4.05e9}) == []
+    assert outgate.outward_bands({0: 3.95e9, 1: 3.9e9}) == []

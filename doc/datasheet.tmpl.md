@@ -227,12 +227,15 @@ co-simulates the controller RTL through `d_cosim` (Icarus). A bench wrapper
 
 | Run | Event | Circuit time |
 |---|---|---|
-| `stop_rise`, `stop_fall` | the reference stops on a rising and on a falling edge of `clk_div` after four cycles in lock, with `hold_arm` set; the run ends 8 ns after `out_en` falls | about 128 ns |
-| `switch` | the MSB band switch with the controller's own sequence and the gate held open: the run starts in the controller's wait after the drain/source step, one logic cycle before the gate step | 75 ns |
-| `toggles` | the wrapper clears and sets the controller's `out_en` eight times, 4 ns apart, each a 31 ps step later within the output period | 63 ns |
+| `stop_rise` | the reference stops on a rising edge of `clk_div` after four cycles in lock, with `hold_arm` set; the run ends at the flag | about 112 ns |
+| `stop_fall` | the reference stops on a falling edge of `clk_div` after five cycles in lock, with `hold_arm` set, and before the stop the wrapper clears and sets the controller's `out_en` eight times, 4 ns apart, each a 31 ps step later within the output period; the run ends 2 ns after `out_en` falls | about 122 ns |
+| `switch` | the MSB band switch with the controller's own sequence and the gate held open: the run starts in the controller's wait after the drain/source step, one logic cycle before the gate step, and ends 6 ns after the release | 61 ns |
 
-The bridges have 1 ps (ADC) and 100 ps (DAC) edges, and every bridge output drives a kit
-`buf_2`. The four runs of a corner run side by side.
+Both stops raise the flag at the same instant and park the output on the same clock edge,
+because the monitor's reference-domain toggle makes its last transition at the same reference
+edge in both, so the park is judged in `stop_fall` alone. The bridges have 1 ps (ADC) and
+100 ps (DAC) edges, and every bridge output drives a kit `buf_2`. The three runs of a corner
+run side by side.
 
 OUTGATE_TABLE
 

@@ -192,10 +192,10 @@ class Bench:
 
 
 def park_timer(vdd, hold=PARK_HOLD):
-    """Node `done`, which crosses vdd/2 once out_en has been low for `hold`."""
+    """Node `done`, which crosses vdd/2 once out_en has been low with ref_lost high for `hold`."""
     current = 1e-12 * (vdd / 2) / hold
-    return f"""* run end, {hold * 1e9:.0f} ns after out_en falls
-bdone 0 done i = v(out_en) < {vdd / 2:.4f} ? {current:.4e} : 0
+    return f"""* run end, {hold * 1e9:.0f} ns after out_en falls with ref_lost high
+bdone 0 done i = v(out_en) < {vdd / 2:.4f} ? (v(ref_lost) > {vdd / 2:.4f} ? {current:.4e} : 0) : 0
 cdone done 0 1p
 rdone done 0 1g"""
 

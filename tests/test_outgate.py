@@ -173,7 +173,7 @@ def test_park_timer_reaches_half_supply_after_the_hold():
     text = outgate.park_timer(1.8, hold=8e-9)
     current = float(re.search(r"\? ([0-9.e+-]+) : 0", text).group(1))
     assert 1e-12 * 0.9 / current == pytest.approx(8e-9, rel=1e-3)
-    assert "v(out_en) < 0.9000" in text and "cdone done 0 1p" in text
+    assert "v(out_en) < 0.9000" in text and "v(ref_lost) > 0.9000" in text and "cdone done 0 1p" in text
 
 
 def test_transient_halts_only_when_asked():

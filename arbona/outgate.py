@@ -50,9 +50,6 @@ TOGGLE_SPACING = 4e-9
 # Bands run first in the search: the pair about 4 GHz at vmid at tt, which is one band off at the other corners
 FIRST_BANDS = (3, 4)
 
-# KLU gives the same waveforms as Sparse here and a faster operating point
-SOLVER = "klu"
-
 # the three runs of a corner side by side
 PARALLEL_RUNS = 3
 
@@ -173,7 +170,7 @@ class Bench:
             condition = f"v(done) > {self.vdd / 2:.4f}"
         elif halt == "flag":
             condition = f"v(ref_lost) > {self.vdd / 2:.4f}"
-        body += "\n\n" + loop.transient(presets, stop, MAX_STEP, "outgate.txt", " ".join(VECTORS), SOLVER, condition)
+        body += "\n\n" + loop.transient(presets, stop, MAX_STEP, "outgate.txt", " ".join(VECTORS), halt=condition)
         return self.corner.deck(f"outgate in band {band} at vctrl {vctrl:.4f} V", body)
 
     def simulate(self, name, band, vctrl, tank_cm, edges, stop, parameters, halt=None):

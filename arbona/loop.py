@@ -29,7 +29,7 @@ SETTLE_STEP_INDEX = 3
 # The settling run goes on to SETTLE_STOP, which leaves the row's 5 us and the hold, but pauses
 # every SETTLE_CHECK once the hold could have been shown and ends at the first pause where it has.
 SETTLE_STOP = 6.1e-6
-SETTLE_CHECK = 0.1e-6
+SETTLE_CHECK = 0.05e-6
 SETTLE_MAX_STEP = T_REF / 50
 
 # The tank is preset with a small differential voltage. The .ic holds it through the DC
@@ -39,6 +39,11 @@ TANK_PRESET = 0.106
 
 BAND_RUN = 12e-9
 BAND_FROM = 4e-9
+# The fit for the lock point has the loop filter on vctrl and counts from 12 ns, as the pre-run
+# does. At tt the bare band deck read 2.7 MHz above the pll at the same vctrl, and the pll's first
+# 12 ns read 1.3 MHz above its ten cycles, which sent the first pre-run out of tolerance.
+FIT_RUN = 20e-9
+FIT_FROM = 12e-9
 
 ENABLE_DELAY = 2e-9
 TEN_OFFSET = 50e-12
@@ -47,12 +52,18 @@ TEN_START = 12e-9
 PRE_RUN = TEN_START + (TEN_CYCLES + 1) * T_REF + 1e-9
 LOCK_SPAN = 0.1
 SECANT_STEPS = 3
-FREQUENCY_TOLERANCE = 1e6
+# The ten-cycle run is compared with the free run at the same vctrl, which takes a start error off
+# exactly while the pump's charge is straight in the offset. 2.5 MHz drifts 50 ps in ten cycles, so
+# the run stays within about -10 to 100 ps, where the charge tables are straight within 7 %.
+FREQUENCY_TOLERANCE = 2.5e6
 
 # Offsets of the pump's charge table for the loop model. They reach past the 1 ns step of the
 # settling run and are dense about zero, where the small-signal slope holds.
 CHARGE_OFFSETS = tuple(x * 1e-12 for x in (-1200, -300, -100, -30, -10, 0, 10, 30, 50, 100, 300, 1000, 1200))
-CHARGE_LEVEL_SPAN = 0.05
+# Offsets of the ten-cycle run's table: the run's span about its 50 ps offset, with the free run's
+# drift on either side.
+DIVIDER_OFFSETS = tuple(x * 1e-12 for x in (-100, -30, 0, 15, 30, 50, 70, 100))
+DIVIDER_PROBE = 1e-9
 
 # ngspice runs side by side; the machine-wide slots keep the load within the cores
 PARALLEL_RUNS = 4
@@ -142,12 +153,15 @@ def pump_enable(start, stop, vdd):
     return level + "\nxenable enable 0 0 vddb vddb cp_en sky130_fd_sc_hd__buf_2"
 
 
-def reference_source(edges, stop, vdd, ramp=50e-12):
-    """Ideal reference edges at the given times, turned into real ones by two kit inverters."""
+def reference_source(edges, stop, vdd, ramp=50e-12, fall=None):
+    """Ideal reference edges at the given times, turned into real ones by two kit inverters.
+
+    `fall` is the falling ramp, `ramp` by default."""
+    fall = ramp if fall is None else fall
     points = [(0.0, 0.0)]
     for edge in edges:
         for time, level in ((edge - ramp / 2, 0.0), (edge + ramp / 2, vdd),
-                            (edge + T_REF / 2 - ramp / 2, vdd), (edge + T_REF / 2 + ramp / 2, 0.0)):
+                            (edge + T_REF / 2 - fall / 2, vdd), (edge + T_REF / 2 + fall / 2, 0.0)):
             if points[-1][0] < time < stop:
                 points.append((time, level))
     pwl = " ".join(f"{time:.15e} {level:g}" for time, level in points)
@@ -191,9 +205,13 @@ def tank_start(positive, negative, tank_cm):
     return [f"v({positive})={tank_cm + TANK_PRESET / 2:.4f}", f"v({negative})={tank_cm - TANK_PRESET / 2:.4f}"]
 
 
-def band_deck(corner, band, vctrl, tank_cm, stop, table):
-    """The oscillator in one band, with the divider and output buffer on the tank as in the pll."""
+def band_deck(corner, band, vctrl, tank_cm, stop, table, filtered=False):
+    """The oscillator in one band, with the divider and output buffer on the tank as in the pll.
+
+    `filtered` puts the loop filter between the resistor and vctrl."""
     words = " ".join({1: "hi", 0: "lo"}[bit] for bit in band_word(band))
+    control = ("xrc vcs vfilter 0 sky130_fd_pr__res_high_po w=0.35 l=3\nxlf vfilter vctrl 0 loop_filter" if filtered
+               else "xrc vcs vctrl 0 sky130_fd_pr__res_high_po w=0.35 l=3")
     body = f"""
 vdd vdd 0 {corner.vdd}
 vddb vddb 0 {corner.vdd}
@@ -203,7 +221,7 @@ xtie 0 0 vddb vddb hi lo sky130_fd_sc_hd__conb_1
 xbias ivco icp idiv ic2c ibuf vmid vlo vhi vdd 0 bias
 xicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vc vcs 0 {vctrl:.6f}
-xrc vcs vctrl 0 sky130_fd_pr__res_high_po w=0.35 l=3
+{control}
 xvco tp tn vctrl {words} {words} ivco vdd 0 vco
 
 * next stages on the tank
@@ -218,25 +236,27 @@ cout clk_out 0 50f
     return corner.deck(f"band {band} at vctrl {vctrl:.4f} V", body, parents=("vco",))
 
 
-def band_run(corner, band, tank_cm, vctrl=None, name=None):
-    """Frequency and tank common mode of one band, at vmid unless vctrl is given."""
+def band_run(corner, band, tank_cm, vctrl=None, name=None, filtered=False):
+    """Frequency and tank common mode of one band, at vmid unless vctrl is given; with the loop
+    filter on vctrl and counted as the pre-run counts if `filtered`."""
     vctrl = corner.vdd / 2 if vctrl is None else vctrl
     name = name or f"band{band}"
+    stop, start = (FIT_RUN, FIT_FROM) if filtered else (BAND_RUN, BAND_FROM)
     table = corner.folder / f"{name}.txt"
     began = time.monotonic()
-    spice.run(band_deck(corner, band, vctrl, tank_cm, BAND_RUN, table.name), corner.folder, name)
+    spice.run(band_deck(corner, band, vctrl, tank_cm, stop, table.name, filtered), corner.folder, name)
     print(f"{name}: {time.monotonic() - began:.0f} s", file=sys.stderr)
     data = spice.read_table(table, ["time", "v(tp)", "v(tn)", "v(dp)", "v(dn)"])
-    late = data["time"] >= BAND_FROM
+    late = data["time"] >= start
     osc = measure.crossings(data["time"], data["v(tp)"] - data["v(tn)"], 0.0, "rise")
     divided = measure.crossings(data["time"], data["v(dp)"] - data["v(dn)"], 0.0, "rise")
-    halves = divided[divided >= BAND_FROM]
+    halves = divided[divided >= start]
     divides = halves.size >= 2 and abs(osc[(osc >= halves[0]) & (osc < halves[-1])].size - 2 * (halves.size - 1)) <= 1
     if not divides:
         print(f"{name}: div2_cml does not divide the tank by 2", file=sys.stderr)
     return {
         "divides": divides,
-        "frequency": measure.frequency(osc[osc >= BAND_FROM]),
+        "frequency": measure.frequency(osc[osc >= start]),
         "tank_cm": float(np.mean(0.5 * (data["v(tp)"] + data["v(tn)"])[late])),
     }
 
@@ -283,12 +303,13 @@ def band_search(corner):
     return band, runs
 
 
-def band_fit(corner, band, band_point):
+def band_fit(corner, band, band_point, filtered=False):
     """Straight line f(vctrl) through two runs of the band LOCK_SPAN apart about the guess for 4.000 GHz:
-    the control voltage for 4.000 GHz, the slope and the two points."""
+    the control voltage for 4.000 GHz, the slope and the two points. `filtered` as for band_run."""
     guess = secant([(corner.vdd / 2, band_point["frequency"])], KVCO_CENTRE, corner.vdd)
     volts = (guess - LOCK_SPAN / 2, guess + LOCK_SPAN / 2)
-    runs = side_by_side(*(lambda k=k: band_run(corner, band, band_point["tank_cm"], volts[k], f"fit{k}") for k in (0, 1)))
+    runs = side_by_side(*(lambda k=k: band_run(corner, band, band_point["tank_cm"], volts[k], f"fit{k}", filtered)
+                          for k in (0, 1)))
     points = [(v, run["frequency"]) for v, run in zip(volts, runs)]
     slope = (points[1][1] - points[0][1]) / (volts[1] - volts[0])
     if not slope > 0:
@@ -650,34 +671,110 @@ def model_inputs(corner, vctrl, tank_cm):
     }
 
 
-def charge_levels(settle_vctrl, following):
-    """Pump output levels of the charge tables: the settling run's vctrl and the next pre-run's, or a span above the first."""
-    if abs(following - settle_vctrl) < CHARGE_LEVEL_SPAN / 5:
-        following = settle_vctrl + CHARGE_LEVEL_SPAN
-    return sorted((settle_vctrl, following))
-
-
-def charge_tables(corner, tank_cm, levels):
-    """The pump's charge per cycle on CHARGE_OFFSETS with its output held at each level: {level: charges}."""
+def charge_table(corner, tank_cm, level):
+    """The pump bench's charge per cycle on CHARGE_OFFSETS with its output held at `level`: (offset, charge) points."""
     from . import pump
 
     began = time.monotonic()
-    named = [(f"level{index}", level) for index, level in enumerate(levels)]
-    curves = pump.charge_curves(corner, tank_cm, named, CHARGE_OFFSETS, corner.folder / "charge", "charge")
+    charges = pump.charge_curves(corner, tank_cm, [("level", level)], CHARGE_OFFSETS, corner.folder / "charge",
+                                 "charge")["level"]
     print(f"charge: {time.monotonic() - began:.0f} s", file=sys.stderr)
-    tables = {level: curves[name] for name, level in named}
-    for level, charges in tables.items():
-        print(f"charge per cycle at {level:.4f} V (ps:fC): "
-              + " ".join(f"{x * 1e12:+.0f}:{q * 1e15:.2f}" for x, q in zip(CHARGE_OFFSETS, charges)), file=sys.stderr)
-    return tables
-
-
-def charge_at(tables, vctrl):
-    """(offset, charge) table at vctrl, straight between the two levels run and carried on past them."""
-    (low, low_charges), (high, high_charges) = sorted(tables.items())
-    weight = (vctrl - low) / (high - low)
-    charges = low_charges + weight * (high_charges - low_charges)
+    print(f"charge per cycle at {level:.4f} V (ps:fC): "
+          + " ".join(f"{x * 1e12:+.0f}:{q * 1e15:.2f}" for x, q in zip(CHARGE_OFFSETS, charges)), file=sys.stderr)
     return [(x, float(q)) for x, q in zip(CHARGE_OFFSETS, charges)]
+
+
+def divider_charge_circuit(corner, tank_cm):
+    """The pump bench's charge circuit in the ten-cycle run's conditions: fb from a tspc_div2 stage
+    loaded as in the pll, and the pump enabled half a cycle before the measured reference edge.
+
+    A tspc_div2 edge is slower than the kit inverter's, and the PFD sees a slow edge late, so a table
+    taken with the pump bench's edges puts the ten-cycle run's zero charge up to 17 ps too late.
+    """
+    from . import pump
+
+    vdd = corner.vdd
+    circuit = pump.pump_circuit(corner, tank_cm)
+    edges = pump.edge_sources(vdd)
+    enabled = "xcp up upb dn dnb hi "
+    if edges not in circuit or circuit.count(enabled) != 1:
+        raise spice.SimulationError("the pump bench's charge circuit no longer has the edges and pump line it is built on")
+    reference = pump.FIRST_EDGE + pump.CHARGE_CYCLE * T_REF
+    high = T_REF / 4 - 50e-12
+    divider = "\n".join(edges.splitlines()[:3] + [
+        ".param launch=1n",
+        f"vfbclock fbclocksource 0 pulse(0 {vdd} {{launch}} 50p 50p {high:.4e} {T_REF / 2:.4e})",
+        "xfbclock1 fbclocksource 0 0 vddb vddb fbclockb sky130_fd_sc_hd__inv_2",
+        "xfbclock2 fbclockb 0 0 vddb vddb fbclock sky130_fd_sc_hd__inv_4",
+        "xfbdivider fbclock fb vdd 0 tspc_div2",
+        "xfbnext fb clk_div vdd 0 tspc_div2",
+        "xfbtree clk_div 0 0 vddb vddb clk_tree sky130_fd_sc_hd__buf_4",
+        "cfbtree clk_tree 0 20f",
+        pump_enable(reference - T_REF / 2, reference + T_REF, vdd),
+    ])
+    return circuit.replace(edges, divider).replace(enabled, "xcp up upb dn dnb cp_en ")
+
+
+def divider_charge_control(corner, level, launches):
+    """Net charge over the measured cycle and the fb - ref offset there, for each launch of the fb clock."""
+    from . import pump
+
+    start = pump.CHARGE_CYCLE * T_REF
+    stop = start + T_REF
+    half = corner.vdd / 2
+    lines = [".control", "set num_threads=1", f"alterparam level = {level:.5f}"]
+    for index, launch in enumerate(launches):
+        lines += [
+            f"alterparam launch = {launch:.5e}",
+            "reset",
+            f"tran 2p {stop:.4e} 0 {pump.MAX_STEP:.1e}",
+            f"meas tran q integ i(vhold) from={start:.4e} to={stop:.4e}",
+            f"meas tran tref when v(ref)={half:.4f} rise=1 from={start:.4e}",
+            f"meas tran tfb when v(fb)={half:.4f} rise=1 from={start:.4e}",
+            f'echo "q_{index} = $&q"',
+            f'echo "tref_{index} = $&tref"',
+            f'echo "tfb_{index} = $&tfb"',
+        ]
+    lines += ["quit", ".endc"]
+    return "\n".join(lines)
+
+
+def divider_launches(measured, offsets, probe=DIVIDER_PROBE):
+    """Launch of the fb clock for each offset, from the offset `measured` with the clock launched at `probe`.
+
+    The fb edges move with the launch, and they repeat every reference period, so each launch is
+    taken within one period from 0.5 ns, where the divider has its first clock edge in hand."""
+    return [0.5e-9 + (probe - measured + x - 0.5e-9) % T_REF for x in offsets]
+
+
+def divider_charge_table(corner, tank_cm, level, offsets=DIVIDER_OFFSETS):
+    """The pump's charge per cycle against the fb - ref offset at the PFD's inputs, fb from the divider.
+
+    The divider's delay and the phase it starts in are found by a first run, so each later run
+    launches its clock to put the fb edge at the offset wanted. The offsets are then measured.
+    """
+    from . import pump
+
+    folder = corner.folder / "charge"
+    circuit = divider_charge_circuit(corner, tank_cm)
+
+    def run(name, launches):
+        deck = corner.deck(f"divider-edge charge, {name}", circuit + divider_charge_control(corner, level, launches),
+                           parents=())
+        found = spice.figures(spice.run(deck, folder, name))
+        keys = [f"{key}_{index}" for index in range(len(launches)) for key in ("q", "tref", "tfb")]
+        missing = [key for key in keys if key not in found]
+        if missing:
+            raise spice.SimulationError(f"{name}: no figure {missing[0]}")
+        return [(found[f"tfb_{k}"] - found[f"tref_{k}"], found[f"q_{k}"]) for k in range(len(launches))]
+
+    began = time.monotonic()
+    (measured, _), = run("divider_probe", [DIVIDER_PROBE])
+    table = sorted(run("divider_charge", divider_launches(measured, offsets)))
+    print(f"divider_charge: {time.monotonic() - began:.0f} s", file=sys.stderr)
+    print(f"charge per cycle with fb from the divider at {level:.4f} V (ps:fC): "
+          + " ".join(f"{x * 1e12:+.1f}:{q * 1e15:.2f}" for x, q in table), file=sys.stderr)
+    return table
 
 
 def lock_slope(table):
@@ -697,8 +794,8 @@ def large_signal_current(table):
 def model_errors(folder, inputs, band, bands, f_vmid, settle_points, settle, ten_points, ten):
     """Gaps between the event-driven loop and the settling run (1 ns step) and the ten-cycle run (50 ps offset), in percent.
 
-    Each run takes the pump's charge table at its own vctrl where `inputs` holds one
-    (settle_charge, ten_charge), else the single pump current icp. Both trajectories are
+    Each run takes a pump charge table taken at its own vctrl and with its own fb edges where
+    `inputs` holds one (settle_charge, ten_charge), else the single pump current icp. Both trajectories are
     written beside the runs' own errors for the plots.
     """
     from model import compare
@@ -762,7 +859,7 @@ def main():
     band, band_runs = band_search(corner)
     band_point = band_runs[band]
     tank_cm = band_point["tank_cm"]
-    vctrl_fit, kvco_band, fit_points = band_fit(corner, band, band_point)
+    vctrl_fit, kvco_band, fit_points = band_fit(corner, band, band_point, filtered=True)
     clock.part("band search and fit", began)
 
     # The settling run takes the oscillator fitted on the band deck, so it runs beside the first
@@ -776,10 +873,12 @@ def main():
         clock.part("model inputs", began)
         return settle, inputs
 
-    # The pump's charge tables follow the first pre-run on its side, which is otherwise idle
-    # while the settling run goes on.
+    # The pump's charge tables follow the first pre-run on its side, which is otherwise idle while
+    # the settling run goes on. The ten-cycle run's table is taken at the vctrl it will run at.
     def charge_job(first, following):
-        return model_job(lambda: charge_tables(corner, tank_cm, charge_levels(vctrl_fit, following)))()
+        ten_vctrl = first["preset"] if abs(first["frequency"] - F_OUT) < FREQUENCY_TOLERANCE else following
+        return model_job(lambda: (charge_table(corner, tank_cm, vctrl_fit),
+                                  divider_charge_table(corner, tank_cm, ten_vctrl)))()
 
     began = time.monotonic()
     (settle, inputs), pre, ten, points, tables = lock_rounds(corner, band, vctrl_fit, kvco_band, tank_cm, beside,
@@ -788,11 +887,11 @@ def main():
     ratio = divider_ratio(pre)
     kvco = kvco_fit(points, kvco_band)
 
-    # event-driven loop against both runs, each with the pump's charge table at its own vctrl
+    # event-driven loop against both runs, each with the pump's charge table in its own conditions
     comparison = inputs if isinstance(inputs, Exception) else tables
     if not isinstance(comparison, Exception):
-        settle_charge = charge_at(tables, vctrl_fit)
-        inputs = dict(inputs, settle_charge=settle_charge, ten_charge=charge_at(tables, pre["preset"]))
+        settle_charge, ten_charge = tables
+        inputs = dict(inputs, settle_charge=settle_charge, ten_charge=ten_charge)
         bands = fill_bands({b: run["frequency"] for b, run in band_runs.items()})
         lock_points = [(pre["preset"] + dv, pre["frequency"] + kvco * dv) for dv in (-LOCK_SPAN / 2, LOCK_SPAN / 2)]
 

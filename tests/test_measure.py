@@ -383,25 +383,13 @@ def test_loop_gap_refuses_broken_input(model, run, free, step):
         loop.loop_gap(model, run, free, step)
 
 
-def offsets_in_ps():
-    return np.array(loop.CHARGE_OFFSETS) * 1e12
-
-
-def test_charge_at_is_straight_between_levels_and_carried_past_them():
-    low = 250e-6 * np.array(loop.CHARGE_OFFSETS)
-    high = low - 2e-15
-    for tables in ({0.9: low, 1.0: high}, {1.0: high, 0.9: low}):
-        middle = np.array(loop.charge_at(tables, 0.95))
-        np.testing.assert_allclose(middle[:, 0] * 1e12, offsets_in_ps())
-        np.testing.assert_allclose(middle[:, 1], low - 1e-15, rtol=0, atol=1e-21)
-        beyond = np.array(loop.charge_at(tables, 1.1))
-        np.testing.assert_allclose(beyond[:, 1], low - 4e-15, rtol=0, atol=1e-21)
-
-
-def test_charge_levels_are_the_settling_and_next_vctrl_or_a_span():
-    assert loop.charge_levels(1.03, 1.09) == [1.03, 1.09]
-    assert loop.charge_levels(1.03, 0.97) == [0.97, 1.03]
-    assert loop.charge_levels(1.03, 1.031) == pytest.approx([1.03, 1.03 + loop.CHARGE_LEVEL_SPAN])
+def test_divider_launches_put_fb_at_each_offset_within_one_period():
+    measured = 3.237e-9
+    offsets = np.array(loop.DIVIDER_OFFSETS)
+    launches = np.array(loop.divider_launches(measured, offsets))
+    assert np.all((launches >= 0.5e-9) & (launches < 0.5e-9 + loop.T_REF))
+    shift = (launches - loop.DIVIDER_PROBE) + measured - offsets
+    np.testing.assert_allclose(np.round(shift / loop.T_REF), shift / loop.T_REF, rtol=0, atol=1e-9)
 
 
 def test_large_signal_current_across_one_nanosecond():

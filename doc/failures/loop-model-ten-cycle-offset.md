@@ -8,8 +8,18 @@ At cold the ten-cycle run takes a 50 ps offset to 30.2 ps in ten reference cycle
 
 ## Cause
 
-The mended pump (saturated up source, replica amplifier) holds its match over the whole window, but its charge table puts zero net charge at about +37 ps at cold (−7.6 fC at 0 ps, +2.7 fC at +50 ps, table at 0.785 V). The pump bench gives a static phase error of 40 ps at `vmid` there, within its 80 ps row. The model therefore sees only about 13 ps of the 50 ps step and corrects slowly. The transistor loop passes below 37 ps within ten cycles, so in the closed loop its balance point lies lower than the charge table's. The gap reaches 10.6 ps after ten cycles, 21 % of the step.
+The charge table was taken on the pump bench's circuit, with `fb` through the same two kit inverters as the reference and the pump enabled from its operating point. It puts zero net charge at about +37 ps at cold (−7.6 fC at 0 ps, +2.7 fC at +50 ps, table at 0.785 V), so the model saw only about 13 ps of the 50 ps step. The settling run has the same `fb` edges as that table, and it settles to 36.4 ps, where the table says it should. The ten-cycle run differs from the table in two ways.
+
+- Its `fb` comes from the last `tspc_div2` stage, loaded by the next stage and the PFD. In the CI's cold run that edge rises from 20 to 80 % in 163 ps, against 103 ps for the reference, and the PFD's input stages switch later on a slow edge. In a scratch run of the pump bench's circuit at cold, 10 fF more on `fb` (rise 142 ps) raised the charge by about 2.9 fC at the same offset measured at the PFD's inputs, which moves the zero by about 15 ps.
+- It enables the pump half a cycle before the first offset reference edge, and the pump's balance takes longer than a cycle to come back after `cp_en` rises. In the same scratch circuit, with `cp_en` raised at 1 ps or at 6 ns, the second cycle gave −0.51 and −0.48 fC at 30 ps and 3.60 and 3.57 fC at 50 ps, against −1.46 and 2.70 fC with the pump enabled throughout.
+
+So the transistor loop saw more of the step than the table gave the model, and it corrected about 2.3 times faster at cold. At ss and tt the same shift is smaller, and at ff the model and run already agreed within 1.9 %.
 
 ## Fix
 
-Not made yet. The charge tables are taken with the pump on its own, with the reference and `fb` through kit inverters. The next step is to find which condition of the ten-cycle run moves the balance point (`vctrl` ripple, the real `fb` edge from the divider, or the tank's common mode on the varactor) and take the table in that condition, or to bring the pump's static offset at cold back towards the 15 ps of tt, which would also shrink the share that the disagreement costs.
+The ten-cycle comparison now takes its own charge table (`divider_charge_table` in `arbona/loop.py`). It is the pump bench's circuit with `fb` from a `tspc_div2` stage clocked at 250 MHz, loaded by a second stage and the 20 fF clock tree as in the ten-cycle deck, and with `cp_en` raised through a kit buffer half a cycle before the measured reference edge. A first run finds the divider's delay and the phase it starts in, and each later run launches the divider's clock so that `fb` lands at the offset wanted. The offset is then measured at the PFD's inputs, where the ten-cycle run measures it. The settling run keeps the pump bench's table, taken at its own `vctrl`, since its `fb` comes through kit inverters.
+
+At cold the new table puts zero charge near 13 ps (scratch run on the CI's cold corner files, level 0.776 V). With it the model follows the CI's cold ten-cycle run within 7.3 % instead of 21.2 % (the model recomputed on that run's errors and free run). The bench runs after the fix are in the table below.
+
+| Corner | `model_error_ten_pct` | `model_error_settle_pct` | `model_error_pct` | Run |
+|---|---|---|---|---|

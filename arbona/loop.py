@@ -64,6 +64,9 @@ CHARGE_OFFSETS = tuple(x * 1e-12 for x in (-1200, -300, -100, -30, -10, 0, 10, 3
 # drift on either side.
 DIVIDER_OFFSETS = tuple(x * 1e-12 for x in (-100, -30, 0, 15, 30, 50, 70, 100))
 DIVIDER_PROBE = 1e-9
+# The divider-edge table's reference starts at 10 ns, after the divider's first edge can come, and
+# its second edge is the one measured.
+DIVIDER_FIRST = 10e-9
 
 # ngspice runs side by side; the machine-wide slots keep the load within the cores
 PARALLEL_RUNS = 4
@@ -699,27 +702,28 @@ def divider_charge_circuit(corner, tank_cm):
     enabled = "xcp up upb dn dnb hi "
     if edges not in circuit or circuit.count(enabled) != 1:
         raise spice.SimulationError("the pump bench's charge circuit no longer has the edges and pump line it is built on")
-    reference = pump.FIRST_EDGE + pump.CHARGE_CYCLE * T_REF
-    high = T_REF / 4 - 50e-12
-    divider = "\n".join(edges.splitlines()[:3] + [
+    measured = DIVIDER_FIRST + T_REF
+    divider = "\n".join([
+        f"vrefsrc refsrc 0 pulse(0 {vdd} {DIVIDER_FIRST:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e})",
+        *edges.splitlines()[1:3],
         ".param launch=1n",
-        f"vfbclock fbclocksource 0 pulse(0 {vdd} {{launch}} 50p 50p {high:.4e} {T_REF / 2:.4e})",
+        f"vfbclock fbclocksource 0 pulse(0 {vdd} {{launch}} 50p 50p {T_REF / 4 - 50e-12:.4e} {T_REF / 2:.4e})",
         "xfbclock1 fbclocksource 0 0 vddb vddb fbclockb sky130_fd_sc_hd__inv_2",
         "xfbclock2 fbclockb 0 0 vddb vddb fbclock sky130_fd_sc_hd__inv_4",
         "xfbdivider fbclock fb vdd 0 tspc_div2",
         "xfbnext fb clk_div vdd 0 tspc_div2",
         "xfbtree clk_div 0 0 vddb vddb clk_tree sky130_fd_sc_hd__buf_4",
         "cfbtree clk_tree 0 20f",
-        pump_enable(reference - T_REF / 2, reference + T_REF, vdd),
+        pump_enable(measured - T_REF / 2, measured + T_REF, vdd),
     ])
     return circuit.replace(edges, divider).replace(enabled, "xcp up upb dn dnb cp_en ")
 
 
 def divider_charge_control(corner, level, launches):
-    """Net charge over the measured cycle and the fb - ref offset there, for each launch of the fb clock."""
+    """Net charge over the measured cycle and the reference and fb edges there, for each launch of the fb clock."""
     from . import pump
 
-    start = pump.CHARGE_CYCLE * T_REF
+    start = DIVIDER_FIRST + T_REF - 2e-9
     stop = start + T_REF
     half = corner.vdd / 2
     lines = [".control", "set num_threads=1", f"alterparam level = {level:.5f}"]
@@ -739,18 +743,19 @@ def divider_charge_control(corner, level, launches):
     return "\n".join(lines)
 
 
-def divider_launches(measured, offsets, probe=DIVIDER_PROBE):
-    """Launch of the fb clock for each offset, from the offset `measured` with the clock launched at `probe`.
+def divider_launches(delay, offsets):
+    """Launch of the fb clock for each offset, from the delay of an fb edge after the clock's launch.
 
-    The fb edges move with the launch, and they repeat every reference period, so each launch is
-    taken within one period from 0.5 ns, where the divider has its first clock edge in hand."""
-    return [0.5e-9 + (probe - measured + x - 0.5e-9) % T_REF for x in offsets]
+    The divider's first rising edge comes less than a reference period after its launch, so that
+    delay is the one taken modulo T_REF. Each launch puts that first edge at the offset from the
+    first reference edge, so that the PFD pairs every fb edge with its own reference edge."""
+    return [DIVIDER_FIRST + x - delay % T_REF for x in offsets]
 
 
 def divider_charge_table(corner, tank_cm, level, offsets=DIVIDER_OFFSETS):
     """The pump's charge per cycle against the fb - ref offset at the PFD's inputs, fb from the divider.
 
-    The divider's delay and the phase it starts in are found by a first run, so each later run
+    The divider's delay and the phase it starts in are found by a first run, and each later run
     launches its clock to put the fb edge at the offset wanted. The offsets are then measured.
     """
     from . import pump
@@ -766,14 +771,15 @@ def divider_charge_table(corner, tank_cm, level, offsets=DIVIDER_OFFSETS):
         missing = [key for key in keys if key not in found]
         if missing:
             raise spice.SimulationError(f"{name}: no figure {missing[0]}")
-        return [(found[f"tfb_{k}"] - found[f"tref_{k}"], found[f"q_{k}"]) for k in range(len(launches))]
+        return [(found[f"tref_{k}"], found[f"tfb_{k}"], found[f"q_{k}"]) for k in range(len(launches))]
 
     began = time.monotonic()
-    (measured, _), = run("divider_probe", [DIVIDER_PROBE])
-    table = sorted(run("divider_charge", divider_launches(measured, offsets)))
+    (_, fb, _), = run("divider_probe", [DIVIDER_PROBE])
+    table = sorted((fb - ref, q) for ref, fb, q in run("divider_charge", divider_launches(fb - DIVIDER_PROBE, offsets)))
     print(f"divider_charge: {time.monotonic() - began:.0f} s", file=sys.stderr)
     print(f"charge per cycle with fb from the divider at {level:.4f} V (ps:fC): "
           + " ".join(f"{x * 1e12:+.1f}:{q * 1e15:.2f}" for x, q in table), file=sys.stderr)
+    pump.zero_crossing(*zip(*table))
     return table
 
 

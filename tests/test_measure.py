@@ -383,13 +383,13 @@ def test_loop_gap_refuses_broken_input(model, run, free, step):
         loop.loop_gap(model, run, free, step)
 
 
-def test_divider_launches_put_fb_at_each_offset_within_one_period():
-    measured = 3.237e-9
+def test_divider_launches_put_the_first_fb_edge_at_each_offset():
     offsets = np.array(loop.DIVIDER_OFFSETS)
-    launches = np.array(loop.divider_launches(measured, offsets))
-    assert np.all((launches >= 0.5e-9) & (launches < 0.5e-9 + loop.T_REF))
-    shift = (launches - loop.DIVIDER_PROBE) + measured - offsets
-    np.testing.assert_allclose(np.round(shift / loop.T_REF), shift / loop.T_REF, rtol=0, atol=1e-9)
+    for first_rise in (0.4e-9, 4.4e-9):
+        delay = first_rise + 2 * loop.T_REF
+        launches = np.array(loop.divider_launches(delay, offsets))
+        assert np.all(launches > 0)
+        np.testing.assert_allclose(launches + first_rise, loop.DIVIDER_FIRST + offsets, rtol=0, atol=1e-18)
 
 
 def test_large_signal_current_across_one_nanosecond():

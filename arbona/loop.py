@@ -743,13 +743,14 @@ def divider_charge_control(corner, level, launches):
     return "\n".join(lines)
 
 
-def divider_launches(delay, offsets):
-    """Launch of the fb clock for each offset, from the delay of an fb edge after the clock's launch.
+def divider_launches(delay, reference_delay, offsets):
+    """Launch of the fb clock for each offset, from the delay of an fb edge after the clock's launch
+    and the delay of the reference at the PFD after its source.
 
     The divider's first rising edge comes less than a reference period after its launch, so that
     delay is the one taken modulo T_REF. Each launch puts that first edge at the offset from the
     first reference edge, so that the PFD pairs every fb edge with its own reference edge."""
-    return [DIVIDER_FIRST + x - delay % T_REF for x in offsets]
+    return [DIVIDER_FIRST + reference_delay + x - delay % T_REF for x in offsets]
 
 
 def divider_charge_table(corner, tank_cm, level, offsets=DIVIDER_OFFSETS):
@@ -774,8 +775,9 @@ def divider_charge_table(corner, tank_cm, level, offsets=DIVIDER_OFFSETS):
         return [(found[f"tref_{k}"], found[f"tfb_{k}"], found[f"q_{k}"]) for k in range(len(launches))]
 
     began = time.monotonic()
-    (_, fb, _), = run("divider_probe", [DIVIDER_PROBE])
-    table = sorted((fb - ref, q) for ref, fb, q in run("divider_charge", divider_launches(fb - DIVIDER_PROBE, offsets)))
+    (reference, fb, _), = run("divider_probe", [DIVIDER_PROBE])
+    launches = divider_launches(fb - DIVIDER_PROBE, reference - DIVIDER_FIRST - T_REF, offsets)
+    table = sorted((fb - ref, q) for ref, fb, q in run("divider_charge", launches))
     print(f"divider_charge: {time.monotonic() - began:.0f} s", file=sys.stderr)
     print(f"charge per cycle with fb from the divider at {level:.4f} V (ps:fC): "
           + " ".join(f"{x * 1e12:+.1f}:{q * 1e15:.2f}" for x, q in table), file=sys.stderr)

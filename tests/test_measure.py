@@ -383,13 +383,13 @@ def test_loop_gap_refuses_broken_input(model, run, free, step):
         loop.loop_gap(model, run, free, step)
 
 
-def test_divider_launches_put_the_first_fb_edge_at_each_offset():
+def test_divider_launches_put_the_first_fb_edge_at_each_offset_from_the_reference():
     offsets = np.array(loop.DIVIDER_OFFSETS)
     for first_rise in (0.4e-9, 4.4e-9):
         delay = first_rise + 2 * loop.T_REF
-        launches = np.array(loop.divider_launches(delay, offsets))
+        launches = np.array(loop.divider_launches(delay, 0.12e-9, offsets))
         assert np.all(launches > 0)
-        np.testing.assert_allclose(launches + first_rise, loop.DIVIDER_FIRST + offsets, rtol=0, atol=1e-18)
+        np.testing.assert_allclose(launches + first_rise, loop.DIVIDER_FIRST + 0.12e-9 + offsets, rtol=0, atol=1e-18)
 
 
 def test_large_signal_current_across_one_nanosecond():

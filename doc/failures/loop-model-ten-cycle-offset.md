@@ -17,7 +17,9 @@ So the transistor loop saw more of the step than the table gave the model, and i
 
 ## Fix
 
-The ten-cycle comparison now takes its own charge table (`divider_charge_table` in `arbona/loop.py`). It is the pump bench's circuit with `fb` from a `tspc_div2` stage clocked at 250 MHz, loaded by a second stage and the 20 fF clock tree as in the ten-cycle deck, and with `cp_en` raised through a kit buffer half a cycle before the measured reference edge. A first run finds the divider's delay and the phase it starts in, and each later run launches the divider's clock so that `fb` lands at the offset wanted. The offset is then measured at the PFD's inputs, where the ten-cycle run measures it. The settling run keeps the pump bench's table, taken at its own `vctrl`, since its `fb` comes through kit inverters.
+The ten-cycle comparison now takes its own charge table (`divider_charge_table` in `arbona/loop.py`). It is the pump bench's circuit with `fb` from a `tspc_div2` stage clocked at 250 MHz, loaded by a second stage and the 20 fF clock tree as in the ten-cycle deck, and with `cp_en` raised through a kit buffer half a cycle before the measured reference edge. The reference starts at 10 ns and its second edge is measured. A first run finds the divider's delay and the phase it starts in, and each later run launches the divider's clock so that its first rising edge lands at the wanted offset from the first reference edge. The PFD then pairs every `fb` edge with its own reference edge. The offset is measured at the PFD's inputs, where the ten-cycle run measures it. The settling run keeps the pump bench's table, taken at its own `vctrl`, since its `fb` comes through kit inverters.
+
+A first version measured the second reference edge from 2 ns. At ff the divider's first rising edge then came after the first reference edge, the PFD held `up` through the measured cycle, and the table read about +600 fC at every offset. A table with no zero-charge crossing is now refused.
 
 At cold the new table puts zero charge near 13 ps (scratch run on the CI's cold corner files, level 0.776 V). With it the model follows the CI's cold ten-cycle run within 7.3 % instead of 21.2 % (the model recomputed on that run's errors and free run). The bench runs after the fix are in the table below.
 

@@ -496,25 +496,29 @@ def ten_cycle_figures(corner, run, pre):
 def lock_rounds(corner, band, vctrl_guess, kvco_guess, tank_cm, beside, after_first=None):
     """Lock point and ten-cycle run, two ngspice runs at a time.
 
-    The first pre-run runs beside `beside`, followed on its side by `after_first` (given the
-    first pre-run and the secant's next vctrl). Each later round runs the pre-run at the secant's
-    vctrl next to the ten-cycle run at the same vctrl, whose reference edges are placed on the fb
-    edges predicted from the earlier pre-runs, until a pre-run lands within the tolerance of
-    4.000 GHz. Returns what `beside` gave, the pre-run and ten-cycle run kept, every (vctrl,
-    frequency) point and what `after_first` gave.
+    The first pre-run runs beside `beside`, followed on its side by the ten-cycle run at its vctrl
+    if it landed within the tolerance of 4.000 GHz, and then by `after_first` (given the vctrl of
+    the ten-cycle run to come). Each later round runs the pre-run at the secant's vctrl next to
+    the ten-cycle run at the same vctrl, whose reference edges are placed on the fb edges
+    predicted from the earlier pre-runs, until a pre-run lands within the tolerance. Returns what
+    `beside` gave, the pre-run and ten-cycle run kept, every (vctrl, frequency) point and what
+    `after_first` gave.
     """
     if not kvco_guess > 0:
         raise measure.MeasureError(f"the oscillator's gain guess is {kvco_guess / 1e6:.1f} MHz/V; it must be positive")
 
     def first_side():
         run = pre_run(corner, band, vctrl_guess, tank_cm, 0)
-        following = secant([(run["preset"], run["frequency"])], kvco_guess, corner.vdd)
-        return run, after_first(run, following) if after_first else None
+        if abs(run["frequency"] - F_OUT) < FREQUENCY_TOLERANCE:
+            ten, following = ten_cycle_transient(corner, band, run["preset"], tank_cm, run, 0), run["preset"]
+        else:
+            ten, following = None, secant([(run["preset"], run["frequency"])], kvco_guess, corner.vdd)
+        return run, ten, after_first(following) if after_first else None
 
-    (first, after), beside_result = side_by_side(first_side, beside)
+    (first, ten, after), beside_result = side_by_side(first_side, beside)
     runs, tens = [first], {}
-    if abs(first["frequency"] - F_OUT) < FREQUENCY_TOLERANCE:
-        tens[0] = ten_cycle_transient(corner, band, first["preset"], tank_cm, first, 0)
+    if ten is not None:
+        tens[0] = ten
     for index in range(1, SECANT_STEPS):
         if tens:
             break
@@ -871,34 +875,31 @@ def main():
     clock.part("band search and fit", began)
 
     # The settling run takes the oscillator fitted on the band deck, so it runs beside the first
-    # pre-run, and the model's block runs follow it on the same side.
+    # pre-run, and the model's block runs and the settling run's charge table follow it on the same side.
     def beside():
         began = time.monotonic()
         settle = settling_run(corner, vctrl_fit, tank_cm, F_OUT, kvco_band)
         clock.part("settling run", began)
         began = time.monotonic()
         inputs = model_job(lambda: model_inputs(corner, vctrl_fit, tank_cm))()
-        clock.part("model inputs", began)
-        return settle, inputs
+        table = model_job(lambda: charge_table(corner, tank_cm, vctrl_fit))()
+        clock.part("model inputs and charge table", began)
+        return settle, inputs, table
 
-    # The pump's charge tables follow the first pre-run on its side, which is otherwise idle while
-    # the settling run goes on. The ten-cycle run's table is taken at the vctrl it will run at.
-    def charge_job(first, following):
-        ten_vctrl = first["preset"] if abs(first["frequency"] - F_OUT) < FREQUENCY_TOLERANCE else following
-        return model_job(lambda: (charge_table(corner, tank_cm, vctrl_fit),
-                                  divider_charge_table(corner, tank_cm, ten_vctrl)))()
+    # The ten-cycle run's charge table is taken at the vctrl it runs at, after the first pre-run.
+    def charge_job(ten_vctrl):
+        return model_job(lambda: divider_charge_table(corner, tank_cm, ten_vctrl))()
 
     began = time.monotonic()
-    (settle, inputs), pre, ten, points, tables = lock_rounds(corner, band, vctrl_fit, kvco_band, tank_cm, beside,
-                                                             charge_job)
+    (settle, inputs, settle_charge), pre, ten, points, ten_charge = lock_rounds(corner, band, vctrl_fit, kvco_band,
+                                                                               tank_cm, beside, charge_job)
     clock.part("pre-runs and ten-cycle run", began)
     ratio = divider_ratio(pre)
     kvco = kvco_fit(points, kvco_band)
 
     # event-driven loop against both runs, each with the pump's charge table in its own conditions
-    comparison = inputs if isinstance(inputs, Exception) else tables
-    if not isinstance(comparison, Exception):
-        settle_charge, ten_charge = tables
+    comparison = next((x for x in (inputs, settle_charge, ten_charge) if isinstance(x, Exception)), None)
+    if comparison is None:
         inputs = dict(inputs, settle_charge=settle_charge, ten_charge=ten_charge)
         bands = fill_bands({b: run["frequency"] for b, run in band_runs.items()})
         lock_points = [(pre["preset"] + dv, pre["frequency"] + kvco * dv) for dv in (-LOCK_SPAN / 2, LOCK_SPAN / 2)]

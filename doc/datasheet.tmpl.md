@@ -207,7 +207,9 @@ bias and the varactor's load on transistors around that fitted oscillator, and a
 phase step. The ten-cycle run is the whole `pll` on transistors, started in lock with the
 reference 50 ps ahead, and its correction is taken against the same circuit with the pump
 never enabled. The event-driven model, with the pump's measured charge per cycle, is run from
-the same steps and compared.
+the same steps and compared. Each run takes a charge table in its own conditions: the settling
+run's with `fb` through kit inverters, the ten-cycle run's with `fb` from a `tspc_div2` stage and
+the pump enabled half a cycle before the step, because the PFD sees the divider's slower edge late.
 
 LOOP_TABLE
 

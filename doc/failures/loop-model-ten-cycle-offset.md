@@ -21,7 +21,13 @@ The ten-cycle comparison now takes its own charge table (`divider_charge_table` 
 
 A first version measured the second reference edge from 2 ns. At ff the divider's first rising edge then came after the first reference edge, the PFD held `up` through the measured cycle, and the table read about +600 fC at every offset. A table with no zero-charge crossing is now refused.
 
-At cold the new table puts zero charge near 13 ps (scratch run on the CI's cold corner files, level 0.776 V). With it the model follows the CI's cold ten-cycle run within 7.3 % instead of 21.2 % (the model recomputed on that run's errors and free run). The bench runs after the fix are in the table below.
+With the new table the zero-charge offset falls near 0 ps at tt, ss and ff and near 13 ps at cold. The table below recomputes the model on each CI run's own ten-cycle errors and free run, with the new table taken in scratch runs on that run's corner files at its lock voltage (the cold and tt tables from the first version of the fixture, which paired the edges correctly at those corners).
 
-| Corner | `model_error_ten_pct` | `model_error_settle_pct` | `model_error_pct` | Run |
-|---|---|---|---|---|
+| Corner | Zero charge, new table | `model_error_ten_pct`, old table | new table |
+|---|---|---|---|
+| tt | 3 ps | 10.58 % | 12.95 % |
+| ss | 0 ps | 20.04 % | 8.08 % |
+| ff | −1 ps | 1.94 % | 12.99 % |
+| cold | 13 ps | 21.20 % | 7.34 % |
+
+The model now corrects a little faster than the transistor loop at every corner, by 3.5 to 6.5 ps after ten cycles. The varactor's load on `vctrl` is not the cause: with the tank swinging at its 1.3 V differential amplitude it measured 0.80 pF at tt, the same as with the tank held at its common mode (scratch transient with a slow `vctrl` ramp each way).

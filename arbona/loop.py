@@ -156,15 +156,12 @@ def pump_enable(start, stop, vdd):
     return level + "\nxenable enable 0 0 vddb vddb cp_en sky130_fd_sc_hd__buf_2"
 
 
-def reference_source(edges, stop, vdd, ramp=50e-12, fall=None):
-    """Ideal reference edges at the given times, turned into real ones by two kit inverters.
-
-    `fall` is the falling ramp, `ramp` by default."""
-    fall = ramp if fall is None else fall
+def reference_source(edges, stop, vdd, ramp=50e-12):
+    """Ideal reference edges at the given times, turned into real ones by two kit inverters."""
     points = [(0.0, 0.0)]
     for edge in edges:
         for time, level in ((edge - ramp / 2, 0.0), (edge + ramp / 2, vdd),
-                            (edge + T_REF / 2 - fall / 2, vdd), (edge + T_REF / 2 + fall / 2, 0.0)):
+                            (edge + T_REF / 2 - ramp / 2, vdd), (edge + T_REF / 2 + ramp / 2, 0.0)):
             if points[-1][0] < time < stop:
                 points.append((time, level))
     pwl = " ".join(f"{time:.15e} {level:g}" for time, level in points)
@@ -695,8 +692,7 @@ def divider_charge_circuit(corner, tank_cm):
     """The pump bench's charge circuit in the ten-cycle run's conditions: fb from a tspc_div2 stage
     loaded as in the pll, and the pump enabled half a cycle before the measured reference edge.
 
-    A tspc_div2 edge is slower than the kit inverter's, and the PFD sees a slow edge late, so a table
-    taken with the pump bench's edges puts the ten-cycle run's zero charge up to 17 ps too late.
+    A tspc_div2 edge is slower than a kit inverter's, and the PFD sees a slow edge late.
     """
     from . import pump
 
@@ -807,8 +803,8 @@ def model_errors(folder, inputs, band, bands, f_vmid, settle_points, settle, ten
     """Gaps between the event-driven loop and the settling run (1 ns step) and the ten-cycle run (50 ps offset), in percent.
 
     Each run takes a pump charge table taken at its own vctrl and with its own fb edges where
-    `inputs` holds one (settle_charge, ten_charge), else the single pump current icp. Both trajectories are
-    written beside the runs' own errors for the plots.
+    `inputs` holds them (settle_charge, ten_charge), else the single pump current icp. Both
+    trajectories are written beside the runs' own errors for the plots.
     """
     from model import compare
 

@@ -19,15 +19,15 @@ So the transistor loop saw more of the step than the table gave the model, and i
 
 The ten-cycle comparison now takes its own charge table (`divider_charge_table` in `arbona/loop.py`). It is the pump bench's circuit with `fb` from a `tspc_div2` stage clocked at 250 MHz, loaded by a second stage and the 20 fF clock tree as in the ten-cycle deck, and with `cp_en` raised through a kit buffer half a cycle before the measured reference edge. The reference starts at 10 ns and its second edge is measured. A first run finds the divider's delay and the phase it starts in, and each later run launches the divider's clock so that its first rising edge lands at the wanted offset from the first reference edge. The PFD then pairs every `fb` edge with its own reference edge. The offset is measured at the PFD's inputs, where the ten-cycle run measures it. The settling run keeps the pump bench's table, taken at its own `vctrl`, since its `fb` comes through kit inverters.
 
-A first version measured the second reference edge from 2 ns. At ff the divider's first rising edge then came after the first reference edge, the PFD held `up` through the measured cycle, and the table read about +600 fC at every offset. A table with no zero-charge crossing is now refused.
+A first version measured the second reference edge from 2 ns. At ff the divider's first rising edge then came after the first reference edge, the PFD held `up` through the measured cycle, and the table read about +600 fC at every offset. A table with no zero-charge crossing is now refused. A second version placed the divider's edge against the reference source instead of the reference at the PFD, and its offsets came out 107 to 145 ps early at ff and ss.
 
-With the new table the zero-charge offset falls near 0 ps at tt, ss and ff and near 13 ps at cold. The table below recomputes the model on each CI run's own ten-cycle errors and free run, with the new table taken in scratch runs on that run's corner files at its lock voltage (the cold and tt tables from the first version of the fixture, which paired the edges correctly at those corners).
+With the new table the zero-charge offset falls near 0 ps at tt, ss and ff and near 13 ps at cold. The table below recomputes the model on each CI run's own ten-cycle errors and free run, with the new table taken in scratch runs on that run's corner files at its lock voltage (the tt table from the first version of the fixture, which paired the edges correctly there).
 
 | Corner | Zero charge, new table | `model_error_ten_pct`, old table | new table |
 |---|---|---|---|
 | tt | 3 ps | 10.58 % | 12.95 % |
 | ss | 0 ps | 20.04 % | 8.08 % |
 | ff | −1 ps | 1.94 % | 12.99 % |
-| cold | 13 ps | 21.20 % | 7.34 % |
+| cold | 13 ps | 21.20 % | 6.83 % |
 
-The model now corrects a little faster than the transistor loop at every corner, by 3.5 to 6.5 ps after ten cycles. The varactor's load on `vctrl` is not the cause: with the tank swinging at its 1.3 V differential amplitude it measured 0.80 pF at tt, the same as with the tank held at its common mode (scratch transient with a slow `vctrl` ramp each way).
+The loop bench at tt, with the first version of the fixture, gave 8.86 % against its own ten-cycle run and 7.15 % against its settling run (`signoff sim signoff/arbona.toml loop --corner tt`, commit d8eed05, extracted bank). The model now corrects a little faster than the transistor loop at every corner, by 3.5 to 6.5 ps after ten cycles. The varactor's load on `vctrl` is not the cause: with the tank swinging at its 1.3 V differential amplitude it measured 0.80 pF at tt, the same as with the tank held at its common mode (scratch transient with a slow `vctrl` ramp each way).

@@ -30,4 +30,4 @@ With the new table the zero-charge offset falls near 0 ps at tt, ss and ff and n
 | ff | −1 ps | 1.94 % | 12.99 % |
 | cold | 13 ps | 21.20 % | 6.83 % |
 
-The loop bench at tt, with the first version of the fixture, gave 8.86 % against its own ten-cycle run and 7.15 % against its settling run (`signoff sim signoff/arbona.toml loop --corner tt`, commit d8eed05, extracted bank). At cold the bench with the final fixture gave 6.90 % and 2.23 % (`--corner cold`, commit 7da2997). The model now corrects a little faster than the transistor loop at every corner, by 3.5 to 6.5 ps after ten cycles. The varactor's load on `vctrl` is not the cause: with the tank swinging at its 1.3 V differential amplitude it measured 0.80 pF at tt, the same as with the tank held at its common mode (scratch transient with a slow `vctrl` ramp each way).
+The loop bench at tt, with the first version of the fixture, gave 8.86 % against its own ten-cycle run and 7.15 % against its settling run (`signoff sim signoff/arbona.toml loop --corner tt`, commit d8eed05, extracted bank). With the final fixture the bench gave 6.90 % and 2.23 % at cold and 10.16 % and 6.92 % at ss (`--corner cold` and `--corner ss`, commit 7da2997). The model now corrects a little faster than the transistor loop at every corner, by 3.5 to 6.5 ps after ten cycles. The varactor's load on `vctrl` is not the cause: with the tank swinging at its 1.3 V differential amplitude it measured 0.80 pF at tt, the same as with the tank held at its common mode (scratch transient with a slow `vctrl` ramp each way).

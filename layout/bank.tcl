@@ -116,6 +116,7 @@ set x_sg 4.5
 set x_vss -12.5
 set x_vdd 12.5
 set x_voff 7.0
+set x_von -7.0
 set x_dp -14.0
 set x_mim 16.0
 set x_tank 20.0
@@ -135,6 +136,7 @@ foreach {k fingers copies pdev side} $bits {
     set t_g [expr {$yg + 3.7}]
     set t_ds [expr {$yg + 4.6}]
     set t_voff [expr {$yp + 2.6}]
+    set t_von [expr {$yn + 0.6}]
     set y_jog [expr {$yg + 0.3}]
 
     # switch
@@ -201,8 +203,8 @@ foreach {k fingers copies pdev side} $bits {
         via1 $xdp [expr {$cp - 0.18}]
         via2 $xdn $t_dp
         via1 $xsn [expr {$cn + 0.155}]
-        vwire m2 $xsn [expr {$cn + 0.005}] [expr {$yn + 0.15}] 0.3
-        via1 $xsn $yn
+        vwire m2 $xsn [expr {$cn + 0.005}] [expr {$t_von + 0.15}] 0.3
+        via2 $xsn $t_von
         via1 $xsp [expr {$cp - 0.18}]
         vwire m2 $xsp [expr {$cp - 0.33}] [expr {$t_voff + 0.15}] 0.3
         via2 $xsp $t_voff
@@ -263,10 +265,13 @@ foreach {k fingers copies pdev side} $bits {
     vwire m4 $x_ds 0 [expr {$t_ds + 0.25}] 0.45
     vwire m4 $x_g 0 [expr {$t_g + 0.25}] 0.45
 
-    # off-state bias line of the weak pull-ups
+    # bias lines of the weak pull-ups and pull-downs
     hwire m3 [expr {-$x_weak + 1.145 - 0.25}] [expr {$x_weak - 1.145 + 0.25}] $t_voff 0.5
     via3 $x_voff $t_voff
     square m4 $x_voff $t_voff 0.25
+    hwire m3 [expr {$x_von - 0.25}] [expr {$x_weak - 2.145 + 0.25}] $t_von 0.5
+    via3 $x_von $t_von
+    square m4 $x_von $t_von 0.25
 
     # one nwell over the pfet row
     rect nwell [expr {-$x_weak - 1.98}] [expr {$yp - 0.265}] [expr {$x_weak + 1.98}] [expr {$yp + 2 * 1.405 + 0.265}]
@@ -280,31 +285,46 @@ foreach {k fingers copies pdev side} $bits {
     set top_y [expr {$ysw + $side / 2.0 + 0.2}]
 }
 
-# off-state bias divider below the cells, two equal resistors rotated along x
-# Their guard rings reach vss through the substrate, as the other devices' rings do.
+# bias divider below the cells, three resistors of one kind rotated along x
+# Their guard rings reach vss through the substrate, as the other devices' rings do. Each
+# resistor's contact heads sit l/2 + 1 from its centre.
 set pl_r {w 0.35 l 20 nx 1 guard 1}
+set pl_rb {w 0.35 l 18.1 nx 1 guard 1}
+set pl_rl {w 0.35 l 1.9 nx 1 guard 1}
 set r_end 11.0
+set rb_end 10.05
+set rl_end 1.95
+set x_rl -9.0
 set y_rtop -2.5
 set y_rbot -5.0
+set y_rlow -7.5
 set y_voff -3.75
 device xrvt sky130_fd_pr__res_xhigh_po_0p35 0 $y_rtop $pl_r 90
-device xrvb sky130_fd_pr__res_xhigh_po_0p35 0 $y_rbot $pl_r 90
+device xrvb sky130_fd_pr__res_xhigh_po_0p35 0 $y_rbot $pl_rb 90
+device xrvl sky130_fd_pr__res_xhigh_po_0p35 $x_rl $y_rlow $pl_rl 90
 stack13 [expr {$r_end + 0.7}] $y_rtop
 rect m4 [expr {$r_end + 0.45}] [expr {$y_rtop - 0.25}] [expr {$x_vdd + 0.6}] [expr {$y_rtop + 0.25}]
-stack13 [expr {-$r_end - 0.7}] $y_rbot
-rect m4 [expr {$x_vss - 0.6}] [expr {$y_rbot - 0.25}] [expr {-$r_end - 0.45}] [expr {$y_rbot + 0.25}]
 via1 [expr {-$r_end - 0.3}] $y_rtop
 vwire m2 [expr {-$r_end - 0.3}] [expr {$y_voff - 0.15}] [expr {$y_rtop + 0.16}] 0.3
 hwire m2 [expr {-$r_end - 0.45}] [expr {$r_end + 0.45}] $y_voff 0.3
-vwire m2 [expr {$r_end + 0.3}] [expr {$y_rbot - 0.16}] [expr {$y_voff + 0.15}] 0.3
-via1 [expr {$r_end + 0.3}] $y_rbot
+vwire m2 [expr {$rb_end + 0.3}] [expr {$y_rbot - 0.16}] [expr {$y_voff + 0.15}] 0.3
+via1 [expr {$rb_end + 0.3}] $y_rbot
 via2 $x_voff $y_voff
 square m3 $x_voff $y_voff 0.25
 via3 $x_voff $y_voff
 vwire m4 $x_voff [expr {$y_voff - 0.25}] [expr {$y_base + 3 * $pitch + 2.85}] 0.5
 
+# von from the joint of xrvb and xrvl up to every cell
+stack13 [expr {-$rb_end - 0.7}] $y_rbot
+hwire m4 [expr {-$rb_end - 0.95}] [expr {$x_von + 0.25}] $y_rbot 0.5
+stack13 [expr {$x_rl + $rl_end + 0.7}] $y_rlow
+hwire m4 [expr {$x_von - 0.25}] [expr {$x_rl + $rl_end + 0.95}] $y_rlow 0.5
+vwire m4 $x_von [expr {$y_rlow - 0.25}] [expr {$y_base + 3 * $pitch + 11.02 + 0.85}] 0.5
+stack13 [expr {$x_rl - $rl_end - 0.7}] $y_rlow
+rect m4 [expr {$x_vss - 0.6}] [expr {$y_rlow - 0.25}] [expr {$x_rl - $rl_end - 0.45}] [expr {$y_rlow + 0.25}]
+
 # supply lines
-vwire m4 $x_vss [expr {$y_rbot - 0.25}] [expr {$y_base + 3 * $pitch + 12.5}] 1.2
+vwire m4 $x_vss [expr {$y_rlow - 0.25}] [expr {$y_base + 3 * $pitch + 12.5}] 1.2
 vwire m4 $x_vdd [expr {$y_rtop - 0.25}] [expr {$y_base + 3 * $pitch + 2.5}] 1.2
 
 # fixed capacitor on the centre line, top plate to tp

@@ -9,9 +9,9 @@
 * is held at von, about 90 mV, because the tank's common mode takes it 66 to 80 mV below
 * its level and at ground that put 1.96 V between it and the switch gate at ff.
 * Resistors of one kind hold both ratios at every corner and temperature.
-xrvt vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=20 ; 7 uA, and 60 kohm seen from voff, so a released MSB recharges in about 100 ns
-xrvb voff von vss sky130_fd_pr__res_xhigh_po_0p35 l=18.1 ; with xrvl as long as xrvt, so voff stays at vdd/2
-xrvl von vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.9 ; von at 0.048 vdd (90 mV at 1.89 V), where the switch keeps bank_q above 25 at ss
+xrvt vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=5 ; 28 uA, so von is 2.6 kohm and sags little while eight terminals settle onto it
+xrvb voff von vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5 ; with xrvl about equal to xrvt, so voff stays at vdd/2
+xrvl von vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1.1 ; von at 0.048 vdd (90 mV at 1.89 V), where the switch keeps bank_q above 25 at ss
 
 * fixed tank capacitance
 * The rest of the tank capacitance is placed here as one loss-free MIM across the tank.

@@ -288,35 +288,38 @@ foreach {k fingers copies pdev side} $bits {
 # bias divider below the cells, three resistors of one kind rotated along x
 # Their guard rings reach vss through the substrate, as the other devices' rings do. Each
 # resistor's contact heads sit l/2 + 1 from its centre.
-set pl_r {w 0.35 l 20 nx 1 guard 1}
-set pl_rb {w 0.35 l 18.1 nx 1 guard 1}
-set pl_rl {w 0.35 l 1.9 nx 1 guard 1}
-set r_end 11.0
-set rb_end 10.05
-set rl_end 1.95
-set x_rl -9.0
+set pl_rt {w 0.35 l 5 nx 1 guard 1}
+set pl_rb {w 0.35 l 4.5 nx 1 guard 1}
+set pl_rl {w 0.69 l 1.1 nx 1 guard 1}
+set rt_end 3.5
+set rb_end 3.25
+set rl_end 1.55
+set x_rv 8.5
+set x_rl -9.5
 set y_rtop -2.5
 set y_rbot -5.0
 set y_rlow -7.5
 set y_voff -3.75
-device xrvt sky130_fd_pr__res_xhigh_po_0p35 0 $y_rtop $pl_r 90
-device xrvb sky130_fd_pr__res_xhigh_po_0p35 0 $y_rbot $pl_rb 90
-device xrvl sky130_fd_pr__res_xhigh_po_0p35 $x_rl $y_rlow $pl_rl 90
-stack13 [expr {$r_end + 0.7}] $y_rtop
-rect m4 [expr {$r_end + 0.45}] [expr {$y_rtop - 0.25}] [expr {$x_vdd + 0.6}] [expr {$y_rtop + 0.25}]
-via1 [expr {-$r_end - 0.3}] $y_rtop
-vwire m2 [expr {-$r_end - 0.3}] [expr {$y_voff - 0.15}] [expr {$y_rtop + 0.16}] 0.3
-hwire m2 [expr {-$r_end - 0.45}] [expr {$r_end + 0.45}] $y_voff 0.3
-vwire m2 [expr {$rb_end + 0.3}] [expr {$y_rbot - 0.16}] [expr {$y_voff + 0.15}] 0.3
-via1 [expr {$rb_end + 0.3}] $y_rbot
+device xrvt sky130_fd_pr__res_xhigh_po_0p35 $x_rv $y_rtop $pl_rt 90
+device xrvb sky130_fd_pr__res_xhigh_po_0p35 $x_rv $y_rbot $pl_rb 90
+device xrvl sky130_fd_pr__res_xhigh_po_0p69 $x_rl $y_rlow $pl_rl 90
+
+# vdd to xrvt, voff from the joint of xrvt and xrvb
+stack13 [expr {$x_rv + $rt_end + 0.7}] $y_rtop
+rect m4 [expr {$x_rv + $rt_end + 0.45}] [expr {$y_rtop - 0.25}] [expr {$x_vdd + 0.6}] [expr {$y_rtop + 0.25}]
+via1 [expr {$x_rv - $rt_end - 0.3}] $y_rtop
+vwire m2 [expr {$x_rv - $rt_end - 0.3}] [expr {$y_voff - 0.15}] [expr {$y_rtop + 0.16}] 0.3
+hwire m2 [expr {$x_rv - $rt_end - 0.45}] [expr {$x_rv + $rb_end + 0.45}] $y_voff 0.3
+vwire m2 [expr {$x_rv + $rb_end + 0.3}] [expr {$y_rbot - 0.16}] [expr {$y_voff + 0.15}] 0.3
+via1 [expr {$x_rv + $rb_end + 0.3}] $y_rbot
 via2 $x_voff $y_voff
 square m3 $x_voff $y_voff 0.25
 via3 $x_voff $y_voff
 vwire m4 $x_voff [expr {$y_voff - 0.25}] [expr {$y_base + 3 * $pitch + 2.85}] 0.5
 
 # von from the joint of xrvb and xrvl up to every cell
-stack13 [expr {-$rb_end - 0.7}] $y_rbot
-hwire m4 [expr {-$rb_end - 0.95}] [expr {$x_von + 0.25}] $y_rbot 0.5
+stack13 [expr {$x_rv - $rb_end - 0.7}] $y_rbot
+hwire m4 [expr {$x_von - 0.25}] [expr {$x_rv - $rb_end - 0.45}] $y_rbot 0.5
 stack13 [expr {$x_rl + $rl_end + 0.7}] $y_rlow
 hwire m4 [expr {$x_von - 0.25}] [expr {$x_rl + $rl_end + 0.95}] $y_rlow 0.5
 vwire m4 $x_von [expr {$y_rlow - 0.25}] [expr {$y_base + 3 * $pitch + 11.02 + 0.85}] 0.5

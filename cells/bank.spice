@@ -30,7 +30,9 @@ xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94
 * With ds3 low it holds the terminals near voff, so the junctions stay reverse biased
 * and the oxide within its rating on the tank's swing of about 0.6 V. ds3 goes high
 * 128 ns before g3 so the terminals are near von before the gate rises, and the
-* switch never sits half on across the tank.
+* switch never sits half on across the tank. The weak PMOS gives only about 1 nA from
+* voff, so it holds an off terminal against leakage but does not lift a released one
+* within the settle wait.
 xcp3 tp dp3 sky130_fd_pr__cap_mim_m3_1 w=12.82 l=12.82 ; 8 LSB
 xcn3 tn dn3 sky130_fd_pr__cap_mim_m3_1 w=12.82 l=12.82
 xsw3 dp3 sg3 dn3 vss sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=24 ad=16.31 as=16.31 pd=119.8 ps=119.8 ; bank Q with word 1000 is 66 at tt and 40 at ss (extracted)

@@ -43,8 +43,38 @@ A second scratch copy also released the cells turning off on the same edge as th
 
 ## Fix
 
-Not finished. The cells turning on need their gate raised while their terminals are at an intermediate level (one logic cycle after the drain/source edge at tt, to be checked at every corner). The cells turning off need their drain/source released no later than their gate falls, and their terminals lifted towards `voff` while the switch is still on, so the swing never returns around 0 V. The weak PMOS cannot do that in any wait the controller can afford: a pull-up that lifts the MSB's terminals (about 0.9 pF with their MIMs) by 0.45 V within three logic cycles needs about 10 µA, where the present one gives about half a microampere (from bit 2's rise in `seq2_on.sp`). Either change touches the bank cell, its layout and `rtl/sequencer.sv` (`DS_LEAD` and the release), and the bank's Q with every cell off (2010 at tt) leaves room for a stronger pull-up.
+Not finished, and both rows stay on `signoff/pending`. The cells turning on need their gate raised while their terminals are at an intermediate level, and the cells turning off need their terminals lifted to that level while the switch is still on, so the swing never returns around 0 V. The sections below show why the present weak devices cannot do either and which cell and sequence can.
+
+## Pull-up strength and the level at the gate edges
+
+The weak PMOS cannot lift a released terminal at any size of its kind. A DC run of one device (w = 0.42 µm, l = 2 µm, gate at 0 V, source at vdd/2, well at vdd) into a terminal at 0 V gives 1.0 nA at tt, 6.9 nA at ss, 0.14 nA at ff and 16 pA at cold: vdd/2 of gate drive is below its threshold with the well 0.9 V above its source. A pull-up 20 times stronger of the same kind still gives nanoamperes, so the 0.5 µA read from bit 2's rise in `seq2_on.sp` did not come from it. Other devices into the same terminal at 0 V:
+
+| Pull-up from vdd/2 (µA) | tt | ss | ff | cold |
+|---|---|---|---|---|
+| PMOS w 0.42, l 2, gate at 0 V (now) | 0.001 | 0.007 | 0.0001 | 0.00002 |
+| PMOS w 0.42, l 0.15, gate at 0 V | 1.5 | 1.8 | 2.3 | 0.015 |
+| low-threshold PMOS w 0.42, l 0.35, gate at 0 V | 8.2 | 5.3 | 13.9 | 1.9 |
+| NMOS w 0.42, l 1, gate at vdd | 51 | 28 | 85 | 51 |
+
+The level of the terminals at each gate edge is bounded from both sides. While a gate at vdd faces a terminal whose switch is off, the terminal must sit at 0.53 V or more at ff, because the swing on it is ±0.59 V and the rating 1.95 V. A switch that is on with its terminals well above ground is half on. The MSB cell alone (MIMs and switch, gate at vdd, AC at 4 GHz, schematic) has this Q against its terminal level:
+
+| Terminal level (V) | 0 | 0.3 | 0.5 | 0.6 | 0.7 | 0.9 |
+|---|---|---|---|---|---|---|
+| tt | 33.5 | 26.9 | 20.6 | 16.8 | 12.6 | 3.5 |
+| ss | 20.3 | 19.6 | 18.3 | 16.9 | 15.1 | 10.9 |
+| ff | 68.7 | 57.6 | 46.7 | 40.0 | 32.3 | 13.7 |
+| cold | 32.0 | 23.3 | 15.5 | 10.8 | 5.9 | 1.7 |
+
+So both gate edges of a switching cell must come with its terminals near 0.5 to 0.6 V, and the terminals must reach `von` soon after a rising edge. The unsequenced switch raises a gate with its terminals at vdd/2, the last column. A weak pull-down that runs for a fixed lead cannot meet this, since it is faster at ff and so lands lower there and higher at cold, the reverse of what the two bounds ask for.
+
+## Next step
+
+A level between the rails is best set by two devices of one type working against each other. An NMOS from vdd/2 with its gate at vdd against an NMOS to `von` with its gate at vdd settles at 0.60 V at tt, 0.58 V at ss, 0.63 V at ff and 0.54 V at cold (l = 2 against l = 8 µm, w = 0.42 µm, DC), which moves the right way at both ends. A PMOS from vdd against an NMOS to `von` moves too far (0.51 V at cold to 1.16 V at ss for l = 1 against l = 4 µm).
+
+This leads to a cell with one NMOS push-pull pair on each terminal driven from the gate word (pull-up on `gb`, pull-down on `sg`) and one driven from the drain/source word (pull-up on an inverted `ds`, pull-down on `ds`). Where the two words agree the terminal goes to `voff` or `von`, and where they differ it settles near 0.6 V. The controller then changes the drain/source word first in both directions and the gate word `DS_LEAD` cycles later, so every gate edge finds its terminals at the intermediate level. The logic bench's rule that a drain/source never falls under a high gate becomes the rule that a gate follows its own drain/source by at least `DS_LEAD` cycles, and `benches/bandswitch.sp` moves its release to the drain/source edge. The fight draws 2.5 to 8 µA a terminal from `voff` into `von` (l = 2 against l = 8 µm), and up to six terminals change at once, so `voff` and `von` need a stiffer source than the 28 µA divider or the devices must be longer, with a longer lead. Each terminal moves about 0.5 V on 0.45 pF, which at 3 µA takes about 75 ns (five logic cycles).
 
 ## Run
 
 `signoff sim signoff/arbona.toml bandswitch --corner tt` and `--corner cold` on the branch `bank` at 83d62c6 (bench_seconds 1659 and 1614, cpu_seconds 2399 and 2348 on a shared machine), and the scratch decks `seq1.sp` (the bench's `msb_on_sequenced` deck at tt with `t_lead=16n`, 260 ns) and `seq2_on.sp` (the same with `t_cycle=0n`, 200 ns), run with plain ngspice on the bench's tt header and cells.
+
+The pull-up currents, the Q against terminal level and the intermediate levels are DC and AC runs of single devices and of the MSB cell in `/work/scratch/bankmend2` (`pu.sp`, `qlevel.sp`, `fight2.sp`, `fight3.sp`) on the corner headers of the CI run of 7faa633, at tt, ss (125 °C), ff (−40 °C) and cold.

@@ -73,8 +73,19 @@ A level between the rails is best set by two devices of one type working against
 
 This leads to a cell with one NMOS push-pull pair on each terminal driven from the gate word (pull-up on `gb`, pull-down on `sg`) and one driven from the drain/source word (pull-up on an inverted `ds`, pull-down on `ds`). Where the two words agree the terminal goes to `voff` or `von`, and where they differ it settles near 0.6 V. The controller then changes the drain/source word first in both directions and the gate word `DS_LEAD` cycles later, so every gate edge finds its terminals at the intermediate level. The logic bench's rule that a drain/source never falls under a high gate becomes the rule that a gate follows its own drain/source by at least `DS_LEAD` cycles, and `benches/bandswitch.sp` moves its release to the drain/source edge. The fight draws 2.5 to 8 µA a terminal from `voff` into `von` (l = 2 against l = 8 µm), and up to six terminals change at once, so `voff` and `von` need a stiffer source than the 28 µA divider or the devices must be longer, with a longer lead. Each terminal moves about 0.5 V on 0.45 pF, which at 3 µA takes about 75 ns (five logic cycles).
 
+## Trial of that cell
+
+A scratch copy of the bench deck at tt ran that cell as a schematic (pull-ups w = 0.42, l = 2 µm from `voff` on `gb` and on an inverted `ds`, pull-downs w = 0.42, l = 8 µm to `von` on `sg` and on `ds`), with `voff` and `von` from ideal sources at 0.5 and 0.048 vdd, every drain/source edge at 15 ns and every gate edge 80 ns (five logic cycles) later:
+
+| Trial at tt | `peak_v` (V) | `forward_v` (V) | `amp_ratio` (%) |
+|---|---|---|---|
+| MSB turning on (`pp_on.sp`) | 1.895 | 0.200 | 84.0 |
+| MSB turning off (`pp_off.sp`) | 2.049 | 0.302 | 86.1 |
+
+Turning on meets all three rows. Over the lead the MSB's terminals fall from a mean of about 0.95 V to 0.78 V (swing 0.29 to 1.36 V with the switch off), and after the gate edge they reach `von` (87 mV) in about 80 ns. The largest forward bias (0.20 V) is on bit 0 as its drain/source falls. An off cell's terminals settle at a mean of about 1.2 V (swing 0.69 to 1.81 V), not at `voff`, because the NMOS pull-ups conduct harder on the troughs of the swing. That is close to the 1.36 V bound of the off-state bias and must be checked at ff. Turning off, the MSB's terminals are lifted to about 0.6 V during the lead, but the falling gate dumps the switch's channel and overlap charge into them, and they swing down to −0.30 V in the first cycles after the edge. That charge is about 0.1 pC a terminal for the MSB (0.23 V on 0.45 pF), so the cell needs a charge of the opposite sign at the same edge, for example a small capacitor from `gb` to each terminal sized with the switch, or a higher lift before the edge.
+
 ## Run
 
 `signoff sim signoff/arbona.toml bandswitch --corner tt` and `--corner cold` on the branch `bank` at 83d62c6 (bench_seconds 1659 and 1614, cpu_seconds 2399 and 2348 on a shared machine), and the scratch decks `seq1.sp` (the bench's `msb_on_sequenced` deck at tt with `t_lead=16n`, 260 ns) and `seq2_on.sp` (the same with `t_cycle=0n`, 200 ns), run with plain ngspice on the bench's tt header and cells.
 
-The pull-up currents, the Q against terminal level and the intermediate levels are DC and AC runs of single devices and of the MSB cell in `/work/scratch/bankmend2` (`pu.sp`, `qlevel.sp`, `fight2.sp`, `fight3.sp`) on the corner headers of the CI run of 7faa633, at tt, ss (125 °C), ff (−40 °C) and cold.
+The pull-up currents, the Q against terminal level and the intermediate levels are DC and AC runs of single devices and of the MSB cell in `/work/scratch/bankmend2` (`pu.sp`, `qlevel.sp`, `fight2.sp`, `fight3.sp`), and the trials of the push-pull cell are `pp/pp_on.sp` and `pp/pp_off.sp` there (245 ns each, the CI run's tt cells with the bank replaced) on the corner headers of the CI run of 7faa633, at tt, ss (125 °C), ff (−40 °C) and cold.

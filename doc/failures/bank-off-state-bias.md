@@ -12,6 +12,8 @@ A terminal held at vdd has no room above it. The swing on a terminal is about ±
 
 The weak pull-ups now take their source from `voff`, a divider of two equal `res_xhigh_po_0p35` resistors (l = 20 µm, 7 µA) drawn below the cells. Being one resistor kind, the divider gives vdd/2 at every corner and temperature (0.86 to 0.95 V), and an off terminal settles within about 15 mV of it. The swing then stays between about 0.3 V and 1.5 V. The weak PMOS sees only vdd/2 of gate drive, so it also loads the tank less, and the bank's Q with every cell off rose from 259 to 2010 (tt, extracted).
 
+The divider later gained a third tap, `von`, for the on-state terminals, and now takes 28 µA (see `stress-band15-on-gate.md`). `voff` is still vdd/2.
+
 The lower reverse bias adds junction capacitance to an off cell. The extracted bank's capacitance at 4 GHz moved as follows (`bank_ac`, words as in lock):
 
 | Figure (fF) | tt before | tt after | Change |

@@ -84,10 +84,10 @@ A scratch copy of the bench deck at tt ran that cell as a schematic (pull-ups w 
 | MSB turning on (`pp_on.sp`) | 1.895 | 0.200 | 84.0 |
 | MSB turning off (`pp_off.sp`) | 2.049 | 0.302 | 86.1 |
 
-Turning on meets all three rows. Over the lead the MSB's terminals fall from a mean of about 0.95 V to 0.78 V (swing 0.29 to 1.36 V with the switch off), and after the gate edge they reach `von` (87 mV) in about 80 ns. The largest forward bias (0.20 V) is on bit 0 as its drain/source falls. An off cell's terminals settle at a mean of about 1.2 V (swing 0.69 to 1.81 V), not at `voff`, because the NMOS pull-ups conduct harder on the troughs of the swing. That is close to the 1.36 V bound of the off-state bias and must be checked at ff. Turning off, the MSB's terminals are lifted to about 0.6 V during the lead, but the falling gate dumps the switch's channel and overlap charge into them, and they swing down to −0.30 V in the first cycles after the edge. That charge is about 0.1 pC a terminal for the MSB (0.23 V on 0.45 pF), so the cell needs a charge of the opposite sign at the same edge. A third copy of the deck (`pc_off.sp`) added an ideal capacitor from `gb` to each terminal, 45 fF for the MSB and halved for each lower bit, and the MSB then turned off with `peak_v` 1.844 V, `forward_v` 0.061 V and `amp_ratio` 84.8 %. With the same capacitors the MSB turned on (`pc_on.sp`) with 1.884 V, 0.183 V and 88.9 %, so both switches meet the three rows at tt in this form. Those capacitors load an off cell's terminals, and the band 0111 came out 28 MHz lower, so they must be drawn as part of the cell and the band ends checked again with the `vco` bench. What is left to do is the drawn cell (an inverter on `ds`, four NMOS and two capacitors a terminal), a source for `voff` and `von` that holds them against the fight current, the sequencer and the logic bench's rule, the bench deck's edge times, and the runs at ff and cold.
+Turning on meets all three rows. Over the lead the MSB's terminals fall from a mean of about 0.95 V to 0.78 V (swing 0.29 to 1.36 V with the switch off), and after the gate edge they reach `von` (87 mV) in about 80 ns. The largest forward bias (0.20 V) is on bit 0 as its drain/source falls. An off cell's terminals settle at a mean of about 1.2 V (swing 0.69 to 1.81 V), not at `voff`, because the NMOS pull-ups conduct harder on the troughs of the swing. That is close to the 1.36 V bound of the off-state bias and must be checked at ff. Turning off, the MSB's terminals are lifted to about 0.6 V during the lead, but the falling gate dumps the switch's channel and overlap charge into them, and they swing down to −0.30 V in the first cycles after the edge. That charge is about 0.1 pC a terminal for the MSB (0.23 V on 0.45 pF), so the cell needs a charge of the opposite sign at the same edge. A third copy of the deck (`pc_off.sp`) added an ideal capacitor from `gb` to each terminal, 45 fF for the MSB and halved for each lower bit, and the MSB then turned off with `peak_v` 1.844 V, `forward_v` 0.061 V and `amp_ratio` 84.8 %. With the same capacitors the MSB turned on (`pc_on.sp`) with 1.884 V, 0.183 V and 88.9 %, so both switches meet the three rows at tt in this form. The same two decks at ff (`pcff_on.sp`, `pcff_off.sp`) gave 1.986 and 1.971 V, 0.212 and 0.081 V, and 91.5 and 91.3 %, so at ff the largest device voltage is still 21 to 36 mV over its rating and the levels need trimming there. Those capacitors load an off cell's terminals, and the band 0111 came out 28 MHz lower, so they must be drawn as part of the cell and the band ends checked again with the `vco` bench. What is left to do is the drawn cell (an inverter on `ds`, four NMOS and two capacitors a terminal), a source for `voff` and `von` that holds them against the fight current, the sequencer and the logic bench's rule, the bench deck's edge times, and the runs at ff and cold.
 
 ## Run
 
 `signoff sim signoff/arbona.toml bandswitch --corner tt` and `--corner cold` on the branch `bank` at 83d62c6 (bench_seconds 1659 and 1614, cpu_seconds 2399 and 2348 on a shared machine), and the scratch decks `seq1.sp` (the bench's `msb_on_sequenced` deck at tt with `t_lead=16n`, 260 ns) and `seq2_on.sp` (the same with `t_cycle=0n`, 200 ns), run with plain ngspice on the bench's tt header and cells.
 
-The pull-up currents, the Q against terminal level and the intermediate levels are DC and AC runs of single devices and of the MSB cell in `/work/scratch/bankmend2` (`pu.sp`, `qlevel.sp`, `fight2.sp`, `fight3.sp`), and the trials of the push-pull cell are `pp/pp_on.sp`, `pp/pp_off.sp`, `pp/pc_off.sp` and `pp/pc_on.sp` there (245 ns each, the CI run's tt cells with the bank replaced) on the corner headers of the CI run of 7faa633, at tt, ss (125 °C), ff (−40 °C) and cold.
+The pull-up currents, the Q against terminal level and the intermediate levels are DC and AC runs of single devices and of the MSB cell in `/work/scratch/bankmend2` (`pu.sp`, `qlevel.sp`, `fight2.sp`, `fight3.sp`), and the trials of the push-pull cell are `pp/pp_on.sp`, `pp/pp_off.sp`, `pp/pc_off.sp`, `pp/pc_on.sp` and their ff copies there (245 ns each, the CI run's tt cells with the bank replaced) on the corner headers of the CI run of 7faa633, at tt, ss (125 °C), ff (−40 °C) and cold.

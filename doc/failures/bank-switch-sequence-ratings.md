@@ -43,8 +43,51 @@ A second scratch copy also released the cells turning off on the same edge as th
 
 ## Fix
 
-Not finished. The cells turning on need their gate raised while their terminals are at an intermediate level (one logic cycle after the drain/source edge at tt, to be checked at every corner). The cells turning off need their drain/source released no later than their gate falls, and their terminals lifted towards `voff` while the switch is still on, so the swing never returns around 0 V. The weak PMOS cannot do that in any wait the controller can afford: a pull-up that lifts the MSB's terminals (about 0.9 pF with their MIMs) by 0.45 V within three logic cycles needs about 10 µA, where the present one gives about half a microampere (from bit 2's rise in `seq2_on.sp`). Either change touches the bank cell, its layout and `rtl/sequencer.sv` (`DS_LEAD` and the release), and the bank's Q with every cell off (2010 at tt) leaves room for a stronger pull-up.
+Not finished, and both rows stay on `signoff/pending`. The cells turning on need their gate raised while their terminals are at an intermediate level, and the cells turning off need their terminals lifted to that level while the switch is still on, so the swing never returns around 0 V. The sections below show why the present weak devices cannot do either and which cell and sequence can.
+
+With the on-state terminals at `von` (`stress-band15-on-gate.md`) the bench at tt gives `peak_v` 2.426 V, `forward_v` 0.659 V, `amp_ratio_pct` 89.5 % and `settle_ns` 12.8 (`signoff sim signoff/arbona.toml bandswitch --corner tt` on `bankmend2` at 74640e9, bank extracted, cpu_seconds 2738), against 2.495 V, 0.717 V, 90.8 % and 7.7 ns in the CI run of 7faa633.
+
+## Pull-up strength and the level at the gate edges
+
+The weak PMOS cannot lift a released terminal at any size of its kind. A DC run of one device (w = 0.42 µm, l = 2 µm, gate at 0 V, source at vdd/2, well at vdd) into a terminal at 0 V gives 1.0 nA at tt, 6.9 nA at ss, 0.14 nA at ff and 16 pA at cold: vdd/2 of gate drive is below its threshold with the well 0.9 V above its source. A pull-up 20 times stronger of the same kind still gives nanoamperes, so the 0.5 µA read from bit 2's rise in `seq2_on.sp` did not come from it. Other devices into the same terminal at 0 V:
+
+| Pull-up from vdd/2 (µA) | tt | ss | ff | cold |
+|---|---|---|---|---|
+| PMOS w 0.42, l 2, gate at 0 V (now) | 0.001 | 0.007 | 0.0001 | 0.00002 |
+| PMOS w 0.42, l 0.15, gate at 0 V | 1.5 | 1.8 | 2.3 | 0.015 |
+| low-threshold PMOS w 0.42, l 0.35, gate at 0 V | 8.2 | 5.3 | 13.9 | 1.9 |
+| NMOS w 0.42, l 1, gate at vdd | 51 | 28 | 85 | 51 |
+
+The level of the terminals at each gate edge is bounded from both sides. While a gate at vdd faces a terminal whose switch is off, the terminal must sit at 0.53 V or more at ff, because the swing on it is ±0.59 V and the rating 1.95 V. A switch that is on with its terminals well above ground is half on. The MSB cell alone (MIMs and switch, gate at vdd, AC at 4 GHz, schematic) has this Q against its terminal level:
+
+| Terminal level (V) | 0 | 0.3 | 0.5 | 0.6 | 0.7 | 0.9 |
+|---|---|---|---|---|---|---|
+| tt | 33.5 | 26.9 | 20.6 | 16.8 | 12.6 | 3.5 |
+| ss | 20.3 | 19.6 | 18.3 | 16.9 | 15.1 | 10.9 |
+| ff | 68.7 | 57.6 | 46.7 | 40.0 | 32.3 | 13.7 |
+| cold | 32.0 | 23.3 | 15.5 | 10.8 | 5.9 | 1.7 |
+
+So both gate edges of a switching cell must come with its terminals near 0.5 to 0.6 V, and the terminals must reach `von` soon after a rising edge. The unsequenced switch raises a gate with its terminals at vdd/2, the last column. A weak pull-down that runs for a fixed lead cannot meet this, since it is faster at ff and so lands lower there and higher at cold, the reverse of what the two bounds ask for.
+
+## Next step
+
+A level between the rails is best set by two devices of one type working against each other. An NMOS from vdd/2 with its gate at vdd against an NMOS to `von` with its gate at vdd settles at 0.60 V at tt, 0.58 V at ss, 0.63 V at ff and 0.54 V at cold (l = 2 against l = 8 µm, w = 0.42 µm, DC), which moves the right way at both ends. A PMOS from vdd against an NMOS to `von` moves too far (0.51 V at cold to 1.16 V at ss for l = 1 against l = 4 µm).
+
+This leads to a cell with one NMOS push-pull pair on each terminal driven from the gate word (pull-up on `gb`, pull-down on `sg`) and one driven from the drain/source word (pull-up on an inverted `ds`, pull-down on `ds`). Where the two words agree the terminal goes to `voff` or `von`, and where they differ it settles near 0.6 V. The controller then changes the drain/source word first in both directions and the gate word `DS_LEAD` cycles later, so every gate edge finds its terminals at the intermediate level. The logic bench's rule that a drain/source never falls under a high gate becomes the rule that a gate follows its own drain/source by at least `DS_LEAD` cycles, and `benches/bandswitch.sp` moves its release to the drain/source edge. The fight draws 2.5 to 8 µA a terminal from `voff` into `von` (l = 2 against l = 8 µm), and up to six terminals change at once, so `voff` and `von` need a stiffer source than the 28 µA divider or the devices must be longer, with a longer lead. Each terminal moves about 0.5 V on 0.45 pF, which at 3 µA takes about 75 ns (five logic cycles).
+
+## Trial of that cell
+
+A scratch copy of the bench deck at tt ran that cell as a schematic (pull-ups w = 0.42, l = 2 µm from `voff` on `gb` and on an inverted `ds`, pull-downs w = 0.42, l = 8 µm to `von` on `sg` and on `ds`), with `voff` and `von` from ideal sources at 0.5 and 0.048 vdd, every drain/source edge at 15 ns and every gate edge 80 ns (five logic cycles) later:
+
+| Trial at tt | `peak_v` (V) | `forward_v` (V) | `amp_ratio` (%) |
+|---|---|---|---|
+| MSB turning on (`pp_on.sp`) | 1.895 | 0.200 | 84.0 |
+| MSB turning off (`pp_off.sp`) | 2.049 | 0.302 | 86.1 |
+
+Turning on meets all three rows. Over the lead the MSB's terminals fall from a mean of about 0.95 V to 0.78 V (swing 0.29 to 1.36 V with the switch off), and after the gate edge they reach `von` (87 mV) in about 80 ns. The largest forward bias (0.20 V) is on bit 0 as its drain/source falls. An off cell's terminals settle at a mean of about 1.2 V (swing 0.69 to 1.81 V), not at `voff`, because the NMOS pull-ups conduct harder on the troughs of the swing. That is close to the 1.36 V bound of the off-state bias and must be checked at ff. Turning off, the MSB's terminals are lifted to about 0.6 V during the lead, but the falling gate dumps the switch's channel and overlap charge into them, and they swing down to −0.30 V in the first cycles after the edge. That charge is about 0.1 pC a terminal for the MSB (0.23 V on 0.45 pF), so the cell needs a charge of the opposite sign at the same edge. A third copy of the deck (`pc_off.sp`) added an ideal capacitor from `gb` to each terminal, 45 fF for the MSB and halved for each lower bit, and the MSB then turned off with `peak_v` 1.844 V, `forward_v` 0.061 V and `amp_ratio` 84.8 %. With the same capacitors the MSB turned on (`pc_on.sp`) with 1.884 V, 0.183 V and 88.9 %, so both switches meet the three rows at tt in this form. The same two decks at ff (`pcff_on.sp`, `pcff_off.sp`) gave 1.986 and 1.971 V, 0.212 and 0.081 V, and 91.5 and 91.3 %, so at ff the largest device voltage is still 21 to 36 mV over its rating and the levels need trimming there. Those capacitors load an off cell's terminals, and the band 0111 came out 28 MHz lower, so they must be drawn as part of the cell and the band ends checked again with the `vco` bench. What is left to do is the drawn cell (an inverter on `ds`, four NMOS and two capacitors a terminal), a source for `voff` and `von` that holds them against the fight current, the sequencer and the logic bench's rule, the bench deck's edge times, and the runs at ff and cold.
 
 ## Run
 
 `signoff sim signoff/arbona.toml bandswitch --corner tt` and `--corner cold` on the branch `bank` at 83d62c6 (bench_seconds 1659 and 1614, cpu_seconds 2399 and 2348 on a shared machine), and the scratch decks `seq1.sp` (the bench's `msb_on_sequenced` deck at tt with `t_lead=16n`, 260 ns) and `seq2_on.sp` (the same with `t_cycle=0n`, 200 ns), run with plain ngspice on the bench's tt header and cells.
+
+The pull-up currents, the Q against terminal level and the intermediate levels are DC and AC runs of single devices and of the MSB cell in `/work/scratch/bankmend2` (`pu.sp`, `qlevel.sp`, `fight2.sp`, `fight3.sp`), and the trials of the push-pull cell are `pp/pp_on.sp`, `pp/pp_off.sp`, `pp/pc_off.sp`, `pp/pc_on.sp` and their ff copies there (245 ns each, the CI run's tt cells with the bank replaced) on the corner headers of the CI run of 7faa633, at tt, ss (125 °C), ff (−40 °C) and cold.

@@ -715,7 +715,7 @@ def pump_gain(corner):
     """
     from . import pump
 
-    grid = sorted(set(pump.OFFSETS) | set(pump.FAR_OFFSETS))
+    grid = sorted(pump.OFFSETS)
     found = {}
     batch = [0.0, pump.GAIN_SPAN]
     for run in range(GAIN_RUNS):

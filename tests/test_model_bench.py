@@ -178,7 +178,7 @@ def test_pump_gain_runs_only_the_pair_about_zero(monkeypatch, zero, runs):
 
     monkeypatch.setattr(pump, "charge_curves", curves)
     corner = type("Corner", (), {"vdd": 1.8, "folder": CASES})()
-    grid = sorted(set(pump.OFFSETS) | set(pump.FAR_OFFSETS))
+    grid = sorted(pump.OFFSETS)
     whole = pump.lock_slope(grid, [charge(x) for x in grid])
     assert model.pump_gain(corner) == pytest.approx(whole)
     assert len(calls) == runs

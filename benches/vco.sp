@@ -120,11 +120,11 @@ let it = vector(8)*0
 let kvco = 165
 let vt4g = 0
 let it4 = 0
-* An off cell's terminals settle about 0.125 V below vdd, where the weak pull-up
-* passes no mean current over the swing.
-let doff = vddv - 0.125
-let icp = vector(4)*0 + vddv - 0.1
-let icn = vector(4)*0 + vddv - 0.15
+* An off cell's terminals settle at voff, the bank's divider at vdd/2, within about
+* 15 mV, where its weak pair passes no mean current over the swing.
+let doff = vddv/2
+let icp = vector(4)*0 + vddv/2 + 0.025
+let icn = vector(4)*0 + vddv/2 - 0.025
 let mp = vector(4)
 let mn = vector(4)
 let cmic = 0.62

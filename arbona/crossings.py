@@ -183,8 +183,12 @@ def judge(bench, crossing, figures, rows, row_names, fault=""):
             continue
         lines.append(Line(bench.name, crossing.name, figure, figures.get(figure, value), words, verdict, f"row {row}"))
 
-    # A voided run can still have printed a figure or two, which are not taken.
+    # A voided run can still have printed a figure or two, which are not taken. A figure that a
+    # row has judged above is not judged again against the block table.
+    judged = {line.figure for line in lines}
     for limit in bench.limits:
+        if limit.figure in judged:
+            continue
         value = None if fault else figures.get(limit.figure)
         if fault:
             lines.append(Line(bench.name, crossing.name, limit.figure, math.nan, limit.words(), "fail", "run failed"))
@@ -224,8 +228,10 @@ def generated_config(config, crossings, patience=1):
 def command(bench, crossing):
     config = generated_path(bench.config).relative_to(ROOT)
     folder = RUNS / f"{bench.name}.{crossing.name}"
+    # A row with temperature ends runs at -40 and 125 C in place of its corner's temperature, so the
+    # crossing's own temperature is given again to keep one run at the crossing.
     return ["signoff", "sim", str(config), bench.name, "-j", "1", "--out", str(folder.relative_to(ROOT)),
-            "--corner", crossing.name], folder
+            "--corner", crossing.name, "--at", f"temp={crossing.temp:g}"], folder
 
 
 def run(bench, crossing, patience=1):

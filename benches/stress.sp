@@ -32,12 +32,13 @@ cbufout bufout 0 20f
 * start near the steady swing
 * The off terminals settle within about 50 mV of voff, and the weak pull-ups take
 * hundreds of nanoseconds to move them, so each run starts them at the mean that the
-* last run in the same band left.
+* last run in the same band left. The on terminals start at von, 0.048 vdd from the bank's
+* divider, where its weak pull-downs hold them.
 .ic v(tp)={0.62+vdiff_ic/2} v(tn)={0.62-vdiff_ic/2} v(vctrl)={vctrl_ic}
-.ic v(xvco.xbank.dp3)={(1-band)*off_ic} v(xvco.xbank.dn3)={(1-band)*off_ic}
-.ic v(xvco.xbank.dp2)={(1-band)*off_ic} v(xvco.xbank.dn2)={(1-band)*off_ic}
-.ic v(xvco.xbank.dp1)={(1-band)*off_ic} v(xvco.xbank.dn1)={(1-band)*off_ic}
-.ic v(xvco.xbank.dp0)={(1-band)*off_ic} v(xvco.xbank.dn0)={(1-band)*off_ic}
+.ic v(xvco.xbank.dp3)={(1-band)*off_ic+band*0.048*vdd} v(xvco.xbank.dn3)={(1-band)*off_ic+band*0.048*vdd}
+.ic v(xvco.xbank.dp2)={(1-band)*off_ic+band*0.048*vdd} v(xvco.xbank.dn2)={(1-band)*off_ic+band*0.048*vdd}
+.ic v(xvco.xbank.dp1)={(1-band)*off_ic+band*0.048*vdd} v(xvco.xbank.dn1)={(1-band)*off_ic+band*0.048*vdd}
+.ic v(xvco.xbank.dp0)={(1-band)*off_ic+band*0.048*vdd} v(xvco.xbank.dn0)={(1-band)*off_ic+band*0.048*vdd}
 .ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
 .options method=trap
 

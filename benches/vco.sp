@@ -66,7 +66,11 @@ cbufout bufout 0 20f
 .ic v(xvco.xbank.dp1)={(1-bit1)*dp1_ic} v(xvco.xbank.dn1)={(1-bit1)*dn1_ic}
 .ic v(xvco.xbank.dp0)={(1-bit0)*dp0_ic} v(xvco.xbank.dn0)={(1-bit0)*dn0_ic}
 .ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
-.options method=trap
+* Every operating point goes straight to gmin stepping (noopiter): at ff, 125 C, 1.89 V a
+* first plain Newton step from the new temperature's start took a varactor gate far enough
+* for the varactor model's cosh to overflow, and the error voided the run even though gmin
+* stepping then solved it (doc/failures/vco-bench-crossing-cosh.md).
+.options method=trap noopiter
 
 .control
 set num_threads=1

@@ -22,3 +22,7 @@ The MSB gate driver in `bank` now uses w = 6 (1.5 µm fingers), outside the bin,
 ## Runs
 
 `build/work/osc-bench/modchk/m_<corner>_<temp>.sp`, an operating point of the `vco` deck's circuit at each corner and at −40, 27 and 125 °C, run without `ng_nomodcheck`.
+
+## Later check of the out_buf pair
+
+signoff runs ngspice with `ngbehavior=hsa` (its logs open with "Compatibility modes selected: hs a"). An operating point of one `nfet_01v8_lvt` with w = 4, nf = 2, l = 0.15 at ff, −40, 27 and 125 °C, run with that mode and the model check on, passed the check at all three temperatures (310 to 349 µA at 0.8 V gate, 1.0 V drain). The same point without the mode stops on `Pclm = -0.0755`, as in the table above, so the abort in the table came from runs outside signoff's mode, and the `out_buf` pair in signoff's runs is in a bin whose parameters pass the check. The runs are `/work/scratch/bin/b_<w>_<temp>.sp` (without the mode) and `c.sp` (with it).

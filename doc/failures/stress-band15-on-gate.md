@@ -31,3 +31,16 @@ The weak pull-downs of every cell now return to `von`, about 90 mV, instead of g
 ## Run
 
 `signoff sim signoff/arbona.toml stress --corner ff --at temp=-40` and `--at temp=125` (bank extracted, cpu_seconds about 200 each), and `signoff run signoff/bank.toml` (SIGNOFF PASS, `bank_q` 25.86 at ss), on the branch `bankmend2` at 74640e9. The first divider's figures are from a01b25f. The scratch rows are copies of the CI run's decks in `/work/scratch/bankmend2`.
+
+## The deck's start
+
+`benches/stress.sp` now starts an on cell's terminals at `von` (0.048 vdd), where the bank holds them, instead of at 0 V. `signoff sim signoff/arbona.toml stress` at each corner on commit 9961b7d with that deck (bank extracted, idle machine, about 38 CPU seconds a run) gave:
+
+| Figure (V) | tt −40 °C | tt 125 °C | ss −40 °C | ss 125 °C | ff −40 °C | ff 125 °C | Limit |
+|---|---|---|---|---|---|---|---|
+| `peak_v` | 1.816 | 1.807 | 1.720 | 1.714 | 1.912 | 1.902 | ≤ 1.95 |
+
+| `forward_v` | 0.044 | 0.039 | 0.036 | 0.024 | 0.053 | 0.054 | ≤ 0.3 |
+| `varactor_v` | 1.733 | 1.676 | 1.639 | 1.598 | 1.826 | 1.763 | ≤ 2.0 |
+
+At ff 125 °C `peak_v` fell from 1.938 V (terminals started at 0 V) to 1.902 V, the figure of the scratch copy above.

@@ -86,8 +86,37 @@ A scratch copy of the bench deck at tt ran that cell as a schematic (pull-ups w 
 
 Turning on meets all three rows. Over the lead the MSB's terminals fall from a mean of about 0.95 V to 0.78 V (swing 0.29 to 1.36 V with the switch off), and after the gate edge they reach `von` (87 mV) in about 80 ns. The largest forward bias (0.20 V) is on bit 0 as its drain/source falls. An off cell's terminals settle at a mean of about 1.2 V (swing 0.69 to 1.81 V), not at `voff`, because the NMOS pull-ups conduct harder on the troughs of the swing. That is close to the 1.36 V bound of the off-state bias and must be checked at ff. Turning off, the MSB's terminals are lifted to about 0.6 V during the lead, but the falling gate dumps the switch's channel and overlap charge into them, and they swing down to −0.30 V in the first cycles after the edge. That charge is about 0.1 pC a terminal for the MSB (0.23 V on 0.45 pF), so the cell needs a charge of the opposite sign at the same edge. A third copy of the deck (`pc_off.sp`) added an ideal capacitor from `gb` to each terminal, 45 fF for the MSB and halved for each lower bit, and the MSB then turned off with `peak_v` 1.844 V, `forward_v` 0.061 V and `amp_ratio` 84.8 %. With the same capacitors the MSB turned on (`pc_on.sp`) with 1.884 V, 0.183 V and 88.9 %, so both switches meet the three rows at tt in this form. The same two decks at ff (`pcff_on.sp`, `pcff_off.sp`) gave 1.986 and 1.971 V, 0.212 and 0.081 V, and 91.5 and 91.3 %, so at ff the largest device voltage is still 21 to 36 mV over its rating and the levels need trimming there. Those capacitors load an off cell's terminals, and the band 0111 came out 28 MHz lower, so they must be drawn as part of the cell and the band ends checked again with the `vco` bench. What is left to do is the drawn cell (an inverter on `ds`, four NMOS and two capacitors a terminal), a source for `voff` and `von` that holds them against the fight current, the sequencer and the logic bench's rule, the bench deck's edge times, and the runs at ff and cold.
 
+## Trial of a stacked push-pull cell
+
+A second set of scratch trials (schematic decks on the bench's corner headers and cells, the bank replaced, plain ngspice, not the bench through signoff and not the extracted bank) ran the cell above at all four corners and changed it until the MSB met the three rows both ways. The proposed form failed at ff (2.013 V turning off, 0.197 V forward bias turning on) for three reasons, each mended as follows:
+
+- A long device whose gate moves (w 0.42, l 8) dumps about 17 fC of channel charge into a terminal, 0.25 V on bit 0, at every drain/source edge. Each terminal now has one long pull-up (l 2) and one long pull-down (l 8) with their gates at vdd, switched from `voff` and to `von` by four minimum NMOS on `gb`, `dsb`, `sg` and `ds`.
+- A fast falling switch gate leaves each terminal with the tank's differential voltage of that instant as an offset, so dp and dn split by up to 0.5 V and one went 0.12 to 0.16 V below ground at ff. The driver's NMOS now discharges the switch gate through 3, 6, 12 and 24 kΩ (MSB to bit 0), so the switch opens over a few tank cycles. A long driver NMOS instead coupled `gb` into the gate and overshot vdd (2.084 V).
+- The gate-word capacitor is 45, 22.5, 18 and 9 fF (bits 1 and 0 need more than binary), and 3 fF from `dsb` to each terminal cancels the long pull-down's charge when a released cell's `ds` rises.
+
+Both directions change the drain/source word first and the gate word 5 logic cycles (80 ns) later, with no separate release. During the lead all eight terminals fight from `voff` into `von` (35 µA at tt, 60 µA at ff), which the 28 µA divider cannot hold (`voff` fell to 0.37 V and `von` rose to 0.57 V at ff, 2.055 V). With the divider's three resistors each ten in parallel (about 280 µA):
+
+| Corner | Switch | `peak_v` (V) | `forward_v` (V) | `amp_ratio` (%) | Settle from the gate edge (ns) |
+|---|---|---|---|---|---|
+| tt | MSB on | 1.816 | 0.027 | 89.1 | 65 |
+| tt | MSB off | 1.787 | 0.027 | 88.9 | 10 |
+| ss | MSB on | 1.705 | below 0 | 86.4 | 150 |
+| ss | MSB off | 1.708 | below 0 | 82.0 | 25 |
+| ff | MSB on | 1.926 | 0.041 | 92.1 | 4 |
+| ff | MSB off | 1.911 | 0.041 | 92.9 | 4 |
+| cold | MSB on | 1.718 | 0.014 | 85.5 | 39 |
+| cold | MSB off | 1.807 | 0.014 | 83.5 | 114 |
+
+Settle is read against 300 ns steady runs in the new band, which still drift 1 to 3 MHz, so it carries about that uncertainty. Off terminals settle at 1.03 to 1.25 V (the NMOS pull-up conducts harder on the swing's troughs) and on terminals at 0.08 to 0.10 V. The 1.807 V at cold is a floating mid node's start in the deck; from 18 ns on the run's largest figure is 1.699 V.
+
+The off level leaves too little room in band 0 at ff: a steady run there at vdd − 0.4 V gave 1.949 V over its last 100 ns. With `voff` at 0.45 vdd (ideal sources) the off level falls to 1.14 V, band 0 at ff gives 1.803 V, and the switch still meets the three rows at tt, ff and cold both ways and at ss turning off (ss turning on was not run at that ratio). The MSB cell alone keeps its on-state Q at ss (20.76 before and after, schematic), and the added capacitors move band 0111 down 33.9 MHz and band 1000 down 40.7 MHz at tt, so the `vco` bench's coverage and landing error must be run again.
+
+What is left: `voff` at about 0.45 vdd from the stronger divider at every corner (about 0.5 mW), the drawn cell with its capacitors trimmed against the extracted switch charge, the sequencer (drain/source word first both ways, gate word 5 cycles later) and the logic bench's rule that a gate changes only `DS_LEAD` cycles after its own drain/source, the `bandswitch` deck's edges, start and device list, the `stress` and `vco` benches, and `bank_lead_level`, whose 0.4 V bound no longer fits a cell that raises its gate at about 0.5 to 0.6 V by design and must be replaced with a figure that this sequence guards.
+
 ## Run
 
 `signoff sim signoff/arbona.toml bandswitch --corner tt` and `--corner cold` on the branch `bank` at 83d62c6 (bench_seconds 1659 and 1614, cpu_seconds 2399 and 2348 on a shared machine), and the scratch decks `seq1.sp` (the bench's `msb_on_sequenced` deck at tt with `t_lead=16n`, 260 ns) and `seq2_on.sp` (the same with `t_cycle=0n`, 200 ns), run with plain ngspice on the bench's tt header and cells.
 
 The pull-up currents, the Q against terminal level and the intermediate levels are DC and AC runs of single devices and of the MSB cell in `/work/scratch/bankmend2` (`pu.sp`, `qlevel.sp`, `fight2.sp`, `fight3.sp`), and the trials of the push-pull cell are `pp/pp_on.sp`, `pp/pp_off.sp`, `pp/pc_off.sp`, `pp/pc_on.sp` and their ff copies there (245 ns each, the CI run's tt cells with the bank replaced) on the corner headers of the CI run of 7faa633, at tt, ss (125 °C), ff (−40 °C) and cold.
+
+The stacked cell's trials are scratch decks in `/work/scratch/pp` (`deck.py`, `measure.py`, `q.py`, runs a to h, w, v45, s and o), on the corner headers and cells written by `signoff sim signoff/arbona.toml bandswitch --corner CORNER` on commit 13d95e6.

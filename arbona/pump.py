@@ -15,8 +15,10 @@ from . import measure, spice
 from .loop import F_OUT, F_REF, N_DIV, T_REF, Corner, band_word
 
 LEVEL_NAMES = ("low", "vmid", "high")
-# A zero beyond 320 ps is four times the limit, so the curve's points stop there.
-OFFSETS = (-320e-12, -160e-12, -80e-12, -40e-12, -20e-12, 0.0, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12)
+# The points beyond 320 ps, four times the limit, run only when the zero lies out there, so a
+# pump that far off still gives its figure instead of voiding the run.
+OFFSETS = (-1280e-12, -640e-12, -320e-12, -160e-12, -80e-12, -40e-12, -20e-12, 0.0,
+           20e-12, 40e-12, 80e-12, 160e-12, 320e-12, 640e-12, 1280e-12)
 GAIN_SPAN = 20e-12
 # Each curve starts at +-GAIN_SPAN and adds the points of OFFSETS that bracket its zero, and the
 # next one out where the estimate lies closer than this to a point, so the pair is found in one step.

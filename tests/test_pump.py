@@ -58,6 +58,9 @@ def test_zero_crossing_refuses_a_curve_with_no_single_crossing(offsets, charges)
 
 # bracketing the zero
 
+# The bowed test curves cross zero a second time beyond 320 ps, so the reference zero is taken on the inner points.
+INNER = np.array([x for x in OFFSETS if abs(x) <= 320 * PS])
+
 def bracketed(zero, bow=0.0, start=(-20, 20)):
     """Offsets run, step by step from `start`, until offsets_wanted asks for no more."""
     offsets = list(np.array(start) * PS)
@@ -78,21 +81,21 @@ def test_the_zero_is_bracketed_by_neighbours_on_the_grid(zero, bow, added):
     assert sorted(np.round(np.array(offsets[2:]) / PS)) == sorted(added)
     charges = charge_line(offsets, zero * PS, bow=bow)
     assert zero_crossing(offsets, charges) == pytest.approx(
-        zero_crossing(np.array(OFFSETS), charge_line(OFFSETS, zero * PS, bow=bow)), abs=1e-6 * PS)
+        zero_crossing(INNER, charge_line(INNER, zero * PS, bow=bow)), abs=1e-6 * PS)
 
 
 def test_the_bracket_gives_the_zero_of_the_full_grid():
-    charges = charge_line(np.array(OFFSETS), 41 * PS, bow=0.3)
+    charges = charge_line(INNER, 41 * PS, bow=0.3)
     offsets = bracketed(41 * PS, bow=0.3)
     assert zero_crossing(offsets, charge_line(offsets, 41 * PS, bow=0.3)) == pytest.approx(
-        zero_crossing(np.array(OFFSETS), charges), abs=1e-6 * PS)
+        zero_crossing(INNER, charges), abs=1e-6 * PS)
     assert lock_slope(offsets, charge_line(offsets, 41 * PS, bow=0.3)) == pytest.approx(
-        lock_slope(np.array(OFFSETS), charges), rel=1e-9)
+        lock_slope(INNER, charges), rel=1e-9)
 
 
 def test_no_zero_within_the_grid_is_refused():
     with pytest.raises(measure.MeasureError):
-        bracketed(900 * PS)
+        bracketed(2000 * PS)
 
 
 def test_the_bracket_refuses_swapped_up_and_dn():

@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/arbona/spec"
 IMAGES = ROOT / "doc/img"
-CORNERS = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
+CORNERS = {"tt": 1.8, "ss": 1.71, "ff": 1.89, "cold": 1.71}
 WINDOW_EDGE = 0.4
 LOCK_TRACE = "lock_trace.txt"
 TRACE_COLUMNS = ("time_us", "frequency_mhz", "band_g", "band_ds", "cal", "cp_en", "vctrl_v", "locked")
@@ -192,7 +192,7 @@ def phase_noise(run, axis):
 
 
 def draw_tuning_curves(run):
-    figure, axes = plt.subplots(1, 3, figsize=(9, 3.4), dpi=100, sharey=True)
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(12, 3.4), dpi=100, sharey=True)
     tuning_curves(run, axes)
     figure.suptitle(f"Tuning curves of the 16 bands (vco bench, {netlist_kind(run, 'vco')})", fontsize=10)
     return figure

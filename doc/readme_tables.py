@@ -63,6 +63,7 @@ LABELS = {
     "bandswitch_peak": ("Largest device voltage across the switch sequence (project row)", "bandswitch bench"),
     "bandswitch_forward": ("Largest junction forward bias across the switch sequence (project row)",
                            "bandswitch bench"),
+    "bank_lead_level": ("Terminal level of a cell turning on at its gate edge (project row)", "bankseq deck"),
 }
 
 BENCH_ORDER = ("vco", "model", "pump", "loop", "outgate", "bandswitch", "bankseq", "startup", "stress",
@@ -190,8 +191,12 @@ def times_table(run):
             if samples:
                 text += f"; {len(samples)} samples {min(samples):.0f} to {max(samples):.0f} CPU each"
             cells.append(text)
-        lines.append(f"| `{bench}` | " + " | ".join(cells) + f" | {cpu:.0f} s ({len(measured)} runs) |")
+        lines.append(f"| `{bench}` | " + " | ".join(cells) + f" | {cpu:.0f} s ({plural(len(measured), 'run')}) |")
     return "\n".join(lines), total
+
+
+def plural(count, noun):
+    return f"{count} {noun}" + "s" * (count != 1)
 
 
 def fault_times(run):
@@ -221,7 +226,7 @@ def main():
     readme = Path(sys.argv[3]) if len(sys.argv) == 4 else ROOT / "README.md"
     bench_table, total = times_table(run)
     faults = fault_times(run)
-    fault_lines = "".join(f"\nThe `{name}` fault: {count} finished reruns, {cpu:.0f} CPU seconds."
+    fault_lines = "".join(f"\nThe `{name}` fault: {plural(count, 'finished rerun')}, {cpu:.0f} CPU seconds."
                           for name, (cpu, count) in faults.items())
     summary = (f"The rows' runs in the CI run of {commit} add up to {total:.0f} CPU seconds, "
                f"{total / 480:.0f} minutes of 8 cores at perfect packing.{fault_lines}")

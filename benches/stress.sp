@@ -3,7 +3,7 @@
 .include $ROOT/cells/vco.spice
 
 * point and start state, set by the control block before each run
-.param vset={vdd/2} band=0 vdiff_ic=0.11 vctrl_ic={vdd/2} off_ic=1.0
+.param vset={vdd/2} band=0 vdiff_ic=0.11 vctrl_ic={vdd/2} off_ic=1.0 on_ic={0.048*vdd}
 
 vsup vdd 0 {vdd}
 vvco vddvco 0 {vdd}
@@ -35,10 +35,10 @@ cbufout bufout 0 20f
 * last run in the same band left. The on terminals start at von, 0.048 vdd from the bank's
 * divider, where its weak pull-downs hold them.
 .ic v(tp)={0.62+vdiff_ic/2} v(tn)={0.62-vdiff_ic/2} v(vctrl)={vctrl_ic}
-.ic v(xvco.xbank.dp3)={(1-band)*off_ic+band*0.048*vdd} v(xvco.xbank.dn3)={(1-band)*off_ic+band*0.048*vdd}
-.ic v(xvco.xbank.dp2)={(1-band)*off_ic+band*0.048*vdd} v(xvco.xbank.dn2)={(1-band)*off_ic+band*0.048*vdd}
-.ic v(xvco.xbank.dp1)={(1-band)*off_ic+band*0.048*vdd} v(xvco.xbank.dn1)={(1-band)*off_ic+band*0.048*vdd}
-.ic v(xvco.xbank.dp0)={(1-band)*off_ic+band*0.048*vdd} v(xvco.xbank.dn0)={(1-band)*off_ic+band*0.048*vdd}
+.ic v(xvco.xbank.dp3)={(1-band)*off_ic+band*on_ic} v(xvco.xbank.dn3)={(1-band)*off_ic+band*on_ic}
+.ic v(xvco.xbank.dp2)={(1-band)*off_ic+band*on_ic} v(xvco.xbank.dn2)={(1-band)*off_ic+band*on_ic}
+.ic v(xvco.xbank.dp1)={(1-band)*off_ic+band*on_ic} v(xvco.xbank.dn1)={(1-band)*off_ic+band*on_ic}
+.ic v(xvco.xbank.dp0)={(1-band)*off_ic+band*on_ic} v(xvco.xbank.dn0)={(1-band)*off_ic+band*on_ic}
 .ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
 .options method=trap
 

@@ -79,12 +79,12 @@ def amplitude_ratio(times, amplitude, steady_start, switch_start, end):
 
 
 def settle_time(times, frequency, release, final, tolerance=TOLERANCE, hold=HOLD):
-    """Time from the release until the frequency stays within tolerance of its final value.
+    """Time from the last edge of a switch until the frequency stays within tolerance of its final value.
 
     The run must show the frequency holding for at least hold after that point, or the figure is refused."""
     after = times >= release
     if not np.any(after):
-        raise MeasureError("no frequency value after the release")
+        raise MeasureError("no frequency value after the last edge")
     times = times[after]
     off = np.abs(frequency[after] - final) > tolerance
     if not np.any(off):
@@ -93,7 +93,7 @@ def settle_time(times, frequency, release, final, tolerance=TOLERANCE, hold=HOLD
     if times[-1] - last < hold:
         shown = max(times[-1] - release - hold, 0.0)
         raise MeasureError(f"the frequency is still {tolerance / 1e6:.0f} MHz or more off its final value "
-                           f"{(last - release) * 1e9:.0f} ns after the release, and the run can show "
+                           f"{(last - release) * 1e9:.0f} ns after the last edge, and the run can show "
                            f"a settle of at most {shown * 1e9:.0f} ns")
     return float(last - release)
 
@@ -113,8 +113,8 @@ def worst_after(t, values, start):
 def switch_figures(t, vd, switch, release, stop):
     """Amplitude ratio, steady frequency and frequency track of one band switch.
 
-    switch is the first edge of the switch, release the drain/source release that the settle time
-    counts from, and stop the end of the span that belongs to this switch."""
+    switch is the first edge of the switch, release its last edge (the gate word) that the settle
+    time counts from, and stop the end of the span that belongs to this switch."""
     edges = cycle_edges(t, vd)
     edges = edges[edges <= stop]
     amp_times, amplitude = amplitude_track(t, vd, edges)
@@ -158,16 +158,17 @@ def spice_number(text):
 def deck_times(text):
     """The switch times and run length written in the deck."""
     found = {}
-    for name in ("t_on", "t_lead", "t_cycle"):
+    for name in ("t_on", "t_lead"):
         match = re.search(rf"^\.param\s.*\b{name}=(\S+)", text, re.M)
         if not match:
             raise MeasureError(f"the deck gives no {name}")
         found[name] = spice_number(match.group(1))
-    match = re.search(r"^\s*tran\s+\S+\s+(\S+)", text, re.M)
-    if not match:
+    # the last tran line is the switch run; an earlier one may find the tank's common mode
+    stops = re.findall(r"^\s*tran\s+\S+\s+(\S+)", text, re.M)
+    if not stops:
         raise MeasureError("the deck has no tran line")
-    found["t_stop"] = spice_number(match.group(1))
-    if not 0 < found["t_on"] < found["t_on"] + found["t_lead"] + found["t_cycle"] < found["t_stop"]:
+    found["t_stop"] = spice_number(stops[-1])
+    if not 0 < found["t_on"] < found["t_on"] + found["t_lead"] < found["t_stop"]:
         raise MeasureError("the deck's switch times are out of order")
     return found
 
@@ -179,8 +180,7 @@ def measure_run(table, times, together):
     vd = data["v(tp)"] - data["v(tn)"]
     gate = times["t_on"] + times["t_lead"]
     first = gate if together else times["t_on"]
-    release = gate if together else gate + times["t_cycle"]
-    figures = switch_figures(t, vd, first, release, times["t_stop"])
+    figures = switch_figures(t, vd, first, gate, times["t_stop"])
 
     # device voltages from the steady span before the first edge to the end of the run
     figures["peak"] = worst_after(t, data["stress"], first - STEADY_SPAN)

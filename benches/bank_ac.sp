@@ -13,6 +13,9 @@ vg2 g2 0 {b2*vdd}
 vg1 g1 0 {b1*vdd}
 vg0 g0 0 {b0*vdd}
 xbank tp tn g3 g2 g1 g0 g3 g2 g1 g0 vdd 0 bank
+
+* start the divider near its levels, away from the resistors' spurious high-voltage solution
+.nodeset v(xbank.voff)=0.65 v(xbank.von)=0.08
 .ends code
 
 * differential drive, 1 V across each tank pair

@@ -23,7 +23,7 @@ module outgate_ctrl #(
     localparam int RESET_CYCLES    = 2;
     localparam int BAND_WRITE      = 5;
     localparam int CTRL_WRITE      = 6;
-    localparam int SWITCH_WRITE    = PREAMBLE_CYCLES - 9;
+    localparam int SWITCH_WRITE    = PREAMBLE_CYCLES - 6;
 
     localparam logic [3:0] ADDR_CTRL = 4'h0;
     localparam logic [3:0] ADDR_BAND = 4'h1;
@@ -103,7 +103,7 @@ module outgate_ctrl #(
     // d_cosim holds every output at 0 through the operating point, so the vector carries each
     // bit's change from its start value, and the bridge of a bit that starts at 1 inverts it.
     // A band switch run starts with the drain/source step already taken (see the handover).
-    assign start_ds   = SWITCH_BAND >= 0 ? BAND[3:0] | SWITCH_BAND[3:0] : BAND[3:0];
+    assign start_ds   = SWITCH_BAND >= 0 ? SWITCH_BAND[3:0] : BAND[3:0];
     assign start_word = {BAND[3:0], start_ds, 2'b00, 1'b0, 1'b1, 2'b01, 1'b1, 1'b0, 1'b0, 1'b1};
     assign run_word   = {band_g, band_ds, cal, cp_en, hold_arm, icp_trim, (out_en & bench_enable) | GATE_HELD_OPEN,
                          wide_clr, ref_lost, locked};
@@ -133,7 +133,7 @@ module outgate_ctrl #(
     // A band switch is written in the preamble early enough that the controller hands over
     // in its wait between the drain/source step and the gate step, with the output parked by
     // its restart. The analog side starts from that drain/source word, so the run begins one
-    // or two logic cycles before the gate step instead of 128 ns before it.
+    // or two logic cycles before the gate step instead of 80 ns before it.
     initial begin
         #(HANDOVER_PS / 1000.0);
         if ({band_g, band_ds, cal, cp_en, icp_trim, ref_lost} != {BAND[3:0], start_ds, 2'b00, 1'b1, 2'b01, 1'b0} ||

@@ -3,7 +3,7 @@
 .include $ROOT/cells/vco.spice
 
 * point and start state, set by the control block before each run
-.param vset={vdd/2} band=0 vdiff_ic=0.11 vctrl_ic={vdd/2} off_ic=1.0 on_ic={0.048*vdd}
+.param vset={vdd/2} band=0 vdiff_ic=0.11 vctrl_ic={vdd/2} off_ic=1.0 on_ic=0.1
 
 vsup vdd 0 {vdd}
 vvco vddvco 0 {vdd}
@@ -30,15 +30,16 @@ xobuf tp tn bufout ibuf vdd 0 out_buf
 cbufout bufout 0 20f
 
 * start near the steady swing
-* The off terminals settle within about 50 mV of voff, and the weak pull-ups take
-* hundreds of nanoseconds to move them, so each run starts them at the mean that the
-* last run in the same band left. The on terminals start at von, 0.048 vdd from the bank's
-* divider, where its weak pull-downs hold them.
+* Off terminals start at voff and on terminals and the stacks' middles at von, both read
+* from the operating point, where the bias resistors hold their means.
+.param term_ic={(1-band)*off_ic+band*on_ic}
 .ic v(tp)={0.62+vdiff_ic/2} v(tn)={0.62-vdiff_ic/2} v(vctrl)={vctrl_ic}
-.ic v(xvco.xbank.dp3)={(1-band)*off_ic+band*on_ic} v(xvco.xbank.dn3)={(1-band)*off_ic+band*on_ic}
-.ic v(xvco.xbank.dp2)={(1-band)*off_ic+band*on_ic} v(xvco.xbank.dn2)={(1-band)*off_ic+band*on_ic}
-.ic v(xvco.xbank.dp1)={(1-band)*off_ic+band*on_ic} v(xvco.xbank.dn1)={(1-band)*off_ic+band*on_ic}
-.ic v(xvco.xbank.dp0)={(1-band)*off_ic+band*on_ic} v(xvco.xbank.dn0)={(1-band)*off_ic+band*on_ic}
+.ic v(xvco.xbank.dp3)={term_ic} v(xvco.xbank.dn3)={term_ic} v(xvco.xbank.mup3)={term_ic} v(xvco.xbank.mun3)={term_ic}
+.ic v(xvco.xbank.dp2)={term_ic} v(xvco.xbank.dn2)={term_ic} v(xvco.xbank.mup2)={term_ic} v(xvco.xbank.mun2)={term_ic}
+.ic v(xvco.xbank.dp1)={term_ic} v(xvco.xbank.dn1)={term_ic} v(xvco.xbank.mup1)={term_ic} v(xvco.xbank.mun1)={term_ic}
+.ic v(xvco.xbank.dp0)={term_ic} v(xvco.xbank.dn0)={term_ic} v(xvco.xbank.mup0)={term_ic} v(xvco.xbank.mun0)={term_ic}
+.ic v(xvco.xbank.mdp3)={on_ic} v(xvco.xbank.mdn3)={on_ic} v(xvco.xbank.mdp2)={on_ic} v(xvco.xbank.mdn2)={on_ic}
+.ic v(xvco.xbank.mdp1)={on_ic} v(xvco.xbank.mdn1)={on_ic} v(xvco.xbank.mdp0)={on_ic} v(xvco.xbank.mdn0)={on_ic}
 .ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
 .options method=trap
 
@@ -50,7 +51,8 @@ set startdate = "$curplotdate"
 op
 setplot const
 let vddv = op1.v(vdd)
-let offic = op1.v(xvco.xbank.voff) - 0.05
+let offic = op1.v(xvco.xbank.voff)
+let onic = op1.v(xvco.xbank.von)
 destroy all
 
 * cases: band 0 at vlo and vhi, then band 15 at vlo and vhi
@@ -92,6 +94,7 @@ while case < 4
   alterparam vctrl_ic = $&pv
   alterparam vdiff_ic = $&dvic
   alterparam off_ic = $&offic
+  alterparam on_ic = $&onic
   reset
   tran 5p $&tstop 0 5p
 
@@ -161,28 +164,36 @@ while case < 4
   let fwd = mx(fwd, -v(xdiv.bs))
   let fwd = mx(fwd, -v(xdiv.ss))
 
-* bank: switch, weak pull-up and pull-down on each terminal
+* bank: switch, and the bias of each terminal
+  let von = v(xvco.xbank.von)
   let stress = vector(length(ts))*0
   foreach bit 3 2 1 0
-    let vdp = v(xvco.xbank.dp$bit)
-    let vdn = v(xvco.xbank.dn$bit)
     let vsg = v(xvco.xbank.sg$bit)
+    let vgb = v(xvco.xbank.gb$bit)
     let vds = v(w$bit)
-    let stress = mx(stress, abs(vsg - vdp))
-    let stress = mx(stress, abs(vsg - vdn))
-    let stress = mx(stress, abs(vdp - vdn))
-    let stress = mx(stress, abs(vds - vdp))
-    let stress = mx(stress, abs(vds - vdn))
-    let stress = mx(stress, abs(vds - voff))
-    let stress = mx(stress, abs(vdp - voff))
-    let stress = mx(stress, abs(vdn - voff))
-    let stress = mx(stress, abs(vds))
-    let stress = mx(stress, abs(vdp))
-    let stress = mx(stress, abs(vdn))
-    let fwd = mx(fwd, -vdp)
-    let fwd = mx(fwd, -vdn)
-    let fwd = mx(fwd, vdp - vddn)
-    let fwd = mx(fwd, vdn - vddn)
+    let vdsb = v(xvco.xbank.dsb$bit)
+    let stress = mx(stress, abs(vsg - v(xvco.xbank.dp$bit)))
+    let stress = mx(stress, abs(vsg - v(xvco.xbank.dn$bit)))
+    let stress = mx(stress, abs(v(xvco.xbank.dp$bit) - v(xvco.xbank.dn$bit)))
+    foreach side p n
+      let vt = v(xvco.xbank.d{$side}$bit)
+      let vup = v(xvco.xbank.mu{$side}$bit)
+      let vdown = v(xvco.xbank.md{$side}$bit)
+      let stress = mx(stress, abs(vt))
+      let stress = mx(stress, abs(vgb - vup))
+      let stress = mx(stress, abs(vdsb - vup))
+      let stress = mx(stress, abs(vgb - voff))
+      let stress = mx(stress, abs(vdsb - voff))
+      let stress = mx(stress, abs(vup - voff))
+      let stress = mx(stress, abs(vsg - vdown))
+      let stress = mx(stress, abs(vt - vdown))
+      let stress = mx(stress, abs(vds - vdown))
+      let stress = mx(stress, abs(vds - von))
+      let stress = mx(stress, abs(vdown - von))
+      let fwd = mx(fwd, -vt)
+      let fwd = mx(fwd, -vup)
+      let fwd = mx(fwd, -vdown)
+    end
   end
 
 * varactor sections, gate to well

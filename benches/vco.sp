@@ -7,7 +7,7 @@
 .param vcm_ic=0.62 vdiff_ic=0.11 vctrl_ic={vdd/2}
 .param dp3_ic={vdd-0.1} dn3_ic={vdd-0.15} dp2_ic={vdd-0.1} dn2_ic={vdd-0.15}
 .param dp1_ic={vdd-0.1} dn1_ic={vdd-0.15} dp0_ic={vdd-0.1} dn0_ic={vdd-0.15}
-.param top_ic=0 ibp_ic=0 bufgp_ic=0 bufgn_ic=0 bufvb_ic=0
+.param von_ic=0.1 top_ic=0 ibp_ic=0 bufgp_ic=0 bufgn_ic=0 bufvb_ic=0
 .param gp1_ic=0 gp2_ic=0 gp3_ic=0 gp4_ic=0 gp5_ic=0 gp6_ic=0 gpt_ic=0
 .param gn1_ic=0 gn2_ic=0 gn3_ic=0 gn4_ic=0 gn5_ic=0 gn6_ic=0 gnt_ic=0
 .param lad1_ic=0 lad2_ic=0 lad3_ic=0 lad4_ic=0 lad5_ic=0 lad6_ic=0 tdrift_ic=0 tdiode_ic=0
@@ -49,7 +49,7 @@ cbufout bufout 0 20f
 * gates and taps and the buffer's input start at their DC level plus their swing at that
 * instant, because their resistors hold the mean there once settled, which takes tens of
 * nanoseconds. The off-cell terminals start offset by the shift that the previous runs
-* showed, so their means land on the settled value.
+* showed, so their means land on the settled value. On-cell terminals start at von.
 .ic v(tp)={vcm_ic+vdiff_ic/2} v(tn)={vcm_ic-vdiff_ic/2} v(vctrl)={vctrl_ic}
 .ic v(xvco.xcore.top)={top_ic} v(ibp)={ibp_ic}
 .ic v(xobuf.gp)={bufgp_ic} v(xobuf.gn)={bufgn_ic} v(xobuf.vb)={bufvb_ic}
@@ -61,10 +61,18 @@ cbufout bufout 0 20f
 .ic v(xvco.xvar.lad1)={lad1_ic} v(xvco.xvar.lad2)={lad2_ic} v(xvco.xvar.lad3)={lad3_ic}
 .ic v(xvco.xvar.lad4)={lad4_ic} v(xvco.xvar.lad5)={lad5_ic} v(xvco.xvar.lad6)={lad6_ic}
 .ic v(xvco.xvar.tdrift)={tdrift_ic} v(xvco.xvar.tdiode)={tdiode_ic}
-.ic v(xvco.xbank.dp3)={(1-bit3)*dp3_ic} v(xvco.xbank.dn3)={(1-bit3)*dn3_ic}
-.ic v(xvco.xbank.dp2)={(1-bit2)*dp2_ic} v(xvco.xbank.dn2)={(1-bit2)*dn2_ic}
-.ic v(xvco.xbank.dp1)={(1-bit1)*dp1_ic} v(xvco.xbank.dn1)={(1-bit1)*dn1_ic}
-.ic v(xvco.xbank.dp0)={(1-bit0)*dp0_ic} v(xvco.xbank.dn0)={(1-bit0)*dn0_ic}
+.param tp3_ic={(1-bit3)*dp3_ic+bit3*von_ic} tn3_ic={(1-bit3)*dn3_ic+bit3*von_ic}
+.param tp2_ic={(1-bit2)*dp2_ic+bit2*von_ic} tn2_ic={(1-bit2)*dn2_ic+bit2*von_ic}
+.param tp1_ic={(1-bit1)*dp1_ic+bit1*von_ic} tn1_ic={(1-bit1)*dn1_ic+bit1*von_ic}
+.param tp0_ic={(1-bit0)*dp0_ic+bit0*von_ic} tn0_ic={(1-bit0)*dn0_ic+bit0*von_ic}
+.ic v(xvco.xbank.dp3)={tp3_ic} v(xvco.xbank.mup3)={tp3_ic} v(xvco.xbank.mdp3)={tp3_ic}
+.ic v(xvco.xbank.dn3)={tn3_ic} v(xvco.xbank.mun3)={tn3_ic} v(xvco.xbank.mdn3)={tn3_ic}
+.ic v(xvco.xbank.dp2)={tp2_ic} v(xvco.xbank.mup2)={tp2_ic} v(xvco.xbank.mdp2)={tp2_ic}
+.ic v(xvco.xbank.dn2)={tn2_ic} v(xvco.xbank.mun2)={tn2_ic} v(xvco.xbank.mdn2)={tn2_ic}
+.ic v(xvco.xbank.dp1)={tp1_ic} v(xvco.xbank.mup1)={tp1_ic} v(xvco.xbank.mdp1)={tp1_ic}
+.ic v(xvco.xbank.dn1)={tn1_ic} v(xvco.xbank.mun1)={tn1_ic} v(xvco.xbank.mdn1)={tn1_ic}
+.ic v(xvco.xbank.dp0)={tp0_ic} v(xvco.xbank.mup0)={tp0_ic} v(xvco.xbank.mdp0)={tp0_ic}
+.ic v(xvco.xbank.dn0)={tn0_ic} v(xvco.xbank.mun0)={tn0_ic} v(xvco.xbank.mdn0)={tn0_ic}
 .ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.6}
 * Every operating point goes straight to gmin stepping (noopiter): at ff, 125 C, 1.89 V a
 * first plain Newton step from the new temperature's start took a varactor gate far enough
@@ -80,6 +88,9 @@ op
 setplot const
 let vddv = op1.v(vdd)
 let vmidv = op1.v(vmid)
+let vonv = op1.v(xvco.xbank.von)
+let voffv = op1.v(xvco.xbank.voff)
+alterparam von_ic = $&vonv
 
 * slow nodes: tail, tail bias, buffer input, varactor gates and taps
 * They are kept as offsets from their DC values, so that a temperature step moves them
@@ -124,11 +135,10 @@ let it = vector(8)*0
 let kvco = 165
 let vt4g = 0
 let it4 = 0
-* An off cell's terminals settle at voff, the bank's divider at vdd/2, within about
-* 15 mV, where its weak pair passes no mean current over the swing.
-let doff = vddv/2
-let icp = vector(4)*0 + vddv/2 + 0.025
-let icn = vector(4)*0 + vddv/2 - 0.025
+* An off cell's terminals settle at voff, where their bias resistors pass no mean current.
+let doff = voffv
+let icp = vector(4)*0 + voffv + 0.025
+let icn = vector(4)*0 + voffv - 0.025
 let mp = vector(4)
 let mn = vector(4)
 let cmic = 0.62

@@ -20,4 +20,10 @@ cw_ds2 ds2 vss 3f ; wire estimate, 30 um
 cw_ds1 ds1 vss 3f ; wire estimate, 30 um
 cw_ds0 ds0 vss 3f ; wire estimate, 30 um
 
+* bank bias start
+* The kit's poly resistors have a quadratic voltage coefficient, so the bank's divider also
+* solves with voff and von near 100 V, where their currents vanish. At tt, -40 C a plain
+* operating point landed there. The hint starts Newton near the real levels.
+.nodeset v(xbank.voff)=0.65 v(xbank.von)=0.08
+
 .ends vco

@@ -21,7 +21,7 @@ def figs(run, bench, corner):
 
 BANKRUN = Path(sys.argv[4])
 COMMIT = sys.argv[5]
-F = {(b, c): figs(RUN, b, c) for b in ("vco", "bandswitch", "pump", "model", "loop", "outgate") for c in CORNERS}
+F = {(b, c): figs(RUN, b, c) for b in ("vco", "bandswitch", "bankseq", "pump", "model", "loop", "outgate") for c in CORNERS}
 F.update({(b, "tt"): figs(RUN, b, "tt") for b in ("logic", "flow")})
 F.update({("bank_ac", c): figs(BANKRUN, "bank_ac", c) for c in ("tt", "ss", "ff")})
 F.update({(b, f"{c}_temp_{t}"): figs(RUN, b, f"{c}_temp_{t}") for b in ("startup", "stress", "outbuf", "pfdcp") for c, t in ENDS})
@@ -36,6 +36,7 @@ RUNS = {
     "pump": "`pump` bench in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
     "model": "`model` bench in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
     "bandswitch": "`bandswitch` bench in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
+    "bankseq": "`bankseq` deck in the CI run of {COMMIT}, extracted bank.",
     "loop": "`loop` bench in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
     "bank_ac": "`bank_ac` bench in the CI run of {COMMIT} (`signoff run signoff/bank.toml`), extraction of the drawn bank.",
     "outgate": "`outgate` bench in the CI run of {COMMIT}, extracted bank, the other blocks schematic.",
@@ -70,7 +71,9 @@ vco = table([
 ], "vco", "Figure")
 bsw = table([
     ("smallest amplitude, sequenced, `amp_ratio_pct` (%)", "amp_ratio_pct", ".1f", "≥ 80 (project row)"),
-    ("settling after the release, sequenced, `settle_ns`", "settle_ns", ".1f", "≤ 960 (project row)"),
+    ("settling after the gate word, sequenced, `settle_ns`", "settle_ns", ".1f", "≤ 960 (project row)"),
+    ("largest device voltage, `peak_v` (V)", "peak_v", ".3f", "≤ 1.95 (project row)"),
+    ("largest junction forward bias, `forward_v` (V)", "forward_v", ".3f", "≤ 0.3 (project row)"),
     ("smallest amplitude, MSB turning on (%)", "amp_ratio_msb_on_pct", ".1f", ""),
     ("smallest amplitude, MSB turning off (%)", "amp_ratio_msb_off_pct", ".1f", ""),
     ("settling, MSB turning on (ns)", "settle_msb_on_ns", ".1f", ""),
@@ -78,6 +81,12 @@ bsw = table([
     ("bench time (s)", "bench_seconds", ".0f", ""),
     ("CPU time (s)", "cpu_seconds", ".0f", ""),
 ], "bandswitch", "Figure")
+bankseq = table([
+    ("largest device voltage, every cell on and off, `peak_v` (V)", "peak_v", ".3f", "≤ 1.95 (project row)"),
+    ("largest junction forward bias, `forward_v` (V)", "forward_v", ".3f", "≤ 0.3 (project row)"),
+    ("bench time (s)", "bench_seconds", ".0f", ""),
+    ("CPU time (s)", "cpu_seconds", ".0f", ""),
+], "bankseq", "Figure")
 pump = table([
     ("static phase error, worst of three voltages, `phase_error_ps`", "phase_error_ps", ".1f", "≤ 80"),
     ("reference spur, `spur_dbc`", "spur_dbc", ".1f", "≤ −42"),
@@ -249,7 +258,7 @@ logic = single("logic", [
 ], f"`logic` bench in the CI run of {COMMIT} (RTL in Icarus, no corners).")
 refj = "/".join(v("model", c, "reference_jitter_ps", ".3f") for c in CORNERS)
 t = Path(sys.argv[3]).read_text()
-for key, val in (("VCO_TABLE", vco), ("BANDSWITCH_TABLE", bsw), ("PUMP_TABLE", pump), ("MODEL_TABLE", model), ("LOOP_TABLE", loop), ("BANK_TABLE", bank), ("OUTGATE_TABLE", outgate), ("SUMMARY_TABLE", summary_table), ("ENDS_TABLE", ends), ("FLOW_TABLE", flow), ("LOGIC_TABLE", logic), ("CIRUN", COMMIT), ("REFJ", refj)):
+for key, val in (("VCO_TABLE", vco), ("BANDSWITCH_TABLE", bsw), ("BANKSEQ_TABLE", bankseq), ("PUMP_TABLE", pump), ("MODEL_TABLE", model), ("LOOP_TABLE", loop), ("BANK_TABLE", bank), ("OUTGATE_TABLE", outgate), ("SUMMARY_TABLE", summary_table), ("ENDS_TABLE", ends), ("FLOW_TABLE", flow), ("LOGIC_TABLE", logic), ("CIRUN", COMMIT), ("REFJ", refj)):
     t = t.replace(key, val)
 out.write_text(t)
 for (bench, corner), found in F.items():

@@ -59,11 +59,13 @@ LABELS = {
     "temperature_drift": ("Drift of a held band, −40 to 125 °C (project row)", "vco bench"),
     "kvco_centre": ("Kvco at the lock point, own temperature and both ends (project row)", "vco bench"),
     "bandswitch_amplitude": ("Amplitude across an MSB switch, sequenced (project row)", "bandswitch bench"),
-    "bandswitch_settle": ("Settling after a drain/source release (project row)", "bandswitch bench"),
+    "bandswitch_settle": ("Settling after the gate word of a band change (project row)", "bandswitch bench"),
     "bandswitch_peak": ("Largest device voltage across the switch sequence (project row)", "bandswitch bench"),
     "bandswitch_forward": ("Largest junction forward bias across the switch sequence (project row)",
                            "bandswitch bench"),
-    "bank_lead_level": ("Terminal level of a cell turning on at its gate edge (project row)", "bankseq deck"),
+    "bank_sequence_peak": ("Largest device voltage of the bank, every cell switched (project row)", "bankseq deck"),
+    "bank_sequence_forward": ("Largest junction forward bias of the bank, every cell switched (project row)",
+                              "bankseq deck"),
 }
 
 BENCH_ORDER = ("vco", "model", "pump", "loop", "outgate", "bandswitch", "bankseq", "startup", "stress",

@@ -32,7 +32,7 @@ class LoopParams:
     `bands` holds the frequency of bands 0 to 15 at vmid (band 0, every cell off, is the
     highest). `tuning` is the frequency offset against vctrl - vmid, either a callable or a
     table of (volts, hertz) points. `c3` includes the varactor's load on vctrl. After a
-    drain/source release the tank is off by `bank_offset` (signed, Hz) and settles with
+    change of the gate word the tank is off by `bank_offset` (signed, Hz) and settles with
     `bank_tau`.
 
     `charge`, when given, is the pump's measured net charge per reference cycle against the
@@ -310,7 +310,6 @@ class Loop:
             raise ValueError("phase must be finite")
         self.nodes = [vctrl, vctrl, vctrl]
         self.band = band
-        self.ds = band
         self.cycle = 0
         self.tail = 0.0
         self.tail_time = 0.0
@@ -352,12 +351,11 @@ class Loop:
         t = t_ref - period / 2
         end = t_ref + period / 2
 
-        # bank gates and drain/source releases
-        self.band = band_g
-        if self.ds & ~band_ds:
+        # bank words
+        if band_g != self.band:
             self.tail = self._tail_at(t) + p.bank_offset
             self.tail_time = t
-        self.ds = band_ds
+        self.band = band_g
 
         calibrating = cal != 0
         network = self.networks[calibrating]

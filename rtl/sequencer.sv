@@ -1,7 +1,7 @@
 // Start-up and supervision sequencer. It runs the band search with cal at vmid, closes the
 // loop, waits for phase lock, opens the output gate and then watches phase, frequency and
-// the reference. Every band change pulls the drain/source of the cells turning on low
-// first, changes the gates 8 cycles later, releases the cells turned off and then settles.
+// the reference. Every band change sets the new drain/source word first, so the terminals
+// of each changing cell stand at their middle level, and sets the gate word 5 cycles later.
 
 `timescale 1ns / 1ps
 
@@ -49,7 +49,7 @@ module sequencer (
     output logic       cal_fail
 );
 
-    localparam logic [5:0]  DS_LEAD      = 6'd8;
+    localparam logic [5:0]  DS_LEAD      = 6'd5;
     localparam logic [5:0]  SETTLE_WAIT  = 6'd60;
     localparam logic [5:0]  CAL_WAIT     = 6'd32;
 
@@ -68,7 +68,6 @@ module sequencer (
         PLAN,
         MOVE,
         GATE,
-        RELEASE,
         SETTLE,
         COUNT,
         CLOSE,
@@ -94,7 +93,7 @@ module sequencer (
 
     assign lock_arm    = (state == LOCK_WAIT) || (state == RELOCK);
     assign watch       = (state == WATCH);
-    assign bank_busy   = (state == GATE) || (state == RELEASE);
+    assign bank_busy   = (state == GATE);
     assign restart_now = restart || restart_pending;
 
     // Entry into lock
@@ -154,8 +153,8 @@ module sequencer (
             end
 
             // Register restart or disable
-            // A bank change in progress is finished first, so its drain/source release
-            // is never skipped.
+            // A bank change in progress is finished first, so the gate word always
+            // follows its drain/source word.
             if (!bank_busy && (!enable || restart_now)) begin
                 restart_pending <= 1'b0;
                 out_en          <= 1'b0;
@@ -231,7 +230,7 @@ module sequencer (
                             cal <= move_cal;
                         end
                         if (target != band_g) begin
-                            band_ds    <= band_ds | target;
+                            band_ds    <= target;
                             wait_count <= DS_LEAD - 6'd1;
                             state      <= GATE;
                         end else begin
@@ -245,24 +244,19 @@ module sequencer (
                         end
                     end
 
+                    // The settle wait covers a cal move made at the same time
                     GATE: begin
                         if (wait_count == 6'd0) begin
-                            band_g <= target;
-                            state  <= RELEASE;
+                            band_g     <= target;
+                            cal_moved  <= 1'b0;
+                            wait_count <= SETTLE_WAIT - REQUEST_DELAY;
+                            if (after == FORCE) begin
+                                state <= FORCE;
+                            end else begin
+                                state <= SETTLE;
+                            end
                         end else begin
                             wait_count <= wait_count - 6'd1;
-                        end
-                    end
-
-                    // The settle wait covers a cal move made at the same time
-                    RELEASE: begin
-                        band_ds    <= target;
-                        cal_moved  <= 1'b0;
-                        wait_count <= SETTLE_WAIT - REQUEST_DELAY;
-                        if (after == FORCE) begin
-                            state <= FORCE;
-                        end else begin
-                            state <= SETTLE;
                         end
                     end
 

@@ -160,7 +160,7 @@ def test_a_stopped_tank_is_refused():
 
 
 def test_a_missing_or_garbled_table_is_refused(tmp_path):
-    times = {"t_on": 15e-9, "t_lead": 128e-9, "t_cycle": 16e-9, "t_stop": 459e-9}
+    times = {"t_on": 15e-9, "t_lead": 80e-9, "t_stop": 320e-9}
     with pytest.raises(MeasureError):
         bandswitch.measure_run(tmp_path / "absent.txt", times, False)
     with pytest.raises(MeasureError):
@@ -168,15 +168,16 @@ def test_a_missing_or_garbled_table_is_refused(tmp_path):
 
 
 def test_deck_times_read_scaled_numbers_and_refuse_a_missing_one():
-    text = ".param t_on=15n t_lead=128n t_cycle=16n t_edge=0.2n\n  tran 5p 459n 0 5p\n"
+    text = ".param t_on=15n t_lead=80n t_edge=0.2n\n  tran 5p 320n 0 5p\n"
     times = bandswitch.deck_times(text)
     assert times["t_on"] == pytest.approx(15e-9)
-    assert times["t_cycle"] == pytest.approx(16e-9)
-    assert times["t_stop"] == pytest.approx(459e-9)
+    assert times["t_lead"] == pytest.approx(80e-9)
+    assert times["t_stop"] == pytest.approx(320e-9)
     with pytest.raises(MeasureError):
-        bandswitch.deck_times(text.replace("t_cycle=16n ", ""))
+        bandswitch.deck_times(text.replace("t_lead=80n ", ""))
     with pytest.raises(MeasureError):
-        bandswitch.deck_times(text.replace("459n", "100n"))
+        bandswitch.deck_times(text.replace("320n", "90n"))
+    assert bandswitch.deck_times("  tran 5p 10n 0 5p\n" + text)["t_stop"] == pytest.approx(320e-9)
     with pytest.raises(MeasureError):
         bandswitch.spice_number("16 ns")
 
@@ -206,10 +207,10 @@ def test_together_runs_only_on_request():
         bandswitch.together_wanted({"BANDSWITCH_TOGETHER": "yes"})
 
 
-def test_measure_run_counts_the_settle_from_the_right_edge(tmp_path):
-    # sequenced: first edge at t_on, release one logic cycle after the gates; together: both at the gates
-    times = {"t_on": 15e-9, "t_lead": 128e-9, "t_cycle": 16e-9, "t_stop": 459e-9}
-    t, vd = tank(459e-9, settling(3.96e9, 4.0e9, 159e-9, 20e-9), lambda t: np.full_like(t, 1.3))
+def test_measure_run_counts_the_settle_from_the_gate_edge(tmp_path):
+    # sequenced: first edge at t_on, gate word t_lead later; together: both at the gate edge
+    times = {"t_on": 15e-9, "t_lead": 80e-9, "t_stop": 320e-9}
+    t, vd = tank(320e-9, settling(3.96e9, 4.0e9, 95e-9, 20e-9), lambda t: np.full_like(t, 1.3))
     table = tmp_path / "bandswitch.txt"
     stress = np.full_like(t, 1.2)
     forward = np.full_like(t, -0.5)
@@ -218,13 +219,13 @@ def test_measure_run_counts_the_settle_from_the_right_edge(tmp_path):
     sequenced = bandswitch.settle_against(bandswitch.measure_run(table, times, False), 4.0e9)
     together = bandswitch.settle_against(bandswitch.measure_run(table, times, True), 4.0e9)
     assert sequenced["settle"] == pytest.approx(59.9e-9, abs=3e-9)
-    assert together["settle"] == pytest.approx(59.9e-9 + 16e-9, abs=3e-9)
+    assert together["settle"] == pytest.approx(59.9e-9, abs=3e-9)
     assert sequenced["peak"] == pytest.approx(1.2)
     assert sequenced["forward"] == pytest.approx(-0.5)
 
 
 def test_measure_run_refuses_a_table_without_device_voltages(tmp_path):
-    times = {"t_on": 15e-9, "t_lead": 128e-9, "t_cycle": 16e-9, "t_stop": 459e-9}
+    times = {"t_on": 15e-9, "t_lead": 80e-9, "t_stop": 320e-9}
     t, vd = tank(459e-9, lambda t: np.full_like(t, 4.0e9), lambda t: np.full_like(t, 1.3))
     table = tmp_path / "bandswitch.txt"
     np.savetxt(table, np.column_stack([t, vd / 2 + 0.6, -vd / 2 + 0.6]), header="time v(tp) v(tn)", comments="")

@@ -201,7 +201,7 @@ def test_clk_div_period_is_two_feedback_periods():
     assert loop.clk_div == 1
 
 
-def test_bank_release_leaves_a_decaying_offset():
+def test_gate_word_change_leaves_a_decaying_offset():
     p = params()
     loop = Loop(p, band=9)
     run(loop, 1, band_g=9, band_ds=9, cp_en=0)

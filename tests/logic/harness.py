@@ -21,7 +21,8 @@ T_REF_PS = 8000
 
 # Pump, filter and bank of the first cut. Icp is the pfdcp deck's 0.26 fC/ps, the filter is
 # cells/loop_filter.spice with the varactor's 0.3 pF and the 15 fF wire in c3, and the bank
-# tail is 22 MHz low 80 ns after a drain/source release (bandswitch deck).
+# tail is taken as 30 MHz low at the gate word's change, more than the 22 MHz that the first
+# cut's bank still had 80 ns after its drain/source release (bandswitch deck).
 FIRST_CUT = dict(
     icp=260e-6, rz=14.65e3, cz=27.2e-12, cp=0.34e-12, r3=12e3, c3=0.715e-12,
     cal_tau=0.5e-6, reset_pulse=204e-12, bank_tau=250e-9, bank_offset=-30e6,
@@ -34,7 +35,7 @@ OUTPUTS = ("band_g", "band_ds", "cal", "cp_en", "hold_arm", "icp_trim", "out_en"
 RESET_VALUES = {"band_g": 8, "band_ds": 8, "cal": 1, "cp_en": 0, "hold_arm": 0, "icp_trim": 1}
 
 CTRL, BAND, TRIM, STATUS, COUNT = range(5)
-DS_LEAD = 8
+DS_LEAD = 5
 
 
 class BandFileError(ValueError):
@@ -150,7 +151,7 @@ class Bench:
         self.pending = []
         self.transaction = None
         self.tasks = []
-        self.ds_rise = [None] * 4
+        self.ds_change = [None] * 4
 
     # checks
 
@@ -314,7 +315,8 @@ class Bench:
             self.changed.set()
 
     async def _watch_bank(self):
-        """A gate never rises on a cell whose ds is low, and a ds never falls under a high gate."""
+        """A gate moves only to the level its own ds has held for DS_LEAD cycles, and a ds
+        moves only on a cell whose two words agree."""
         dut = self.dut
         previous = (_level(dut.band_g), _level(dut.band_ds))
         if None in previous:
@@ -328,20 +330,20 @@ class Bench:
                 continue
             if previous is not None:
                 old_gates, old_ds = previous
-                turned_on = gates & ~old_gates
-                released = old_ds & ~ds
+                gate_moved = gates ^ old_gates
+                ds_moved = ds ^ old_ds
                 for bit in range(4):
-                    if ds & ~old_ds & (1 << bit):
-                        self.ds_rise[bit] = self.clk_rises
-                bad_on = turned_on & ~(old_ds & ds)
-                bad_release = released & (gates | old_gates)
-                self.check("bank sequence", not (bad_on or bad_release),
+                    if ds_moved & (1 << bit):
+                        self.ds_change[bit] = self.clk_rises
+                bad_gate = gate_moved & ((gates ^ old_ds) | (gates ^ ds))
+                bad_ds = ds_moved & (old_gates ^ old_ds)
+                self.check("bank sequence", not (bad_gate or bad_ds),
                            f"g {old_gates:04b}->{gates:04b}, ds {old_ds:04b}->{ds:04b} at {self.now_ps()} ps")
                 for bit in range(4):
-                    if turned_on & (1 << bit):
-                        lead = None if self.ds_rise[bit] is None else self.clk_rises - self.ds_rise[bit]
+                    if gate_moved & (1 << bit):
+                        lead = None if self.ds_change[bit] is None else self.clk_rises - self.ds_change[bit]
                         self.check("bank ds lead", lead is not None and lead >= DS_LEAD,
-                                   f"cell {bit} gate on {lead} logic cycles after its ds at {self.now_ps()} ps")
+                                   f"cell {bit} gate moved {lead} logic cycles after its ds at {self.now_ps()} ps")
             previous = (gates, ds)
 
     # register port

@@ -91,12 +91,14 @@ of vdd from a resistor ladder, the highest at 0.92 vdd, so the slope does not ch
 temperature. A seventh, smaller section does not see `vctrl`: its gates stand on two stacked
 diodes that fall 2.9 mV/K, which takes back the capacitance that the core's PMOS pair gains
 as the part warms, so the held band drifts less.
-The bank has four binary cells (MIM, NMOS switch, MIM, weak off-state bias on the switch
-terminals) and a fixed MIM. Its LSB is about a quarter smaller than the first cut's, so the
-landing error stays within 36 MHz. An off cell's terminals are held near vdd/2 from a
-resistor divider rather than at vdd, because a terminal at vdd rode the tank's swing through
-its MIM to 2.48 V at ff and forward biased the weak PMOS's drain junction. The bank is the
-one drawn block (see below).
+The bank has four binary cells and a fixed MIM. Each cell is an NMOS switch between two
+MIMs, and each switch terminal has a 60 kΩ resistor to `voff` (0.38 vdd), switched in by
+either word low, and a stack of two small NMOS to `von` (0.045 vdd), switched in by both
+words high. Its LSB is about a quarter smaller than the first cut's, so the landing error
+stays within 36 MHz. An off cell's terminals sit at `voff` rather than at vdd, because a
+terminal at vdd rode the tank's swing through its MIM to 2.48 V at ff. The resistor is
+linear, so an off terminal's mean stays at `voff` on the swing. The bank is the one drawn
+block (see below).
 
 The `vco` bench measures the oscillator on transistors, loaded by the divider and the output
 buffer, with `vctrl` through the loop filter. The control window is 0.4 V to vdd − 0.4 V.
@@ -117,23 +119,26 @@ datasheet are drawn by `doc/plots.py` from the CI run of CIRUN, and the layout p
 ### Band switching
 
 The `bandswitch` bench switches 0111 to 1000 and back at `vmid` (every bit changes, the MSB
-turns on and then off) with the controller's sequence. It prints the smallest amplitude in
-percent of the steady amplitude and the time from the drain/source release until the
-frequency holds within 2 MHz.
+turns on and then off) with the controller's sequence: the drain/source word first and the
+gate word 80 ns later. It prints the smallest amplitude in percent of the steady amplitude
+and the time from the gate word's change until the frequency holds within 2 MHz.
 
 BANDSWITCH_TABLE
 
-The controller waits 60 logic cycles (960 ns) after a release before it counts. With gate and
+The controller waits 60 logic cycles (960 ns) after the gate word changes before it counts. With gate and
 drain/source driven together the smallest amplitude is 75.6, 66.7 and 81.4 % at tt, ss and
 ff (settling 119.5, 158.4 and 87.7 ns), which is what the sequence buys. Those figures come
 from the CI run of 6e54e5d, when the bench ran that switch every time. `make
 bandswitch-together` runs it again and appends to `doc/records/bandswitch.txt`.
 
 The bench also prints the largest device voltage (`peak_v`) and junction forward bias
-(`forward_v`) across the sequence. Both still miss their project rows (1.95 and 0.3 V): a
-cell turning on waits 8 logic cycles with its terminals at 0 V and its gate low, and a
-released terminal climbs back to the off-state level slowly through the weak pull-up. The
-rows stand on the pending list (`doc/failures/bank-switch-sequence-ratings.md`).
+(`forward_v`) across the sequence, against 1.95 and 0.3 V. A cell turning off has its
+terminals lifted to `voff` during the lead while its switch still holds them together, so it
+opens with every junction reverse biased and without a frequency tail. The `bankseq` deck
+runs the bank alone on the largest swing of the four corners (0.74 V a side) with every cell
+turning on and off, and prints the same two figures for all four cells.
+
+BANKSEQ_TABLE
 
 ## Band bank layout
 

@@ -85,59 +85,75 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set mim sky130_fd_pr__cap_mim_m3_1
 set switch_params {w 4.5 l 0.15 guard 1 viagb 100}
-set weak_down {w 0.42 l 4 nf 1 topc 0 guard 1 viagt 100}
-set weak_up {w 0.42 l 2 nf 1 botc 0 guard 1 viagb 100}
+set bias_short {w 0.42 l 0.15 nf 1 topc 0 guard 1}
+set bias_up {w 0.42 l 2 nf 1 topc 0 guard 1}
+set bias_down {w 0.42 l 8 nf 1 topc 0 guard 1}
 set inv_n {w 0.65 l 0.15 nf 1 topc 0 guard 1 viagt 100}
 set inv_p {w 1 l 0.15 nf 1 botc 0 guard 1 viagb 100}
 set inv_p15 {w 1.5 l 0.15 nf 1 botc 0 guard 1 viagb 100}
 
 # Ring half heights and terminal offsets of the generated devices, measured from the generator's output
-set hy_wd 0.84
-set hy_wu 0.865
 set hy_in 0.955
 set hy_ip 1.155
 set hy_ip15 1.405
 set hy_sw 3.035
+set pad_offset {bias_short 0.22 bias_up 1.145 bias_down 4.145}
 
-# per bit: fingers of the switch, copies of the output inverter, its pfet, MIM side
+# per bit: fingers of the switch, copies of the output inverter, its pfet, MIM side,
+# charge MIM side, gate resistor length
 # The output inverter of bits 3 and 2 (nf = 4 and 2 in cells/bank.spice) is drawn as
 # single-finger copies. LVS merges them, and the generator's multi-finger devices at
 # l = 0.15 alternate their gate contacts, which leaves no room to reach every terminal.
 set bits {
-    0 3 1 inv_p 4.59
-    1 6 1 inv_p 6.46
-    2 12 2 inv_p 9.06
-    3 24 4 inv_p15 12.82
+    0 3 1 inv_p 4.59 1.94 4.1
+    1 6 1 inv_p 6.46 2.82 2
+    2 12 2 inv_p 9.06 3.17 0.95
+    3 24 4 inv_p15 12.82 4.56 0.5
+}
+
+# bias row of one terminal, from the centre outward: name, device set, distance from the
+# centre line, inner and outer terminal nets, gate net, gate contact side
+set bias_row {
+    xsu bias_short 7.0 voff mu dsb outer
+    xgu bias_short 9.2 voff mu gb outer
+    xlu bias_up 12.225 mu dp vdd centre
+    xld bias_down 19.275 dp md vdd centre
+    xgd bias_short 25.4 md von sg inner
+    xsd bias_short 27.6 md von ds inner
 }
 
 # Columns and lines shared by every bit
-set x_weak 8.9
 set x_sg 4.5
 set x_vss -12.5
-set x_vdd 12.5
+set x_vdd 11.5
 set x_voff 7.0
 set x_von -7.0
 set x_dp -14.0
 set x_mim 16.0
 set x_tank 20.0
-set pitch 20.1
-set y_base 2.0
+set x_track 28.1
+set pitch 26.1
+set y_base 19.0
 set control_x {ds0 -3.15 g0 -2.25 ds1 -1.35 g1 -0.45 ds2 0.45 g2 1.35 ds3 2.25 g3 3.15}
 set top_y 0
 
-foreach {k fingers copies pdev side} $bits {
+foreach {k fingers copies pdev side cq_side rsg_l} $bits {
     set yp [expr {$y_base + $pitch * $k}]
     set yg [expr {$yp + 3.31}]
     set yn [expr {$yp + 11.02}]
     set ysw [expr {$yn + 1.2 + $hy_sw}]
-    set t_dp [expr {$yg + 1.0}]
+    set t_dsb [expr {$yp + 2.6}]
     set t_sg [expr {$yg + 1.9}]
     set t_gb [expr {$yg + 2.8}]
     set t_g [expr {$yg + 3.7}]
     set t_ds [expr {$yg + 4.6}]
-    set t_voff [expr {$yp + 2.6}]
-    set t_von [expr {$yn + 0.6}]
-    set y_jog [expr {$yg + 0.3}]
+    set t_sr [expr {$yg + 5.5}]
+    set y_row [expr {$yp - 1.75}]
+    set y_pad [expr {$y_row + 0.155}]
+    set y_gate [expr {$y_row - 0.36}]
+    set y_link [expr {$yp - 0.9}]
+    set reach [dict create dsb $t_dsb gb $t_gb von [expr {$yp - 2.9}] sg [expr {$yp - 3.75}] \
+        ds [expr {$yp - 4.6}] voff [expr {$yp - 5.45}]]
 
     # switch
     set hx [expr {0.24 * $fingers + 0.57}]
@@ -156,7 +172,7 @@ foreach {k fingers copies pdev side} $bits {
     rect via2 [expr {-$hx - 1.0}] [expr {$ysw + 0.45}] [expr {-$hx - 0.6}] [expr {$ysw + 1.75}]
     rect via2 [expr {$hx + 0.6}] [expr {$ysw - 1.75}] [expr {$hx + 1.0}] [expr {$ysw - 0.45}]
 
-    # switch gate: both pad rows, joined inside the ring, out to the sg line
+    # switch gate: both pad rows, joined inside the ring, down to the sg line and track
     set x_join [expr {$x_first - 0.405}]
     set x_pads [expr {-$x_first - 0.095}]
     rect m1 [expr {$x_join - 0.13}] [expr {$ysw + 2.41}] [expr {max($x_pads, $x_sg + 0.15)}] [expr {$ysw + 2.64}]
@@ -164,15 +180,16 @@ foreach {k fingers copies pdev side} $bits {
     vwire m1 $x_join [expr {$ysw - 2.64}] [expr {$ysw + 2.64}] 0.26
     vwire m1 $x_sg [expr {$ysw + 2.41}] [expr {$ysw + 3.65}] 0.3
     stack13 $x_sg [expr {$ysw + 3.4}]
-    vwire m4 $x_sg [expr {$ysw + 3.65}] [expr {$t_sg - 0.25}] 0.5
+    vwire m4 $x_sg [expr {$ysw + 3.65}] [expr {[dict get $reach sg] - 0.25}] 0.5
+    via3 $x_sg [dict get $reach sg]
 
-    # drain and source nets to the MIMs and down to the weak devices
+    # drain and source nets to the MIMs, and on metal4 down to the bias row
     hwire m3 [expr {-$hx - 0.5}] [expr {-$x_mim - 0.4}] [expr {$ysw + 1.1}] 1.5
     hwire m3 [expr {$hx + 0.5}] [expr {$x_mim + 0.4}] [expr {$ysw - 1.1}] 1.5
-    vwire m3 $x_dp [expr {$ysw + 1.85}] [expr {$t_dp - 0.25}] 1.0
-    vwire m3 [expr {-$x_dp}] [expr {$ysw - 1.85}] [expr {$t_dp - 0.25}] 1.0
-    hwire m3 [expr {$x_dp - 0.5}] [expr {-$x_weak - 2.145 + 0.25}] $t_dp 0.5
-    hwire m3 [expr {-$x_dp + 0.5}] [expr {$x_weak + 2.145 - 0.25}] $t_dp 0.5
+    via3 $x_dp [expr {$ysw + 1.1}]
+    via3 [expr {-$x_dp}] [expr {$ysw - 1.1}]
+    vwire m4 $x_dp [expr {$ysw + 1.35}] [expr {$y_pad - 0.25}] 0.5
+    vwire m4 [expr {-$x_dp}] [expr {$ysw - 0.85}] [expr {$y_pad - 0.25}] 0.5
 
     # MIM pair, bottom plates facing the switch
     # The generator puts the plate centre 0.73 left of the cell origin, and the bottom plate
@@ -184,44 +201,73 @@ foreach {k fingers copies pdev side} $bits {
     rect via4 [expr {-$x_tank - 1.4}] [expr {$ysw - $half}] [expr {-$x_tank + 1.4}] [expr {$ysw + $half}]
     rect via4 [expr {$x_tank - 1.4}] [expr {$ysw - $half}] [expr {$x_tank + 1.4}] [expr {$ysw + $half}]
 
-    # weak bias pairs, pull-down above pull-up, drains toward the MIMs
-    foreach sign {-1 1} {
-        set xc [expr {$sign * $x_weak}]
-        set cn [expr {$yn - $hy_wd}]
-        set cp [expr {$yp + $hy_wu}]
-        set name [expr {$sign < 0 ? "p" : "n"}]
-        device xwd$name$k $nfet $xc $cn $weak_down
-        device xwu$name$k $pfet $xc $cp $weak_up
-        set xdn [expr {$xc + $sign * 2.145}]
-        set xsn [expr {$xc - $sign * 2.145}]
-        set xdp [expr {$xc + $sign * 1.145}]
-        set xsp [expr {$xc - $sign * 1.145}]
-        via1 $xdn [expr {$cn + 0.155}]
-        vwire m2 $xdn [expr {$cn + 0.3}] [expr {$y_jog - 0.15}] 0.3
-        hwire m2 $xdn $xdp $y_jog 0.3
-        vwire m2 $xdp [expr {$y_jog + 0.15}] [expr {$cp - 0.18}] 0.3
-        via1 $xdp [expr {$cp - 0.18}]
-        via2 $xdn $t_dp
-        via1 $xsn [expr {$cn + 0.155}]
-        vwire m2 $xsn [expr {$cn + 0.005}] [expr {$t_von + 0.15}] 0.3
-        via2 $xsn $t_von
-        via1 $xsp [expr {$cp - 0.18}]
-        vwire m2 $xsp [expr {$cp - 0.33}] [expr {$t_voff + 0.15}] 0.3
-        via2 $xsp $t_voff
-        vwire m1 $xc [expr {$cn - 0.33}] [expr {$cp + 0.35}] 0.4
-        stack12 $xc $t_ds
+    # charge MIMs outside the terminal lines
+    # Their bottom plates, which carry the larger parasitic, sit on gb and dsb, and the top
+    # plates join the terminal on metal4. The plates face the terminal line.
+    set y_cq [expr {$yp + 7.2 - $cq_side / 2.0}]
+    set x_cs [expr {14.6 + 1.05 / 2.0 + 0.93}]
+    set x_cq [expr {19.11 + $cq_side / 2.0 + 0.93}]
+    foreach sign {-1 1} name {p n} flip {h {}} {
+        device xcs$name$k $mim [expr {$sign * $x_cs}] $t_dsb {w 1.05 l 1.05} $flip
+        device xcq$name$k $mim [expr {$sign * $x_cq}] $y_cq [list w $cq_side l $cq_side] $flip
+        hwire m4 [expr {$sign * 14.0}] [expr {$sign * ($x_cs - 1.05 / 2.0 - 0.435)}] $t_dsb 0.5
+        hwire m4 [expr {$sign * 14.0}] [expr {$sign * ($x_cq - $cq_side / 2.0 - 0.435)}] $y_cq 0.5
     }
 
-    # gate inverters, the first on g, the rest in parallel on the switch gate
-    set columns [expr {$copies + 1}]
+    # bias rows, gates at the bottom, drains and sources up to the links or down to the tracks
+    foreach sign {-1 1} name {p n} {
+        set links [dict create]
+        foreach {dev set distance inner outer gate gate_side} $bias_row {
+            set x [expr {$sign * $distance}]
+            set offset [expr {$sign * [dict get $pad_offset $set]}]
+            device $dev$name$k $nfet $x $y_row [set $set]
+            foreach net [list $inner $outer] xpad [list [expr {$x - $offset}] [expr {$x + $offset}]] {
+                switch $net {
+                    mu - md {
+                        vwire m1 $xpad $y_pad [expr {$y_link + 0.13}] 0.23
+                        dict lappend links $net $xpad
+                    }
+                    dp {
+                        stack12 $xpad $y_pad
+                    }
+                    default {
+                        via1 $xpad $y_pad
+                        vwire m2 $xpad $y_pad [dict get $reach $net] 0.26
+                        via2 $xpad [dict get $reach $net]
+                    }
+                }
+            }
+            if {$gate eq "vdd"} {
+                via1 $x $y_gate
+                vwire m2 $x $y_gate $yp 0.26
+                via1 $x $yp
+            } else {
+                # The gate contact is taken sideways over the ring, clear of the terminal vias.
+                set xg [expr {$x + ($gate_side eq "outer" ? 0.8 : -0.8) * $sign}]
+                hwire m1 $x $xg [expr {$y_row - 0.33}] 0.23
+                via1 $xg $y_gate
+                vwire m2 $xg $y_gate [dict get $reach $gate] 0.26
+                via2 $xg [dict get $reach $gate]
+            }
+        }
+        dict for {net xs} $links {
+            hwire m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.115}] [expr {[tcl::mathfunc::max {*}$xs] + 0.115}] $y_link 0.26
+        }
+        hwire m3 [expr {$sign * 13.37}] [expr {$sign * 15.13}] $y_pad 0.5
+        via3 [expr {$sign * 14.0}] $y_pad
+    }
+
+    # gate inverters: the first on g, the output copies on gb, the last on ds
+    set columns [expr {$copies + 2}]
     for {set j 0} {$j < $columns} {incr j} {
         set xc [expr {($j - ($columns - 1) / 2.0) * 2.2}]
-        set dev [expr {$j == 0 ? "inv_p" : $pdev}]
+        set output [expr {$j == 0 ? "gb" : $j == $columns - 1 ? "dsb" : "sg"}]
+        set dev [expr {$output eq "sg" ? $pdev : "inv_p"}]
         set hy_p [set hy_[string map {inv_p ip} $dev]]
         set cn [expr {$yn - $hy_in}]
         set cp [expr {$yp + $hy_p}]
-        device xin$k$j $nfet $xc $cn $inv_n
-        device xip$k$j $pfet $xc $cp [set $dev]
+        device [dict get {gb xi1 sg xi2 dsb xi3} $output]n$k$j $nfet $xc $cn $inv_n
+        device [dict get {gb xi1 sg xi2 dsb xi3} $output]p$k$j $pfet $xc $cp [set $dev]
         set xl [expr {$xc - 0.22}]
         set xr [expr {$xc + 0.22}]
         set xd [expr {$xc + 0.8}]
@@ -235,100 +281,125 @@ foreach {k fingers copies pdev side} $bits {
         via1 $xl $yp
         via1 $xr [expr {$cp - 0.18}] h
         hwire m2 [expr {$xr - 0.15}] [expr {$xd + 0.15}] [expr {$cp - 0.18}] 0.26
-        vwire m2 $xd [expr {$cp - 0.33}] [expr {$cn + 0.305}] 0.3
         vwire m1 $xc [expr {$cn - 0.445}] [expr {$cp + $hy_p - 0.515}] 0.29
-        if {$j == 0} {
-            stack12 $xc $t_g
-            via2 $xd $t_gb
-            set x_inv1 $xc
-            set x_gb0 $xd
-        } else {
-            stack12 $xc $t_gb
-            via2 $xd $t_sg
-            set x_last $xc
-            if {$j == 1} { set x_sg0 $xd }
-            set x_sg1 $xd
+        switch $output {
+            gb {
+                vwire m2 $xd [expr {$cp - 0.33}] [expr {$cn + 0.305}] 0.3
+                stack12 $xc $t_g
+                via2 $xd $t_gb
+                set x_inv1 $xc
+                set x_gb0 $xd
+            }
+            sg {
+                # pfet drain to sg, nfet drain to sr and through the gate resistor
+                vwire m2 $xd [expr {$cp - 0.33}] [expr {$t_sg + 0.2}] 0.3
+                vwire m2 $xd [expr {$t_sr - 0.2}] [expr {$cn + 0.305}] 0.3
+                stack12 $xc $t_gb
+                via2 $xd $t_sg
+                via2 $xd $t_sr
+                if {$j == 1} { set x_sg0 $xd }
+            }
+            dsb {
+                vwire m2 $xd [expr {$cp - 0.33}] [expr {$cn + 0.305}] 0.3
+                stack12 $xc $t_ds
+                via2 $xd $t_dsb
+                set x_inv3 $xc
+            }
         }
     }
-    hwire m3 [expr {$x_gb0 - 0.25}] [expr {$x_last + 0.25}] $t_gb 0.5
-    hwire m3 [expr {$x_sg0 - 0.25}] [expr {max($x_sg1, $x_sg) + 0.25}] $t_sg 0.5
-    via3 $x_sg $t_sg
-    square m4 $x_sg $t_sg 0.25
+    set x_edge [expr {($columns - 1) * 1.1 + 0.9}]
 
-    # control lines from the bottom edge
+    # gate resistor right of the inverters, along x at the nfet row
+    set y_rsg [expr {$yn - 0.9}]
+    set x_rsg [expr {round(($x_edge + 0.3 + $rsg_l / 2.0 + 2.86) * 10) / 10.0}]
+    set x_rsg_sg [expr {$x_rsg - $rsg_l / 2.0 - 1.0}]
+    set x_rsg_sr [expr {$x_rsg + $rsg_l / 2.0 + 1.0}]
+    device xrsg$k sky130_fd_pr__res_xhigh_po_0p35 $x_rsg $y_rsg [list w 0.35 l $rsg_l nx 1 guard 1] 90
+    via1 $x_rsg_sg $y_rsg h
+    vwire m2 $x_rsg_sg $y_rsg $t_sg 0.26
+    via2 $x_rsg_sg $t_sg
+    via1 $x_rsg_sr $y_rsg h
+    vwire m2 $x_rsg_sr $y_rsg $t_sr 0.26
+    via2 $x_rsg_sr $t_sr
+
+    # lines between the rows
+    hwire m3 -$x_cq $x_cq $t_gb 0.5
+    hwire m3 -14.8 14.8 $t_dsb 0.5
+    hwire m3 [expr {$x_sg0 - 0.25}] [expr {$x_rsg_sg + 0.25}] $t_sg 0.5
+    hwire m3 [expr {$x_sg0 - 0.25}] [expr {$x_rsg_sr + 0.25}] $t_sr 0.5
+    via3 $x_sg $t_sg
+
+    # control lines from the bottom edge, each word also on its bias track
     set x_ds [dict get $control_x ds$k]
     set x_g [dict get $control_x g$k]
-    hwire m3 [expr {-$x_weak - 0.25}] [expr {$x_weak + 0.25}] $t_ds 0.5
+    hwire m3 [expr {min($x_inv3, $x_ds) - 0.25}] [expr {max($x_inv3, $x_ds) + 0.25}] $t_ds 0.5
     hwire m3 [expr {min($x_inv1, $x_g) - 0.25}] [expr {max($x_inv1, $x_g) + 0.25}] $t_g 0.5
     via3 $x_ds $t_ds
     via3 $x_g $t_g
+    via3 $x_ds [dict get $reach ds]
     vwire m4 $x_ds 0 [expr {$t_ds + 0.25}] 0.45
     vwire m4 $x_g 0 [expr {$t_g + 0.25}] 0.45
 
-    # bias lines of the weak pull-ups and pull-downs
-    hwire m3 [expr {-$x_weak + 1.145 - 0.25}] [expr {$x_weak - 1.145 + 0.25}] $t_voff 0.5
-    via3 $x_voff $t_voff
-    square m4 $x_voff $t_voff 0.25
-    hwire m3 [expr {$x_von - 0.25}] [expr {$x_weak - 2.145 + 0.25}] $t_von 0.5
-    via3 $x_von $t_von
-    square m4 $x_von $t_von 0.25
+    # bias tracks below the row
+    foreach net {von sg ds} {
+        hwire m3 -$x_track $x_track [dict get $reach $net] 0.5
+    }
+    hwire m3 -9.7 9.7 [dict get $reach voff] 0.5
+    via3 $x_voff [dict get $reach voff]
+    via3 $x_von [dict get $reach von]
 
     # one nwell over the pfet row
-    rect nwell [expr {-$x_weak - 1.98}] [expr {$yp - 0.265}] [expr {$x_weak + 1.98}] [expr {$yp + 2 * 1.405 + 0.265}]
+    rect nwell [expr {-$x_edge - 0.2}] [expr {$yp - 0.265}] [expr {$x_edge + 0.2}] [expr {$yp + 2 * 1.405 + 0.265}]
 
     # supply bands and their rises to the vertical lines
-    rect m1 [expr {$x_vss - 0.4}] [expr {$yn - 0.3}] [expr {$x_weak + 2.69}] [expr {$yn + 1.2 + 0.2}]
-    rect m1 [expr {-$x_weak - 1.69}] [expr {$yp - 0.3}] [expr {$x_vdd + 0.4}] [expr {$yp + 0.3}]
+    rect m1 [expr {$x_vss - 0.4}] [expr {$yn - 0.3}] [expr {max($x_edge, $hx)}] [expr {$yn + 1.2 + 0.2}]
+    rect m1 -19.5 [expr {$yp - 0.3}] 19.5 [expr {$yp + 0.3}]
     stack13 $x_vss [expr {$yn + 0.45}]
     stack13 $x_vdd $yp
 
     set top_y [expr {$ysw + $side / 2.0 + 0.2}]
+    set top_vss [expr {$yn + 0.7}]
+    set top_vdd [expr {$yp + 0.25}]
+    set top_voff [expr {[dict get $reach voff] + 0.25}]
+    set top_von [expr {[dict get $reach von] + 0.25}]
 }
 
-# bias divider below the cells, three resistors of one kind rotated along x
-# Their guard rings reach vss through the substrate, as the other devices' rings do. Each
-# resistor's contact heads sit l/2 + 1 from its centre.
-set pl_rt {w 0.35 l 5 nx 1 guard 1}
-set pl_rb {w 0.35 l 4.5 nx 1 guard 1}
-set pl_rl {w 0.69 l 1.1 nx 1 guard 1}
-set rt_end 3.5
-set rb_end 3.25
-set rl_end 1.55
-set x_rv 8.5
-set x_rl -9.5
-set y_rtop -2.5
-set y_rbot -5.0
-set y_rlow -7.5
-set y_voff -3.75
-device xrvt sky130_fd_pr__res_xhigh_po_0p35 $x_rv $y_rtop $pl_rt 90
-device xrvb sky130_fd_pr__res_xhigh_po_0p35 $x_rv $y_rbot $pl_rb 90
-device xrvl sky130_fd_pr__res_xhigh_po_0p69 $x_rl $y_rlow $pl_rl 90
+# bias divider below the cells, ten strips of each resistor joined by metal1 bars
+# Their guard rings reach vss through the substrate, as the other devices' rings do. The
+# strips' heads end l/2 + 2.05 from the centre, and the bars lie on their last 0.4.
+set y_div 6.7
+set dividers {
+    xrvt sky130_fd_pr__res_xhigh_po_0p35 0.35 6.3 10.255
+    xrvb sky130_fd_pr__res_xhigh_po_0p35 0.35 4.5 0.6
+    xrvl sky130_fd_pr__res_xhigh_po_0p69 0.69 1.1 -11.095
+}
+foreach {name gen width length x} $dividers {
+    device $name $gen $x $y_div [list w $width l $length nx 10 guard 1]
+    set reach_x [expr {4.5 * ($width + 0.48) + $width / 2.0 - 0.05}]
+    foreach end {1 -1} {
+        set y_bar [expr {$y_div + $end * ($length / 2.0 + 1.85)}]
+        hwire m1 [expr {$x - $reach_x}] [expr {$x + $reach_x}] $y_bar 0.4
+        dict set bar $name$end $y_bar
+    }
+}
 
-# vdd to xrvt, voff from the joint of xrvt and xrvb
-stack13 [expr {$x_rv + $rt_end + 0.7}] $y_rtop
-rect m4 [expr {$x_rv + $rt_end + 0.45}] [expr {$y_rtop - 0.25}] [expr {$x_vdd + 0.6}] [expr {$y_rtop + 0.25}]
-via1 [expr {$x_rv - $rt_end - 0.3}] $y_rtop
-vwire m2 [expr {$x_rv - $rt_end - 0.3}] [expr {$y_voff - 0.15}] [expr {$y_rtop + 0.16}] 0.3
-hwire m2 [expr {$x_rv - $rt_end - 0.45}] [expr {$x_rv + $rb_end + 0.45}] $y_voff 0.3
-vwire m2 [expr {$x_rv + $rb_end + 0.3}] [expr {$y_rbot - 0.16}] [expr {$y_voff + 0.15}] 0.3
-via1 [expr {$x_rv + $rb_end + 0.3}] $y_rbot
-via2 $x_voff $y_voff
-square m3 $x_voff $y_voff 0.25
-via3 $x_voff $y_voff
-vwire m4 $x_voff [expr {$y_voff - 0.25}] [expr {$y_base + 3 * $pitch + 2.85}] 0.5
+# vdd to xrvt, voff between xrvt and xrvb, von between xrvb and xrvl, xrvl to vss
+stack13 $x_vdd [dict get $bar xrvt1]
+stack13 $x_voff [dict get $bar xrvt-1]
+stack12 4.335 [dict get $bar xrvb1]
+hwire m3 4.335 $x_voff [dict get $bar xrvb1] 0.5
+via3 $x_voff [dict get $bar xrvb1]
+stack12 -3.135 [dict get $bar xrvb-1]
+hwire m3 -3.135 $x_von [dict get $bar xrvb-1] 0.5
+via3 $x_von [dict get $bar xrvb-1]
+stack13 $x_von [dict get $bar xrvl1]
+stack13 $x_vss [dict get $bar xrvl-1]
 
-# von from the joint of xrvb and xrvl up to every cell
-stack13 [expr {$x_rv - $rb_end - 0.7}] $y_rbot
-hwire m4 [expr {$x_von - 0.25}] [expr {$x_rv - $rb_end - 0.45}] $y_rbot 0.5
-stack13 [expr {$x_rl + $rl_end + 0.7}] $y_rlow
-hwire m4 [expr {$x_von - 0.25}] [expr {$x_rl + $rl_end + 0.95}] $y_rlow 0.5
-vwire m4 $x_von [expr {$y_rlow - 0.25}] [expr {$y_base + 3 * $pitch + 11.02 + 0.85}] 0.5
-stack13 [expr {$x_rl - $rl_end - 0.7}] $y_rlow
-rect m4 [expr {$x_vss - 0.6}] [expr {$y_rlow - 0.25}] [expr {$x_rl - $rl_end - 0.45}] [expr {$y_rlow + 0.25}]
-
-# supply lines
-vwire m4 $x_vss [expr {$y_rlow - 0.25}] [expr {$y_base + 3 * $pitch + 12.5}] 1.2
-vwire m4 $x_vdd [expr {$y_rtop - 0.25}] [expr {$y_base + 3 * $pitch + 2.5}] 1.2
+# vertical lines
+vwire m4 $x_voff [expr {[dict get $bar xrvt-1] - 0.25}] $top_voff 0.5
+vwire m4 $x_von [expr {[dict get $bar xrvb-1] - 0.25}] $top_von 0.5
+vwire m4 $x_vss 0 $top_vss 1.2
+vwire m4 $x_vdd 0 $top_vdd 1.2
 
 # fixed capacitor on the centre line, top plate to tp
 set side 7.94

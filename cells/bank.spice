@@ -4,25 +4,23 @@
 
 * terminal bias levels
 * An off terminal held at vdd rode the swing to 2.48 V at ff (2.45 V across the switch
-* oxide). The terminals are held below vdd/2 instead: an off terminal sits 0.2 to 0.3 V
-* above voff, because its NMOS pull-up conducts harder on the swing's troughs, and at vdd/2
-* band 0 at ff then reached 1.949 V against the switch's grounded gate (schematic trial).
-* An on terminal is held at von, about 0.1 V, because the tank's common mode takes it
-* 66 to 80 mV below its level and at ground that put 1.96 V between it and the switch gate
-* at ff. Resistors of one kind hold both ratios at every corner and temperature.
-* Each resistor is ten strips in parallel (about 270 uA at tt): during the drain/source lead
-* all eight terminals of the bank draw from voff into von at once (35 uA at tt, 60 uA at ff),
-* and a single strip let voff fall to 0.37 V and von rise to 0.57 V at ff.
-xrvt0 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=6.3 ; voff at 0.45 vdd (0.81 V at 1.8 V)
-xrvt1 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=6.3
-xrvt2 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=6.3
-xrvt3 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=6.3
-xrvt4 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=6.3
-xrvt5 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=6.3
-xrvt6 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=6.3
-xrvt7 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=6.3
-xrvt8 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=6.3
-xrvt9 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=6.3
+* oxide), so off terminals sit at voff, 0.38 vdd, where a swing of up to 0.6 V leaves
+* every junction reverse biased and the oxide well within its rating. On terminals sit
+* at von, because the tank's common mode takes them 66 to 80 mV below their level and at
+* ground that put 1.96 V between a terminal and the switch gate at ff. Resistors of one
+* kind hold both ratios at every corner and temperature. Each is ten strips in parallel
+* (about 230 uA at tt), because a cell turning on dumps its terminals' charge into von
+* within a few ns.
+xrvt0 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=8.5 ; voff at 0.38 vdd (0.68 V at 1.8 V)
+xrvt1 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=8.5
+xrvt2 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=8.5
+xrvt3 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=8.5
+xrvt4 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=8.5
+xrvt5 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=8.5
+xrvt6 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=8.5
+xrvt7 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=8.5
+xrvt8 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=8.5
+xrvt9 vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=8.5
 xrvb0 voff von vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5 ; with xrvl about equal to xrvt
 xrvb1 voff von vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5
 xrvb2 voff von vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5
@@ -33,7 +31,7 @@ xrvb6 voff von vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5
 xrvb7 voff von vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5
 xrvb8 voff von vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5
 xrvb9 voff von vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5
-xrvl0 von vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1.1 ; von at 0.054 vdd (0.1 V at 1.89 V), where the switch keeps bank_q above 25 at ss
+xrvl0 von vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1.1 ; von at 0.045 vdd (85 mV at 1.89 V), where the switch keeps bank_q above 25 at ss
 xrvl1 von vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1.1
 xrvl2 von vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1.1
 xrvl3 von vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1.1
@@ -51,23 +49,20 @@ xrvl9 von vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1.1
 xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94
 
 * Each cell: two MIMs from the tank to the switch terminals dpK and dnK, the switch between
-* them, a gate driver from gK, an inverter on dsK, and on each terminal a push-pull bias.
-* The bias has one long pull-up to voff and one long pull-down to von, both NMOS with their
-* gates at vdd, so their channel charge never moves. Each is switched by two minimum NMOS in
-* parallel, one on the gate word and one on the drain/source word:
-*   gK 0, dsK 0: pull-up only, the terminal sits near voff (cell off)
-*   gK 1, dsK 1: pull-down only, the terminal sits at von (cell on)
-*   words split: both conduct and the terminal settles near 0.6 V
-* The controller changes the drain/source word first in both directions and the gate word
-* 5 logic cycles (80 ns) later. A cell turning on thus has its terminals near 0.6 V when its
-* gate rises, and a cell turning off has them near 0.6 V when its gate falls, so on the
-* tank's swing of about 0.6 V no junction is forward biased and no switch sits half on
-* with its terminals at voff.
+* them, a gate driver from gK, an inverter on dsK, and a bias on each terminal: a resistor to
+* voff switched by either word low, and a stack to von switched by both words high.
+*   gK 0, dsK 0: off, the terminal at voff through the resistor
+*   gK 1, dsK 1: on, the terminal at von through the stack
+*   words split: the terminal at voff
+* The controller changes the drain/source word first and the gate word 5 logic cycles
+* (80 ns) later. A cell turning off thus has its terminals lifted to voff while its switch
+* still holds them together, and opens with them there, so no junction is forward biased
+* and the frequency has no tail to settle. A cell turning on keeps them at voff until its
+* gate rises. The resistor is linear, so an off terminal's mean stays at voff on the swing.
 * The switch gate falls through a resistor, so the switch opens over a few tank cycles: a
 * fast opening leaves each terminal with the tank's differential voltage of that instant as
 * an offset, and one terminal then went 0.12 to 0.16 V below ground at ff. A capacitor from
-* gbK to each terminal returns the switch's channel charge at that edge, and a small one
-* from dsbK returns the long pull-down's charge when dsK rises on a released terminal.
+* gbK to each terminal returns the switch's channel charge at that edge.
 
 * bit 3, 8 LSB
 * The MIMs are sized so the step at 4 GHz stays near 50 MHz at ss, where half a step
@@ -81,25 +76,21 @@ xi1p3 gb3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xi1n3 gb3 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xi2p3 sg3 gb3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=4 ad=1.088 as=1.088 pd=8.95 ps=8.95 ; w=6 rather than 4, because the kit's 3 to 5 um bin has a negative vsat at 125 C
 xi2n3 sr3 gb3 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=4 ad=0.4713 as=0.4713 pd=4.7 ps=4.7
-xrsg3 sg3 sr3 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.5 ; 3.4 kohm with the switch gate, a fall over a few tank cycles
-xi3p3 dsb3 ds3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drain/source word inverted for the pull-up's switch
+xrsg3 sg3 sr3 vss sky130_fd_pr__res_xhigh_po_0p69 l=0.9 ; 3 kohm with the switch gate, a fall over a few tank cycles; wider than the rest because the kit's l=0.5 strip fails its own width rule
+xi3p3 dsb3 ds3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drain/source word inverted for the resistor's switch
 xi3n3 dsb3 ds3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xlup3 dp3 vdd mup3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sets the pull-up's strength; weak, so the off bank's Q stays high
+xrup3 dp3 mup3 vss sky130_fd_pr__res_xhigh_po_0p35 l=10.4 ; 60 kohm, settles a terminal in about 25 ns and leaves the off cell's Q near 50
 xgup3 mup3 gb3 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate word low asks for voff
 xsup3 mup3 dsb3 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drain/source word low asks for voff
-xldp3 dp3 vdd mdp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a quarter of the pull-up, so a split word settles near 0.6 V
-xgdp3 mdp3 sg3 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate word high asks for von
-xsdp3 mdp3 ds3 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drain/source word high asks for von
+xgdp3 dp3 sg3 mdp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch gate high and
+xsdp3 mdp3 ds3 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drain/source word high pull the terminal to von within a few ns
 xcqp3 dp3 gb3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56 ; 45 fF, returns the switch's channel charge as its gate falls
-xcsp3 dp3 dsb3 sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 ; 3 fF, returns the long pull-down's charge as ds3 rises
-xlun3 dn3 vdd mun3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dn3 as dp3
+xrun3 dn3 mun3 vss sky130_fd_pr__res_xhigh_po_0p35 l=10.4 ; dn3 as dp3
 xgun3 mun3 gb3 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsun3 mun3 dsb3 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xldn3 dn3 vdd mdn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgdn3 mdn3 sg3 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgdn3 dn3 sg3 mdn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsdn3 mdn3 ds3 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcqn3 dn3 gb3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
-xcsn3 dn3 dsb3 sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
 
 * bit 2, 4 LSB
 xcp2 tp dp2 sky130_fd_pr__cap_mim_m3_1 w=9.06 l=9.06 ; 4 LSB, half the MSB's area
@@ -112,22 +103,18 @@ xi2n2 sr2 gb2 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.2828 as=0.2
 xrsg2 sg2 sr2 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.95 ; 6 kohm, twice bit 3's for half its gate
 xi3p2 dsb2 ds2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as bit 3
 xi3n2 dsb2 ds2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xlup2 dp2 vdd mup2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bias as in bit 3, the same levels on every cell
+xrup2 dp2 mup2 vss sky130_fd_pr__res_xhigh_po_0p35 l=10.4 ; as bit 3
 xgup2 mup2 gb2 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsup2 mup2 dsb2 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xldp2 dp2 vdd mdp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgdp2 mdp2 sg2 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgdp2 dp2 sg2 mdp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsdp2 mdp2 ds2 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcqp2 dp2 gb2 sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17 ; 22.5 fF, half bit 3's for half its switch
-xcsp2 dp2 dsb2 sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 ; 3 fF, the same pull-down as bit 3
-xlun2 dn2 vdd mun2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrun2 dn2 mun2 vss sky130_fd_pr__res_xhigh_po_0p35 l=10.4
 xgun2 mun2 gb2 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsun2 mun2 dsb2 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xldn2 dn2 vdd mdn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgdn2 mdn2 sg2 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgdn2 dn2 sg2 mdn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsdn2 mdn2 ds2 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcqn2 dn2 gb2 sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
-xcsn2 dn2 dsb2 sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
 
 * bit 1, 2 LSB
 xcp1 tp dp1 sky130_fd_pr__cap_mim_m3_1 w=6.46 l=6.46 ; 2 LSB and 3 %
@@ -140,22 +127,18 @@ xi2n1 sr1 gb1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 
 xrsg1 sg1 sr1 vss sky130_fd_pr__res_xhigh_po_0p35 l=2 ; 12 kohm, four times bit 3's for a quarter of its gate
 xi3p1 dsb1 ds1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as bit 3
 xi3n1 dsb1 ds1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xlup1 dp1 vdd mup1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bias as in bit 3
+xrup1 dp1 mup1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10.4 ; as bit 3
 xgup1 mup1 gb1 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsup1 mup1 dsb1 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xldp1 dp1 vdd mdp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgdp1 mdp1 sg1 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgdp1 dp1 sg1 mdp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsdp1 mdp1 ds1 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcqp1 dp1 gb1 sky130_fd_pr__cap_mim_m3_1 w=2.82 l=2.82 ; 18 fF, above binary: the bias devices' charge is a larger share of a small terminal
-xcsp1 dp1 dsb1 sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xlun1 dn1 vdd mun1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrun1 dn1 mun1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10.4
 xgun1 mun1 gb1 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsun1 mun1 dsb1 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xldn1 dn1 vdd mdn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgdn1 mdn1 sg1 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgdn1 dn1 sg1 mdn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsdn1 mdn1 ds1 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcqn1 dn1 gb1 sky130_fd_pr__cap_mim_m3_1 w=2.82 l=2.82
-xcsn1 dn1 dsb1 sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
 
 * bit 0, 1 LSB
 xcp0 tp dp0 sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59 ; 1 LSB and 6 %
@@ -168,21 +151,17 @@ xi2n0 sr0 gb0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 
 xrsg0 sg0 sr0 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.1 ; 24 kohm, eight times bit 3's for an eighth of its gate
 xi3p0 dsb0 ds0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as bit 3
 xi3n0 dsb0 ds0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xlup0 dp0 vdd mup0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bias as in bit 3
+xrup0 dp0 mup0 vss sky130_fd_pr__res_xhigh_po_0p35 l=10.4 ; as bit 3
 xgup0 mup0 gb0 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsup0 mup0 dsb0 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xldp0 dp0 vdd mdp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgdp0 mdp0 sg0 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgdp0 dp0 sg0 mdp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsdp0 mdp0 ds0 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcqp0 dp0 gb0 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94 ; 9 fF, above binary as in bit 1
-xcsp0 dp0 dsb0 sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xlun0 dn0 vdd mun0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrun0 dn0 mun0 vss sky130_fd_pr__res_xhigh_po_0p35 l=10.4
 xgun0 mun0 gb0 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsun0 mun0 dsb0 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xldn0 dn0 vdd mdn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgdn0 mdn0 sg0 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgdn0 dn0 sg0 mdn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsdn0 mdn0 ds0 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcqn0 dn0 gb0 sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
-xcsn0 dn0 dsb0 sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
 
 .ends bank

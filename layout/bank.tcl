@@ -79,6 +79,12 @@ proc pin {name layer x0 y0 x1 y1 index} {
     port make $index
 }
 
+# internal net names, so that benches can probe them in the extracted netlist
+proc tag {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+
 # device sets
 
 set nfet sky130_fd_pr__nfet_01v8
@@ -86,8 +92,7 @@ set pfet sky130_fd_pr__pfet_01v8
 set mim sky130_fd_pr__cap_mim_m3_1
 set switch_params {w 4.5 l 0.15 guard 1 viagb 100}
 set bias_short {w 0.42 l 0.15 nf 1 topc 0 guard 1}
-set bias_up {w 0.42 l 2 nf 1 topc 0 guard 1}
-set bias_down {w 0.42 l 8 nf 1 topc 0 guard 1}
+set pull_up {w 0.35 l 10.4 nx 1 guard 1}
 set inv_n {w 0.65 l 0.15 nf 1 topc 0 guard 1 viagt 100}
 set inv_p {w 1 l 0.15 nf 1 botc 0 guard 1 viagb 100}
 set inv_p15 {w 1.5 l 0.15 nf 1 botc 0 guard 1 viagb 100}
@@ -97,29 +102,26 @@ set hy_in 0.955
 set hy_ip 1.155
 set hy_ip15 1.405
 set hy_sw 3.035
-set pad_offset {bias_short 0.22 bias_up 1.145 bias_down 4.145}
 
 # per bit: fingers of the switch, copies of the output inverter, its pfet, MIM side,
-# charge MIM side, gate resistor length
+# charge MIM side, gate resistor width and length
 # The output inverter of bits 3 and 2 (nf = 4 and 2 in cells/bank.spice) is drawn as
 # single-finger copies. LVS merges them, and the generator's multi-finger devices at
 # l = 0.15 alternate their gate contacts, which leaves no room to reach every terminal.
 set bits {
-    0 3 1 inv_p 4.59 1.94 4.1
-    1 6 1 inv_p 6.46 2.82 2
-    2 12 2 inv_p 9.06 3.17 0.95
-    3 24 4 inv_p15 12.82 4.56 0.5
+    0 3 1 inv_p 4.59 1.94 0.35 4.1
+    1 6 1 inv_p 6.46 2.82 0.35 2
+    2 12 2 inv_p 9.06 3.17 0.35 0.95
+    3 24 4 inv_p15 12.82 4.56 0.69 0.9
 }
 
-# bias row of one terminal, from the centre outward: name, device set, distance from the
-# centre line, inner and outer terminal nets, gate net, gate contact side
+# bias switches of one terminal, from the centre outward: name, distance from the centre
+# line, inner and outer terminal nets, gate net, gate contact side
 set bias_row {
-    xsu bias_short 7.0 voff mu dsb outer
-    xgu bias_short 9.2 voff mu gb outer
-    xlu bias_up 12.225 mu dp vdd centre
-    xld bias_down 19.275 dp md vdd centre
-    xgd bias_short 25.4 md von sg inner
-    xsd bias_short 27.6 md von ds inner
+    xsu 7.0 voff mu dsb outer
+    xgu 9.2 voff mu gb outer
+    xgd 27.8 dp md sg inner
+    xsd 30.0 md von ds inner
 }
 
 # Columns and lines shared by every bit
@@ -131,13 +133,14 @@ set x_von -7.0
 set x_dp -14.0
 set x_mim 16.0
 set x_tank 20.0
-set x_track 28.1
+set x_track 30.5
+set x_pull_up 18.5
 set pitch 26.1
 set y_base 19.0
 set control_x {ds0 -3.15 g0 -2.25 ds1 -1.35 g1 -0.45 ds2 0.45 g2 1.35 ds3 2.25 g3 3.15}
 set top_y 0
 
-foreach {k fingers copies pdev side cq_side rsg_l} $bits {
+foreach {k fingers copies pdev side cq_side rsg_w rsg_l} $bits {
     set yp [expr {$y_base + $pitch * $k}]
     set yg [expr {$yp + 3.31}]
     set yn [expr {$yp + 11.02}]
@@ -202,33 +205,30 @@ foreach {k fingers copies pdev side cq_side rsg_l} $bits {
     rect via4 [expr {$x_tank - 1.4}] [expr {$ysw - $half}] [expr {$x_tank + 1.4}] [expr {$ysw + $half}]
 
     # charge MIMs outside the terminal lines
-    # Their bottom plates, which carry the larger parasitic, sit on gb and dsb, and the top
-    # plates join the terminal on metal4. The plates face the terminal line.
+    # Their bottom plates, which carry the larger parasitic, sit on gb, and the top plates
+    # join the terminal on metal4. The plates face the terminal line.
     set y_cq [expr {$yp + 7.2 - $cq_side / 2.0}]
-    set x_cs [expr {14.6 + 1.05 / 2.0 + 0.93}]
     set x_cq [expr {19.11 + $cq_side / 2.0 + 0.93}]
     foreach sign {-1 1} name {p n} flip {h {}} {
-        device xcs$name$k $mim [expr {$sign * $x_cs}] $t_dsb {w 1.05 l 1.05} $flip
         device xcq$name$k $mim [expr {$sign * $x_cq}] $y_cq [list w $cq_side l $cq_side] $flip
-        hwire m4 [expr {$sign * 14.0}] [expr {$sign * ($x_cs - 1.05 / 2.0 - 0.435)}] $t_dsb 0.5
         hwire m4 [expr {$sign * 14.0}] [expr {$sign * ($x_cq - $cq_side / 2.0 - 0.435)}] $y_cq 0.5
     }
 
     # bias rows, gates at the bottom, drains and sources up to the links or down to the tracks
     foreach sign {-1 1} name {p n} {
         set links [dict create]
-        foreach {dev set distance inner outer gate gate_side} $bias_row {
+        foreach {dev distance inner outer gate gate_side} $bias_row {
             set x [expr {$sign * $distance}]
-            set offset [expr {$sign * [dict get $pad_offset $set]}]
-            device $dev$name$k $nfet $x $y_row [set $set]
-            foreach net [list $inner $outer] xpad [list [expr {$x - $offset}] [expr {$x + $offset}]] {
+            device $dev$name$k $nfet $x $y_row $bias_short
+            foreach net [list $inner $outer] xpad [list [expr {$x - 0.22 * $sign}] [expr {$x + 0.22 * $sign}]] {
                 switch $net {
                     mu - md {
                         vwire m1 $xpad $y_pad [expr {$y_link + 0.13}] 0.23
                         dict lappend links $net $xpad
                     }
                     dp {
-                        stack12 $xpad $y_pad
+                        stack13 $xpad $y_pad
+                        set x_stack $xpad
                     }
                     default {
                         via1 $xpad $y_pad
@@ -237,24 +237,33 @@ foreach {k fingers copies pdev side cq_side rsg_l} $bits {
                     }
                 }
             }
-            if {$gate eq "vdd"} {
-                via1 $x $y_gate
-                vwire m2 $x $y_gate $yp 0.26
-                via1 $x $yp
-            } else {
-                # The gate contact is taken sideways over the ring, clear of the terminal vias.
-                set xg [expr {$x + ($gate_side eq "outer" ? 0.8 : -0.8) * $sign}]
-                hwire m1 $x $xg [expr {$y_row - 0.33}] 0.23
-                via1 $xg $y_gate
-                vwire m2 $xg $y_gate [dict get $reach $gate] 0.26
-                via2 $xg [dict get $reach $gate]
-            }
+            # The gate contact is taken sideways over the ring, clear of the terminal vias.
+            set xg [expr {$x + ($gate_side eq "outer" ? 0.8 : -0.8) * $sign}]
+            hwire m1 $x $xg [expr {$y_row - 0.33}] 0.23
+            via1 $xg $y_gate
+            vwire m2 $xg $y_gate [dict get $reach $gate] 0.26
+            via2 $xg [dict get $reach $gate]
         }
+
+        # pull-up resistor along the row, mu head inner
+        # The terminal line runs out on metal4, above the body, to the outer head and the
+        # stack, so the terminal meets the resistor at that head alone and stays light.
+        set xr [expr {$sign * $x_pull_up}]
+        set head [expr {([dict get $pull_up l] / 2.0 + 1.0) * $sign}]
+        device xru$name$k sky130_fd_pr__res_xhigh_po_0p35 $xr $y_pad $pull_up 90
+        vwire m1 [expr {$xr - $head}] $y_pad [expr {$y_link + 0.13}] 0.23
+        dict lappend links mu [expr {$xr - $head}]
+        stack13 [expr {$xr + $head}] $y_pad
+        hwire m4 [expr {$sign * 14.0}] $x_stack $y_pad 0.5
+
         dict for {net xs} $links {
             hwire m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.115}] [expr {[tcl::mathfunc::max {*}$xs] + 0.115}] $y_link 0.26
         }
-        hwire m3 [expr {$sign * 13.37}] [expr {$sign * 15.13}] $y_pad 0.5
-        via3 [expr {$sign * 14.0}] $y_pad
+
+        # net names
+        tag d$name$k m4 [expr {$sign * 20.0}] $y_pad
+        tag mu$name$k m1 [expr {$sign * 8.0}] $y_link
+        tag md$name$k m1 [expr {$sign * 28.9}] $y_link
     }
 
     # gate inverters: the first on g, the output copies on gb, the last on ds
@@ -314,7 +323,8 @@ foreach {k fingers copies pdev side cq_side rsg_l} $bits {
     set x_rsg [expr {round(($x_edge + 0.3 + $rsg_l / 2.0 + 2.86) * 10) / 10.0}]
     set x_rsg_sg [expr {$x_rsg - $rsg_l / 2.0 - 1.0}]
     set x_rsg_sr [expr {$x_rsg + $rsg_l / 2.0 + 1.0}]
-    device xrsg$k sky130_fd_pr__res_xhigh_po_0p35 $x_rsg $y_rsg [list w 0.35 l $rsg_l nx 1 guard 1] 90
+    set rsg_kind sky130_fd_pr__res_xhigh_po_0p[expr {round($rsg_w * 100)}]
+    device xrsg$k $rsg_kind $x_rsg $y_rsg [list w $rsg_w l $rsg_l nx 1 guard 1] 90
     via1 $x_rsg_sg $y_rsg h
     vwire m2 $x_rsg_sg $y_rsg $t_sg 0.26
     via2 $x_rsg_sg $t_sg
@@ -324,7 +334,7 @@ foreach {k fingers copies pdev side cq_side rsg_l} $bits {
 
     # lines between the rows
     hwire m3 -$x_cq $x_cq $t_gb 0.5
-    hwire m3 -14.8 14.8 $t_dsb 0.5
+    hwire m3 -8.05 8.05 $t_dsb 0.5
     hwire m3 [expr {$x_sg0 - 0.25}] [expr {$x_rsg_sg + 0.25}] $t_sg 0.5
     hwire m3 [expr {$x_sg0 - 0.25}] [expr {$x_rsg_sr + 0.25}] $t_sr 0.5
     via3 $x_sg $t_sg
@@ -347,6 +357,10 @@ foreach {k fingers copies pdev side cq_side rsg_l} $bits {
     hwire m3 -9.7 9.7 [dict get $reach voff] 0.5
     via3 $x_voff [dict get $reach voff]
     via3 $x_von [dict get $reach von]
+    tag gb$k m3 12.0 $t_gb
+    tag dsb$k m3 0 $t_dsb
+    tag sg$k m3 0 [dict get $reach sg]
+    tag sr$k m3 $x_rsg $t_sr
 
     # one nwell over the pfet row
     rect nwell [expr {-$x_edge - 0.2}] [expr {$yp - 0.265}] [expr {$x_edge + 0.2}] [expr {$yp + 2 * 1.405 + 0.265}]
@@ -367,9 +381,9 @@ foreach {k fingers copies pdev side cq_side rsg_l} $bits {
 # bias divider below the cells, ten strips of each resistor joined by metal1 bars
 # Their guard rings reach vss through the substrate, as the other devices' rings do. The
 # strips' heads end l/2 + 2.05 from the centre, and the bars lie on their last 0.4.
-set y_div 6.7
+set y_div 7.2
 set dividers {
-    xrvt sky130_fd_pr__res_xhigh_po_0p35 0.35 6.3 10.255
+    xrvt sky130_fd_pr__res_xhigh_po_0p35 0.35 8.5 10.255
     xrvb sky130_fd_pr__res_xhigh_po_0p35 0.35 4.5 0.6
     xrvl sky130_fd_pr__res_xhigh_po_0p69 0.69 1.1 -11.095
 }
@@ -400,6 +414,8 @@ vwire m4 $x_voff [expr {[dict get $bar xrvt-1] - 0.25}] $top_voff 0.5
 vwire m4 $x_von [expr {[dict get $bar xrvb-1] - 0.25}] $top_von 0.5
 vwire m4 $x_vss 0 $top_vss 1.2
 vwire m4 $x_vdd 0 $top_vdd 1.2
+tag voff m4 $x_voff $y_div
+tag von m4 $x_von [expr {$y_div - 1.2}]
 
 # fixed capacitor on the centre line, top plate to tp
 set side 7.94

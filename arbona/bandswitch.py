@@ -113,8 +113,8 @@ def worst_after(t, values, start):
 def switch_figures(t, vd, switch, release, stop):
     """Amplitude ratio, steady frequency and frequency track of one band switch.
 
-    switch is the first edge of the switch, release its last edge (the gate word) that the settle
-    time counts from, and stop the end of the span that belongs to this switch."""
+    switch is the first edge of the switch, release its last edge (the rising gates) that the
+    settle time counts from, and stop the end of the span that belongs to this switch."""
     edges = cycle_edges(t, vd)
     edges = edges[edges <= stop]
     amp_times, amplitude = amplitude_track(t, vd, edges)
@@ -158,7 +158,7 @@ def spice_number(text):
 def deck_times(text):
     """The switch times and run length written in the deck."""
     found = {}
-    for name in ("t_on", "t_lead"):
+    for name in ("t_on", "t_lead", "t_gap"):
         match = re.search(rf"^\.param\s.*\b{name}=(\S+)", text, re.M)
         if not match:
             raise MeasureError(f"the deck gives no {name}")
@@ -168,7 +168,7 @@ def deck_times(text):
     if not stops:
         raise MeasureError("the deck has no tran line")
     found["t_stop"] = spice_number(stops[-1])
-    if not 0 < found["t_on"] < found["t_on"] + found["t_lead"] < found["t_stop"]:
+    if not 0 < found["t_on"] < found["t_on"] + found["t_lead"] + found["t_gap"] < found["t_stop"]:
         raise MeasureError("the deck's switch times are out of order")
     return found
 
@@ -180,7 +180,8 @@ def measure_run(table, times, together):
     vd = data["v(tp)"] - data["v(tn)"]
     gate = times["t_on"] + times["t_lead"]
     first = gate if together else times["t_on"]
-    figures = switch_figures(t, vd, first, gate, times["t_stop"])
+    last = gate if together else gate + times["t_gap"]
+    figures = switch_figures(t, vd, first, last, times["t_stop"])
 
     # device voltages from the steady span before the first edge to the end of the run
     figures["peak"] = worst_after(t, data["stress"], first - STEADY_SPAN)

@@ -35,8 +35,9 @@ PARK_HOLD = 2e-9
 # Both stops raise the flag at the same instant and park on the same clock edge, because the
 # monitor's ref/4 toggle makes its last transition at the same reference edge in both. The
 # rising-edge stop therefore ends at its flag, and the park is judged in the falling-edge stop.
-# The band switch run hands over one logic cycle before the gate step and ends one cycle and
-# SWITCH_TAIL after it, where the tank has taken its new frequency.
+# The band switch run hands over one logic cycle before the falling gates, and the rising
+# gates come one cycle after them. The run ends SWITCH_TAIL after the rising gates, where the
+# tank has taken its new frequency.
 SWITCH_CYCLES = 2
 SWITCH_TAIL = 6e-9
 # out_en toggles

@@ -5,10 +5,11 @@
 * together=0 gives the controller's sequence, together=1 moves every gate and drain/source at once
 .param msb_on=1
 .param together=0
-.param t_on=100n t_lead=80n t_edge=0.2n
+.param t_on=100n t_lead=80n t_gap=16n t_edge=0.2n
 
-* drain/source word first, gate word 5 logic cycles later
+* drain/source word first, the falling gates 5 logic cycles later and the rising gates one more
 .param t_ds={t_on+together*t_lead} t_gate={t_on+t_lead}
+.param t_g3={t_gate+(1-together)*msb_on*t_gap} t_gl={t_gate+(1-together)*(1-msb_on)*t_gap}
 .param v3_from={(1-msb_on)*vdd} v3_to={msb_on*vdd}
 
 vsup vdd 0 {vdd}
@@ -25,11 +26,11 @@ xlf vcs vctrl 0 loop_filter
 * The words come straight from sources. Their 0.2 ns ramps take 160 ps from 10 to 90 %, between the
 * 121 ps (gate word) and 135 to 312 ps (drain/source word) that a kit buf_2 gives into the bank's
 * inputs at tt (scratch run), and eight buffers would cost about a seventh of the run's CPU time.
-vg3 g3 0 pwl(0 {v3_from} {t_gate} {v3_from} {t_gate+t_edge} {v3_to})
+vg3 g3 0 pwl(0 {v3_from} {t_g3} {v3_from} {t_g3+t_edge} {v3_to})
 vds3 ds3 0 pwl(0 {v3_from} {t_ds} {v3_from} {t_ds+t_edge} {v3_to})
-vg2 g2 0 pwl(0 {v3_to} {t_gate} {v3_to} {t_gate+t_edge} {v3_from})
-vg1 g1 0 pwl(0 {v3_to} {t_gate} {v3_to} {t_gate+t_edge} {v3_from})
-vg0 g0 0 pwl(0 {v3_to} {t_gate} {v3_to} {t_gate+t_edge} {v3_from})
+vg2 g2 0 pwl(0 {v3_to} {t_gl} {v3_to} {t_gl+t_edge} {v3_from})
+vg1 g1 0 pwl(0 {v3_to} {t_gl} {v3_to} {t_gl+t_edge} {v3_from})
+vg0 g0 0 pwl(0 {v3_to} {t_gl} {v3_to} {t_gl+t_edge} {v3_from})
 vds2 ds2 0 pwl(0 {v3_to} {t_ds} {v3_to} {t_ds+t_edge} {v3_from})
 vds1 ds1 0 pwl(0 {v3_to} {t_ds} {v3_to} {t_ds+t_edge} {v3_from})
 vds0 ds0 0 pwl(0 {v3_to} {t_ds} {v3_to} {t_ds+t_edge} {v3_from})
@@ -84,7 +85,7 @@ alterparam cm_ic = $&cmnow
 destroy all
 reset
 
-* The run ends 140 ns after the gate edge, so it shows a settle of up to about 100 ns with its 40 ns hold.
+* The run ends 124 ns after the last gate edge, so it shows a settle of up to about 80 ns with its 40 ns hold.
 * A longer settle leaves the settle figure out and its row unmet.
 tran 5p 320n 0 5p
 

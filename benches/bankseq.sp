@@ -3,7 +3,7 @@
 
 * msb_on=1 switches 0111 to 1000, msb_on=0 switches 1000 to 0111
 .param msb_on=1
-.param t_on=20n t_lead=80n t_edge=0.2n
+.param t_on=20n t_lead=80n t_gap=16n t_edge=0.2n
 
 * tank drive
 * Each tank net carries the largest swing of the four corners (0.74 V a side at ff, bandswitch
@@ -15,11 +15,12 @@ vsup vdd 0 {vdd}
 vtp tp 0 sin({vcm} {swing} {ftank})
 vtn tn 0 sin({vcm} {-swing} {ftank})
 
-* band words: drain/source word at t_on, gate word 5 logic cycles later
+* band words: drain/source word at t_on, the falling gates 5 logic cycles later and the rising gates one more
 .param t_gate={t_on+t_lead}
+.param t_g3={t_gate+msb_on*t_gap} t_gl={t_gate+(1-msb_on)*t_gap}
 .param v3_from={(1-msb_on)*vdd} v3_to={msb_on*vdd}
-vg3 g3 0 pwl(0 {v3_from} {t_gate} {v3_from} {t_gate+t_edge} {v3_to})
-vgl gl 0 pwl(0 {v3_to} {t_gate} {v3_to} {t_gate+t_edge} {v3_from})
+vg3 g3 0 pwl(0 {v3_from} {t_g3} {v3_from} {t_g3+t_edge} {v3_to})
+vgl gl 0 pwl(0 {v3_to} {t_gl} {v3_to} {t_gl+t_edge} {v3_from})
 vds3 ds3 0 pwl(0 {v3_from} {t_on} {v3_from} {t_on+t_edge} {v3_to})
 vdsl dsl 0 pwl(0 {v3_to} {t_on} {v3_to} {t_on+t_edge} {v3_from})
 
@@ -56,7 +57,7 @@ alterparam off_ic = $&offnow
 alterparam on_ic = $&onnow
 setplot const
 
-* The figures run from 5 ns before the drain/source edge to 80 ns after the gate edge.
+* The figures run from 5 ns before the drain/source edge to 64 ns after the last gate edge.
 * Terminal levels are means over the 8 tank cycles before the gate edge.
 let tfirst = 15e-9
 let tgate = 100e-9

@@ -45,8 +45,10 @@ xrvl9 von vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1.1
 * fixed tank capacitance
 * The rest of the tank capacitance is placed here as one loss-free MIM across the tank.
 * It was sized on the schematic to set band 15 at 0.4 V and band 0 at vdd - 0.4 V about
-* equally far outside 3.90 to 4.10 GHz in the ff corner, where both ends are tightest.
-xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94
+* equally far outside 3.90 to 4.10 GHz in the ff corner, where both ends are tightest, and
+* trimmed from 7.94 to 7.5 um when the charge-return MIMs took band 0 at ff to 4.095 GHz
+* on the extraction.
+xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
 * Each cell: two MIMs from the tank to the switch terminals dpK and dnK, the switch between
 * them, a gate driver from gK, an inverter on dsK, and a bias on each terminal: a resistor to

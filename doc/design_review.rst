@@ -187,7 +187,11 @@ at some corner or start-up) or minor.
        the varactor rated on its gate-to-well voltage.
      - ``device_voltage``, ``junction_forward`` and ``varactor_voltage`` on the ``stress``
        deck at tt, ss and ff at −40 and 125 °C; project rows ``bandswitch_peak`` and
-       ``bandswitch_forward`` on the ``bandswitch`` bench.
+       ``bandswitch_forward`` on the ``bandswitch`` bench, and ``bank_sequence_peak`` and
+       ``bank_sequence_forward`` on the ``bankseq`` deck for every cell turning on and off.
+       The off-state bias is 0.38 vdd through a resistor, and the sequence sets the
+       drain/source word first in both directions, so a cell turning off is lifted to that
+       bias before its switch opens (``doc/failures/bank-nmos-bias-levels.md``).
    * - DR-15
      - The 66 MHz reach is exactly the landing error plus the drift, so a 20 mV error in the
        ``cal`` level of the final count can push ``vctrl`` past the window's end.

@@ -418,11 +418,13 @@ tag voff m4 $x_voff $y_div
 tag von m4 $x_von [expr {$y_div - 1.2}]
 
 # fixed capacitor on the centre line, top plate to tp
-set side 7.94
+# The right edge stays where the bottom plate's contacts are.
+set side 7.5
 set y_fix [expr {$top_y + 1.5 + $side / 2.0 + 0.2}]
-device xcfix $mim 0.73 $y_fix [list w $side l $side]
+set x_fix [expr {4.7 - $side / 2.0}]
+device xcfix $mim $x_fix $y_fix [list w $side l $side]
 set half [expr {$side / 2.0 - 0.6}]
-rect via4 -3.0 [expr {$y_fix - $half}] 3.0 [expr {$y_fix + $half}]
+rect via4 [expr {$x_fix + 0.6 - $side / 2.0}] [expr {$y_fix - $half}] 3.0 [expr {$y_fix + $half}]
 rect m4 5.0 [expr {$y_fix - $half - 0.3}] 7.2 [expr {$y_fix + $half + 0.3}]
 rect via4 5.5 [expr {$y_fix - $half}] 6.9 [expr {$y_fix + $half}]
 

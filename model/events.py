@@ -352,8 +352,10 @@ class Loop:
         end = t_ref + period / 2
 
         # bank words
+        # A change moves the falling gates one cycle before the rising ones, and the tail
+        # restarts at each step rather than adding up.
         if band_g != self.band:
-            self.tail = self._tail_at(t) + p.bank_offset
+            self.tail = p.bank_offset
             self.tail_time = t
         self.band = band_g
 

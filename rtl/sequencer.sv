@@ -1,7 +1,7 @@
 // Start-up and supervision sequencer. It runs the band search with cal at vmid, closes the
 // loop, waits for phase lock, opens the output gate and then watches phase, frequency and
-// the reference. Every band change sets the new drain/source word first, so the terminals
-// of each changing cell stand at their middle level, and sets the gate word 5 cycles later.
+// the reference. Every band change sets the new drain/source word first and the gate word
+// 5 cycles later, the gates that fall one cycle before the gates that rise.
 
 `timescale 1ns / 1ps
 
@@ -68,6 +68,7 @@ module sequencer (
         PLAN,
         MOVE,
         GATE,
+        RISE,
         SETTLE,
         COUNT,
         CLOSE,
@@ -93,7 +94,7 @@ module sequencer (
 
     assign lock_arm    = (state == LOCK_WAIT) || (state == RELOCK);
     assign watch       = (state == WATCH);
-    assign bank_busy   = (state == GATE);
+    assign bank_busy   = (state == GATE) || (state == RISE);
     assign restart_now = restart || restart_pending;
 
     // Entry into lock
@@ -244,19 +245,27 @@ module sequencer (
                         end
                     end
 
-                    // The settle wait covers a cal move made at the same time
+                    // A cell turning on would otherwise overlap with a cell still turning
+                    // off, and the sum of both capacitances took a fifth of the tank's
+                    // amplitude at ss.
                     GATE: begin
                         if (wait_count == 6'd0) begin
-                            band_g     <= target;
-                            cal_moved  <= 1'b0;
-                            wait_count <= SETTLE_WAIT - REQUEST_DELAY;
-                            if (after == FORCE) begin
-                                state <= FORCE;
-                            end else begin
-                                state <= SETTLE;
-                            end
+                            band_g <= band_g & target;
+                            state  <= RISE;
                         end else begin
                             wait_count <= wait_count - 6'd1;
+                        end
+                    end
+
+                    // The settle wait covers a cal move made at the same time
+                    RISE: begin
+                        band_g     <= target;
+                        cal_moved  <= 1'b0;
+                        wait_count <= SETTLE_WAIT - REQUEST_DELAY;
+                        if (after == FORCE) begin
+                            state <= FORCE;
+                        end else begin
+                            state <= SETTLE;
                         end
                     end
 

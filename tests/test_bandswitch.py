@@ -160,7 +160,7 @@ def test_a_stopped_tank_is_refused():
 
 
 def test_a_missing_or_garbled_table_is_refused(tmp_path):
-    times = {"t_on": 15e-9, "t_lead": 80e-9, "t_stop": 320e-9}
+    times = {"t_on": 15e-9, "t_lead": 80e-9, "t_gap": 16e-9, "t_stop": 320e-9}
     with pytest.raises(MeasureError):
         bandswitch.measure_run(tmp_path / "absent.txt", times, False)
     with pytest.raises(MeasureError):
@@ -168,7 +168,7 @@ def test_a_missing_or_garbled_table_is_refused(tmp_path):
 
 
 def test_deck_times_read_scaled_numbers_and_refuse_a_missing_one():
-    text = ".param t_on=15n t_lead=80n t_edge=0.2n\n  tran 5p 320n 0 5p\n"
+    text = ".param t_on=15n t_lead=80n t_gap=16n t_edge=0.2n\n  tran 5p 320n 0 5p\n"
     times = bandswitch.deck_times(text)
     assert times["t_on"] == pytest.approx(15e-9)
     assert times["t_lead"] == pytest.approx(80e-9)
@@ -208,8 +208,9 @@ def test_together_runs_only_on_request():
 
 
 def test_measure_run_counts_the_settle_from_the_gate_edge(tmp_path):
-    # sequenced: first edge at t_on, gate word t_lead later; together: both at the gate edge
-    times = {"t_on": 15e-9, "t_lead": 80e-9, "t_stop": 320e-9}
+    # sequenced: first edge at t_on, falling gates t_lead later and rising gates t_gap after them;
+    # together: every edge at the gate edge
+    times = {"t_on": 15e-9, "t_lead": 80e-9, "t_gap": 16e-9, "t_stop": 320e-9}
     t, vd = tank(320e-9, settling(3.96e9, 4.0e9, 95e-9, 20e-9), lambda t: np.full_like(t, 1.3))
     table = tmp_path / "bandswitch.txt"
     stress = np.full_like(t, 1.2)
@@ -218,14 +219,14 @@ def test_measure_run_counts_the_settle_from_the_gate_edge(tmp_path):
                header="time v(tp) v(tn) stress forward", comments="")
     sequenced = bandswitch.settle_against(bandswitch.measure_run(table, times, False), 4.0e9)
     together = bandswitch.settle_against(bandswitch.measure_run(table, times, True), 4.0e9)
-    assert sequenced["settle"] == pytest.approx(59.9e-9, abs=3e-9)
+    assert sequenced["settle"] == pytest.approx(59.9e-9 - 16e-9, abs=3e-9)
     assert together["settle"] == pytest.approx(59.9e-9, abs=3e-9)
     assert sequenced["peak"] == pytest.approx(1.2)
     assert sequenced["forward"] == pytest.approx(-0.5)
 
 
 def test_measure_run_refuses_a_table_without_device_voltages(tmp_path):
-    times = {"t_on": 15e-9, "t_lead": 80e-9, "t_stop": 320e-9}
+    times = {"t_on": 15e-9, "t_lead": 80e-9, "t_gap": 16e-9, "t_stop": 320e-9}
     t, vd = tank(459e-9, lambda t: np.full_like(t, 4.0e9), lambda t: np.full_like(t, 1.3))
     table = tmp_path / "bandswitch.txt"
     np.savetxt(table, np.column_stack([t, vd / 2 + 0.6, -vd / 2 + 0.6]), header="time v(tp) v(tn)", comments="")

@@ -315,8 +315,8 @@ class Bench:
             self.changed.set()
 
     async def _watch_bank(self):
-        """A gate moves only to the level its own ds has held for DS_LEAD cycles, and a ds
-        moves only on a cell whose two words agree."""
+        """A gate moves only to the level its own ds has held for DS_LEAD cycles, a ds moves
+        only on a cell whose two words agree, and no gate rises in the step where another falls."""
         dut = self.dut
         previous = (_level(dut.band_g), _level(dut.band_ds))
         if None in previous:
@@ -339,6 +339,9 @@ class Bench:
                 bad_ds = ds_moved & (old_gates ^ old_ds)
                 self.check("bank sequence", not (bad_gate or bad_ds),
                            f"g {old_gates:04b}->{gates:04b}, ds {old_ds:04b}->{ds:04b} at {self.now_ps()} ps")
+                rising, falling = gates & ~old_gates, old_gates & ~gates
+                self.check("bank break before make", not (rising and falling),
+                           f"g {old_gates:04b}->{gates:04b} at {self.now_ps()} ps")
                 for bit in range(4):
                     if gate_moved & (1 << bit):
                         lead = None if self.ds_change[bit] is None else self.clk_rises - self.ds_change[bit]

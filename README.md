@@ -6,8 +6,8 @@ Arbona is a 4.000 GHz integer-N charge-pump PLL with a clock monitor, built on S
 
 An LC oscillator on an off-block 2 nH coil is tuned coarsely by a 4-bit bank of MIM
 capacitors and finely by a sectioned MOS varactor. Each bank cell drives its switch gate and
-its drain/source bias separately, through weak bias devices, so a band change never chokes
-the tank. A CML ÷2 and a TSPC chain divide the tank down to `fb` (125 MHz) and the 62.5 MHz
+its drain/source bias separately, and the controller lifts a turning-off cell's terminals to
+their off-state bias before its switch opens, so a band change never chokes the tank. A CML ÷2 and a TSPC chain divide the tank down to `fb` (125 MHz) and the 62.5 MHz
 logic clock `clk_div`. A tristate PFD with a pulse-width discriminator, a current-steering
 pump and a passive third-order filter close the loop. A CML-to-CMOS buffer and a retiming
 gate give a glitch-free `clk_out` that the controller parks low on command.

@@ -76,10 +76,11 @@ After reset the controller searches the band with `cal` at `vmid`, closes the lo
 Every band change follows the same steps:
 
 1. `band_ds` takes the new word, for the cells that turn on and the cells that turn off alike.
-2. Five logic cycles (80 ns) later `band_g` takes the new word, every bit at once.
-3. The next window is requested 60 logic cycles (960 ns) after step 2.
+2. Five logic cycles (80 ns) later the bits of `band_g` that fall are cleared.
+3. One logic cycle later the bits of `band_g` that rise are set, so `band_g` = `band_ds` again.
+4. The next window is requested 60 logic cycles (960 ns) after step 3.
 
-A cell turning off has its terminals lifted to the off-state bias during the lead while its switch is still on, so the switch opens with no junction forward biased. A cell turning on keeps its terminals at that bias until its gate rises, and its bias stack then takes them to the on level within a few ns. A `cal` move alone is followed by a wait of 32 logic cycles (0.5 µs) before the next window request. When a bank change and a `cal` move happen together, the bank change's 60 cycles cover both. The wait is counted up to the window request, and the reference-domain gate opens two to three reference cycles after the request, so the tank never counts earlier than 960 ns after the gate word changes.
+A cell turning off has its terminals lifted to the off-state bias during the lead while its switch is still on, so the switch opens with no junction forward biased. A cell turning on keeps its terminals at that bias until its gate rises, and its bias stack then takes them to the on level within a few ns. The gates break before they make: with a cell closing while another was still opening, the two capacitances added up for a few tank cycles and the amplitude fell to 78 % at ss. A `cal` move alone is followed by a wait of 32 logic cycles (0.5 µs) before the next window request. When a bank change and a `cal` move happen together, the bank change's 60 cycles cover both. The wait is counted up to the window request, and the reference-domain gate opens two to three reference cycles after the request, so the tank never counts earlier than 960 ns after the rising gates.
 
 No restart and no register write interrupts steps 2 and 3, so `band_g` never holds a cell on whose `band_ds` is low.
 
@@ -162,19 +163,20 @@ Registers are 8 bits wide. A write takes effect on the rising edge of `clk_div` 
 
 With CTRL bit 1 set, the manual band replaces the search. The band is applied with the usual bank sequence and `cal` at `vmid`, and after the settle wait (60 cycles after a bank change, 32 after the `cal` move alone) the loop is closed and the controller waits for lock as after a search. A loss of lock, a frequency error or a timeout goes back to the manual band, never to a search.
 
-With bits 1 and 2 set, the manual band is applied with the bank sequence (six logic cycles if it differs from the band in use, none otherwise) but without the settle wait, `cal` is not moved to `vmid`, and then in one cycle `cal` goes to 00, `cp_en`, `locked` and `out_en` rise and `hold_arm` follows CTRL bit 3. The controller then watches as in normal lock. Start in lock is used once for each register write that selects it. After a loss of lock the controller takes the manual path and waits for real lock.
+With bits 1 and 2 set, the manual band is applied with the bank sequence (seven logic cycles if it differs from the band in use, none otherwise) but without the settle wait, `cal` is not moved to `vmid`, and then in one cycle `cal` goes to 00, `cp_en`, `locked` and `out_en` rise and `hold_arm` follows CTRL bit 3. The controller then watches as in normal lock. Start in lock is used once for each register write that selects it. After a loss of lock the controller takes the manual path and waits for real lock.
 
 ### Writes while running
 
-Any write is safe at any time. A write to CTRL that changes bit 0, 1 or 2, or a write to BAND that changes the manual band while bit 1 is set, restarts the sequencer. A restart parks the output and clears `locked`, but it waits for a bank change in progress to finish its gate step. With enable cleared the controller is idle, with `cal` at `vmid`, the pump off, the output parked and the band left as it is. Setting enable again starts a new search (or the manual path). Writes to CTRL bit 3 change `hold_arm` in the next cycle while the controller is in lock or holdover. Writes to TRIM change `icp_trim` directly and restart nothing.
+Any write is safe at any time. A write to CTRL that changes bit 0, 1 or 2, or a write to BAND that changes the manual band while bit 1 is set, restarts the sequencer. A restart parks the output and clears `locked`, but it waits for a bank change in progress to finish its gate steps. With enable cleared the controller is idle, with `cal` at `vmid`, the pump off, the output parked and the band left as it is. Setting enable again starts a new search (or the manual path). Writes to CTRL bit 3 change `hold_arm` in the next cycle while the controller is in lock or holdover. Writes to TRIM change `icp_trim` directly and restart nothing.
 
 ## Timing summary
 
 | Step | Logic cycles | Time in lock |
 |---|---|---|
 | reset release to the first window request | about 37 | 0.6 µs |
-| `band_ds` change to `band_g` change | 5 | 80 ns |
-| `band_g` change to window request | 60 | 960 ns |
+| `band_ds` change to falling `band_g` bits | 5 | 80 ns |
+| falling to rising `band_g` bits | 1 | 16 ns |
+| rising `band_g` bits to window request | 60 | 960 ns |
 | `cal` move to window request | 32 | 512 ns |
 | binary window | 256 reference cycles | 2.048 µs |
 | final, end-check and watch window | 512 reference cycles | 4.096 µs |
@@ -197,7 +199,7 @@ Both are clean. Yosys prints one message from ABC ("The network is combinational
 
 The reset test (`tests/logic/reset_tb.sv`) runs in Icarus with both clocks running and every input known. It asserts `rst_n` for eight logic cycles, releases it, and watches all 13 output ports on both edges of `clk_div` for 400 logic cycles. A port counts as unknown if any of its bits is ever x or z in that time. `python3 -m arbona.reset_check` builds and runs it and prints `reset_unknowns`, which must be 0.
 
-The planted fault `tests/faults/rtl_gate_before_ds.patch` reverses the two steps of the bank sequence, so `band_g` moves a cell five cycles before its `band_ds`.
+The planted fault `tests/faults/rtl_gate_before_ds.patch` reverses the two steps of the bank sequence, so `band_g` moves a cell six cycles before its `band_ds`.
 
 ## Place and route
 

@@ -144,11 +144,15 @@ BANKSEQ_TABLE
 
 The bank is drawn by `layout/bank.tcl` in Magic from the kit's device generators and joined
 with straight metal. Bit 0 sits at the bottom. Each cell has its `tp` MIM on the left and its
-`tn` MIM on the right, with the switch, its tie ring and the weak bias pairs on the centre
-line between them. The tank nets run as 3.6 µm metal5 buses over the MIM columns, and the
-switch and control nets stay on metal1 to metal4 in the middle. The fixed MIM sits at the top
-on the centre line. The output inverters of bits 3 and 2 are drawn as single-finger copies,
-which LVS merges.
+`tn` MIM on the right, with the switch and its tie ring on the centre line between them.
+Under each cell a row holds the terminal bias (the 60 kΩ resistors, their word switches and
+the pull-down stacks), and each terminal reaches it through one via onto a narrow metal4
+line, so nothing is added in series in the tank path. The charge-return MIMs from `gbK` sit
+beside those lines. The tank nets run as 3.6 µm metal5 buses over the MIM columns, and the
+switch and control nets stay on metal1 to metal4 in the middle. The fixed MIM sits at the
+top on the centre line, and the bias divider, ten strips to each resistor, below the
+cells. The output inverters of bits 3 and 2 are drawn as single-finger copies, which LVS
+merges.
 
 `signoff run signoff/bank.toml` (kind analog) checks the drawing and simulates the `bank_ac`
 bench on its extraction. The bench drives each of the 16 codes at 4 GHz with the gate and
@@ -236,7 +240,7 @@ co-simulates the controller RTL through `d_cosim` (Icarus). A bench wrapper
 |---|---|---|
 | `stop_rise` | the reference stops on a rising edge of `clk_div` after four cycles in lock, with `hold_arm` set; the run ends at the flag | about 112 ns |
 | `stop_fall` | the reference stops on a falling edge of `clk_div` after five cycles in lock, with `hold_arm` set, and before the stop the wrapper clears and sets the controller's `out_en` eight times, 4 ns apart, each a 31 ps step later within the output period; the run ends 2 ns after `out_en` falls | about 122 ns |
-| `switch` | the MSB band switch with the controller's own sequence and the gate held open: the run starts in the controller's wait after the drain/source step, one logic cycle before the gate step, and ends 6 ns after the release | 61 ns |
+| `switch` | the MSB band switch with the controller's own sequence and the gate held open: the run starts in the controller's wait after the drain/source step, one logic cycle before the falling gates, and ends 6 ns after the rising gates one cycle later | 61 ns |
 
 Both stops raise the flag at the same instant and park the output on the same clock edge,
 because the monitor's reference-domain toggle makes its last transition at the same reference

@@ -9,7 +9,7 @@ it simulates its extraction (capacitance only). The other blocks are the schemat
 in `cells/`, with junction areas and estimated wire loads. So every oscillator, loop and
 output figure below is from the extracted bank with the other blocks as schematics.
 
-Every figure of the tables below comes from the clean-clone CI run of commit 765195e, unless
+Every figure of the tables below comes from the clean-clone CI run of commit cc1ea69, unless
 a table names another run. Each table names its run. The tables are written into `doc/datasheet.tmpl.md` by `doc/datasheet_fill.py` from the
 runs' logs, so this file is generated. Model figures are estimates from simulated block sensitivities and device noise,
 because ngspice simulates no noise in a running loop. Figures of design decks that sign-off
@@ -24,52 +24,53 @@ and fast Liberty corners and shown under tt.
 
 | Row | Unit | tt | ss | ff | cold | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| `coverage_low` | GHz | 3.563 | 3.525 | 3.561 | 3.537 | ≤ 3.9 | vco bench, extracted bank |
-| `coverage_high` | GHz | 4.23 | 4.267 | 4.152 | 4.286 | ≥ 4.1 | vco bench, extracted bank |
-| `band_overlap` | MHz | 103.1 | 84.25 | 115.6 | 82.83 | ≥ 1 | vco bench, extracted bank |
-| `lock_time` | us | 23.81 | 23.34 | 23.72 | 23.43 | ≤ 30 | model bench (model on simulated blocks) |
-| `loop_bandwidth` | MHz | 2.091 | 2.041 | 2.27 | 1.848 | ≥ 1.5 and ≤ 2.5 | model bench (model on simulated blocks) |
-| `phase_margin` | deg | 62.11 | 62.96 | 59.57 | 64.12 | ≥ 55 | model bench (model on simulated blocks) |
-| `jitter` | ps | 0.8733 | 0.9134 | 0.84 | 0.8449 | ≤ 1.5 | model bench (model on simulated blocks) |
-| `jitter_stretch` | ps | 0.8733 | 0.9134 | 0.84 | 0.8449 | ≤ 1.2 (stretch) | model bench (model on simulated blocks) |
-| `reference_spur` | dBc | -80.71 | -80.73 | -78.81 | -82.16 | ≤ -42 | pump bench, extracted bank |
+| `coverage_low` | GHz | 3.583 | 3.548 | 3.578 | 3.559 | ≤ 3.9 | vco bench, extracted bank |
+| `coverage_high` | GHz | 4.198 | 4.224 | 4.128 | 4.241 | ≥ 4.1 | vco bench, extracted bank |
+| `band_overlap` | MHz | 108.3 | 89.99 | 119.9 | 88.95 | ≥ 1 | vco bench, extracted bank |
+| `lock_time` | us | 24.23 | 23.23 | 23.62 | 23.08 | ≤ 30 | model bench (model on simulated blocks) |
+| `loop_bandwidth` | MHz | 2.068 | 2.042 | 2.279 | 1.909 | ≥ 1.5 and ≤ 2.5 | model bench (model on simulated blocks) |
+| `phase_margin` | deg | 61.63 | 63.42 | 59.87 | 63.69 | ≥ 55 | model bench (model on simulated blocks) |
+| `jitter` | ps | 0.8779 | 0.9137 | 0.8384 | 0.8448 | ≤ 1.5 | model bench (model on simulated blocks) |
+| `jitter_stretch` | ps | 0.8779 | 0.9137 | 0.8384 | 0.8448 | ≤ 1.2 (stretch) | model bench (model on simulated blocks) |
+| `reference_spur` | dBc | -80.64 | -80.07 | -79.36 | -81.43 | ≤ -42 | pump bench, extracted bank |
 | `static_phase_error` | ps | 33.47 | 46.57 | 23.85 | 55.82 | ≤ 80 | pump bench, extracted bank |
 | `static_phase_error_mismatch` | ps | 58.85 (sample 8, worst of 10) | 79.38 (sample 8, worst of 10) | 42.46 (sample 8, worst of 10) | · | ≤ 80 | pump bench, extracted bank |
-| `missing_reference` | cycles | 6.105 | 6.116 | 6.09 | 6.119 | ≤ 8 | outgate bench, extracted bank, RTL |
-| `output_pulse` | % | 49.28 | 46.43 | 47.79 | 39.72 | ≥ 40 | outgate bench, extracted bank, RTL |
-| `lock_typical` | us | 1.039 | · | · | · | ≤ 5 | loop bench, extracted bank |
-| `lock_corners` | us | 1.039 | 1.311 | 0.767 | 1.175 | ≤ 5 | loop bench, extracted bank |
+| `missing_reference` | cycles | 6.103 | 6.116 | 6.089 | 6.119 | ≤ 8 | outgate bench, extracted bank, RTL |
+| `output_pulse` | % | 48.15 | 38.12 | 47.5 | 37.81 | ≥ 40 | outgate bench, extracted bank, RTL |
+| `lock_typical` | us | 1.047 | · | · | · | ≤ 5 | loop bench, extracted bank |
+| `lock_corners` | us | 1.047 | 1.303 | 0.775 | 1.151 | ≤ 5 | loop bench, extracted bank |
 | `transistor_count` | cycles | 0 | 0 | 0 | 0 | ≤ 0 | loop bench, extracted bank |
-| `transistor_correction` | % | 59.27 | 54.34 | 70.15 | 39.32 | ≥ 5 | loop bench, extracted bank |
-| `model_agreement` | % | 8.74 | 10.2 | 8.55 | 6.04 | ≤ 20 | loop bench, extracted bank |
-| `power` | mW | 13.87 | · | · | · | ≤ 36 | loop bench, extracted bank |
+| `transistor_correction` | % | 64.84 | 46.36 | 72.53 | 36.74 | ≥ 5 | loop bench, extracted bank |
+| `model_agreement` | % | 10.05 | 9.25 | 9.53 | 3.43 | ≤ 20 | loop bench, extracted bank |
+| `power` | mW | 14.15 | · | · | · | ≤ 36 | loop bench, extracted bank |
 | `logic_bench` | checks | 0 | · | · | · | ≤ 0 | logic bench (RTL) |
 | `logic_reset` | outputs | 0 | · | · | · | ≤ 0 | logic bench (RTL) |
-| `logic_setup_slack` | ns | 0.722 | · | · | · | ≥ 0 | flow bench (routed netlist) |
-| `logic_hold_slack` | ns | 0.109 | · | · | · | ≥ 0 | flow bench (routed netlist) |
+| `logic_setup_slack` | ns | 0.695 | · | · | · | ≥ 0 | flow bench (routed netlist) |
+| `logic_hold_slack` | ns | 0.091 | · | · | · | ≥ 0 | flow bench (routed netlist) |
 | `logic_route` | violations | 0 | · | · | · | ≤ 0 | flow bench (routed netlist) |
 | `logic_derate` | % | 5 | · | · | · | ≥ 5 | flow bench (routed netlist) |
-| `landing_error` | MHz | 26.96 | 29.49 | 24.41 | 29.87 | ≤ 36 | vco bench, extracted bank |
-| `tuning_reach` | MHz | 82.52 | 73.68 | 87.26 | 73.28 | ≥ 66 | vco bench, extracted bank |
-| `kvco_spread` | % | 2.648 | 6.542 | 5.797 | 7 | ≤ 12 | vco bench, extracted bank |
-| `holdover_droop` | mV | 10.38 | 12.37 | 5.479 | 8.794 | ≤ 20 | outgate bench, extracted bank, RTL |
-| `startup_margin` |  | 3.642 (−40 and 125 °C) | 2.176 (−40 and 125 °C) | 4.308 (−40 and 125 °C) | · | ≥ 2 | startup deck, extracted bank |
-| `startup_time` | ns | 2.512 (−40 and 125 °C) | 4.266 (−40 and 125 °C) | 2.199 (−40 and 125 °C) | · | ≤ 200 | startup deck, extracted bank |
-| `device_voltage` | V | 1.816 (−40 and 125 °C) | 1.72 (−40 and 125 °C) | 1.912 (−40 and 125 °C) | · | ≤ 1.95 | stress deck, extracted bank |
-| `junction_forward` | V | 0.04439 (−40 and 125 °C) | 0.03588 (−40 and 125 °C) | 0.05378 (−40 and 125 °C) | · | ≤ 0.3 | stress deck, extracted bank |
-| `varactor_voltage` | V | 1.732 (−40 and 125 °C) | 1.639 (−40 and 125 °C) | 1.826 (−40 and 125 °C) | · | ≤ 2 | stress deck, extracted bank |
-| `output_duty` | % | 48.43 (−40 and 125 °C) | 51.11 (−40 and 125 °C) | 47.8 (−40 and 125 °C) | · | ≥ 45 and ≤ 55 | outbuf deck, extracted bank |
+| `landing_error` | MHz | 27.59 | 29.44 | 22.78 | 29.66 | ≤ 36 | vco bench, extracted bank |
+| `tuning_reach` | MHz | 83.64 | 73.02 | 87.94 | 72.86 | ≥ 66 | vco bench, extracted bank |
+| `kvco_spread` | % | 3.492 | 6.208 | 6.559 | 5.234 | ≤ 12 | vco bench, extracted bank |
+| `holdover_droop` | mV | 11.05 | 11.4 | 6.137 | 8.104 | ≤ 20 | outgate bench, extracted bank, RTL |
+| `startup_margin` |  | 3.665 (−40 and 125 °C) | 2.193 (−40 and 125 °C) | 4.332 (−40 and 125 °C) | · | ≥ 2 | startup deck, extracted bank |
+| `startup_time` | ns | 2.237 (−40 and 125 °C) | 4.234 (−40 and 125 °C) | 2.188 (−40 and 125 °C) | · | ≤ 200 | startup deck, extracted bank |
+| `device_voltage` | V | 1.77 (−40 and 125 °C) | 1.694 (−40 and 125 °C) | 1.861 (−40 and 125 °C) | · | ≤ 1.95 | stress deck, extracted bank |
+| `junction_forward` | V | 0.04428 (−40 and 125 °C) | 0.03524 (−40 and 125 °C) | 0.05363 (−40 and 125 °C) | · | ≤ 0.3 | stress deck, extracted bank |
+| `varactor_voltage` | V | 1.729 (−40 and 125 °C) | 1.635 (−40 and 125 °C) | 1.823 (−40 and 125 °C) | · | ≤ 2 | stress deck, extracted bank |
+| `output_duty` | % | 48.42 (−40 and 125 °C) | 51.07 (−40 and 125 °C) | 47.84 (−40 and 125 °C) | · | ≥ 45 and ≤ 55 | outbuf deck, extracted bank |
 | `cal_error` | mV | 1.778 (−40 and 125 °C) | 2.451 (−40 and 125 °C) | 1.29 (−40 and 125 °C) | · | ≤ 5 | pfdcp deck, extracted bank |
 | `duty_read_error` | % | not measured | not measured | not measured | not measured | ≤ 1 | duty bench (not built) |
 | `duty_read_error_mismatch` | % | not measured | · | · | · | ≤ 1 | duty bench (not built) |
-| `temperature_drift` | MHz | 6.589 | 12.17 | 7.884 | 15.48 | ≤ 30 | vco bench, extracted bank |
-| `kvco_centre` | MHz/V | 173.7 | 172.5 | 169.4 | 172.5 | ≥ 144.3 and ≤ 183.7 | vco bench, extracted bank |
-| `bandswitch_amplitude` | % | 89.99 | 85.07 | 91.38 | 87.23 | ≥ 80 | bandswitch bench, extracted bank |
-| `bandswitch_settle` | ns | not measured | not measured | not measured | not measured | ≤ 960 | bandswitch bench, extracted bank |
-| `bandswitch_peak` | V | 2.463 | 2.246 | 2.62 | 2.35 | ≤ 1.95 | bandswitch bench, extracted bank |
-| `bandswitch_forward` | V | 0.6628 | 0.5364 | 0.73 | 0.6398 | ≤ 0.3 | bandswitch bench, extracted bank |
-| `bank_lead_level` | V | 0.165 | 0.2231 | 0.1549 | 0.1834 | ≤ 0.4 | bankseq bench |
-| `bank_q` |  | 42.95 | 25.86 | 85.68 | not measured | ≥ 25 | bank_ac bench, extraction |
+| `temperature_drift` | MHz | 5.894 | 11.1 | 8.469 | 14.55 | ≤ 30 | vco bench, extracted bank |
+| `kvco_centre` | MHz/V | 171 | 175.4 | 169.5 | 175.3 | ≥ 144.3 and ≤ 183.7 | vco bench, extracted bank |
+| `bandswitch_amplitude` | % | 94.7 | 91.52 | 96.89 | 91.56 | ≥ 80 | bandswitch bench, extracted bank |
+| `bandswitch_settle` | ns | 8.042 | 13.23 | 5.308 | 9.703 | ≤ 960 | bandswitch bench, extracted bank |
+| `bandswitch_peak` | V | 1.773 | 1.684 | 1.87 | 1.68 | ≤ 1.95 | bandswitch bench, extracted bank |
+| `bandswitch_forward` | V | 0.04197 | 0.0175 | 0.05285 | 0.03275 | ≤ 0.3 | bandswitch bench, extracted bank |
+| `bank_sequence_peak` | V | 1.763 | 1.695 | 1.837 | 1.679 | ≤ 1.95 | bankseq bench |
+| `bank_sequence_forward` | V | -0.004685 | 0.03861 | -0.02072 | 0.0631 | ≤ 0.3 | bankseq bench |
+| `bank_q` |  | 42.06 | 25.42 | 83.5 | not measured | ≥ 25 | bank_ac bench, extraction |
 
 ## Whole operating range
 
@@ -84,15 +85,15 @@ controller's wait.
 
 | Row | Unit | tt −40 °C | tt +125 °C | ss −40 °C | ss +125 °C | ff −40 °C | ff +125 °C | Limit |
 |---|---|---|---|---|---|---|---|---|
-| `startup_margin` |  | 4.723 | 3.642 | 2.176 | 2.955 | 6.387 | 4.308 | ≥ 2 |
-| `startup_time` | ns | 1.714 | 2.512 | 4.266 | 2.85 | 1.68 | 2.199 | ≤ 200 |
-| `device_voltage` | V | 1.816 | 1.807 | 1.72 | 1.714 | 1.912 | 1.902 | ≤ 1.95 |
-| `junction_forward` | V | 0.04439 | 0.03896 | 0.03588 | 0.02372 | 0.05334 | 0.05378 | ≤ 0.3 |
-| `varactor_voltage` | V | 1.732 | 1.676 | 1.639 | 1.598 | 1.826 | 1.763 | ≤ 2 |
-| `output_duty` | % | 48.43 | 50.81 | 51.11 | 50.25 | 47.8 | 49.33 | ≥ 45 and ≤ 55 |
+| `startup_margin` |  | 4.756 | 3.665 | 2.193 | 2.976 | 6.429 | 4.332 | ≥ 2 |
+| `startup_time` | ns | 1.702 | 2.237 | 4.234 | 2.829 | 1.672 | 2.188 | ≤ 200 |
+| `device_voltage` | V | 1.769 | 1.77 | 1.684 | 1.694 | 1.861 | 1.86 | ≤ 1.95 |
+| `junction_forward` | V | 0.04428 | 0.03809 | 0.03524 | 0.02217 | 0.05363 | 0.05334 | ≤ 0.3 |
+| `varactor_voltage` | V | 1.729 | 1.674 | 1.635 | 1.596 | 1.823 | 1.761 | ≤ 2 |
+| `output_duty` | % | 48.42 | 50.82 | 51.07 | 50.38 | 47.84 | 49.32 | ≥ 45 and ≤ 55 |
 | `cal_error` | mV | 1.524 | 1.778 | 2.4 | 2.451 | 1.029 | 1.29 | ≤ 5 |
 
-Run: `startup`, `stress`, `outbuf` and `pfdcp` decks in the CI run of 765195e, extracted bank, the other blocks schematic.
+Run: `startup`, `stress`, `outbuf` and `pfdcp` decks in the CI run of cc1ea69, extracted bank, the other blocks schematic.
 
 ## Top-level ports
 
@@ -148,38 +149,40 @@ of vdd from a resistor ladder, the highest at 0.92 vdd, so the slope does not ch
 temperature. A seventh, smaller section does not see `vctrl`: its gates stand on two stacked
 diodes that fall 2.9 mV/K, which takes back the capacitance that the core's PMOS pair gains
 as the part warms, so the held band drifts less.
-The bank has four binary cells (MIM, NMOS switch, MIM, weak off-state bias on the switch
-terminals) and a fixed MIM. Its LSB is about a quarter smaller than the first cut's, so the
-landing error stays within 36 MHz. An off cell's terminals are held near vdd/2 from a
-resistor divider rather than at vdd, because a terminal at vdd rode the tank's swing through
-its MIM to 2.48 V at ff and forward biased the weak PMOS's drain junction. The bank is the
-one drawn block (see below).
+The bank has four binary cells and a fixed MIM. Each cell is an NMOS switch between two
+MIMs, and each switch terminal has a 60 kΩ resistor to `voff` (0.38 vdd), switched in by
+either word low, and a stack of two small NMOS to `von` (0.045 vdd), switched in by both
+words high. Its LSB is about a quarter smaller than the first cut's, so the landing error
+stays within 36 MHz. An off cell's terminals sit at `voff` rather than at vdd, because a
+terminal at vdd rode the tank's swing through its MIM to 2.48 V at ff. The resistor is
+linear, so an off terminal's mean stays at `voff` on the swing. The bank is the one drawn
+block (see below).
 
 The `vco` bench measures the oscillator on transistors, loaded by the divider and the output
 buffer, with `vctrl` through the loop filter. The control window is 0.4 V to vdd − 0.4 V.
 
 | Figure | tt | ss | ff | cold | Limit |
 |---|---|---|---|---|---|
-| band 15 at 0.4 V, `f_low_ghz` (GHz) | 3.5626 | 3.5253 | 3.5607 | 3.5365 | ≤ 3.90 |
-| band 0 at vdd − 0.4 V, `f_high_ghz` (GHz) | 4.2305 | 4.2671 | 4.1517 | 4.2863 | ≥ 4.10 |
-| smallest overlap of adjacent bands, `overlap_mhz` | 103.1 | 84.3 | 115.6 | 82.8 | ≥ 1 |
-| band nearest 4 GHz at `vmid` | 4 | 4 | 2 | 4 |  |
-| landing error, `landing_mhz` | 27.0 | 29.5 | 24.4 | 29.9 | ≤ 36 |
-| reach about `vmid`, `reach_mhz` | 82.5 | 73.7 | 87.3 | 73.3 | ≥ 66 |
-| Kvco spread over the window, `kvco_spread_pct` | 2.6 | 6.5 | 5.8 | 7.0 | ≤ 12 |
-| Kvco at the lock point, worst of the three below, `kvco_mhz_v` | 173.7 | 172.5 | 169.4 | 172.5 | 144.3 to 183.7 (project row) |
-| Kvco at the lock point at the corner's temperature (MHz/V) | 173.7 | 171.3 | 169.4 | 166.3 |  |
-| Kvco at the lock point of the held band at −40 °C (MHz/V) | 171.1 | 170.1 | 167.4 | 169.6 |  |
-| Kvco at the lock point of the held band at 125 °C (MHz/V) | 173.5 | 172.5 | 168.3 | 172.5 |  |
-| drift of that band, −40 to 125 °C, `drift_mhz` | 6.6 | 12.2 | 7.9 | 15.5 | ≤ 30 (project row) |
-| upward reach at 125 °C (MHz) | 83.1 | 73.6 | 94.1 | 73.6 | ≥ landing + drift |
-| downward reach at −40 °C (MHz) | 79.3 | 74.0 | 85.3 | 75.4 | ≥ landing + drift |
-| smallest amplitude over the bands (V) | 1.169 | 0.949 | 1.323 | 1.082 | 1.0 to 1.6 (plan) |
-| largest amplitude (V) | 1.358 | 1.242 | 1.513 | 1.321 |  |
-| bench time (s) | 244 | 250 | 268 | 250 |  |
-| CPU time (s) | 211 | 227 | 240 | 227 |  |
+| band 15 at 0.4 V, `f_low_ghz` (GHz) | 3.5826 | 3.5481 | 3.5778 | 3.5591 | ≤ 3.90 |
+| band 0 at vdd − 0.4 V, `f_high_ghz` (GHz) | 4.1980 | 4.2236 | 4.1282 | 4.2410 | ≥ 4.10 |
+| smallest overlap of adjacent bands, `overlap_mhz` | 108.3 | 90.0 | 119.9 | 88.9 | ≥ 1 |
+| band nearest 4 GHz at `vmid` | 3 | 4 | 1 | 4 |  |
+| landing error, `landing_mhz` | 27.6 | 29.4 | 22.8 | 29.7 | ≤ 36 |
+| reach about `vmid`, `reach_mhz` | 83.6 | 73.0 | 87.9 | 72.9 | ≥ 66 |
+| Kvco spread over the window, `kvco_spread_pct` | 3.5 | 6.2 | 6.6 | 5.2 | ≤ 12 |
+| Kvco at the lock point, worst of the three below, `kvco_mhz_v` | 171.0 | 175.4 | 169.5 | 175.3 | 144.3 to 183.7 (project row) |
+| Kvco at the lock point at the corner's temperature (MHz/V) | 168.8 | 175.4 | 168.2 | 170.5 |  |
+| Kvco at the lock point of the held band at −40 °C (MHz/V) | 168.6 | 173.4 | 167.8 | 172.8 |  |
+| Kvco at the lock point of the held band at 125 °C (MHz/V) | 171.0 | 175.2 | 169.5 | 175.3 |  |
+| drift of that band, −40 to 125 °C, `drift_mhz` | 5.9 | 11.1 | 8.5 | 14.6 | ≤ 30 (project row) |
+| upward reach at 125 °C (MHz) | 85.0 | 72.9 | 95.4 | 72.9 | ≥ landing + drift |
+| downward reach at −40 °C (MHz) | 80.8 | 72.4 | 86.3 | 73.7 | ≥ landing + drift |
+| smallest amplitude over the bands (V) | 1.170 | 0.948 | 1.325 | 1.082 | 1.0 to 1.6 (plan) |
+| largest amplitude (V) | 1.352 | 1.242 | 1.507 | 1.314 |  |
+| bench time (s) | 304 | 326 | 336 | 348 |  |
+| CPU time (s) | 274 | 305 | 312 | 316 |  |
 
-Run: `vco` bench in the CI run of 765195e, extracted bank, the other blocks schematic.
+Run: `vco` bench in the CI run of cc1ea69, extracted bank, the other blocks schematic.
 
 The reach at both temperature ends covers the landing error plus the drift at every corner.
 Kvco at the lock point is measured at the corner's temperature and, in the held band, at −40
@@ -189,50 +192,66 @@ and 125 °C, and `kvco_mhz_v` is the one farthest from the filter's centre of 16
 
 The drawn bank adds about 53 fF at band 0 and moves every band down, band 0 by about 160 MHz
 at ff, so the band nearest 4 GHz is now band 5 or 3 rather than 7 or 6. The plots of this
-datasheet are drawn by `doc/plots.py` from the CI run of 765195e, and the layout plot by
+datasheet are drawn by `doc/plots.py` from the CI run of cc1ea69, and the layout plot by
 `doc/layout_plot.py`.
 
 ### Band switching
 
 The `bandswitch` bench switches 0111 to 1000 and back at `vmid` (every bit changes, the MSB
-turns on and then off) with the controller's sequence. It prints the smallest amplitude in
-percent of the steady amplitude and the time from the drain/source release until the
-frequency holds within 2 MHz.
+turns on and then off) with the controller's sequence: the drain/source word first and the
+gate word 80 ns later. It prints the smallest amplitude in percent of the steady amplitude
+and the time from the gate word's change until the frequency holds within 2 MHz.
 
 | Figure | tt | ss | ff | cold | Limit |
 |---|---|---|---|---|---|
-| smallest amplitude, sequenced, `amp_ratio_pct` (%) | 90.0 | 85.1 | 91.4 | 87.2 | ≥ 80 (project row) |
-| settling after the release, sequenced, `settle_ns` | n/a | n/a | n/a | n/a | ≤ 960 (project row) |
-| smallest amplitude, MSB turning on (%) | 92.4 | 87.6 | 93.4 | 87.5 |  |
-| smallest amplitude, MSB turning off (%) | 90.0 | 85.1 | 91.4 | 87.2 |  |
-| settling, MSB turning on (ns) | n/a | n/a | n/a | n/a |  |
-| settling, MSB turning off (ns) | n/a | n/a | n/a | n/a |  |
-| bench time (s) | 157 | 289 | 184 | 257 |  |
-| CPU time (s) | 292 | 264 | 293 | 266 |  |
+| smallest amplitude, sequenced, `amp_ratio_pct` (%) | 94.7 | 91.5 | 96.9 | 91.6 | ≥ 80 (project row) |
+| settling after the gate word, sequenced, `settle_ns` | 8.0 | 13.2 | 5.3 | 9.7 | ≤ 960 (project row) |
+| largest device voltage, `peak_v` (V) | 1.773 | 1.684 | 1.870 | 1.680 | ≤ 1.95 (project row) |
+| largest junction forward bias, `forward_v` (V) | 0.042 | 0.018 | 0.053 | 0.033 | ≤ 0.3 (project row) |
+| smallest amplitude, MSB turning on (%) | 94.7 | 91.5 | 96.9 | 91.6 |  |
+| smallest amplitude, MSB turning off (%) | 95.6 | 91.6 | 97.0 | 92.3 |  |
+| settling, MSB turning on (ns) | 8.0 | 13.2 | 5.3 | 9.7 |  |
+| settling, MSB turning off (ns) | 4.5 | 5.7 | 3.8 | 5.1 |  |
+| bench time (s) | 399 | 367 | 398 | 654 |  |
+| CPU time (s) | 661 | 618 | 678 | 576 |  |
 
-Run: `bandswitch` bench in the CI run of 765195e, extracted bank, the other blocks schematic.
+Run: `bandswitch` bench in the CI run of cc1ea69, extracted bank, the other blocks schematic.
 
-The controller waits 60 logic cycles (960 ns) after a release before it counts. With gate and
+The controller waits 60 logic cycles (960 ns) after the gate word changes before it counts. With gate and
 drain/source driven together the smallest amplitude is 75.6, 66.7 and 81.4 % at tt, ss and
 ff (settling 119.5, 158.4 and 87.7 ns), which is what the sequence buys. Those figures come
 from the CI run of 6e54e5d, when the bench ran that switch every time. `make
 bandswitch-together` runs it again and appends to `doc/records/bandswitch.txt`.
 
 The bench also prints the largest device voltage (`peak_v`) and junction forward bias
-(`forward_v`) across the sequence. Both still miss their project rows (1.95 and 0.3 V): a
-cell turning on waits 8 logic cycles with its terminals at 0 V and its gate low, and a
-released terminal climbs back to the off-state level slowly through the weak pull-up. The
-rows stand on the pending list (`doc/failures/bank-switch-sequence-ratings.md`).
+(`forward_v`) across the sequence, against 1.95 and 0.3 V. A cell turning off has its
+terminals lifted to `voff` during the lead while its switch still holds them together, so it
+opens with every junction reverse biased and without a frequency tail. The `bankseq` deck
+runs the bank alone on the largest swing of the four corners (0.74 V a side) with every cell
+turning on and off, and prints the same two figures for all four cells.
+
+| Figure | tt | ss | ff | cold | Limit |
+|---|---|---|---|---|---|
+| largest device voltage, every cell on and off, `peak_v` (V) | 1.763 | 1.695 | 1.837 | 1.679 | ≤ 1.95 (project row) |
+| largest junction forward bias, `forward_v` (V) | -0.005 | 0.039 | -0.021 | 0.063 | ≤ 0.3 (project row) |
+| bench time (s) | 99 | 128 | 96 | 85 |  |
+| CPU time (s) | 84 | 87 | 80 | 75 |  |
+
+Run: `bankseq` deck in the CI run of cc1ea69, extracted bank.
 
 ## Band bank layout
 
 The bank is drawn by `layout/bank.tcl` in Magic from the kit's device generators and joined
 with straight metal. Bit 0 sits at the bottom. Each cell has its `tp` MIM on the left and its
-`tn` MIM on the right, with the switch, its tie ring and the weak bias pairs on the centre
-line between them. The tank nets run as 3.6 µm metal5 buses over the MIM columns, and the
-switch and control nets stay on metal1 to metal4 in the middle. The fixed MIM sits at the top
-on the centre line. The output inverters of bits 3 and 2 are drawn as single-finger copies,
-which LVS merges.
+`tn` MIM on the right, with the switch and its tie ring on the centre line between them.
+Under each cell a row holds the terminal bias (the 60 kΩ resistors, their word switches and
+the pull-down stacks), and each terminal reaches it through one via onto a narrow metal4
+line, so nothing is added in series in the tank path. The charge-return MIMs from `gbK` sit
+beside those lines. The tank nets run as 3.6 µm metal5 buses over the MIM columns, and the
+switch and control nets stay on metal1 to metal4 in the middle. The fixed MIM sits at the
+top on the centre line, and the bias divider, ten strips to each resistor, below the
+cells. The output inverters of bits 3 and 2 are drawn as single-finger copies, which LVS
+merges.
 
 `signoff run signoff/bank.toml` (kind analog) checks the drawing and simulates the `bank_ac`
 bench on its extraction. The bench drives each of the 16 codes at 4 GHz with the gate and
@@ -240,15 +259,15 @@ drain/source words set as in lock and the tank nets at 0.62 V.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| smallest Q over the 16 codes, `q_min` | 43.0 | 25.9 | 85.7 | ≥ 25 (`bank_q`) |
-| band 0, all cells off (fF, differential) | 234.1 | 259.0 | 210.4 |  |
-| band 15, all cells on (fF) | 479.2 | 540.5 | 421.8 |  |
-| step of bit 0, `cstep_b0_ff` (fF) | 15.6 | 18.3 | 13.1 |  |
-| step of bit 1 (fF) | 32.4 | 37.7 | 27.7 |  |
-| step of bit 2 (fF) | 65.1 | 74.8 | 56.1 |  |
-| step of bit 3 (fF) | 132.0 | 150.6 | 114.6 |  |
+| smallest Q over the 16 codes, `q_min` | 42.1 | 25.4 | 83.5 | ≥ 25 (`bank_q`) |
+| band 0, all cells off (fF, differential) | 245.3 | 273.1 | 219.5 |  |
+| band 15, all cells on (fF) | 468.4 | 527.8 | 412.7 |  |
+| step of bit 0, `cstep_b0_ff` (fF) | 13.8 | 16.2 | 11.6 |  |
+| step of bit 1 (fF) | 28.9 | 33.3 | 24.8 |  |
+| step of bit 2 (fF) | 59.9 | 68.4 | 51.8 |  |
+| step of bit 3 (fF) | 120.5 | 136.8 | 105.0 |  |
 
-Run: `bank_ac` bench in the CI run of 765195e (`signoff run signoff/bank.toml`), extraction of the drawn bank.
+Run: `bank_ac` bench in the CI run of cc1ea69 (`signoff run signoff/bank.toml`), extraction of the drawn bank.
 
 ![Bank layout](img/bank_layout.png)
 
@@ -271,13 +290,13 @@ l = 0.5 µm the jitter estimate was 1.163, 1.276 and 1.050 ps at tt, ss and ff, 
 | Figure | tt | ss | ff | cold | Limit |
 |---|---|---|---|---|---|
 | static phase error, worst of three voltages, `phase_error_ps` | 33.5 | 46.6 | 23.9 | 55.8 | ≤ 80 |
-| reference spur, `spur_dbc` | -80.7 | -80.7 | -78.8 | -82.2 | ≤ −42 |
+| reference spur, `spur_dbc` | -80.6 | -80.1 | -79.4 | -81.4 | ≤ −42 |
 | small-signal gain at `vmid`, `gain_fc_ps` (fC/ps) | 0.246 | 0.186 | 0.326 | 0.205 |  |
-| Kvco measured by this bench (MHz/V) | 173.7 | 162.2 | 177.1 | 159.7 |  |
-| bench time (s) | 78 | 77 | 82 | 111 |  |
-| CPU time (s) | 76 | 76 | 80 | 81 |  |
+| Kvco measured by this bench (MHz/V) | 175.2 | 175.0 | 167.6 | 173.7 |  |
+| bench time (s) | 105 | 94 | 98 | 97 |  |
+| CPU time (s) | 93 | 94 | 98 | 97 |  |
 
-Run: `pump` bench in the CI run of 765195e, extracted bank, the other blocks schematic.
+Run: `pump` bench in the CI run of cc1ea69, extracted bank, the other blocks schematic.
 
 The filter is Rz = 10.43 kΩ with Cz = 33.1 pF, Cp = 0.2 pF, R3 = 4.5 kΩ and C3 = 0.2 pF, set
 from the pump's measured gain and 164 MHz/V. The varactor adds about 0.9 pF on `vctrl`. Rz and
@@ -295,25 +314,25 @@ budget and the RTL's own search in Icarus against the event-driven loop.
 
 | Figure | tt | ss | ff | cold | Limit |
 |---|---|---|---|---|---|
-| lock from preset codes, search included, `lock_time_us` | 23.81 | 23.34 | 23.72 | 23.43 | ≤ 30 |
-| bandwidth, `bandwidth_mhz` | 2.091 | 2.041 | 2.270 | 1.848 | 1.5 to 2.5 |
-| phase margin, `phase_margin_deg` | 62.1 | 63.0 | 59.6 | 64.1 | ≥ 55 |
-| integrated jitter 10 kHz to 40 MHz, `jitter_ps` (estimate) | 0.873 | 0.913 | 0.840 | 0.845 | ≤ 1.5 (stretch 1.2) |
-| share: tail current through the amplitude (%) | 59.8 | 38.2 | 74.4 | 46.5 |  |
-| share: pump (%) | 36.1 | 58.1 | 21.2 | 50.2 |  |
-| share: oscillator devices (%) | 2.9 | 2.0 | 3.8 | 2.1 |  |
-| share: filter resistors (%) | 1.14 | 1.73 | 0.71 | 1.14 |  |
-| lock `vctrl` (V) | 0.961 | 0.831 | 0.931 | 0.989 |  |
-| Kvco where `vctrl` lands (MHz/V) | 172.8 | 175.2 | 168.6 | 169.2 |  |
+| lock from preset codes, search included, `lock_time_us` | 24.23 | 23.23 | 23.62 | 23.08 | ≤ 30 |
+| bandwidth, `bandwidth_mhz` | 2.068 | 2.042 | 2.279 | 1.909 | 1.5 to 2.5 |
+| phase margin, `phase_margin_deg` | 61.6 | 63.4 | 59.9 | 63.7 | ≥ 55 |
+| integrated jitter 10 kHz to 40 MHz, `jitter_ps` (estimate) | 0.878 | 0.914 | 0.838 | 0.845 | ≤ 1.5 (stretch 1.2) |
+| share: tail current through the amplitude (%) | 60.4 | 38.3 | 74.3 | 45.3 |  |
+| share: pump (%) | 35.5 | 58.0 | 21.3 | 51.5 |  |
+| share: oscillator devices (%) | 2.9 | 1.9 | 3.7 | 2.1 |  |
+| share: filter resistors (%) | 1.12 | 1.72 | 0.71 | 1.18 |  |
+| lock `vctrl` (V) | 0.820 | 0.948 | 1.016 | 0.847 |  |
+| Kvco where `vctrl` lands (MHz/V) | 171.4 | 174.8 | 169.0 | 175.6 |  |
 | pump gain (µA) | 246.7 | 200.9 | 327.1 | 201.5 |  |
-| varactor load on `vctrl` (pF) | 0.870 | 0.775 | 1.044 | 0.716 |  |
-| bench time (s) | 323 | 297 | 304 | 315 |  |
-| CPU time (s) | 331 | 344 | 355 | 355 |  |
+| varactor load on `vctrl` (pF) | 0.927 | 0.731 | 1.009 | 0.769 |  |
+| bench time (s) | 417 | 416 | 414 | 397 |  |
+| CPU time (s) | 426 | 435 | 447 | 453 |  |
 
-Run: `model` bench in the CI run of 765195e, extracted bank, the other blocks schematic.
+Run: `model` bench in the CI run of cc1ea69, extracted bank, the other blocks schematic.
 
 The reference is left out of the jitter row. For a 125 MHz crystal with a −150 dBc/Hz floor and
-a 1/f² part at −120 dBc/Hz at 1 kHz it adds 0.120/0.117/0.128/0.112 ps at tt/ss/ff through the loop.
+a 1/f² part at −120 dBc/Hz at 1 kHz it adds 0.120/0.117/0.128/0.114 ps at tt/ss/ff through the loop.
 
 ![Phase noise by source](img/phase_noise.png)
 
@@ -338,17 +357,17 @@ the pump enabled half a cycle before the step, because the PFD sees the divider'
 
 | Figure | tt | ss | ff | cold | Limit |
 |---|---|---|---|---|---|
-| settling after a 1 ns step, `settle_us` | 1.039 | 1.311 | 0.767 | 1.175 | ≤ 5 |
+| settling after a 1 ns step, `settle_us` | 1.047 | 1.303 | 0.775 | 1.151 | ≤ 5 |
 | largest deviation from 32 cycles, `count_error` | 0 | 0 | 0 | 0 | 0 |
-| share of a 50 ps offset removed, `correction_pct` | 59.3 | 54.3 | 70.2 | 39.3 | ≥ 5 |
-| supply power in lock, `power_mw` | 13.87 | 10.94 | 17.53 | 10.83 | ≤ 36 at tt |
-| model against both runs, `model_error_pct` | 8.74 | 10.20 | 8.55 | 6.04 | ≤ 20 |
-| band used | 4 | 4 | 2 | 4 |  |
-| lock `vctrl` (V) | 0.997 | 0.847 | 1.004 | 0.778 |  |
-| bench time (s) | 971 | 550 | 593 | 703 |  |
-| CPU time (s) | 912 | 834 | 859 | 839 |  |
+| share of a 50 ps offset removed, `correction_pct` | 64.8 | 46.4 | 72.5 | 36.7 | ≥ 5 |
+| supply power in lock, `power_mw` | 14.15 | 11.16 | 17.90 | 11.04 | ≤ 36 at tt |
+| model against both runs, `model_error_pct` | 10.05 | 9.25 | 9.53 | 3.43 | ≤ 20 |
+| band used | 3 | 4 | 1 | 4 |  |
+| lock `vctrl` (V) | 0.853 | 0.965 | 0.909 | 0.884 |  |
+| bench time (s) | 1096 | 1363 | 1213 | 1107 |  |
+| CPU time (s) | 1031 | 984 | 1042 | 1043 |  |
 
-Run: `loop` bench in the CI run of 765195e, extracted bank, the other blocks schematic.
+Run: `loop` bench in the CI run of cc1ea69, extracted bank, the other blocks schematic.
 
 ![Settling run](img/lock_transient.png)
 
@@ -368,7 +387,7 @@ co-simulates the controller RTL through `d_cosim` (Icarus). A bench wrapper
 |---|---|---|
 | `stop_rise` | the reference stops on a rising edge of `clk_div` after four cycles in lock, with `hold_arm` set; the run ends at the flag | about 112 ns |
 | `stop_fall` | the reference stops on a falling edge of `clk_div` after five cycles in lock, with `hold_arm` set, and before the stop the wrapper clears and sets the controller's `out_en` eight times, 4 ns apart, each a 31 ps step later within the output period; the run ends 2 ns after `out_en` falls | about 122 ns |
-| `switch` | the MSB band switch with the controller's own sequence and the gate held open: the run starts in the controller's wait after the drain/source step, one logic cycle before the gate step, and ends 6 ns after the release | 61 ns |
+| `switch` | the MSB band switch with the controller's own sequence and the gate held open: the run starts in the controller's wait after the drain/source step, one logic cycle before the falling gates, and ends 6 ns after the rising gates one cycle later | 61 ns |
 
 Both stops raise the flag at the same instant and park the output on the same clock edge,
 because the monitor's reference-domain toggle makes its last transition at the same reference
@@ -378,24 +397,29 @@ run side by side.
 
 | Figure | tt | ss | ff | cold | Limit |
 |---|---|---|---|---|---|
-| reference cycles from the first missing edge to `ref_lost`, `flag_cycles` | 6.11 | 6.12 | 6.09 | 6.12 | ≤ 8 (`missing_reference`) |
-| fall of `vctrl` from the last reference edge to the flag, `droop_mv` | 10.4 | 12.4 | 5.5 | 8.8 | ≤ 20 (`holdover_droop`) |
-| lowest `vctrl` between them, below its level in lock (mV) | 34.3 | 39.3 | 29.6 | 38.0 |  |
-| narrowest `clk_out` high or low time, `min_pulse_pct` (% of 250 ps) | 49.28 | 46.43 | 47.79 | 39.72 | ≥ 40 (`output_pulse`) |
-| band used | 4 | 4 | 2 | 4 |  |
-| lock `vctrl` (V) | 0.981 | 0.845 | 0.993 | 0.771 |  |
-| bench time (s) | 1020 | 1333 | 1471 | 1222 |  |
-| CPU time (s) | 1178 | 973 | 1602 | 1181 |  |
+| reference cycles from the first missing edge to `ref_lost`, `flag_cycles` | 6.10 | 6.12 | 6.09 | 6.12 | ≤ 8 (`missing_reference`) |
+| fall of `vctrl` from the last reference edge to the flag, `droop_mv` | 11.1 | 11.4 | 6.1 | 8.1 | ≤ 20 (`holdover_droop`) |
+| lowest `vctrl` between them, below its level in lock (mV) | 33.0 | 40.9 | 29.1 | 39.3 |  |
+| narrowest `clk_out` high or low time, `min_pulse_pct` (% of 250 ps) | 48.15 | 38.12 | 47.50 | 37.81 | ≥ 40 (`output_pulse`) |
+| band used | 3 | 4 | 1 | 4 |  |
+| lock `vctrl` (V) | 0.839 | 0.964 | 0.899 | 0.878 |  |
+| bench time (s) | 1100 | 883 | 1984 | 1200 |  |
+| CPU time (s) | 1393 | 1150 | 2271 | 1514 |  |
 
-Run: `outgate` bench in the CI run of 765195e, extracted bank, the other blocks schematic.
+Run: `outgate` bench in the CI run of cc1ea69, extracted bank, the other blocks schematic.
 
 With the reference stopped, the first `fb` edge sets `dn` and nothing resets it. With
 `hold_arm` set, the pump's missing-reference stop turns the pump off once `dn` has been high
 without `up` for about 0.3 ns (0.2 ns at ff, 0.45 ns at ss), well before `wide`. About
 0.08 pC then leaves the filter, and `vctrl` has fallen 6 to 12 mV by the flag. The output
 path (`out_buf` with two CML stages ahead of one slicer, and `out_gate` with a single output
-stage after its AND) holds `clk_out` near 50 % at every corner, so the narrowest pulse over
-the band switch and the 16 `out_en` edges stays above 47 %.
+stage after its AND) holds `clk_out` near 50 % at every corner, and the narrowest pulse over
+the two reference stops and the 16 `out_en` edges stays above 47 %. The band switch with the
+gate held open does not: the bank's gates break before they make, so the tank runs one logic
+cycle (16 ns) in band 0000, about 7 LSB above its old band, and at ss and cold one low time
+falls to 38 % of the 4 GHz period while the tank leaves and re-enters a band. The controller
+parks the output for every band change, and `output_pulse` stays on the pending list
+(`doc/failures/outgate-switch-pulse-cold.md`).
 
 ## Place and route
 
@@ -408,14 +432,14 @@ detailed routing.
 
 | Figure | Value | Limit |
 |---|---|---|
-| worst setup slack, slow and fast corners, 5 % derate (ns) | 0.722 | ≥ 0 (`logic_setup_slack`) |
-| worst hold slack, slow and fast corners, 5 % derate (ns) | 0.109 | ≥ 0 (`logic_hold_slack`) |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | 0.695 | ≥ 0 (`logic_setup_slack`) |
+| worst hold slack, slow and fast corners, 5 % derate (ns) | 0.091 | ≥ 0 (`logic_hold_slack`) |
 | routing and DRC violations after detailed routing | 0 | 0 (`logic_route`) |
 | derate applied in the flow's timing (%) | 5 | ≥ 5 (`logic_derate`) |
-| bench time (s) | 322 |  |
-| CPU time (s) | 347 |  |
+| bench time (s) | 293 |  |
+| CPU time (s) | 337 |  |
 
-Run: `flow` bench in the CI run of 765195e, routed netlist with its extracted parasitics.
+Run: `flow` bench in the CI run of cc1ea69, routed netlist with its extracted parasitics.
 
 `doc/controller.md` gives the port budgets, the worst paths and the floorplan.
 
@@ -453,13 +477,13 @@ case also checks the bank sequence.
 | cases run | 39 |  |
 | failed checks (`failures`) | 0 | 0 (`logic_bench`) |
 | outputs unknown after reset (`reset_unknowns`) | 0 | 0 (`logic_reset`) |
-| lock time of the start-up case on the tt band curves (µs) | 23.33 |  |
-| on the ss band curves (µs) | 23.43 |  |
-| on the ff band curves (µs) | 24.32 |  |
-| bench time (s) | 41 |  |
-| CPU time (s) | 36 |  |
+| lock time of the start-up case on the tt band curves (µs) | 23.03 |  |
+| on the ss band curves (µs) | 23.14 |  |
+| on the ff band curves (µs) | 24.12 |  |
+| bench time (s) | 42 |  |
+| CPU time (s) | 38 |  |
 
-Run: `logic` bench in the CI run of 765195e (RTL in Icarus, no corners).
+Run: `logic` bench in the CI run of cc1ea69 (RTL in Icarus, no corners).
 
 ## Divider chain (design deck, tt)
 

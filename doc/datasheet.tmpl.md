@@ -255,8 +255,13 @@ With the reference stopped, the first `fb` edge sets `dn` and nothing resets it.
 without `up` for about 0.3 ns (0.2 ns at ff, 0.45 ns at ss), well before `wide`. About
 0.08 pC then leaves the filter, and `vctrl` has fallen 6 to 12 mV by the flag. The output
 path (`out_buf` with two CML stages ahead of one slicer, and `out_gate` with a single output
-stage after its AND) holds `clk_out` near 50 % at every corner, so the narrowest pulse over
-the band switch and the 16 `out_en` edges stays above 47 %.
+stage after its AND) holds `clk_out` near 50 % at every corner, and the narrowest pulse over
+the two reference stops and the 16 `out_en` edges stays above 47 %. The band switch with the
+gate held open does not: the bank's gates break before they make, so the tank runs one logic
+cycle (16 ns) in band 0000, about 7 LSB above its old band, and at ss and cold one low time
+falls to 38 % of the 4 GHz period while the tank leaves and re-enters a band. The controller
+parks the output for every band change, and `output_pulse` stays on the pending list
+(`doc/failures/outgate-switch-pulse-cold.md`).
 
 ## Place and route
 

@@ -12,8 +12,18 @@ The pulse comes at the MSB's gate edge. The switch turns on within a fraction of
 
 ## Fix
 
-Not made in this run. The stacked push-pull cell of `bank-switch-sequence-ratings.md` already discharges the switch gate through a resistor, so that the switch opens over a few tank cycles; the same on the rising edge would spread the MSB's step over several cycles as well. The row stands on `signoff/pending` until the drawn cell is run on this bench at every corner.
+Not made in that run. The stacked push-pull cell of `bank-switch-sequence-ratings.md` already discharges the switch gate through a resistor, so that the switch opens over a few tank cycles; the same on the rising edge would spread the MSB's step over several cycles as well. The row stands on `signoff/pending` until the drawn cell is run on this bench at every corner.
 
 ## Run
 
 `.ci/run` on a clean clone of 13d95e6, `build/signoff/arbona/spec/outgate/cold/switch` (the pulse widths were read from its `outgate.txt` at vdd/2).
+
+## Resistor-biased bank and break before make
+
+The bank cell was rebuilt with a resistor bias and a drain/source lead in both directions (`doc/failures/bank-nmos-bias-levels.md`), and the row was run again:
+
+- With every gate changing at once, `signoff sim signoff/arbona.toml outgate` on the extracted bank (fixed MIM still 7.94 µm) gave 40.97 % at cold and 42.03 % at ss, 49.46 % at tt; the ff run was stopped unfinished when the sequence changed. But the `bandswitch` bench then gave `amp_ratio_pct` 78.3 % at ss against 80 %: for a few tank cycles a cell closing and a cell still opening both load the tank.
+- A slower rising gate (the driver's PMOS through the same resistor as its NMOS) made that dip deeper in a scratch run of the MSB turning off at ss on the schematic (74.7 % against 81.5 %), so the rising edge stays fast.
+- Break before make (the falling gates one logic cycle before the rising ones) lifted `amp_ratio_pct` to 91.5 % at ss and met every band-switch row at every corner in the clean-clone CI run of cc1ea69, but `output_pulse` fell to 37.81 % at cold and 38.12 % at ss (48.15 % tt, 47.50 % ff): the switch run's narrowest low time comes 3 ns after the falling gates, while the tank runs for 16 ns in band 0000, about 7 LSB above its old band, with the output gate held open.
+
+The next step is a gap of a few ns rather than a logic cycle: the rising gate delayed inside the cell, by a short inverter delay on its driver's input, so that the opening switches are off before the closing ones start, and the tank spends only a few cycles between bands.

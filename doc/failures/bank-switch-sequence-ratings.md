@@ -111,7 +111,7 @@ Settle is read against 300 ns steady runs in the new band, which still drift 1 t
 
 The off level leaves too little room in band 0 at ff: a steady run there at vdd − 0.4 V gave 1.949 V over its last 100 ns. With `voff` at 0.45 vdd (ideal sources) the off level falls to 1.14 V, band 0 at ff gives 1.803 V, and the switch still meets the three rows at tt, ff and cold both ways and at ss turning off (ss turning on was not run at that ratio). The MSB cell alone keeps its on-state Q at ss (20.76 before and after, schematic), and the added capacitors move band 0111 down 33.9 MHz and band 1000 down 40.7 MHz at tt, so the `vco` bench's coverage and landing error must be run again.
 
-The stacked cell was then built, and on the bank alone and in the whole oscillator it showed two more faults of its NMOS bias devices (a gate at vdd over a terminal that dips below ground, and an off level rectified above `voff` with a slow frequency tail). The built cell therefore has a resistor pull-up and a series pull-down stack instead (`doc/failures/bank-nmos-bias-levels.md`). The sequence above (drain/source word first both ways, gate word 5 cycles later, no release step) was kept, and `bank_lead_level` was replaced by `bank_sequence_peak` and `bank_sequence_forward` on the `bankseq` deck, which switch every cell both ways.
+The stacked cell was then built, and on the bank alone and in the whole oscillator it showed two more faults of its NMOS bias devices (a gate at vdd over a terminal that dips below ground, and an off level rectified above `voff` with a slow frequency tail). The built cell therefore has a resistor pull-up and a series pull-down stack instead (`doc/failures/bank-nmos-bias-levels.md`). The sequence above (drain/source word first both ways, gate word 5 cycles later, no release step) was kept, with the falling gates one cycle before the rising ones (`doc/failures/outgate-switch-pulse-cold.md`), and `bank_lead_level` was replaced by `bank_sequence_peak` and `bank_sequence_forward` on the `bankseq` deck, which switch every cell both ways.
 
 ## Run
 

@@ -5,7 +5,7 @@
 * tail mirror
 xmd ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 50 uA diode, long L for matching, wide for a low tail saturation voltage
 xmt tail ibn vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 ; 8x mirror, 400 uA tail
-xmt2 tail2 ibn vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 ; matches xmt for the second stage
+xmt2 tail2 ibn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=7.54 as=7.54 pd=55.77 ps=55.77 ; 12x mirror, 600 uA: a larger second-stage swing drives the slicer harder (see below)
 
 * input coupling
 * The tank sits at 0.57 to 0.67 V, where a pair on it left the tail in triode and the tank's
@@ -30,9 +30,13 @@ xr2 vdd op vss sky130_fd_pr__res_high_po w=1.41 l=5 ; matches xr1
 * The first stage does not switch fully when the tank amplitude dips at a band switch, and
 * the change of its waveform moved a single-ended slicing point by up to 10 ps an edge (ss).
 * A second limiting stage gives the slicer the same waveform at any tank amplitude.
+* At an MSB band switch the tank's period steps by 4 % within a nanosecond and its amplitude
+* and common mode wobble by 5 % and 15 mV. With 400 uA here (0.56 V a side) the slicer chain
+* turned that into a low or high time 27 ps short at cold and ss; at 600 uA (0.84 V a side),
+* with the slicer's feedback resistor halved, the same tank costs 7 to 12 ps.
 xm3 on2 op tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 ; gates sit near 1.45 V, so no lvt is needed
 xm4 op2 on tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 ; matches xm3
-xr5 vdd on2 vss sky130_fd_pr__res_high_po w=1.41 l=5 ; 1.4 kohm, as xr1
+xr5 vdd on2 vss sky130_fd_pr__res_high_po w=1.41 l=5 ; 1.4 kohm, as xr1, 0.84 V swing on the 600 uA tail
 xr6 vdd op2 vss sky130_fd_pr__res_high_po w=1.41 l=5 ; matches xr5
 
 * slicers
@@ -43,8 +47,8 @@ xr6 vdd op2 vss sky130_fd_pr__res_high_po w=1.41 l=5 ; matches xr5
 * kinds. The lvt pfet has a minimum length of 0.35 um.
 xc1 op2 ap sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 72 fF against about 10 fF of slicer input
 xc2 on2 an sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; matches xc1
-xr3 ap xa vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.5 ; about 40 kohm, high-pass near 55 MHz with xc1
-xr4 an xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.5 ; matches xr3
+xr3 ap xa vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.75 ; about 20 kohm: the slicer re-centres on its trip point within about 0.5 ns of a band switch (40 kohm left a 1 ns tail)
+xr4 an xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.75 ; matches xr3
 xian xa ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; fanout about 2 into the gain stage
 xiap xa ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 nf=2 ad=1.131 as=1.131 pd=8.67 ps=8.67 ; p/n 2.9, pull-up held equal to the pull-down at ss cold
 xibn xb an vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; matches xian
@@ -59,7 +63,7 @@ xjbp yb xb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.5 l=0.35 nf=4 ad=1.541 as=1.5
 * output stage
 * A standard pfet here: the lvt one at 0.35 um pulled out high and stopped bclk at ss.
 xoan out ya vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; drives about 45 fF of out_gate clock input
-xoap out ya vdd vdd sky130_fd_pr__pfet_01v8 w=17.2 l=0.15 nf=7 ad=2.85 as=2.85 pd=21.98 ps=21.98 ; p/n 2.9 puts clk_out within 48 to 51 % from -40 to 125 C
+xoap out ya vdd vdd sky130_fd_pr__pfet_01v8 w=18.4 l=0.15 nf=7 ad=3.05 as=3.05 pd=23.36 ps=23.36 ; p/n 3.1 centres clk_out between cold and ss with the larger slicer swing
 
 * wires
 cw_ip ip vss 2f ; wire estimate, 20 um

@@ -256,12 +256,13 @@ without `up` for about 0.3 ns (0.2 ns at ff, 0.45 ns at ss), well before `wide`.
 0.08 pC then leaves the filter, and `vctrl` has fallen 6 to 12 mV by the flag. The output
 path (`out_buf` with two CML stages ahead of one slicer, and `out_gate` with a single output
 stage after its AND) holds `clk_out` near 50 % at every corner, and the narrowest pulse over
-the two reference stops and the 16 `out_en` edges stays above 47 %. The band switch with the
-gate held open does not: the bank's gates break before they make, so the tank runs one logic
-cycle (16 ns) in band 0000, about 7 LSB above its old band, and at ss and cold one low time
-falls to 38 % of the 4 GHz period while the tank leaves and re-enters a band. The controller
-parks the output for every band change, and `output_pulse` stays on the pending list
-(`doc/failures/outgate-switch-pulse-cold.md`).
+the two reference stops and the 16 `out_en` edges stays above 45 %. In the band switch with
+the gate held open, the bank's gates break before they make, so the tank's period steps by
+about 4 % within a nanosecond at the falling gates and again at the rising ones 16 ns later,
+and its amplitude and common mode wobble with each step. The slicer chain turns each step into
+one shortened high or low time; with the second CML stage at 600 µA and the slicer's feedback
+resistor at 20 kΩ that costs 7 to 12 ps at ss and cold (27 ps before), and the narrowest pulse
+is the `output_pulse` figure in the table above (`doc/failures/outgate-switch-pulse-cold.md`).
 
 ## Place and route
 
@@ -323,7 +324,12 @@ condition. The deck was not run again.
 
 The output buffer takes the tank through two CML stages and AC-couples them into a
 self-biased slicer and a gain stage of low-threshold devices, because at ss, −40 °C, 1.71 V
-standard devices left about 0.3 V of overdrive at the trip point and gave no clock. The
+standard devices left about 0.3 V of overdrive at the trip point and gave no clock. The second
+CML stage runs at 600 µA (0.84 V a side) so that the slicer swings well past its trip point,
+and the slicer's 20 kΩ feedback resistor re-centres it within about half a nanosecond, so a
+band switch's step in the tank's period, amplitude and common mode shortens one output pulse
+by 7 to 12 ps rather than 27 (scratch runs of `out_buf` and `out_gate` on the tank recorded in
+the `outgate` switch runs of the clean-clone CI run of ca9ce36). The
 `outbuf` deck runs `out_buf` and `out_gate` on the oscillator at `vmid` and sweeps the
 arrival of `out_en` over one period. Its `duty_pct` is the `output_duty` row, whose figures
 at both temperature ends are in the table under Whole operating range. A run that finds no

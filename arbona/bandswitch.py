@@ -78,24 +78,24 @@ def amplitude_ratio(times, amplitude, steady_start, switch_start, end):
     return 100 * float(np.min(amplitude[after])) / steady
 
 
-def settle_time(times, frequency, release, final, tolerance=TOLERANCE, hold=HOLD):
-    """Time from the last edge of a switch until the frequency stays within tolerance of its final value.
+def settle_time(times, frequency, gates_up, final, tolerance=TOLERANCE, hold=HOLD):
+    """Time from the rising gates (the last edge of a switch) until the frequency stays within tolerance of its final value.
 
     The run must show the frequency holding for at least hold after that point, or the figure is refused."""
-    after = times >= release
+    after = times >= gates_up
     if not np.any(after):
-        raise MeasureError("no frequency value after the last edge")
+        raise MeasureError("no frequency value after the rising gates")
     times = times[after]
     off = np.abs(frequency[after] - final) > tolerance
     if not np.any(off):
         return 0.0
     last = times[np.nonzero(off)[0][-1]]
     if times[-1] - last < hold:
-        shown = max(times[-1] - release - hold, 0.0)
+        shown = max(times[-1] - gates_up - hold, 0.0)
         raise MeasureError(f"the frequency is still {tolerance / 1e6:.0f} MHz or more off its final value "
-                           f"{(last - release) * 1e9:.0f} ns after the last edge, and the run can show "
+                           f"{(last - gates_up) * 1e9:.0f} ns after the rising gates, and the run can show "
                            f"a settle of at most {shown * 1e9:.0f} ns")
-    return float(last - release)
+    return float(last - gates_up)
 
 
 def worst_after(t, values, start):
@@ -110,10 +110,10 @@ def worst_after(t, values, start):
     return float(np.max(values[after]))
 
 
-def switch_figures(t, vd, switch, release, stop):
+def switch_figures(t, vd, switch, gates_up, stop):
     """Amplitude ratio, steady frequency and frequency track of one band switch.
 
-    switch is the first edge of the switch, release its last edge (the rising gates) that the
+    switch is the first edge of the switch, gates_up its last edge (the rising gates) that the
     settle time counts from, and stop the end of the span that belongs to this switch."""
     edges = cycle_edges(t, vd)
     edges = edges[edges <= stop]
@@ -124,7 +124,7 @@ def switch_figures(t, vd, switch, release, stop):
         "ratio": ratio,
         "steady": window_mean(freq_times, frequency, switch - STEADY_SPAN, switch),
         "end": window_mean(freq_times, frequency, stop - END_SPAN, stop),
-        "release": release,
+        "gates_up": gates_up,
         "track": (freq_times, frequency),
         "settle": None,
         "unsettled": None,
@@ -138,7 +138,7 @@ def settle_against(switch, final):
     A settle that the run cannot show is left as None with the reason."""
     switch["final"] = final
     try:
-        switch["settle"] = settle_time(*switch["track"], switch["release"], final)
+        switch["settle"] = settle_time(*switch["track"], switch["gates_up"], final)
     except MeasureError as exc:
         switch["unsettled"] = str(exc)
     return switch

@@ -19,12 +19,12 @@ def tank(stop, frequency, amplitude):
     return t, amplitude(t) * np.sin(phase)
 
 
-def settling(start, final, release, tau):
-    """Frequency that jumps to start at the release and then decays towards final."""
+def settling(start, final, gates_up, tau):
+    """Frequency that jumps to start at the rising gates and then decays towards final."""
     def frequency(t):
-        after = np.clip(t - release, 0, None)
+        after = np.clip(t - gates_up, 0, None)
         value = final + (start - final) * np.exp(-after / tau)
-        return np.where(t < release, final + 50e6, value)
+        return np.where(t < gates_up, final + 50e6, value)
     return frequency
 
 
@@ -64,13 +64,13 @@ def test_amplitude_ratio_ignores_a_dip_before_the_switch():
 # settling
 
 def switch(stop, frequency, final=4.0e9):
-    """Figures of a switch at 60 ns with its release at 100 ns, settled against final."""
+    """Figures of a switch at 60 ns with its rising gates at 100 ns, settled against final."""
     t, vd = tank(stop, frequency, lambda t: np.full_like(t, 1.3))
     return bandswitch.settle_against(bandswitch.switch_figures(t, vd, 60e-9, 100e-9, stop), final)
 
 
 def test_settle_time_of_an_exponential_approach():
-    # 40 MHz low at the release, tau 20 ns: within 2 MHz after 20 ns * ln(20) = 59.9 ns
+    # 40 MHz low at the rising gates, tau 20 ns: within 2 MHz after 20 ns * ln(20) = 59.9 ns
     figures = switch(400e-9, settling(3.96e9, 4.0e9, 100e-9, 20e-9))
     assert figures["settle"] == pytest.approx(59.9e-9, abs=3e-9)
     assert figures["end"] == pytest.approx(4.0e9, abs=0.2e6)
@@ -100,7 +100,7 @@ def test_a_slow_tail_short_of_the_final_frequency_gives_no_settle_time():
 
 
 def test_a_settle_longer_than_the_run_can_show_is_refused():
-    # within 2 MHz only 59.9 ns after the release; the run ends 80 ns after it, and its last
+    # within 2 MHz only 59.9 ns after the rising gates; the run ends 80 ns after them, and its last
     # 16-cycle span is centred 2 ns before the end
     figures = switch(180e-9, settling(3.96e9, 4.0e9, 100e-9, 20e-9))
     assert figures["settle"] is None

@@ -9,7 +9,7 @@ it simulates its extraction (capacitance only). The other blocks are the schemat
 in `cells/`, with junction areas and estimated wire loads. So every oscillator, loop and
 output figure below is from the extracted bank with the other blocks as schematics.
 
-Every figure of the tables below comes from the clean-clone CI run of commit cc1ea69, unless
+Every figure of the tables below comes from the clean-clone CI run of commit 511bcda, unless
 a table names another run. Each table names its run. The tables are written into `doc/datasheet.tmpl.md` by `doc/datasheet_fill.py` from the
 runs' logs, so this file is generated. Model figures are estimates from simulated block sensitivities and device noise,
 because ngspice simulates no noise in a running loop. Figures of design decks that sign-off
@@ -26,48 +26,48 @@ and fast Liberty corners and shown under tt.
 |---|---|---|---|---|---|---|---|
 | `coverage_low` | GHz | 3.583 | 3.548 | 3.578 | 3.559 | ≤ 3.9 | vco bench, extracted bank |
 | `coverage_high` | GHz | 4.198 | 4.224 | 4.128 | 4.241 | ≥ 4.1 | vco bench, extracted bank |
-| `band_overlap` | MHz | 108.3 | 89.99 | 119.9 | 88.95 | ≥ 1 | vco bench, extracted bank |
-| `lock_time` | us | 24.23 | 23.23 | 23.62 | 23.08 | ≤ 30 | model bench (model on simulated blocks) |
-| `loop_bandwidth` | MHz | 2.068 | 2.042 | 2.279 | 1.909 | ≥ 1.5 and ≤ 2.5 | model bench (model on simulated blocks) |
-| `phase_margin` | deg | 61.63 | 63.42 | 59.87 | 63.69 | ≥ 55 | model bench (model on simulated blocks) |
-| `jitter` | ps | 0.8779 | 0.9137 | 0.8384 | 0.8448 | ≤ 1.5 | model bench (model on simulated blocks) |
-| `jitter_stretch` | ps | 0.8779 | 0.9137 | 0.8384 | 0.8448 | ≤ 1.2 (stretch) | model bench (model on simulated blocks) |
-| `reference_spur` | dBc | -80.64 | -80.07 | -79.36 | -81.43 | ≤ -42 | pump bench, extracted bank |
+| `band_overlap` | MHz | 108.3 | 89.98 | 119.9 | 88.93 | ≥ 1 | vco bench, extracted bank |
+| `lock_time` | us | 24.23 | 23.23 | 23.62 | 23.06 | ≤ 30 | model bench (model on simulated blocks) |
+| `loop_bandwidth` | MHz | 2.071 | 2.042 | 2.281 | 1.926 | ≥ 1.5 and ≤ 2.5 | model bench (model on simulated blocks) |
+| `phase_margin` | deg | 61.63 | 63.42 | 59.87 | 63.66 | ≥ 55 | model bench (model on simulated blocks) |
+| `jitter` | ps | 0.8778 | 0.9137 | 0.8382 | 0.8443 | ≤ 1.5 | model bench (model on simulated blocks) |
+| `jitter_stretch` | ps | 0.8778 | 0.9137 | 0.8382 | 0.8443 | ≤ 1.2 (stretch) | model bench (model on simulated blocks) |
+| `reference_spur` | dBc | -80.64 | -80.08 | -79.37 | -81.42 | ≤ -42 | pump bench, extracted bank |
 | `static_phase_error` | ps | 33.47 | 46.57 | 23.85 | 55.82 | ≤ 80 | pump bench, extracted bank |
 | `static_phase_error_mismatch` | ps | 58.85 (sample 8, worst of 10) | 79.38 (sample 8, worst of 10) | 42.46 (sample 8, worst of 10) | · | ≤ 80 | pump bench, extracted bank |
 | `missing_reference` | cycles | 6.103 | 6.116 | 6.089 | 6.119 | ≤ 8 | outgate bench, extracted bank, RTL |
-| `output_pulse` | % | 48.15 | 38.12 | 47.5 | 37.81 | ≥ 40 | outgate bench, extracted bank, RTL |
-| `lock_typical` | us | 1.047 | · | · | · | ≤ 5 | loop bench, extracted bank |
-| `lock_corners` | us | 1.047 | 1.303 | 0.775 | 1.151 | ≤ 5 | loop bench, extracted bank |
+| `output_pulse` | % | 47.43 | 45.27 | 47.12 | 44.58 | ≥ 40 | outgate bench, extracted bank, RTL |
+| `lock_typical` | us | 1.039 | · | · | · | ≤ 5 | loop bench, extracted bank |
+| `lock_corners` | us | 1.039 | 1.303 | 0.767 | 1.207 | ≤ 5 | loop bench, extracted bank |
 | `transistor_count` | cycles | 0 | 0 | 0 | 0 | ≤ 0 | loop bench, extracted bank |
-| `transistor_correction` | % | 64.84 | 46.36 | 72.53 | 36.74 | ≥ 5 | loop bench, extracted bank |
-| `model_agreement` | % | 10.05 | 9.25 | 9.53 | 3.43 | ≤ 20 | loop bench, extracted bank |
-| `power` | mW | 14.15 | · | · | · | ≤ 36 | loop bench, extracted bank |
+| `transistor_correction` | % | 64.86 | 46.31 | 72.47 | 30.77 | ≥ 5 | loop bench, extracted bank |
+| `model_agreement` | % | 10.11 | 9.27 | 9.51 | 9.5 | ≤ 20 | loop bench, extracted bank |
+| `power` | mW | 14.52 | · | · | · | ≤ 36 | loop bench, extracted bank |
 | `logic_bench` | checks | 0 | · | · | · | ≤ 0 | logic bench (RTL) |
 | `logic_reset` | outputs | 0 | · | · | · | ≤ 0 | logic bench (RTL) |
 | `logic_setup_slack` | ns | 0.695 | · | · | · | ≥ 0 | flow bench (routed netlist) |
 | `logic_hold_slack` | ns | 0.091 | · | · | · | ≥ 0 | flow bench (routed netlist) |
 | `logic_route` | violations | 0 | · | · | · | ≤ 0 | flow bench (routed netlist) |
 | `logic_derate` | % | 5 | · | · | · | ≥ 5 | flow bench (routed netlist) |
-| `landing_error` | MHz | 27.59 | 29.44 | 22.78 | 29.66 | ≤ 36 | vco bench, extracted bank |
-| `tuning_reach` | MHz | 83.64 | 73.02 | 87.94 | 72.86 | ≥ 66 | vco bench, extracted bank |
-| `kvco_spread` | % | 3.492 | 6.208 | 6.559 | 5.234 | ≤ 12 | vco bench, extracted bank |
-| `holdover_droop` | mV | 11.05 | 11.4 | 6.137 | 8.104 | ≤ 20 | outgate bench, extracted bank, RTL |
+| `landing_error` | MHz | 27.6 | 29.45 | 22.77 | 29.67 | ≤ 36 | vco bench, extracted bank |
+| `tuning_reach` | MHz | 83.65 | 73.01 | 87.93 | 72.86 | ≥ 66 | vco bench, extracted bank |
+| `kvco_spread` | % | 3.484 | 6.208 | 6.571 | 5.183 | ≤ 12 | vco bench, extracted bank |
+| `holdover_droop` | mV | 11.14 | 11.39 | 6.213 | 8.098 | ≤ 20 | outgate bench, extracted bank, RTL |
 | `startup_margin` |  | 3.665 (−40 and 125 °C) | 2.193 (−40 and 125 °C) | 4.332 (−40 and 125 °C) | · | ≥ 2 | startup deck, extracted bank |
 | `startup_time` | ns | 2.237 (−40 and 125 °C) | 4.234 (−40 and 125 °C) | 2.188 (−40 and 125 °C) | · | ≤ 200 | startup deck, extracted bank |
 | `device_voltage` | V | 1.77 (−40 and 125 °C) | 1.694 (−40 and 125 °C) | 1.861 (−40 and 125 °C) | · | ≤ 1.95 | stress deck, extracted bank |
-| `junction_forward` | V | 0.04428 (−40 and 125 °C) | 0.03524 (−40 and 125 °C) | 0.05363 (−40 and 125 °C) | · | ≤ 0.3 | stress deck, extracted bank |
+| `junction_forward` | V | 0.04429 (−40 and 125 °C) | 0.03504 (−40 and 125 °C) | 0.05364 (−40 and 125 °C) | · | ≤ 0.3 | stress deck, extracted bank |
 | `varactor_voltage` | V | 1.729 (−40 and 125 °C) | 1.635 (−40 and 125 °C) | 1.823 (−40 and 125 °C) | · | ≤ 2 | stress deck, extracted bank |
-| `output_duty` | % | 48.42 (−40 and 125 °C) | 51.07 (−40 and 125 °C) | 47.84 (−40 and 125 °C) | · | ≥ 45 and ≤ 55 | outbuf deck, extracted bank |
+| `output_duty` | % | 46.75 (−40 and 125 °C) | 47.52 (−40 and 125 °C) | 47.45 (−40 and 125 °C) | · | ≥ 45 and ≤ 55 | outbuf deck, extracted bank |
 | `cal_error` | mV | 1.778 (−40 and 125 °C) | 2.451 (−40 and 125 °C) | 1.29 (−40 and 125 °C) | · | ≤ 5 | pfdcp deck, extracted bank |
 | `duty_read_error` | % | not measured | not measured | not measured | not measured | ≤ 1 | duty bench (not built) |
 | `duty_read_error_mismatch` | % | not measured | · | · | · | ≤ 1 | duty bench (not built) |
-| `temperature_drift` | MHz | 5.894 | 11.1 | 8.469 | 14.55 | ≤ 30 | vco bench, extracted bank |
+| `temperature_drift` | MHz | 5.915 | 11.18 | 8.488 | 14.65 | ≤ 30 | vco bench, extracted bank |
 | `kvco_centre` | MHz/V | 171 | 175.4 | 169.5 | 175.3 | ≥ 144.3 and ≤ 183.7 | vco bench, extracted bank |
-| `bandswitch_amplitude` | % | 94.7 | 91.52 | 96.89 | 91.56 | ≥ 80 | bandswitch bench, extracted bank |
-| `bandswitch_settle` | ns | 8.042 | 13.23 | 5.308 | 9.703 | ≤ 960 | bandswitch bench, extracted bank |
+| `bandswitch_amplitude` | % | 94.7 | 91.48 | 96.86 | 91.49 | ≥ 80 | bandswitch bench, extracted bank |
+| `bandswitch_settle` | ns | 8.042 | 13.23 | 5.309 | 9.44 | ≤ 960 | bandswitch bench, extracted bank |
 | `bandswitch_peak` | V | 1.773 | 1.684 | 1.87 | 1.68 | ≤ 1.95 | bandswitch bench, extracted bank |
-| `bandswitch_forward` | V | 0.04197 | 0.0175 | 0.05285 | 0.03275 | ≤ 0.3 | bandswitch bench, extracted bank |
+| `bandswitch_forward` | V | 0.04212 | 0.01758 | 0.05308 | 0.03272 | ≤ 0.3 | bandswitch bench, extracted bank |
 | `bank_sequence_peak` | V | 1.763 | 1.695 | 1.837 | 1.679 | ≤ 1.95 | bankseq bench |
 | `bank_sequence_forward` | V | -0.004685 | 0.03861 | -0.02072 | 0.0631 | ≤ 0.3 | bankseq bench |
 | `bank_q` |  | 42.06 | 25.42 | 83.5 | not measured | ≥ 25 | bank_ac bench, extraction |
@@ -88,12 +88,12 @@ controller's wait.
 | `startup_margin` |  | 4.756 | 3.665 | 2.193 | 2.976 | 6.429 | 4.332 | ≥ 2 |
 | `startup_time` | ns | 1.702 | 2.237 | 4.234 | 2.829 | 1.672 | 2.188 | ≤ 200 |
 | `device_voltage` | V | 1.769 | 1.77 | 1.684 | 1.694 | 1.861 | 1.86 | ≤ 1.95 |
-| `junction_forward` | V | 0.04428 | 0.03809 | 0.03524 | 0.02217 | 0.05363 | 0.05334 | ≤ 0.3 |
+| `junction_forward` | V | 0.04429 | 0.0381 | 0.03504 | 0.02215 | 0.05364 | 0.05334 | ≤ 0.3 |
 | `varactor_voltage` | V | 1.729 | 1.674 | 1.635 | 1.596 | 1.823 | 1.761 | ≤ 2 |
-| `output_duty` | % | 48.42 | 50.82 | 51.07 | 50.38 | 47.84 | 49.32 | ≥ 45 and ≤ 55 |
+| `output_duty` | % | 46.75 | 50.74 | 47.52 | 50.29 | 47.45 | 49.26 | ≥ 45 and ≤ 55 |
 | `cal_error` | mV | 1.524 | 1.778 | 2.4 | 2.451 | 1.029 | 1.29 | ≤ 5 |
 
-Run: `startup`, `stress`, `outbuf` and `pfdcp` decks in the CI run of cc1ea69, extracted bank, the other blocks schematic.
+Run: `startup`, `stress`, `outbuf` and `pfdcp` decks in the CI run of 511bcda, extracted bank, the other blocks schematic.
 
 ## Top-level ports
 
@@ -163,26 +163,26 @@ buffer, with `vctrl` through the loop filter. The control window is 0.4 V to vdd
 
 | Figure | tt | ss | ff | cold | Limit |
 |---|---|---|---|---|---|
-| band 15 at 0.4 V, `f_low_ghz` (GHz) | 3.5826 | 3.5481 | 3.5778 | 3.5591 | ≤ 3.90 |
-| band 0 at vdd − 0.4 V, `f_high_ghz` (GHz) | 4.1980 | 4.2236 | 4.1282 | 4.2410 | ≥ 4.10 |
+| band 15 at 0.4 V, `f_low_ghz` (GHz) | 3.5826 | 3.5481 | 3.5777 | 3.5591 | ≤ 3.90 |
+| band 0 at vdd − 0.4 V, `f_high_ghz` (GHz) | 4.1980 | 4.2236 | 4.1282 | 4.2412 | ≥ 4.10 |
 | smallest overlap of adjacent bands, `overlap_mhz` | 108.3 | 90.0 | 119.9 | 88.9 | ≥ 1 |
 | band nearest 4 GHz at `vmid` | 3 | 4 | 1 | 4 |  |
 | landing error, `landing_mhz` | 27.6 | 29.4 | 22.8 | 29.7 | ≤ 36 |
 | reach about `vmid`, `reach_mhz` | 83.6 | 73.0 | 87.9 | 72.9 | ≥ 66 |
 | Kvco spread over the window, `kvco_spread_pct` | 3.5 | 6.2 | 6.6 | 5.2 | ≤ 12 |
 | Kvco at the lock point, worst of the three below, `kvco_mhz_v` | 171.0 | 175.4 | 169.5 | 175.3 | 144.3 to 183.7 (project row) |
-| Kvco at the lock point at the corner's temperature (MHz/V) | 168.8 | 175.4 | 168.2 | 170.5 |  |
-| Kvco at the lock point of the held band at −40 °C (MHz/V) | 168.6 | 173.4 | 167.8 | 172.8 |  |
+| Kvco at the lock point at the corner's temperature (MHz/V) | 168.8 | 175.4 | 168.1 | 170.8 |  |
+| Kvco at the lock point of the held band at −40 °C (MHz/V) | 168.9 | 172.9 | 167.8 | 172.4 |  |
 | Kvco at the lock point of the held band at 125 °C (MHz/V) | 171.0 | 175.2 | 169.5 | 175.3 |  |
-| drift of that band, −40 to 125 °C, `drift_mhz` | 5.9 | 11.1 | 8.5 | 14.6 | ≤ 30 (project row) |
-| upward reach at 125 °C (MHz) | 85.0 | 72.9 | 95.4 | 72.9 | ≥ landing + drift |
-| downward reach at −40 °C (MHz) | 80.8 | 72.4 | 86.3 | 73.7 | ≥ landing + drift |
-| smallest amplitude over the bands (V) | 1.170 | 0.948 | 1.325 | 1.082 | 1.0 to 1.6 (plan) |
-| largest amplitude (V) | 1.352 | 1.242 | 1.507 | 1.314 |  |
-| bench time (s) | 304 | 326 | 336 | 348 |  |
-| CPU time (s) | 274 | 305 | 312 | 316 |  |
+| drift of that band, −40 to 125 °C, `drift_mhz` | 5.9 | 11.2 | 8.5 | 14.6 | ≤ 30 (project row) |
+| upward reach at 125 °C (MHz) | 85.0 | 72.9 | 95.3 | 72.9 | ≥ landing + drift |
+| downward reach at −40 °C (MHz) | 80.8 | 72.5 | 86.3 | 73.8 | ≥ landing + drift |
+| smallest amplitude over the bands (V) | 1.170 | 0.948 | 1.325 | 1.081 | 1.0 to 1.6 (plan) |
+| largest amplitude (V) | 1.352 | 1.242 | 1.507 | 1.313 |  |
+| bench time (s) | 301 | 327 | 338 | 334 |  |
+| CPU time (s) | 269 | 296 | 310 | 311 |  |
 
-Run: `vco` bench in the CI run of cc1ea69, extracted bank, the other blocks schematic.
+Run: `vco` bench in the CI run of 511bcda, extracted bank, the other blocks schematic.
 
 The reach at both temperature ends covers the landing error plus the drift at every corner.
 Kvco at the lock point is measured at the corner's temperature and, in the held band, at −40
@@ -192,7 +192,7 @@ and 125 °C, and `kvco_mhz_v` is the one farthest from the filter's centre of 16
 
 The drawn bank adds about 53 fF at band 0 and moves every band down, band 0 by about 160 MHz
 at ff, so the band nearest 4 GHz is now band 5 or 3 rather than 7 or 6. The plots of this
-datasheet are drawn by `doc/plots.py` from the CI run of cc1ea69, and the layout plot by
+datasheet are drawn by `doc/plots.py` from the CI run of 511bcda, and the layout plot by
 `doc/layout_plot.py`.
 
 ### Band switching
@@ -204,18 +204,18 @@ and the time from the gate word's change until the frequency holds within 2 MHz.
 
 | Figure | tt | ss | ff | cold | Limit |
 |---|---|---|---|---|---|
-| smallest amplitude, sequenced, `amp_ratio_pct` (%) | 94.7 | 91.5 | 96.9 | 91.6 | ≥ 80 (project row) |
-| settling after the gate word, sequenced, `settle_ns` | 8.0 | 13.2 | 5.3 | 9.7 | ≤ 960 (project row) |
+| smallest amplitude, sequenced, `amp_ratio_pct` (%) | 94.7 | 91.5 | 96.9 | 91.5 | ≥ 80 (project row) |
+| settling after the gate word, sequenced, `settle_ns` | 8.0 | 13.2 | 5.3 | 9.4 | ≤ 960 (project row) |
 | largest device voltage, `peak_v` (V) | 1.773 | 1.684 | 1.870 | 1.680 | ≤ 1.95 (project row) |
 | largest junction forward bias, `forward_v` (V) | 0.042 | 0.018 | 0.053 | 0.033 | ≤ 0.3 (project row) |
-| smallest amplitude, MSB turning on (%) | 94.7 | 91.5 | 96.9 | 91.6 |  |
+| smallest amplitude, MSB turning on (%) | 94.7 | 91.5 | 96.9 | 91.5 |  |
 | smallest amplitude, MSB turning off (%) | 95.6 | 91.6 | 97.0 | 92.3 |  |
-| settling, MSB turning on (ns) | 8.0 | 13.2 | 5.3 | 9.7 |  |
+| settling, MSB turning on (ns) | 8.0 | 13.2 | 5.3 | 9.4 |  |
 | settling, MSB turning off (ns) | 4.5 | 5.7 | 3.8 | 5.1 |  |
-| bench time (s) | 399 | 367 | 398 | 654 |  |
-| CPU time (s) | 661 | 618 | 678 | 576 |  |
+| bench time (s) | 332 | 311 | 564 | 476 |  |
+| CPU time (s) | 564 | 529 | 572 | 543 |  |
 
-Run: `bandswitch` bench in the CI run of cc1ea69, extracted bank, the other blocks schematic.
+Run: `bandswitch` bench in the CI run of 511bcda, extracted bank, the other blocks schematic.
 
 The controller waits 60 logic cycles (960 ns) after the gate word changes before it counts. With gate and
 drain/source driven together the smallest amplitude is 75.6, 66.7 and 81.4 % at tt, ss and
@@ -234,10 +234,10 @@ turning on and off, and prints the same two figures for all four cells.
 |---|---|---|---|---|---|
 | largest device voltage, every cell on and off, `peak_v` (V) | 1.763 | 1.695 | 1.837 | 1.679 | ≤ 1.95 (project row) |
 | largest junction forward bias, `forward_v` (V) | -0.005 | 0.039 | -0.021 | 0.063 | ≤ 0.3 (project row) |
-| bench time (s) | 99 | 128 | 96 | 85 |  |
-| CPU time (s) | 84 | 87 | 80 | 75 |  |
+| bench time (s) | 88 | 90 | 98 | 104 |  |
+| CPU time (s) | 73 | 75 | 76 | 78 |  |
 
-Run: `bankseq` deck in the CI run of cc1ea69, extracted bank.
+Run: `bankseq` deck in the CI run of 511bcda, extracted bank.
 
 ## Band bank layout
 
@@ -267,7 +267,7 @@ drain/source words set as in lock and the tank nets at 0.62 V.
 | step of bit 2 (fF) | 59.9 | 68.4 | 51.8 |  |
 | step of bit 3 (fF) | 120.5 | 136.8 | 105.0 |  |
 
-Run: `bank_ac` bench in the CI run of cc1ea69 (`signoff run signoff/bank.toml`), extraction of the drawn bank.
+Run: `bank_ac` bench in the CI run of 511bcda (`signoff run signoff/bank.toml`), extraction of the drawn bank.
 
 ![Bank layout](img/bank_layout.png)
 
@@ -292,11 +292,11 @@ l = 0.5 µm the jitter estimate was 1.163, 1.276 and 1.050 ps at tt, ss and ff, 
 | static phase error, worst of three voltages, `phase_error_ps` | 33.5 | 46.6 | 23.9 | 55.8 | ≤ 80 |
 | reference spur, `spur_dbc` | -80.6 | -80.1 | -79.4 | -81.4 | ≤ −42 |
 | small-signal gain at `vmid`, `gain_fc_ps` (fC/ps) | 0.246 | 0.186 | 0.326 | 0.205 |  |
-| Kvco measured by this bench (MHz/V) | 175.2 | 175.0 | 167.6 | 173.7 |  |
-| bench time (s) | 105 | 94 | 98 | 97 |  |
-| CPU time (s) | 93 | 94 | 98 | 97 |  |
+| Kvco measured by this bench (MHz/V) | 175.2 | 174.9 | 167.5 | 173.8 |  |
+| bench time (s) | 97 | 96 | 101 | 101 |  |
+| CPU time (s) | 96 | 96 | 100 | 100 |  |
 
-Run: `pump` bench in the CI run of cc1ea69, extracted bank, the other blocks schematic.
+Run: `pump` bench in the CI run of 511bcda, extracted bank, the other blocks schematic.
 
 The filter is Rz = 10.43 kΩ with Cz = 33.1 pF, Cp = 0.2 pF, R3 = 4.5 kΩ and C3 = 0.2 pF, set
 from the pump's measured gain and 164 MHz/V. The varactor adds about 0.9 pF on `vctrl`. Rz and
@@ -314,22 +314,22 @@ budget and the RTL's own search in Icarus against the event-driven loop.
 
 | Figure | tt | ss | ff | cold | Limit |
 |---|---|---|---|---|---|
-| lock from preset codes, search included, `lock_time_us` | 24.23 | 23.23 | 23.62 | 23.08 | ≤ 30 |
-| bandwidth, `bandwidth_mhz` | 2.068 | 2.042 | 2.279 | 1.909 | 1.5 to 2.5 |
+| lock from preset codes, search included, `lock_time_us` | 24.23 | 23.23 | 23.62 | 23.06 | ≤ 30 |
+| bandwidth, `bandwidth_mhz` | 2.071 | 2.042 | 2.281 | 1.926 | 1.5 to 2.5 |
 | phase margin, `phase_margin_deg` | 61.6 | 63.4 | 59.9 | 63.7 | ≥ 55 |
-| integrated jitter 10 kHz to 40 MHz, `jitter_ps` (estimate) | 0.878 | 0.914 | 0.838 | 0.845 | ≤ 1.5 (stretch 1.2) |
-| share: tail current through the amplitude (%) | 60.4 | 38.3 | 74.3 | 45.3 |  |
-| share: pump (%) | 35.5 | 58.0 | 21.3 | 51.5 |  |
-| share: oscillator devices (%) | 2.9 | 1.9 | 3.7 | 2.1 |  |
-| share: filter resistors (%) | 1.12 | 1.72 | 0.71 | 1.18 |  |
-| lock `vctrl` (V) | 0.820 | 0.948 | 1.016 | 0.847 |  |
-| Kvco where `vctrl` lands (MHz/V) | 171.4 | 174.8 | 169.0 | 175.6 |  |
+| integrated jitter 10 kHz to 40 MHz, `jitter_ps` (estimate) | 0.878 | 0.914 | 0.838 | 0.844 | ≤ 1.5 (stretch 1.2) |
+| share: tail current through the amplitude (%) | 60.4 | 38.3 | 74.2 | 44.9 |  |
+| share: pump (%) | 35.5 | 58.0 | 21.3 | 51.9 |  |
+| share: oscillator devices (%) | 2.9 | 1.9 | 3.7 | 2.0 |  |
+| share: filter resistors (%) | 1.12 | 1.72 | 0.71 | 1.19 |  |
+| lock `vctrl` (V) | 0.820 | 0.948 | 1.017 | 0.847 |  |
+| Kvco where `vctrl` lands (MHz/V) | 171.6 | 174.8 | 169.2 | 177.4 |  |
 | pump gain (µA) | 246.7 | 200.9 | 327.1 | 201.5 |  |
 | varactor load on `vctrl` (pF) | 0.927 | 0.731 | 1.009 | 0.769 |  |
-| bench time (s) | 417 | 416 | 414 | 397 |  |
-| CPU time (s) | 426 | 435 | 447 | 453 |  |
+| bench time (s) | 384 | 409 | 410 | 421 |  |
+| CPU time (s) | 411 | 435 | 455 | 449 |  |
 
-Run: `model` bench in the CI run of cc1ea69, extracted bank, the other blocks schematic.
+Run: `model` bench in the CI run of 511bcda, extracted bank, the other blocks schematic.
 
 The reference is left out of the jitter row. For a 125 MHz crystal with a −150 dBc/Hz floor and
 a 1/f² part at −120 dBc/Hz at 1 kHz it adds 0.120/0.117/0.128/0.114 ps at tt/ss/ff through the loop.
@@ -357,17 +357,17 @@ the pump enabled half a cycle before the step, because the PFD sees the divider'
 
 | Figure | tt | ss | ff | cold | Limit |
 |---|---|---|---|---|---|
-| settling after a 1 ns step, `settle_us` | 1.047 | 1.303 | 0.775 | 1.151 | ≤ 5 |
+| settling after a 1 ns step, `settle_us` | 1.039 | 1.303 | 0.767 | 1.207 | ≤ 5 |
 | largest deviation from 32 cycles, `count_error` | 0 | 0 | 0 | 0 | 0 |
-| share of a 50 ps offset removed, `correction_pct` | 64.8 | 46.4 | 72.5 | 36.7 | ≥ 5 |
-| supply power in lock, `power_mw` | 14.15 | 11.16 | 17.90 | 11.04 | ≤ 36 at tt |
-| model against both runs, `model_error_pct` | 10.05 | 9.25 | 9.53 | 3.43 | ≤ 20 |
+| share of a 50 ps offset removed, `correction_pct` | 64.9 | 46.3 | 72.5 | 30.8 | ≥ 5 |
+| supply power in lock, `power_mw` | 14.52 | 11.46 | 18.32 | 11.44 | ≤ 36 at tt |
+| model against both runs, `model_error_pct` | 10.11 | 9.27 | 9.51 | 9.50 | ≤ 20 |
 | band used | 3 | 4 | 1 | 4 |  |
 | lock `vctrl` (V) | 0.853 | 0.965 | 0.909 | 0.884 |  |
-| bench time (s) | 1096 | 1363 | 1213 | 1107 |  |
-| CPU time (s) | 1031 | 984 | 1042 | 1043 |  |
+| bench time (s) | 1086 | 991 | 1027 | 1001 |  |
+| CPU time (s) | 1040 | 960 | 1006 | 1031 |  |
 
-Run: `loop` bench in the CI run of cc1ea69, extracted bank, the other blocks schematic.
+Run: `loop` bench in the CI run of 511bcda, extracted bank, the other blocks schematic.
 
 ![Settling run](img/lock_transient.png)
 
@@ -398,15 +398,15 @@ run side by side.
 | Figure | tt | ss | ff | cold | Limit |
 |---|---|---|---|---|---|
 | reference cycles from the first missing edge to `ref_lost`, `flag_cycles` | 6.10 | 6.12 | 6.09 | 6.12 | ≤ 8 (`missing_reference`) |
-| fall of `vctrl` from the last reference edge to the flag, `droop_mv` | 11.1 | 11.4 | 6.1 | 8.1 | ≤ 20 (`holdover_droop`) |
-| lowest `vctrl` between them, below its level in lock (mV) | 33.0 | 40.9 | 29.1 | 39.3 |  |
-| narrowest `clk_out` high or low time, `min_pulse_pct` (% of 250 ps) | 48.15 | 38.12 | 47.50 | 37.81 | ≥ 40 (`output_pulse`) |
+| fall of `vctrl` from the last reference edge to the flag, `droop_mv` | 11.1 | 11.4 | 6.2 | 8.1 | ≤ 20 (`holdover_droop`) |
+| lowest `vctrl` between them, below its level in lock (mV) | 33.0 | 40.8 | 28.9 | 39.4 |  |
+| narrowest `clk_out` high or low time, `min_pulse_pct` (% of 250 ps) | 47.43 | 45.27 | 47.12 | 44.58 | ≥ 40 (`output_pulse`) |
 | band used | 3 | 4 | 1 | 4 |  |
-| lock `vctrl` (V) | 0.839 | 0.964 | 0.899 | 0.878 |  |
-| bench time (s) | 1100 | 883 | 1984 | 1200 |  |
-| CPU time (s) | 1393 | 1150 | 2271 | 1514 |  |
+| lock `vctrl` (V) | 0.839 | 0.963 | 0.896 | 0.877 |  |
+| bench time (s) | 1267 | 1315 | 1772 | 1580 |  |
+| CPU time (s) | 1397 | 1207 | 2071 | 1607 |  |
 
-Run: `outgate` bench in the CI run of cc1ea69, extracted bank, the other blocks schematic.
+Run: `outgate` bench in the CI run of 511bcda, extracted bank, the other blocks schematic.
 
 With the reference stopped, the first `fb` edge sets `dn` and nothing resets it. With
 `hold_arm` set, the pump's missing-reference stop turns the pump off once `dn` has been high
@@ -414,12 +414,15 @@ without `up` for about 0.3 ns (0.2 ns at ff, 0.45 ns at ss), well before `wide`.
 0.08 pC then leaves the filter, and `vctrl` has fallen 6 to 12 mV by the flag. The output
 path (`out_buf` with two CML stages ahead of one slicer, and `out_gate` with a single output
 stage after its AND) holds `clk_out` near 50 % at every corner, and the narrowest pulse over
-the two reference stops and the 16 `out_en` edges stays above 47 %. The band switch with the
-gate held open does not: the bank's gates break before they make, so the tank runs one logic
-cycle (16 ns) in band 0000, about 7 LSB above its old band, and at ss and cold one low time
-falls to 38 % of the 4 GHz period while the tank leaves and re-enters a band. The controller
-parks the output for every band change, and `output_pulse` stays on the pending list
-(`doc/failures/outgate-switch-pulse-cold.md`).
+the two reference stops and the 16 `out_en` edges stays above 45 %. In the band switch with
+the gate held open, the bank's gates break before they make, so the tank's period steps by
+about 4 % within a nanosecond at the falling gates and again at the rising ones 16 ns later,
+and its amplitude and common mode wobble with each step. The slicer chain turns each step into
+one shortened high or low time; with the second CML stage at 600 µA and the slicer's feedback
+resistor at 20 kΩ that costs 7 to 12 ps at ss and cold (27 ps before), and the narrowest pulse
+is the `output_pulse` figure in the table above (`doc/failures/outgate-switch-pulse-cold.md`).
+The controller itself parks the output for every band change, so the open gate is the bench's
+stress case.
 
 ## Place and route
 
@@ -436,10 +439,10 @@ detailed routing.
 | worst hold slack, slow and fast corners, 5 % derate (ns) | 0.091 | ≥ 0 (`logic_hold_slack`) |
 | routing and DRC violations after detailed routing | 0 | 0 (`logic_route`) |
 | derate applied in the flow's timing (%) | 5 | ≥ 5 (`logic_derate`) |
-| bench time (s) | 293 |  |
-| CPU time (s) | 337 |  |
+| bench time (s) | 285 |  |
+| CPU time (s) | 313 |  |
 
-Run: `flow` bench in the CI run of cc1ea69, routed netlist with its extracted parasitics.
+Run: `flow` bench in the CI run of 511bcda, routed netlist with its extracted parasitics.
 
 `doc/controller.md` gives the port budgets, the worst paths and the floorplan.
 
@@ -480,10 +483,10 @@ case also checks the bank sequence.
 | lock time of the start-up case on the tt band curves (µs) | 23.03 |  |
 | on the ss band curves (µs) | 23.14 |  |
 | on the ff band curves (µs) | 24.12 |  |
-| bench time (s) | 42 |  |
-| CPU time (s) | 38 |  |
+| bench time (s) | 37 |  |
+| CPU time (s) | 34 |  |
 
-Run: `logic` bench in the CI run of cc1ea69 (RTL in Icarus, no corners).
+Run: `logic` bench in the CI run of 511bcda (RTL in Icarus, no corners).
 
 ## Divider chain (design deck, tt)
 
@@ -501,7 +504,12 @@ condition. The deck was not run again.
 
 The output buffer takes the tank through two CML stages and AC-couples them into a
 self-biased slicer and a gain stage of low-threshold devices, because at ss, −40 °C, 1.71 V
-standard devices left about 0.3 V of overdrive at the trip point and gave no clock. The
+standard devices left about 0.3 V of overdrive at the trip point and gave no clock. The second
+CML stage runs at 600 µA (0.84 V a side) so that the slicer swings well past its trip point,
+and the slicer's 20 kΩ feedback resistor re-centres it within about half a nanosecond, so a
+band switch's step in the tank's period, amplitude and common mode shortens one output pulse
+by 7 to 12 ps rather than 27 (scratch runs of `out_buf` and `out_gate` on the tank recorded in
+the `outgate` switch runs of the clean-clone CI run of ca9ce36). The
 `outbuf` deck runs `out_buf` and `out_gate` on the oscillator at `vmid` and sweeps the
 arrival of `out_en` over one period. Its `duty_pct` is the `output_duty` row, whose figures
 at both temperature ends are in the table under Whole operating range. A run that finds no
@@ -511,18 +519,21 @@ at both temperature ends are in the table under Whole operating range. A run tha
 
 Each block's shortest bench was run once, outside CI, at the crossings that the ranges allow.
 `make crossings` runs them, and `doc/records/crossings.md` holds every figure with its run
-(generated by `arbona/crossings.py`, commit 83fbed9, schematics with the extracted bank). That
-record predates the mends below and was not run again for this datasheet; `make crossings`
-now also runs tt at −40 °C and 1.71 V and ff at 125 °C and 1.89 V.
+(generated by `arbona/crossings.py` at commit bb319e2, schematics with the extracted bank: the
+resistor-biased bank and the output path of this datasheet). Each cell gives the key figure;
+every other judged figure of the bench at that crossing met its row or its block limit, and the
+rest are recorded without a limit.
 
-| Bench | ss, −40 °C, 1.71 V | ff, 125 °C, 1.71 V | tt, res and cap high | tt, res and cap low |
-|---|---|---|---|---|
-| `vco` (oscillator, bank) | Kvco 204.7 MHz/V, misses 183.7; other rows met | met, Kvco 156.3 | met, Kvco 167.6 | met, Kvco 166.2 |
-| `divider` | met | met | met | met |
-| `pfdcp` (PFD, pump, filter, bias) | met; `cal` hold 144 mV short of `vhi` after 0.79 µs | met | met | met |
-| `outbuf` (output path) | no clock, run voided | met (duty 53.7 %) | met | met |
-| `bank_ac` (drawn bank) | Q 42.6 | Q 39.2 | Q 40.1 | Q 51.7 |
+| Bench | ss, −40 °C, 1.71 V | ff, 125 °C, 1.71 V | tt, 27 °C, res and cap high | tt, 27 °C, res and cap low | tt, −40 °C, 1.71 V | ff, 125 °C, 1.89 V |
+|---|---|---|---|---|---|---|
+| `vco`, Kvco at the lock point (MHz/V) | 175.3 | 188.4, misses 183.7 | 177.6 | 166.5 | 184.2, misses 183.7 | 169.6 |
+| `divider` | met | met | met | met | met | met |
+| `pfdcp`, `cal` error (mV) | 2.40 | 1.34 | 1.80 | 1.35 | 1.66 | 1.29 |
+| `outbuf`, `clk_out` duty (%) | 47.52 | 49.23 | 48.80 | 48.44 | 46.50 | 49.26 |
+| `bank_ac`, smallest Q | 39.1 | 36.3 | 37.2 | 47.9 | 49.9 | 39.3 |
 
-The three misses at the slow and cold crossing are now covered by rows at the cold corner:
-the varactor's taps are fractions of vdd (`kvco_centre` on the `vco` bench), the slicer is
-low-threshold (`output_duty`), and the `cal` gates are low-threshold (`cal_error`).
+Kvco misses `kvco_centre`'s 183.7 MHz/V at 1.71 V at ff, 125 °C and at tt, −40 °C, while the
+four corners give 169.5 to 175.4 MHz/V (`kvco_centre` in the table above): the gain rises about
+10 % from 1.89 to 1.71 V, so the supply tracking of the varactor's tap reference is to be looked
+at. It stays on the pending list as a find (`find-kvco-low-supply`), to be taken up with
+`kvco_centre`.

@@ -263,6 +263,8 @@ and its amplitude and common mode wobble with each step. The slicer chain turns 
 one shortened high or low time; with the second CML stage at 600 µA and the slicer's feedback
 resistor at 20 kΩ that costs 7 to 12 ps at ss and cold (27 ps before), and the narrowest pulse
 is the `output_pulse` figure in the table above (`doc/failures/outgate-switch-pulse-cold.md`).
+The controller itself parks the output for every band change, so the open gate is the bench's
+stress case.
 
 ## Place and route
 
@@ -353,7 +355,7 @@ rest are recorded without a limit.
 | `bank_ac`, smallest Q | 39.1 | 36.3 | 37.2 | 47.9 | 49.9 | 39.3 |
 
 Kvco misses `kvco_centre`'s 183.7 MHz/V at 1.71 V at ff, 125 °C and at tt, −40 °C, while the
-four corners give 169.5 to 175.4 MHz/V (clean-clone CI run of ca9ce36): the gain rises about
+four corners give 169.5 to 175.4 MHz/V (`kvco_centre` in the table above): the gain rises about
 10 % from 1.89 to 1.71 V, so the supply tracking of the varactor's tap reference is to be looked
-at. It stays on the pending list as a find
-(`find-kvco-low-supply`), to be taken up with `kvco_centre`.
+at. It stays on the pending list as a find (`find-kvco-low-supply`), to be taken up with
+`kvco_centre`.

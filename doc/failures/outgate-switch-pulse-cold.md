@@ -42,3 +42,5 @@ The step planned then was a gap of a few ns inside the cell rather than a logic 
 The second CML stage of `out_buf` runs at 600 µA instead of 400 µA (0.84 V a side instead of 0.56 V), so the slicer's input swings further past its trip point and its duty moves less with the tank's period and amplitude; the slicer's feedback resistor is 20 kΩ instead of 40 kΩ, so it re-centres within about 0.5 ns; and the output stage's PMOS is 18.4 µm instead of 17.2 µm (p/n 3.1), which puts the steady duty back between cold and ss. In the harness the same recorded tanks give 44.58 % at cold, 45.29 % at ss, 47.44 % at tt and 47.17 % at ff. A larger output-stage PMOS (19.8 µm) gave 42.77 % at ss, with the 600 µA stage a 15 % larger slicer or gain-stage PMOS gave 11.5 and 14.5 % at ss, and with the 400 µA stage feedback resistors of 10 and 5 kΩ moved the steady duty by up to 9 ps and about 50 ps, so the sizes stay where they are.
 
 `signoff sim signoff/arbona.toml outgate` with the new cell (commit e4d93ea, one clone per corner) gave `min_pulse_pct` 44.58 % at cold, 45.27 % at ss, 47.43 % at tt and 47.12 % at ff; `signoff sim signoff/arbona.toml outbuf` gave `duty_pct` 46.75 and 50.74 % at tt (−40 and 125 °C), 47.52 and 50.29 % at ss, 47.45 and 49.26 % at ff (48.42, 50.82, 51.07, 50.38, 47.84 and 49.32 % before). The output path draws 0.3 to 0.4 mW more (`p_out_mw` of the `outbuf` deck at tt: 6.34 and 6.61 mW at −40 and 125 °C, against 5.93 and 6.29).
+
+The clean-clone CI run of 511bcda gave the same `min_pulse_pct` at all four corners (44.58 % cold, 45.27 % ss, 47.43 % tt, 47.12 % ff) and `output_duty` from 46.75 to 50.74 %, so `output_pulse` is met and off the pending list.

@@ -5,7 +5,7 @@
 * Logic at l = 0.15 with nmos 0.65 / pmos 1.3 unless noted.
 
 * trim reference: 20 uA on ibn scaled by 0.8, 1.0, 1.25 or 1.5625
-xibd ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=7.83 l=2 ad=2.2707 as=2.2707 pd=16.24 ps=16.24 ; sets 200 uA at code 01
+xibd ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=7.83 l=2 ad=2.2707 as=2.2707 pd=16.24 ps=16.24 ; 20 uA reference at code 01, 235 uA at the sources (tt)
 xsg0 sd0 ibn vss vss sky130_fd_pr__nfet_01v8 w=6.19 l=2 ad=1.7951 as=1.7951 pd=12.96 ps=12.96 ; base, 0.8 of nominal
 xsg1 sd1 ibn vss vss sky130_fd_pr__nfet_01v8 w=1.86 l=2 ad=0.5394 as=0.5394 pd=4.3 ps=4.3 ; segment A, 0.2 of nominal
 xsg2 sd2 ibn vss vss sky130_fd_pr__nfet_01v8 w=2.28 l=2 ad=0.6612 as=0.6612 pd=5.14 ps=5.14 ; segment B, 0.25 of nominal
@@ -32,7 +32,7 @@ xtcpb tr_cn trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377
 xtcin tr_c tr_cn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xtcip tr_c tr_cn vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* pmos reference, low-voltage cascode, 1/10 of the up source
+* pmos reference, low-voltage cascode, 1/12 of the up source
 xp1 p1c pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 ; 16 um fingers, as the up source's
 xp1k pref pcas p1c vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 * copy into the nmos reference
@@ -54,10 +54,10 @@ xcnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcncas ncas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * up and down sources, cascoded for match over the control window
-xmu upc pref vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=20 ad=92.8 as=92.8 pd=651.6 ps=651.6 ; 200 uA at trim 01, low overdrive for headroom at vdd - 0.4 V
-xmuk nup pcas upc vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=20 ad=92.8 as=92.8 pd=651.6 ps=651.6
-xmdk ndn ncas dnc vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
-xmd dnc nbias vss vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=58 as=58 pd=411.6 ps=411.6 ; 200 uA at trim 01, 10:1 on xn1 at its length
+xmu upc pref vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=0.5 nf=24 ad=111.36 as=111.36 pd=781.92 ps=781.92 ; 235 uA at trim 01 (tt), low overdrive for headroom at vdd - 0.4 V
+xmuk nup pcas upc vdd sky130_fd_pr__pfet_01v8 w=384 l=0.5 nf=24 ad=111.36 as=111.36 pd=781.92 ps=781.92
+xmdk ndn ncas dnc vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
+xmd dnc nbias vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 ; 235 uA at trim 01 (tt), 12:1 on xn1 at its length
 
 * steering switches
 * The nmos pair is twice the first cut's width, which halves its drop at vhi, where
@@ -68,13 +68,12 @@ xsdo out gdn_out ndn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=
 xsdd dump gdn_dump ndn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * missing reference stop
-* With hold_arm set, dn high while up stays low for about 0.3 ns (0.2 at ff, 0.45 at ss)
+* With hold_arm set, dn high while up stays low for about 0.25 ns (0.19 at ff, 0.33 at ss)
 * turns the pump off, well ahead of wide, to keep a stopped reference from draining the filter.
 * In lock dn leads up by under 0.1 ns, and the reset pulse raises both together.
-* dn enters at the bottom of the stack and the pmos pair is minimum, which keeps the charge
-* per cycle in lock within 0.15 fC of the pump without this stage.
-xmrna miss_b upb mr_x vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmrnb mr_x dn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* dn enters at the bottom of the stack and the pmos pair is minimum, to keep the load on dn light.
+xmrna miss_b upb mr_x vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; twice minimum, stops the larger pump 0.1 ns sooner
+xmrnb mr_x dn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xmrpa miss_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light on dn
 xmrpb miss_b upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light on upb
 * same condition from up and dnb, drops at once when up rises
@@ -89,10 +88,10 @@ xmdn miss_late mdl vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.
 xmdp miss_late mdl vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * pump enable: en and not (hold_arm and (wide or (miss and miss_late))), cal = 00
-xhwna hw hold_arm hw_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three in series on the stop path
-xhwnb hw_x wide vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhwnc hw_x miss hw_y vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhwnd hw_y miss_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhwna hw hold_arm hw_x vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; three in series on the stop path
+xhwnb hw_x wide vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhwnc hw_x miss hw_y vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhwnd hw_y miss_late vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhwpa hw hold_arm vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xhwpb hw wide hw_z vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; two in series
 xhwpc hw_z miss vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
@@ -105,27 +104,30 @@ xpena peb en pe_x1 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885
 xpenb pe_x1 hw pe_x2 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xpenc pe_x2 calz vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xpepa peb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xpepb peb hw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fast rise on a stop, turns the out switches off
+xpepb peb hw vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; fast rise on a stop, turns the out switches off
 xpepc peb calz vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xpein pe peb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast fall on a stop, turns the dump switches on
-xpeip pe peb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2:1 with the nmos
+xpein pe peb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fast fall on a stop, turns the dump switches on
+xpeip pe peb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2:1 with the nmos
 * switch gates, one gate from up/upb and dn/dnb each
 * The driver edge that turns a switch on is the stronger one of each gate, to keep the out
 * and dump switches of a source overlapping at both edges rather than leaving a gap.
+* The dump switches turn off on wide series pairs. On a slow edge the two switches of a
+* source share its current for up to 0.2 ns at cold, and the share follows vctrl, because
+* at one end of the window the switches are in triode and at the other in saturation.
 xguona gup_out up guo_x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xguonb guo_x pe vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xguopa gup_out up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xguopb gup_out pe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgudna gup_dump upb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgudnb gup_dump peb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgudpa gup_dump upb gud_x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgudpb gud_x peb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgudpa gup_dump upb gud_x vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; up dump off
+xgudpb gud_x peb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xgdona gdn_out dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgdonb gdn_out peb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgdopa gdn_out dnb gdo_x vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgdopb gdo_x peb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgddna gdn_dump dn gdd_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgddnb gdd_x pe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgddna gdn_dump dn gdd_x vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; dn dump off
+xgddnb gdd_x pe vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xgddpa gdn_dump dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgddpb gdn_dump pe vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

@@ -89,12 +89,34 @@ bankseq = table([
 ], "bankseq", "Figure")
 pump = table([
     ("static phase error, worst of three voltages, `phase_error_ps`", "phase_error_ps", ".1f", "≤ 80"),
+    ("zero-charge offset at 0.4 V (ps)", "phase_error_ps_low", ".1f", ""),
+    ("at `vmid` (ps)", "phase_error_ps_vmid", ".1f", ""),
+    ("at vdd − 0.4 V (ps)", "phase_error_ps_high", ".1f", ""),
     ("reference spur, `spur_dbc`", "spur_dbc", ".1f", "≤ −42"),
     ("small-signal gain at `vmid`, `gain_fc_ps` (fC/ps)", "gain_fc_ps", ".3f", ""),
     ("Kvco measured by this bench (MHz/V)", "kvco_mhz_v", ".1f", ""),
     ("bench time (s)", "bench_seconds", ".0f", ""),
     ("CPU time (s)", "cpu_seconds", ".0f", ""),
 ], "pump", "Figure")
+def sample_table(run, corners=CORNERS, levels=(("0.4 V", "low"), ("`vmid`", "vmid"), ("vdd − 0.4 V", "high"))):
+    """Zero-charge offsets of the pump bench's mismatch samples: mean, sigma and the worst magnitude at each level."""
+    lines = ["| Corner | Samples | " + " | ".join(f"{label}: mean, sigma, worst" for label, _ in levels) + " |",
+             "|---" * (len(levels) + 2) + "|"]
+    for corner in corners:
+        found = [figs(run, "pump", folder.name) for folder in sorted((run / "pump").glob(f"{corner}_sample_*"))]
+        cells = []
+        for _, key in levels:
+            values = [f[f"phase_error_ps_{key}"] for f in found if f"phase_error_ps_{key}" in f]
+            if len(values) != len(found) or len(values) < 2:
+                cells.append("n/a")
+                continue
+            mean = sum(values) / len(values)
+            sigma = (sum((x - mean) ** 2 for x in values) / (len(values) - 1)) ** 0.5
+            cells.append(f"{mean:.1f}, {sigma:.1f}, {max(abs(x) for x in values):.1f}")
+        lines.append(f"| {corner} | {len(found)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n\nRun: " + RUNS["pump"].format(COMMIT=COMMIT) + " Figures in ps, sigma over the samples."
+
+pump_samples = sample_table(RUN)
 model = table([
     ("lock from preset codes, search included, `lock_time_us`", "lock_time_us", ".2f", "≤ 30"),
     ("bandwidth, `bandwidth_mhz`", "bandwidth_mhz", ".3f", "1.5 to 2.5"),
@@ -258,7 +280,7 @@ logic = single("logic", [
 ], f"`logic` bench in the CI run of {COMMIT} (RTL in Icarus, no corners).")
 refj = "/".join(v("model", c, "reference_jitter_ps", ".3f") for c in CORNERS)
 t = Path(sys.argv[3]).read_text()
-for key, val in (("VCO_TABLE", vco), ("BANDSWITCH_TABLE", bsw), ("BANKSEQ_TABLE", bankseq), ("PUMP_TABLE", pump), ("MODEL_TABLE", model), ("LOOP_TABLE", loop), ("BANK_TABLE", bank), ("OUTGATE_TABLE", outgate), ("SUMMARY_TABLE", summary_table), ("ENDS_TABLE", ends), ("FLOW_TABLE", flow), ("LOGIC_TABLE", logic), ("CIRUN", COMMIT), ("REFJ", refj)):
+for key, val in (("VCO_TABLE", vco), ("BANDSWITCH_TABLE", bsw), ("BANKSEQ_TABLE", bankseq), ("PUMP_TABLE", pump), ("PUMP_SAMPLES", pump_samples), ("MODEL_TABLE", model), ("LOOP_TABLE", loop), ("BANK_TABLE", bank), ("OUTGATE_TABLE", outgate), ("SUMMARY_TABLE", summary_table), ("ENDS_TABLE", ends), ("FLOW_TABLE", flow), ("LOGIC_TABLE", logic), ("CIRUN", COMMIT), ("REFJ", refj)):
     t = t.replace(key, val)
 out.write_text(t)
 for (bench, corner), found in F.items():

@@ -61,7 +61,7 @@ at some corner or start-up) or minor.
        monitor's flag, so holdover starts 0.4 to 0.8 % off.
      - minor
      - With ``hold_arm`` set in lock, ``wide`` turns the pump off within about 2 ns, and a
-       ``dn`` pulse that ``up`` has not joined within about 0.3 ns (0.45 ns at ss) turns it
+       ``dn`` pulse that ``up`` has not joined within about 0.25 ns (0.33 ns at ss) turns it
        off sooner.
      - Logic bench cases ``ref_stop_lock_*`` with the model's pump stop. The transistor row
        ``holdover_droop`` on the ``outgate`` bench reads 10.3, 12.0 and 5.8 mV at tt, ss and
@@ -274,3 +274,9 @@ at some corner or start-up) or minor.
      - minor
      - A sample runs only the pump's charge curves.
      - ``static_phase_error_mismatch`` on the ``pump`` bench.
+   * - R3-10
+     - The mismatch row never sampled cold, where ten samples reached 91.9 ps.
+     - serious
+     - Wider PFD set paths and buffers, fast dump turn-off, 1.2 times the pump current
+       (``doc/failures/pump-mismatch-cold.md``).
+     - ``static_phase_error_mismatch`` at all four corners.

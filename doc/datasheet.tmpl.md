@@ -171,14 +171,30 @@ reference and `fb` through kit inverters, and measures the charge per reference 
 the offset at `vlo`, `vmid` and `vhi`. The static phase error is the offset of zero net charge.
 The spur comes from the 125 MHz ripple on `vctrl` in a lock-like run and the Kvco the same
 bench measures on the oscillator. The mismatch row runs the bench with ten fixed seeds at each
-corner, and the summary at the top gives its worst sample at each corner.
+of the four corners, cold included, and the summary at the top gives its worst sample at each
+corner.
+
+Two things set the zero-charge offset. The first is the difference between the `up` and `dn`
+pulse widths. Each flip-flop's rising output edge and its output buffers are wider than
+minimum (for example the set stack `xus2pa`, `xus2pb` at 5.2 µm), because at minimum width
+their threshold spread set most of the PFD's part of the mismatch spread. The second is charge that
+follows `vctrl`. The dump switches turn off on wide series pairs in their gate drivers, so the
+out and dump switches of a source share its current only briefly. While they share it, the
+split follows `vctrl`, because the switches are in triode at one end of the window and in
+saturation at the other. The sources run 235 µA at `icp_trim` 01 at tt (12 times their references),
+because the faster PFD no longer widens the leading pulse by more than the offset, and the pump
+then gives the same gain as the one the filter was centred on.
+
+PUMP_TABLE
+
+The mismatch samples at each corner and level:
+
+PUMP_SAMPLES
 
 The dn source `xmd` and its reference diode `xn1` are long (l = 2 µm), because the flicker
 noise of `xn1` was the largest single source of jitter (80 % of the pump's part at ss). With
 l = 0.5 µm the jitter estimate was 1.163, 1.276 and 1.050 ps at tt, ss and ff, above the
 1.2 ps stretch target at ss (CI run of 6e54e5d).
-
-PUMP_TABLE
 
 The filter is Rz = 10.43 kΩ with Cz = 33.1 pF, Cp = 0.2 pF, R3 = 4.5 kΩ and C3 = 0.2 pF, set
 from the pump's measured gain and 164 MHz/V. The varactor adds about 0.9 pF on `vctrl`. Rz and
@@ -252,8 +268,8 @@ OUTGATE_TABLE
 
 With the reference stopped, the first `fb` edge sets `dn` and nothing resets it. With
 `hold_arm` set, the pump's missing-reference stop turns the pump off once `dn` has been high
-without `up` for about 0.3 ns (0.2 ns at ff, 0.45 ns at ss), well before `wide`. About
-0.08 pC then leaves the filter, and `vctrl` has fallen 6 to 12 mV by the flag. The output
+without `up` for about 0.25 ns (0.19 ns at ff, 0.33 ns at ss), well before `wide`. About
+0.1 pC then leaves the filter, and `vctrl` has fallen 6 to 12 mV by the flag. The output
 path (`out_buf` with two CML stages ahead of one slicer, and `out_gate` with a single output
 stage after its AND) holds `clk_out` near 50 % at every corner, and the narrowest pulse over
 the two reference stops and the 16 `out_en` edges stays above 45 %. In the band switch with

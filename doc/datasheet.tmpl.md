@@ -168,7 +168,8 @@ The plot is drawn by `doc/layout_plot.py` from the GDS that `make layout` writes
 
 The `pump` bench puts the PFD, pump, bias, filter and varactor on transistors, with the
 reference and `fb` through kit inverters, and measures the charge per reference cycle against
-the offset at `vlo`, `vmid` and `vhi`. The static phase error is the offset of zero net charge.
+the offset at 0.4 V, `vmid` and vdd − 0.4 V. The static phase error is the offset of zero net
+charge.
 The spur comes from the 125 MHz ripple on `vctrl` in a lock-like run and the Kvco the same
 bench measures on the oscillator. The mismatch row runs the bench with ten fixed seeds at each
 of the four corners, cold included, and the summary at the top gives its worst sample at each

@@ -123,7 +123,7 @@ def met(row, value):
 
 def worst_text(row, found):
     unit = unit_text(found[0][2])
-    if "min" in row and "max" in row:
+    if "min" in row and "max" in row and len(found) > 1:
         low, high = min(v for _, v, _ in found), max(v for _, v, _ in found)
         return f"{number(low)} to {number(high)}{unit}"
     pick = max if "max" in row else min

@@ -9,7 +9,7 @@ it simulates its extraction (capacitance only). The other blocks are the schemat
 in `cells/`, with junction areas and estimated wire loads. So every oscillator, loop and
 output figure below is from the extracted bank with the other blocks as schematics.
 
-Every figure of the tables below comes from the clean-clone CI run of commit 511bcda, unless
+Every figure of the tables below comes from the clean-clone CI run of commit 07d79e7, unless
 a table names another run. Each table names its run. The tables are written into `doc/datasheet.tmpl.md` by `doc/datasheet_fill.py` from the
 runs' logs, so this file is generated. Model figures are estimates from simulated block sensitivities and device noise,
 because ngspice simulates no noise in a running loop. Figures of design decks that sign-off
@@ -27,22 +27,23 @@ and fast Liberty corners and shown under tt.
 | `coverage_low` | GHz | 3.583 | 3.548 | 3.578 | 3.559 | ≤ 3.9 | vco bench, extracted bank |
 | `coverage_high` | GHz | 4.198 | 4.224 | 4.128 | 4.241 | ≥ 4.1 | vco bench, extracted bank |
 | `band_overlap` | MHz | 108.3 | 89.98 | 119.9 | 88.93 | ≥ 1 | vco bench, extracted bank |
-| `lock_time` | us | 24.23 | 23.23 | 23.62 | 23.06 | ≤ 30 | model bench (model on simulated blocks) |
-| `loop_bandwidth` | MHz | 2.071 | 2.042 | 2.281 | 1.926 | ≥ 1.5 and ≤ 2.5 | model bench (model on simulated blocks) |
-| `phase_margin` | deg | 61.63 | 63.42 | 59.87 | 63.66 | ≥ 55 | model bench (model on simulated blocks) |
-| `jitter` | ps | 0.8778 | 0.9137 | 0.8382 | 0.8443 | ≤ 1.5 | model bench (model on simulated blocks) |
-| `jitter_stretch` | ps | 0.8778 | 0.9137 | 0.8382 | 0.8443 | ≤ 1.2 (stretch) | model bench (model on simulated blocks) |
-| `reference_spur` | dBc | -80.64 | -80.08 | -79.37 | -81.42 | ≤ -42 | pump bench, extracted bank |
-| `static_phase_error` | ps | 33.47 | 46.57 | 23.85 | 55.82 | ≤ 80 | pump bench, extracted bank |
-| `static_phase_error_mismatch` | ps | 58.85 (sample 8, worst of 10) | 79.38 (sample 8, worst of 10) | 42.46 (sample 8, worst of 10) | · | ≤ 80 | pump bench, extracted bank |
-| `missing_reference` | cycles | 6.103 | 6.116 | 6.089 | 6.119 | ≤ 8 | outgate bench, extracted bank, RTL |
-| `output_pulse` | % | 47.43 | 45.27 | 47.12 | 44.58 | ≥ 40 | outgate bench, extracted bank, RTL |
-| `lock_typical` | us | 1.039 | · | · | · | ≤ 5 | loop bench, extracted bank |
-| `lock_corners` | us | 1.039 | 1.303 | 0.767 | 1.207 | ≤ 5 | loop bench, extracted bank |
+| `lock_time` | us | 24.21 | 23.21 | 23.59 | 23.06 | ≤ 30 | model bench (model on simulated blocks) |
+| `loop_bandwidth` | MHz | 2.019 | 1.937 | 2.169 | 1.863 | ≥ 1.5 and ≤ 2.5 | model bench (model on simulated blocks) |
+| `phase_margin` | deg | 61.69 | 63.75 | 59.82 | 63.78 | ≥ 55 | model bench (model on simulated blocks) |
+| `loop_bandwidth_typical` | MHz | 2.019 | · | · | · | ≥ 1.5 and ≤ 2.5 | model bench (model on simulated blocks) |
+| `jitter` | ps | 0.9602 | 1.048 | 0.9098 | 0.9616 | ≤ 1.5 | model bench (model on simulated blocks) |
+| `jitter_stretch` | ps | 0.9602 | 1.048 | 0.9098 | 0.9616 | ≤ 1.2 (stretch) | model bench (model on simulated blocks) |
+| `reference_spur` | dBc | -74.68 | -75 | -73.23 | -84.55 | ≤ -42 | pump bench, extracted bank |
+| `static_phase_error` | ps | 13.55 | 12.41 | 16.54 | 8.4 | ≤ 80 | pump bench, extracted bank |
+| `static_phase_error_mismatch` | ps | 33.97 (sample 1, worst of 10) | 35.14 (sample 1, worst of 10) | 32.47 (sample 1, worst of 10) | 29.8 (sample 1, worst of 10) | ≤ 80 | pump bench, extracted bank |
+| `missing_reference` | cycles | 6.102 | 6.114 | 6.088 | 6.117 | ≤ 8 | outgate bench, extracted bank, RTL |
+| `output_pulse` | % | 47.32 | 44.81 | 47.05 | 44.13 | ≥ 40 | outgate bench, extracted bank, RTL |
+| `lock_typical` | us | 1.047 | · | · | · | ≤ 5 | loop bench, extracted bank |
+| `lock_corners` | us | 1.047 | 1.311 | 0.775 | 1.199 | ≤ 5 | loop bench, extracted bank |
 | `transistor_count` | cycles | 0 | 0 | 0 | 0 | ≤ 0 | loop bench, extracted bank |
-| `transistor_correction` | % | 64.86 | 46.31 | 72.47 | 30.77 | ≥ 5 | loop bench, extracted bank |
-| `model_agreement` | % | 10.11 | 9.27 | 9.51 | 9.5 | ≤ 20 | loop bench, extracted bank |
-| `power` | mW | 14.52 | · | · | · | ≤ 36 | loop bench, extracted bank |
+| `transistor_correction` | % | 92.59 | 85.53 | 98.37 | 80.28 | ≥ 5 | loop bench, extracted bank |
+| `model_agreement` | % | 12.21 | 14.48 | 11.46 | 12.57 | ≤ 20 | loop bench, extracted bank |
+| `power` | mW | 14.76 | · | · | · | ≤ 36 | loop bench, extracted bank |
 | `logic_bench` | checks | 0 | · | · | · | ≤ 0 | logic bench (RTL) |
 | `logic_reset` | outputs | 0 | · | · | · | ≤ 0 | logic bench (RTL) |
 | `logic_setup_slack` | ns | 0.695 | · | · | · | ≥ 0 | flow bench (routed netlist) |
@@ -52,13 +53,13 @@ and fast Liberty corners and shown under tt.
 | `landing_error` | MHz | 27.6 | 29.45 | 22.77 | 29.67 | ≤ 36 | vco bench, extracted bank |
 | `tuning_reach` | MHz | 83.65 | 73.01 | 87.93 | 72.86 | ≥ 66 | vco bench, extracted bank |
 | `kvco_spread` | % | 3.484 | 6.208 | 6.571 | 5.183 | ≤ 12 | vco bench, extracted bank |
-| `holdover_droop` | mV | 11.14 | 11.39 | 6.213 | 8.098 | ≤ 20 | outgate bench, extracted bank, RTL |
+| `holdover_droop` | mV | 15.05 | 16.41 | 10.17 | 15.31 | ≤ 20 | outgate bench, extracted bank, RTL |
 | `startup_margin` |  | 3.665 (−40 and 125 °C) | 2.193 (−40 and 125 °C) | 4.332 (−40 and 125 °C) | · | ≥ 2 | startup deck, extracted bank |
 | `startup_time` | ns | 2.237 (−40 and 125 °C) | 4.234 (−40 and 125 °C) | 2.188 (−40 and 125 °C) | · | ≤ 200 | startup deck, extracted bank |
 | `device_voltage` | V | 1.77 (−40 and 125 °C) | 1.694 (−40 and 125 °C) | 1.861 (−40 and 125 °C) | · | ≤ 1.95 | stress deck, extracted bank |
 | `junction_forward` | V | 0.04429 (−40 and 125 °C) | 0.03504 (−40 and 125 °C) | 0.05364 (−40 and 125 °C) | · | ≤ 0.3 | stress deck, extracted bank |
 | `varactor_voltage` | V | 1.729 (−40 and 125 °C) | 1.635 (−40 and 125 °C) | 1.823 (−40 and 125 °C) | · | ≤ 2 | stress deck, extracted bank |
-| `output_duty` | % | 46.75 (−40 and 125 °C) | 47.52 (−40 and 125 °C) | 47.45 (−40 and 125 °C) | · | ≥ 45 and ≤ 55 | outbuf deck, extracted bank |
+| `output_duty` | % | 46.61 (−40 and 125 °C) | 47.2 (−40 and 125 °C) | 47.39 (−40 and 125 °C) | · | ≥ 45 and ≤ 55 | outbuf deck, extracted bank |
 | `cal_error` | mV | 1.778 (−40 and 125 °C) | 2.451 (−40 and 125 °C) | 1.29 (−40 and 125 °C) | · | ≤ 5 | pfdcp deck, extracted bank |
 | `duty_read_error` | % | not measured | not measured | not measured | not measured | ≤ 1 | duty bench (not built) |
 | `duty_read_error_mismatch` | % | not measured | · | · | · | ≤ 1 | duty bench (not built) |
@@ -90,10 +91,10 @@ controller's wait.
 | `device_voltage` | V | 1.769 | 1.77 | 1.684 | 1.694 | 1.861 | 1.86 | ≤ 1.95 |
 | `junction_forward` | V | 0.04429 | 0.0381 | 0.03504 | 0.02215 | 0.05364 | 0.05334 | ≤ 0.3 |
 | `varactor_voltage` | V | 1.729 | 1.674 | 1.635 | 1.596 | 1.823 | 1.761 | ≤ 2 |
-| `output_duty` | % | 46.75 | 50.74 | 47.52 | 50.29 | 47.45 | 49.26 | ≥ 45 and ≤ 55 |
+| `output_duty` | % | 46.61 | 50.75 | 47.2 | 50.47 | 47.39 | 49.24 | ≥ 45 and ≤ 55 |
 | `cal_error` | mV | 1.524 | 1.778 | 2.4 | 2.451 | 1.029 | 1.29 | ≤ 5 |
 
-Run: `startup`, `stress`, `outbuf` and `pfdcp` decks in the CI run of 511bcda, extracted bank, the other blocks schematic.
+Run: `startup`, `stress`, `outbuf` and `pfdcp` decks in the CI run of 07d79e7, extracted bank, the other blocks schematic.
 
 ## Top-level ports
 
@@ -179,10 +180,10 @@ buffer, with `vctrl` through the loop filter. The control window is 0.4 V to vdd
 | downward reach at −40 °C (MHz) | 80.8 | 72.5 | 86.3 | 73.8 | ≥ landing + drift |
 | smallest amplitude over the bands (V) | 1.170 | 0.948 | 1.325 | 1.081 | 1.0 to 1.6 (plan) |
 | largest amplitude (V) | 1.352 | 1.242 | 1.507 | 1.313 |  |
-| bench time (s) | 301 | 327 | 338 | 334 |  |
-| CPU time (s) | 269 | 296 | 310 | 311 |  |
+| bench time (s) | 326 | 339 | 378 | 375 |  |
+| CPU time (s) | 295 | 310 | 343 | 341 |  |
 
-Run: `vco` bench in the CI run of 511bcda, extracted bank, the other blocks schematic.
+Run: `vco` bench in the CI run of 07d79e7, extracted bank, the other blocks schematic.
 
 The reach at both temperature ends covers the landing error plus the drift at every corner.
 Kvco at the lock point is measured at the corner's temperature and, in the held band, at −40
@@ -192,7 +193,7 @@ and 125 °C, and `kvco_mhz_v` is the one farthest from the filter's centre of 16
 
 The drawn bank adds about 53 fF at band 0 and moves every band down, band 0 by about 160 MHz
 at ff, so the band nearest 4 GHz is now band 5 or 3 rather than 7 or 6. The plots of this
-datasheet are drawn by `doc/plots.py` from the CI run of 511bcda, and the layout plot by
+datasheet are drawn by `doc/plots.py` from the CI run of 07d79e7, and the layout plot by
 `doc/layout_plot.py`.
 
 ### Band switching
@@ -212,10 +213,10 @@ and the time from the gate word's change until the frequency holds within 2 MHz.
 | smallest amplitude, MSB turning off (%) | 95.6 | 91.6 | 97.0 | 92.3 |  |
 | settling, MSB turning on (ns) | 8.0 | 13.2 | 5.3 | 9.4 |  |
 | settling, MSB turning off (ns) | 4.5 | 5.7 | 3.8 | 5.1 |  |
-| bench time (s) | 332 | 311 | 564 | 476 |  |
-| CPU time (s) | 564 | 529 | 572 | 543 |  |
+| bench time (s) | 390 | 364 | 388 | 648 |  |
+| CPU time (s) | 643 | 610 | 667 | 581 |  |
 
-Run: `bandswitch` bench in the CI run of 511bcda, extracted bank, the other blocks schematic.
+Run: `bandswitch` bench in the CI run of 07d79e7, extracted bank, the other blocks schematic.
 
 The controller waits 60 logic cycles (960 ns) after the gate word changes before it counts. With gate and
 drain/source driven together the smallest amplitude is 75.6, 66.7 and 81.4 % at tt, ss and
@@ -234,10 +235,10 @@ turning on and off, and prints the same two figures for all four cells.
 |---|---|---|---|---|---|
 | largest device voltage, every cell on and off, `peak_v` (V) | 1.763 | 1.695 | 1.837 | 1.679 | ≤ 1.95 (project row) |
 | largest junction forward bias, `forward_v` (V) | -0.005 | 0.039 | -0.021 | 0.063 | ≤ 0.3 (project row) |
-| bench time (s) | 88 | 90 | 98 | 104 |  |
-| CPU time (s) | 73 | 75 | 76 | 78 |  |
+| bench time (s) | 98 | 120 | 122 | 97 |  |
+| CPU time (s) | 76 | 83 | 86 | 86 |  |
 
-Run: `bankseq` deck in the CI run of 511bcda, extracted bank.
+Run: `bankseq` deck in the CI run of 07d79e7, extracted bank.
 
 ## Band bank layout
 
@@ -267,7 +268,7 @@ drain/source words set as in lock and the tank nets at 0.62 V.
 | step of bit 2 (fF) | 59.9 | 68.4 | 51.8 |  |
 | step of bit 3 (fF) | 120.5 | 136.8 | 105.0 |  |
 
-Run: `bank_ac` bench in the CI run of 511bcda (`signoff run signoff/bank.toml`), extraction of the drawn bank.
+Run: `bank_ac` bench in the CI run of 07d79e7 (`signoff run signoff/bank.toml`), extraction of the drawn bank.
 
 ![Bank layout](img/bank_layout.png)
 
@@ -277,26 +278,53 @@ The plot is drawn by `doc/layout_plot.py` from the GDS that `make layout` writes
 
 The `pump` bench puts the PFD, pump, bias, filter and varactor on transistors, with the
 reference and `fb` through kit inverters, and measures the charge per reference cycle against
-the offset at `vlo`, `vmid` and `vhi`. The static phase error is the offset of zero net charge.
+the offset at 0.4 V, `vmid` and vdd − 0.4 V. The static phase error is the offset of zero net
+charge.
 The spur comes from the 125 MHz ripple on `vctrl` in a lock-like run and the Kvco the same
 bench measures on the oscillator. The mismatch row runs the bench with ten fixed seeds at each
-corner, and the summary at the top gives its worst sample at each corner.
+of the four corners, cold included, and the summary at the top gives its worst sample at each
+corner.
+
+Two things set the zero-charge offset. The first is the difference between the `up` and `dn`
+pulse widths. Each flip-flop's rising output edge and its output buffers are wider than
+minimum (for example the set stack `xus2pa`, `xus2pb` at 5.2 µm), because at minimum width
+their threshold spread set most of the PFD's part of the mismatch spread. The second is charge that
+follows `vctrl`. The dump switches turn off on wide series pairs in their gate drivers, so the
+out and dump switches of a source share its current only briefly. While they share it, the
+split follows `vctrl`, because the switches are in triode at one end of the window and in
+saturation at the other. The sources run 235 µA at `icp_trim` 01 at tt (12 times their references),
+because the faster PFD no longer widens the leading pulse by more than the offset, and the pump
+then gives the same gain as the one the filter was centred on.
+
+| Figure | tt | ss | ff | cold | Limit |
+|---|---|---|---|---|---|
+| static phase error, worst of three voltages, `phase_error_ps` | 13.6 | 12.4 | 16.5 | 8.4 | ≤ 80 |
+| zero-charge offset at 0.4 V (ps) | -9.4 | -10.8 | -10.2 | -8.3 |  |
+| at `vmid` (ps) | -13.6 | -12.4 | -16.5 | -8.4 |  |
+| at vdd − 0.4 V (ps) | -10.0 | -5.3 | -14.4 | 0.1 |  |
+| reference spur, `spur_dbc` | -74.7 | -75.0 | -73.2 | -84.5 | ≤ −42 |
+| small-signal gain at `vmid`, `gain_fc_ps` (fC/ps) | 0.243 | 0.189 | 0.313 | 0.195 |  |
+| Kvco measured by this bench (MHz/V) | 175.2 | 174.9 | 167.5 | 173.8 |  |
+| bench time (s) | 118 | 126 | 140 | 130 |  |
+| CPU time (s) | 117 | 125 | 140 | 130 |  |
+
+Run: `pump` bench in the CI run of 07d79e7, extracted bank, the other blocks schematic.
+
+The mismatch samples at each corner and level:
+
+| Corner | Samples | 0.4 V: mean, sigma, worst | `vmid`: mean, sigma, worst | vdd − 0.4 V: mean, sigma, worst |
+|---|---|---|---|---|
+| tt | 10 | -6.4, 11.3, 24.6 | -11.3, 9.9, 26.1 | -7.0, 13.9, 34.0 |
+| ss | 10 | -6.6, 14.4, 28.7 | -9.7, 12.8, 29.9 | -1.3, 17.6, 35.1 |
+| ff | 10 | -7.7, 8.5, 21.8 | -14.6, 7.6, 26.0 | -12.0, 10.6, 32.5 |
+| cold | 10 | -3.9, 16.5, 29.8 | -5.1, 14.8, 28.3 | 4.3, 18.5, 29.6 |
+
+Run: `pump` bench in the CI run of 07d79e7, extracted bank, the other blocks schematic. Figures in ps, sigma over the samples.
 
 The dn source `xmd` and its reference diode `xn1` are long (l = 2 µm), because the flicker
 noise of `xn1` was the largest single source of jitter (80 % of the pump's part at ss). With
 l = 0.5 µm the jitter estimate was 1.163, 1.276 and 1.050 ps at tt, ss and ff, above the
 1.2 ps stretch target at ss (CI run of 6e54e5d).
-
-| Figure | tt | ss | ff | cold | Limit |
-|---|---|---|---|---|---|
-| static phase error, worst of three voltages, `phase_error_ps` | 33.5 | 46.6 | 23.9 | 55.8 | ≤ 80 |
-| reference spur, `spur_dbc` | -80.6 | -80.1 | -79.4 | -81.4 | ≤ −42 |
-| small-signal gain at `vmid`, `gain_fc_ps` (fC/ps) | 0.246 | 0.186 | 0.326 | 0.205 |  |
-| Kvco measured by this bench (MHz/V) | 175.2 | 174.9 | 167.5 | 173.8 |  |
-| bench time (s) | 97 | 96 | 101 | 101 |  |
-| CPU time (s) | 96 | 96 | 100 | 100 |  |
-
-Run: `pump` bench in the CI run of 511bcda, extracted bank, the other blocks schematic.
 
 The filter is Rz = 10.43 kΩ with Cz = 33.1 pF, Cp = 0.2 pF, R3 = 4.5 kΩ and C3 = 0.2 pF, set
 from the pump's measured gain and 164 MHz/V. The varactor adds about 0.9 pF on `vctrl`. Rz and
@@ -314,25 +342,25 @@ budget and the RTL's own search in Icarus against the event-driven loop.
 
 | Figure | tt | ss | ff | cold | Limit |
 |---|---|---|---|---|---|
-| lock from preset codes, search included, `lock_time_us` | 24.23 | 23.23 | 23.62 | 23.06 | ≤ 30 |
-| bandwidth, `bandwidth_mhz` | 2.071 | 2.042 | 2.281 | 1.926 | 1.5 to 2.5 |
-| phase margin, `phase_margin_deg` | 61.6 | 63.4 | 59.9 | 63.7 | ≥ 55 |
-| integrated jitter 10 kHz to 40 MHz, `jitter_ps` (estimate) | 0.878 | 0.914 | 0.838 | 0.844 | ≤ 1.5 (stretch 1.2) |
-| share: tail current through the amplitude (%) | 60.4 | 38.3 | 74.2 | 44.9 |  |
-| share: pump (%) | 35.5 | 58.0 | 21.3 | 51.9 |  |
-| share: oscillator devices (%) | 2.9 | 1.9 | 3.7 | 2.0 |  |
-| share: filter resistors (%) | 1.12 | 1.72 | 0.71 | 1.19 |  |
+| lock from preset codes, search included, `lock_time_us` | 24.21 | 23.21 | 23.59 | 23.06 | ≤ 30 |
+| bandwidth, `bandwidth_mhz` | 2.019 | 1.937 | 2.169 | 1.863 | 1.5 to 2.5 |
+| phase margin, `phase_margin_deg` | 61.7 | 63.8 | 59.8 | 63.8 | ≥ 55 |
+| integrated jitter 10 kHz to 40 MHz, `jitter_ps` (estimate) | 0.960 | 1.048 | 0.910 | 0.962 | ≤ 1.5 (stretch 1.2) |
+| share: tail current through the amplitude (%) | 51.9 | 30.7 | 66.9 | 35.9 |  |
+| share: pump (%) | 44.6 | 66.3 | 29.1 | 61.5 |  |
+| share: oscillator devices (%) | 2.5 | 1.6 | 3.3 | 1.6 |  |
+| share: filter resistors (%) | 0.96 | 1.39 | 0.64 | 0.95 |  |
 | lock `vctrl` (V) | 0.820 | 0.948 | 1.017 | 0.847 |  |
 | Kvco where `vctrl` lands (MHz/V) | 171.6 | 174.8 | 169.2 | 177.4 |  |
-| pump gain (µA) | 246.7 | 200.9 | 327.1 | 201.5 |  |
+| pump gain (µA) | 239.8 | 189.5 | 308.9 | 194.2 |  |
 | varactor load on `vctrl` (pF) | 0.927 | 0.731 | 1.009 | 0.769 |  |
-| bench time (s) | 384 | 409 | 410 | 421 |  |
-| CPU time (s) | 411 | 435 | 455 | 449 |  |
+| bench time (s) | 474 | 482 | 486 | 468 |  |
+| CPU time (s) | 502 | 497 | 548 | 505 |  |
 
-Run: `model` bench in the CI run of 511bcda, extracted bank, the other blocks schematic.
+Run: `model` bench in the CI run of 07d79e7, extracted bank, the other blocks schematic.
 
 The reference is left out of the jitter row. For a 125 MHz crystal with a −150 dBc/Hz floor and
-a 1/f² part at −120 dBc/Hz at 1 kHz it adds 0.120/0.117/0.128/0.114 ps at tt/ss/ff through the loop.
+a 1/f² part at −120 dBc/Hz at 1 kHz it adds 0.118/0.114/0.125/0.112 ps at tt/ss/ff through the loop.
 
 ![Phase noise by source](img/phase_noise.png)
 
@@ -357,17 +385,17 @@ the pump enabled half a cycle before the step, because the PFD sees the divider'
 
 | Figure | tt | ss | ff | cold | Limit |
 |---|---|---|---|---|---|
-| settling after a 1 ns step, `settle_us` | 1.039 | 1.303 | 0.767 | 1.207 | ≤ 5 |
+| settling after a 1 ns step, `settle_us` | 1.047 | 1.311 | 0.775 | 1.199 | ≤ 5 |
 | largest deviation from 32 cycles, `count_error` | 0 | 0 | 0 | 0 | 0 |
-| share of a 50 ps offset removed, `correction_pct` | 64.9 | 46.3 | 72.5 | 30.8 | ≥ 5 |
-| supply power in lock, `power_mw` | 14.52 | 11.46 | 18.32 | 11.44 | ≤ 36 at tt |
-| model against both runs, `model_error_pct` | 10.11 | 9.27 | 9.51 | 9.50 | ≤ 20 |
+| share of a 50 ps offset removed, `correction_pct` | 92.6 | 85.5 | 98.4 | 80.3 | ≥ 5 |
+| supply power in lock, `power_mw` | 14.76 | 11.65 | 18.60 | 11.64 | ≤ 36 at tt |
+| model against both runs, `model_error_pct` | 12.21 | 14.48 | 11.46 | 12.57 | ≤ 20 |
 | band used | 3 | 4 | 1 | 4 |  |
 | lock `vctrl` (V) | 0.853 | 0.965 | 0.909 | 0.884 |  |
-| bench time (s) | 1086 | 991 | 1027 | 1001 |  |
-| CPU time (s) | 1040 | 960 | 1006 | 1031 |  |
+| bench time (s) | 912 | 940 | 1433 | 1510 |  |
+| CPU time (s) | 1192 | 1173 | 1311 | 1221 |  |
 
-Run: `loop` bench in the CI run of 511bcda, extracted bank, the other blocks schematic.
+Run: `loop` bench in the CI run of 07d79e7, extracted bank, the other blocks schematic.
 
 ![Settling run](img/lock_transient.png)
 
@@ -397,21 +425,21 @@ run side by side.
 
 | Figure | tt | ss | ff | cold | Limit |
 |---|---|---|---|---|---|
-| reference cycles from the first missing edge to `ref_lost`, `flag_cycles` | 6.10 | 6.12 | 6.09 | 6.12 | ≤ 8 (`missing_reference`) |
-| fall of `vctrl` from the last reference edge to the flag, `droop_mv` | 11.1 | 11.4 | 6.2 | 8.1 | ≤ 20 (`holdover_droop`) |
-| lowest `vctrl` between them, below its level in lock (mV) | 33.0 | 40.8 | 28.9 | 39.4 |  |
-| narrowest `clk_out` high or low time, `min_pulse_pct` (% of 250 ps) | 47.43 | 45.27 | 47.12 | 44.58 | ≥ 40 (`output_pulse`) |
+| reference cycles from the first missing edge to `ref_lost`, `flag_cycles` | 6.10 | 6.11 | 6.09 | 6.12 | ≤ 8 (`missing_reference`) |
+| fall of `vctrl` from the last reference edge to the flag, `droop_mv` | 15.0 | 16.4 | 10.2 | 15.3 | ≤ 20 (`holdover_droop`) |
+| lowest `vctrl` between them, below its level in lock (mV) | 35.8 | 41.2 | 33.4 | 41.7 |  |
+| narrowest `clk_out` high or low time, `min_pulse_pct` (% of 250 ps) | 47.32 | 44.81 | 47.05 | 44.13 | ≥ 40 (`output_pulse`) |
 | band used | 3 | 4 | 1 | 4 |  |
 | lock `vctrl` (V) | 0.839 | 0.963 | 0.896 | 0.877 |  |
-| bench time (s) | 1267 | 1315 | 1772 | 1580 |  |
-| CPU time (s) | 1397 | 1207 | 2071 | 1607 |  |
+| bench time (s) | 1219 | 1760 | 2288 | 1654 |  |
+| CPU time (s) | 1707 | 1489 | 2516 | 1881 |  |
 
-Run: `outgate` bench in the CI run of 511bcda, extracted bank, the other blocks schematic.
+Run: `outgate` bench in the CI run of 07d79e7, extracted bank, the other blocks schematic.
 
 With the reference stopped, the first `fb` edge sets `dn` and nothing resets it. With
 `hold_arm` set, the pump's missing-reference stop turns the pump off once `dn` has been high
-without `up` for about 0.3 ns (0.2 ns at ff, 0.45 ns at ss), well before `wide`. About
-0.08 pC then leaves the filter, and `vctrl` has fallen 6 to 12 mV by the flag. The output
+without `up` for about 0.25 ns (0.19 ns at ff, 0.33 ns at ss), well before `wide`. About
+0.1 pC then leaves the filter, and `vctrl` has fallen 10 to 16 mV by the flag. The output
 path (`out_buf` with two CML stages ahead of one slicer, and `out_gate` with a single output
 stage after its AND) holds `clk_out` near 50 % at every corner, and the narrowest pulse over
 the two reference stops and the 16 `out_en` edges stays above 45 %. In the band switch with
@@ -439,10 +467,10 @@ detailed routing.
 | worst hold slack, slow and fast corners, 5 % derate (ns) | 0.091 | ≥ 0 (`logic_hold_slack`) |
 | routing and DRC violations after detailed routing | 0 | 0 (`logic_route`) |
 | derate applied in the flow's timing (%) | 5 | ≥ 5 (`logic_derate`) |
-| bench time (s) | 285 |  |
-| CPU time (s) | 313 |  |
+| bench time (s) | 369 |  |
+| CPU time (s) | 395 |  |
 
-Run: `flow` bench in the CI run of 511bcda, routed netlist with its extracted parasitics.
+Run: `flow` bench in the CI run of 07d79e7, routed netlist with its extracted parasitics.
 
 `doc/controller.md` gives the port budgets, the worst paths and the floorplan.
 
@@ -483,10 +511,10 @@ case also checks the bank sequence.
 | lock time of the start-up case on the tt band curves (µs) | 23.03 |  |
 | on the ss band curves (µs) | 23.14 |  |
 | on the ff band curves (µs) | 24.12 |  |
-| bench time (s) | 37 |  |
-| CPU time (s) | 34 |  |
+| bench time (s) | 52 |  |
+| CPU time (s) | 45 |  |
 
-Run: `logic` bench in the CI run of 511bcda (RTL in Icarus, no corners).
+Run: `logic` bench in the CI run of 07d79e7 (RTL in Icarus, no corners).
 
 ## Divider chain (design deck, tt)
 

@@ -270,7 +270,7 @@ OUTGATE_TABLE
 With the reference stopped, the first `fb` edge sets `dn` and nothing resets it. With
 `hold_arm` set, the pump's missing-reference stop turns the pump off once `dn` has been high
 without `up` for about 0.25 ns (0.19 ns at ff, 0.33 ns at ss), well before `wide`. About
-0.1 pC then leaves the filter, and `vctrl` has fallen 6 to 12 mV by the flag. The output
+0.1 pC then leaves the filter, and `vctrl` has fallen 10 to 16 mV by the flag. The output
 path (`out_buf` with two CML stages ahead of one slicer, and `out_gate` with a single output
 stage after its AND) holds `clk_out` near 50 % at every corner, and the narrowest pulse over
 the two reference stops and the 16 `out_en` edges stays above 45 %. In the band switch with

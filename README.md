@@ -144,6 +144,14 @@ The `pump_source_half` fault: 4 finished reruns, 560 CPU seconds.
 The `sequencer_gate_first` fault: 1 finished rerun, 47 CPU seconds.
 <!-- end bench times -->
 
+On the same machine a clean-clone CI run of 27aa8ae, the cells before the pump's mismatch
+repair with the same limits, took 2925 s and its rows' runs added up to 19715 CPU seconds, so
+the run of 07d79e7 used 14 % more. The benches whose cells that repair did not touch (`vco`,
+`bandswitch`, `bankseq`, `startup`, `stress`, `logic` and `flow`) used 17 % more in the run of
+07d79e7 as well (5985 against 5118 CPU seconds), and the benches that hold the PFD, pump or
+output gate 13 % more (16529 against 14597), so the difference lies within the spread between
+two runs on this machine.
+
 ## Commands
 
 The project needs `signoff`, the sign-off tool of the design machines, ngspice 45, the

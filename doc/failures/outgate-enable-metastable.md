@@ -32,4 +32,5 @@ the first flip-flop (2 and 1 µm for 0.42 µm) was tried and widened the window 
 ## Run
 
 Scratch sweep of `out_gate` at ss (not kept), then `signoff sim signoff/arbona.toml outgate
---corner ss` and `signoff sim signoff/arbona.toml outbuf` on the new cell.
+--corner ss` and `signoff sim signoff/arbona.toml outbuf` on the new cell. The clean-clone CI run of 07d79e7 gave
+`min_pulse_pct` 47.32, 44.81, 47.05 and 44.13 at tt, ss, ff and cold.

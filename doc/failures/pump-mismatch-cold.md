@@ -47,8 +47,7 @@ node moves and is recharged from `out`.
   4 µm. At ss the detector now fires 0.33 ns after `dn` rises (0.43 ns before) and the pump
   enable falls 0.55 ns after it (0.70 ns). A scratch stop deck (not kept) then loses 0.096 pC
   at ss, against 0.097 pC with the cells before this issue. The `outgate` bench then gave
-  16.41 mV at ss and 15.31 mV at cold, against 11.39 mV at ss in the CI run of 511bcda; the
-  cause of the rest of that rise was not traced.
+  16.41 mV at ss and 15.31 mV at cold.
 
 | `pump` bench, schematic, bank extracted | 0.4 V | `vmid` | vdd − 0.4 V |
 |---|---|---|---|
@@ -62,6 +61,30 @@ With ten samples the worst magnitudes were 33.97 ps at tt, 35.14 at ss, 32.47 at
 29.80 at cold, against 91.88 at cold before. The largest term left is `xp2` (13 ps of 16 ps at
 cold, vdd − 0.4 V, scratch analysis of the first repair), so a larger copy at higher current is the next lever if
 the row needs more room.
+
+## Holdover droop against the cells before
+
+Two clean-clone CI runs on one machine, of 27aa8ae (the cells before this repair, with the same
+limits) and of 07d79e7, gave these droops at the flag (`outgate` bench, `droop_mv`):
+
+| CI run | tt | ss | ff | cold |
+|---|---|---|---|---|
+| 27aa8ae (cells before) | 11.14 | 11.39 | 6.21 | 8.10 |
+| 07d79e7 (cells after) | 15.05 | 16.41 | 10.17 | 15.31 |
+
+The `vctrl` waveforms of both runs' `stop_fall` runs were read afterwards (mean over each
+reference cycle, and over each tank period near the stop; the waveforms are not kept). Two
+parts show:
+
+- The level that the droop is read against was still moving in some runs. Over the three
+  reference cycles before the stop, the cycle means of `vctrl` fell 1.06 and 0.87 mV a cycle at
+  cold and ss in the run of 27aa8ae, and moved 0.14 and 0.12 mV a cycle in that of 07d79e7. At
+  tt the run of 07d79e7 rose 0.76 mV a cycle (27aa8ae 0.15). The bench does not check that the
+  loop has settled before the reference stops, so part of each figure is the loop's own
+  settling. This is listed as `find-outgate-droop-reference` on `signoff/pending`.
+- At ff, where both runs moved under 0.3 mV a cycle, the first fall after the stop was 33.7 mV
+  against 29.3 (15 % more, with 1.2 times the current), and the fall then stayed about 4 mV
+  larger than the earlier run's until the flag. The cause of that lasting difference was not traced.
 
 ## Tried and kept out
 
@@ -82,4 +105,4 @@ Scratch runs at the four corners, nominal, not kept:
 Scratch decks made from the pump bench's charge deck (cold, tt, ss and ff headers of the
 sign-off runs), not kept. Then `signoff sim signoff/arbona.toml pump --corner cold --samples 10`
 at 705520f and `signoff sim signoff/arbona.toml pump` (four corners, ten samples each) on the
-mended cells.
+mended cells. The clean-clone CI run of 07d79e7 gave the same pump figures.

@@ -145,12 +145,12 @@ The `sequencer_gate_first` fault: 1 finished rerun, 47 CPU seconds.
 <!-- end bench times -->
 
 On the same machine a clean-clone CI run of 27aa8ae, the cells before the pump's mismatch
-repair with the same limits, took 2925 s and its rows' runs added up to 19715 CPU seconds, so
-the run of 07d79e7 used 14 % more. The benches whose cells that repair did not touch (`vco`,
-`bandswitch`, `bankseq`, `startup`, `stress`, `logic` and `flow`) used 17 % more in the run of
-07d79e7 as well (5985 against 5118 CPU seconds), and the benches that hold the PFD, pump or
-output gate 13 % more (16529 against 14597), so the difference lies within the spread between
-two runs on this machine.
+repair with the same limits, took 2925 s and its rows' runs added up to 19715 CPU seconds. The
+run of 07d79e7 above used 14 % more, but the benches whose cells that repair did not touch
+(`vco`, `bandswitch`, `bankseq`, `startup`, `stress`, `logic` and `flow`) used 17 % more in it
+as well. A second clean-clone CI run on the same machine, of b688085 (the same cells, every row's
+figure equal to those above), took 2839 s and 19506 CPU seconds, 1 % fewer than the run of
+27aa8ae. The difference between the runs is the machine's spread, not the cells.
 
 ## Commands
 
